@@ -1,0 +1,271 @@
+ac_loop: transistor loop filters with per-leg averaged PWM elements, static code at 75% duty
+
+.include $ROOT/spice/half_loop.spice
+
+.param frame=2.048u
+.param dinp=0.75
+.param vtri0={vlogic/2*1.024u/(150k*13.7p)}
+.param vtc={vlogic/2}
+.param vtrip={vtri0}
+.param vtrin={vtri0}
+.param ronp=1
+.param ronn=1
+
+* SWITCHING HALF-LOOPS
+* They run at the bench's own corner and code so that the triangle, the ripple at each comparator
+* and the switch resistance can be measured for the averaged elements below.
+vsbat sbat 0 {vdd}
+vslog slog 0 {vlogic}
+rsvcm1 sbat svcm 100k
+rsvcm2 svcm 0 100k
+csvcm svcm 0 100p
+
+* Modulator pulses: reset to 1.0 us, count resumes at 64 counting up, inputs centred on the top turning points
+vsrst srst_src 0 pulse(0 {vlogic} 1u 1n 1n 1 2)
+vsdir sdir_src 0 pulse({vlogic} 0 1.512u 1n 1n {frame/2-1n} {frame})
+vspp spp_src 0 pulse(0 {vlogic} {1.512u+frame/2-dinp*frame/2} 1n 1n {dinp*frame-1n} {frame})
+vspn spn_src 0 pulse(0 {vlogic} {1.512u+frame/2-(1-dinp)*frame/2} 1n 1n {(1-dinp)*frame-1n} {frame})
+xsbrst srst srst_src slog 0 sg13g2_buf_2
+xsbdir sdir sdir_src slog 0 sg13g2_buf_2
+xsbpp spp spp_src slog 0 sg13g2_buf_2
+xsbpn spn spn_src slog 0 sg13g2_buf_2
+
+xsbias 0 0 sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sbat 0 bias
+xscar sdir srst slog stri sib_car sbat 0 carrier
+xsp spp svcm stri soutp sib_p1 sib_p2 sib_pc sbat sbat 0 0 half_loop
+xsn spn svcm stri soutn sib_n1 sib_n2 sib_nc sbat sbat 0 0 half_loop
+
+* Receiver
+vsrec soutp srec 0
+rsrec srec srec_l 32
+lsrec srec_l soutn 100u
+
+* AVERAGED LOOP
+* Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure.
+vabat abat 0 dc {vdd} ac 0
+ravcm1 abat avcm 100k
+ravcm2 avcm 0 100k
+cavcm avcm 0 100p
+xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
+
+* Input averages behind the buffer's output resistance
+vainp ainp_src 0 dc {vlogic*dinp} ac 0
+vainn ainn_src 0 dc {vlogic*(1-dinp)} ac 0
+rainp ainp_src ainp 300
+rainn ainn_src ainn 300
+
+xa1p ainp aoutp avcm av1p aib_p1 abat 0 integ1
+xa2p av1p avcm av2p aib_p2 abat 0 integ2
+xa1n ainn aoutn avcm av1n aib_n1 abat 0 integ1
+xa2n av1n avcm av2n aib_n2 abat 0 integ2
+xacw_v2p av2p 0 cparasitic C=65f
+xacw_v2n av2n 0 cparasitic C=65f
+
+* Loop-break injection, exact here because the element input draws no current
+vinjp av2pf av2p dc 0 ac 0
+vinjn av2nf av2n dc 0 ac 0
+
+* Per-leg element: VBAT * D - I * Ron
+bdp adp 0 v = 0.5 + (vtc - v(av2pf))/vtrip
+bdn adn 0 v = 0.5 + (vtc - v(av2nf))/vtrin
+bep aep 0 v = v(abat)*v(adp)
+ben aen 0 v = v(abat)*v(adn)
+raronp aep aoutp {ronp}
+raronn aen aoutn {ronn}
+rarec aoutp arec_l 32
+larec arec_l aoutn 100u
+
+.save v(stri) v(xsp.v2) v(xsn.v2) v(soutp) v(soutn) v(sbat) i(vsrec)
+.save v(av2p) v(av2pf) v(av2n) v(av2nf) v(aoutp) v(aoutn) v(adp) v(adn)
+
+.control
+set num_threads=1
+
+* SWITCHING RUN
+* Six frames after the first bottom turning point; the last one is measured.
+tran 1n 14.824u 0 5n
+let tf0 = 12.776e-6
+let tf1 = 14.824e-6
+let tfh = 13.800e-6
+let dt = 50e-9
+
+meas tran trimax max v(stri) from=12.776u to=14.824u
+meas tran trimin min v(stri) from=12.776u to=14.824u
+let vtri = trimax - trimin
+let vmid = (trimax + trimin)/2
+
+* Ripple factor of one leg: slopes of tri and v2 over 50 ns ahead of each crossing
+meas tran tpr when v(stri)=v(xsp.v2) rise=1 td=12.776u
+meas tran tpf when v(stri)=v(xsp.v2) fall=1 td=12.776u
+meas tran tnr when v(stri)=v(xsn.v2) rise=1 td=12.776u
+meas tran tnf when v(stri)=v(xsn.v2) fall=1 td=12.776u
+let tpr0 = tpr - dt
+let tpf0 = tpf - dt
+let tnr0 = tnr - dt
+let tnf0 = tnf - dt
+meas tran tri_pr1 find v(stri) at=$&tpr
+meas tran tri_pr0 find v(stri) at=$&tpr0
+meas tran v2_pr1 find v(xsp.v2) at=$&tpr
+meas tran v2_pr0 find v(xsp.v2) at=$&tpr0
+meas tran tri_pf1 find v(stri) at=$&tpf
+meas tran tri_pf0 find v(stri) at=$&tpf0
+meas tran v2_pf1 find v(xsp.v2) at=$&tpf
+meas tran v2_pf0 find v(xsp.v2) at=$&tpf0
+meas tran tri_nr1 find v(stri) at=$&tnr
+meas tran tri_nr0 find v(stri) at=$&tnr0
+meas tran v2_nr1 find v(xsn.v2) at=$&tnr
+meas tran v2_nr0 find v(xsn.v2) at=$&tnr0
+meas tran tri_nf1 find v(stri) at=$&tnf
+meas tran tri_nf0 find v(stri) at=$&tnf0
+meas tran v2_nf1 find v(xsn.v2) at=$&tnf
+meas tran v2_nf0 find v(xsn.v2) at=$&tnf0
+let factor_pr = 1 - (v2_pr1 - v2_pr0)/(tri_pr1 - tri_pr0)
+let factor_pf = 1 - (v2_pf1 - v2_pf0)/(tri_pf1 - tri_pf0)
+let factor_nr = 1 - (v2_nr1 - v2_nr0)/(tri_nr1 - tri_nr0)
+let factor_nf = 1 - (v2_nf1 - v2_nf0)/(tri_nf1 - tri_nf0)
+
+* Each edge moves the duty by its own timing gain, so the leg's gain is the mean of 1/factor
+let vtri_eff_p = vtri/((1/factor_pr + 1/factor_pf)/2)
+let vtri_eff_n = vtri/((1/factor_nr + 1/factor_nf)/2)
+
+* Switch resistance at the middle of each phase, from the receiver current
+meas tran ires_hi find i(vsrec) at=12.776u
+meas tran vp_hi find v(soutp) at=12.776u
+meas tran vn_hi find v(soutn) at=12.776u
+meas tran vbat_hi find v(sbat) at=12.776u
+meas tran ires_lo find i(vsrec) at=13.800u
+meas tran vp_lo find v(soutp) at=13.800u
+meas tran vn_lo find v(soutn) at=13.800u
+let ron_pp = abs(vbat_hi - vp_hi)/abs(ires_hi)
+let ron_np = abs(vn_hi - vbat_hi)/abs(ires_hi)
+let ron_pn = abs(vp_lo)/abs(ires_lo)
+let ron_nn = abs(vn_lo)/abs(ires_lo)
+
+* Comparator duty of each leg, for comparison with the elements
+let duty_p_sw = 1 - (tpr - tpf)/(tf1 - tf0)
+let duty_n_sw = 1 - (tnr - tnf)/(tf1 - tf0)
+
+let ron_leg_p = (ron_pp + ron_pn)/2
+let ron_leg_n = (ron_np + ron_nn)/2
+let vtri_mv = 1000*vtri
+let vtri_eff_p_mv = 1000*vtri_eff_p
+let vtri_eff_n_mv = 1000*vtri_eff_n
+echo "vtri_mv = $&vtri_mv"
+echo "vtri_eff_p_mv = $&vtri_eff_p_mv"
+echo "vtri_eff_n_mv = $&vtri_eff_n_mv"
+echo "duty_p_switching = $&duty_p_sw"
+echo "duty_n_switching = $&duty_n_sw"
+echo "ron_leg_p_ohm = $&ron_leg_p"
+echo "ron_leg_n_ohm = $&ron_leg_n"
+
+alterparam vtc = $&vmid
+alterparam vtrip = $&vtri_eff_p
+alterparam vtrin = $&vtri_eff_n
+alterparam ronp = $&ron_leg_p
+alterparam ronn = $&ron_leg_n
+reset
+
+* AVERAGED LOOP AT 75% DUTY
+op
+echo "duty_p_avg = $&v(adp)"
+echo "duty_n_avg = $&v(adn)"
+
+* Loop gain of each leg, broken at its element input
+alter @vinjp[acmag] = 1
+ac dec 40 1k 10meg
+let loop = -v(av2p)/v(av2pf)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac fc_p when loop_db=0 fall=1
+meas ac ph_p find loop_ph at=$&fc_p
+let pm_p = 180 + ph_p
+let pm_p = pm_p - 360*floor((pm_p + 180)/360)
+let fc_p_khz = fc_p/1000
+echo "loop_pm_p_deg = $&pm_p"
+echo "crossover_p_khz = $&fc_p_khz"
+set pm_p_text = "$&pm_p"
+alter @vinjp[acmag] = 0
+
+alter @vinjn[acmag] = 1
+ac dec 40 1k 10meg
+let loop = -v(av2n)/v(av2nf)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac fc_n when loop_db=0 fall=1
+meas ac ph_n find loop_ph at=$&fc_n
+let pm_n = 180 + ph_n
+let pm_n = pm_n - 360*floor((pm_n + 180)/360)
+let fc_n_khz = fc_n/1000
+echo "loop_pm_n_deg = $&pm_n"
+echo "crossover_n_khz = $&fc_n_khz"
+let loop_pm = $pm_p_text
+if pm_n < loop_pm
+  let loop_pm = pm_n
+end
+echo "loop_pm_deg = $&loop_pm"
+alter @vinjn[acmag] = 0
+
+* Closed-loop gain, differential input average to differential output
+alter @vainp[acmag] = 0.5
+alter @vainn[acmag] = 0.5
+alter @vainn[acphase] = 180
+ac dec 40 1k 100k
+let gain = db(v(aoutp) - v(aoutn))
+meas ac gain_5k find gain at=5k
+echo "gain_5k_db = $&gain_5k"
+alter @vainp[acmag] = 0
+alter @vainn[acmag] = 0
+
+* Supply rejection, ripple on the whole battery
+alter @vabat[acmag] = 1
+ac dec 40 1k 100k
+let rej = -db(v(aoutp) - v(aoutn))
+let rej_p = -db(v(aoutp))
+let rej_n = -db(v(aoutn))
+meas ac psrr_10k find rej at=10k
+meas ac psrr_p find rej_p at=10k
+meas ac psrr_n find rej_n at=10k
+echo "psrr_10k_db = $&psrr_10k"
+echo "psrr_leg_p_db = $&psrr_p"
+echo "psrr_leg_n_db = $&psrr_n"
+alter @vabat[acmag] = 0
+
+* Open-loop bridge at the same code, whose ripple is the battery's times Dp - Dn
+let open_loop = -20*log10(abs(2*0.75 - 1))
+echo "open_loop_psrr_db = $&open_loop"
+
+* FULL SCALE
+alterparam dinp = 0
+reset
+op
+set dp_lo = "$&v(adp)"
+set dn_lo = "$&v(adn)"
+alterparam dinp = 0.9921875
+reset
+op
+let duties = vector(4)
+let duties[0] = $dp_lo
+let duties[1] = $dn_lo
+let duties[2] = v(adp)
+let duties[3] = v(adn)
+let margins = vector(8)
+let margins[0] = duties[0]
+let margins[1] = 1 - duties[0]
+let margins[2] = duties[1]
+let margins[3] = 1 - duties[1]
+let margins[4] = duties[2]
+let margins[5] = 1 - duties[2]
+let margins[6] = duties[3]
+let margins[7] = 1 - duties[3]
+let fs_margin = 100*vecmin(margins)
+echo "fs_margin_pct = $&fs_margin"
+
+* IDLE OFFSET
+alterparam dinp = 0.5
+reset
+op
+let offset = 1000*(v(aoutp) - v(aoutn))
+echo "offset_mv = $&offset"
+.endc
+
+.end

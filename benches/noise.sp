@@ -1,0 +1,48 @@
+noise: differential output noise of the loop at idle code, 20 Hz to 20 kHz, estimate from .noise
+
+* ngspice has no periodic noise analysis, so the PWM stage is the averaged element of ac_loop and the
+* figure is the noise of the integrators, their resistors and the bias, shaped by the closed loop.
+* Loop gain in the audio band is above 30 dB, so the nominal triangle serves here in place of the
+* measured one.
+
+.param vtri0={vlogic/2*1.024u/(150k*13.7p)}
+.param vtc={vlogic/2}
+
+* SUPPLIES
+vabat abat 0 {vdd}
+ravcm1 abat avcm 100k
+ravcm2 avcm 0 100k
+cavcm avcm 0 100p
+xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
+
+* IDLE INPUT
+vainp ainp_src 0 dc {vlogic/2} ac 1
+vainn ainn_src 0 dc {vlogic/2}
+rainp ainp_src ainp 300
+rainn ainn_src ainn 300
+
+* LOOP FILTERS
+xa1p ainp aoutp avcm av1p aib_p1 abat 0 integ1
+xa2p av1p avcm av2p aib_p2 abat 0 integ2
+xa1n ainn aoutn avcm av1n aib_n1 abat 0 integ1
+xa2n av1n avcm av2n aib_n2 abat 0 integ2
+xacw_v2p av2p 0 cparasitic C=65f
+xacw_v2n av2n 0 cparasitic C=65f
+
+* AVERAGED PWM ELEMENTS
+bep aep 0 v = v(abat)*(0.5 + (vtc - v(av2p))/vtri0)
+ben aen 0 v = v(abat)*(0.5 + (vtc - v(av2n))/vtri0)
+raronp aep aoutp 1
+raronn aen aoutn 1
+rarec aoutp arec_l 32
+larec arec_l aoutn 100u
+
+.control
+set num_threads=1
+noise v(aoutp,aoutn) vainp dec 20 20 20k
+setplot noise2
+let out_uvrms = onoise_total*1e6
+echo "out_uvrms = $&out_uvrms"
+.endc
+
+.end

@@ -1,0 +1,63 @@
+// Centre-aligned PWM modulator on an up/down frame counter.
+`timescale 1ns / 1ps
+
+module pwm_mod (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [6:0] sample,  // two's complement
+    output logic       pwm_p,
+    output logic       pwm_n,
+    output logic       dir,     // high while counting up
+    output logic       frame    // first clock of a frame
+);
+
+  logic [6:0] count;
+  logic [6:0] sample_reg;
+
+  logic [6:0] count_next;
+  logic       dir_next;
+  logic [6:0] sample_next;
+  logic [7:0] code_next;
+  logic       bottom;
+
+  // NEXT STATE
+  // The count dwells two clocks on 0 and on 127, so each half frame is 128
+  // clocks long and dir has exactly 50 % duty.
+  always_comb begin
+    count_next = count;
+    dir_next   = dir;
+    if (dir) begin
+      if (count == 7'd127) dir_next = 1'b0;
+      else count_next = count + 7'd1;
+    end else begin
+      if (count == 7'd0) dir_next = 1'b1;
+      else count_next = count - 7'd1;
+    end
+  end
+
+  assign bottom      = !dir && count == 7'd0;
+  assign sample_next = bottom ? sample : sample_reg;
+  assign code_next   = {1'b0, ~sample_next[6], sample_next[5:0]};
+
+  // REGISTERS
+  // The outputs are computed from the next state, so pulses, dir and frame
+  // all refer to the count held in the same clock.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count      <= 7'd64;
+      dir        <= 1'b1;
+      sample_reg <= 7'd0;
+      frame      <= 1'b0;
+      pwm_p      <= 1'b0;
+      pwm_n      <= 1'b0;
+    end else begin
+      count      <= count_next;
+      dir        <= dir_next;
+      sample_reg <= sample_next;
+      frame      <= bottom;
+      pwm_p      <= {1'b0, count_next} >= 8'd128 - code_next;
+      pwm_n      <= {1'b0, count_next} >= code_next;
+    end
+  end
+
+endmodule

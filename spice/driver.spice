@@ -1,0 +1,18 @@
+.subckt driver pwm_p pwm_n dir rst_n vlogic vcm iref bias_ext outp outn vbat pvdd vss pvss
+
+* BIAS
+xbias iref bias_ext ib_p1 ib_p2 ib_pc ib_n1 ib_n2 ib_nc ib_car vbat vss bias
+
+* CARRIER
+xcar dir rst_n vlogic tri ib_car vbat vss carrier
+
+* HALF-LOOPS
+xhp pwm_p vcm tri outp ib_p1 ib_p2 ib_pc vbat pvdd vss pvss half_loop
+xhn pwm_n vcm tri outn ib_n1 ib_n2 ib_nc vbat pvdd vss pvss half_loop
+
+* WIRE LOADS
+* tri is routed to both comparators
+xcw_tri tri vss cparasitic C=40f
+xcw_vcm vcm vss cparasitic C=30f
+
+.ends driver

@@ -1,0 +1,116 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -600 0 0 {name=p1 lab=in}
+C {ipin.sym} -600 -570 0 0 {name=p2 lab=vcm}
+C {opin.sym} -600 -540 0 0 {name=p3 lab=out}
+C {ipin.sym} -600 -510 0 0 {name=p4 lab=ib}
+C {iopin.sym} -600 -480 0 0 {name=p5 lab=vbat}
+C {iopin.sym} -600 -450 0 0 {name=p6 lab=vss}
+C {ota.sym} 0 0 0 0 {name=x1}
+N -80 0 -100 0 {lab=vcm}
+C {lab_pin.sym} -100 0 0 0 {name=l8 sig_type=std_logic lab=vcm}
+N -80 20 -100 20 {lab=sum}
+C {lab_pin.sym} -100 20 0 0 {name=l10 sig_type=std_logic lab=sum}
+N 80 0 100 0 {lab=out}
+C {lab_pin.sym} 100 0 0 1 {name=l12 sig_type=std_logic lab=out}
+N -80 40 -100 40 {lab=ib}
+C {lab_pin.sym} -100 40 0 0 {name=l14 sig_type=std_logic lab=ib}
+N -80 60 -100 60 {lab=vbat}
+C {lab_pin.sym} -100 60 0 0 {name=l16 sig_type=std_logic lab=vbat}
+N -80 80 -100 80 {lab=vss}
+C {lab_pin.sym} -100 80 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -800 300 0 0 {name=R2_1
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -800 270 -800 250 {lab=in}
+C {lab_pin.sym} -800 250 0 1 {name=l21 sig_type=std_logic lab=in}
+N -800 330 -800 350 {lab=r2_1}
+C {lab_pin.sym} -800 350 0 1 {name=l23 sig_type=std_logic lab=r2_1}
+T {R2, 4 x 125k} -730 245 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -720 300 0 0 {name=R2_2
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -720 270 -720 250 {lab=r2_1}
+C {lab_pin.sym} -720 250 0 1 {name=l27 sig_type=std_logic lab=r2_1}
+N -720 330 -720 350 {lab=r2_2}
+C {lab_pin.sym} -720 350 0 1 {name=l29 sig_type=std_logic lab=r2_2}
+C {sg13g2_pr/rppd.sym} -640 300 0 0 {name=R2_3
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -640 270 -640 250 {lab=r2_2}
+C {lab_pin.sym} -640 250 0 1 {name=l32 sig_type=std_logic lab=r2_2}
+N -640 330 -640 350 {lab=r2_3}
+C {lab_pin.sym} -640 350 0 1 {name=l34 sig_type=std_logic lab=r2_3}
+C {sg13g2_pr/rppd.sym} -560 300 0 0 {name=R2_4
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -560 270 -560 250 {lab=r2_3}
+C {lab_pin.sym} -560 250 0 1 {name=l37 sig_type=std_logic lab=r2_3}
+N -560 330 -560 350 {lab=sum}
+C {lab_pin.sym} -560 350 0 1 {name=l39 sig_type=std_logic lab=sum}
+C {sg13g2_pr/cap_cmim.sym} -400 500 0 0 {name=CZ
+model=cap_cmim
+w=29.67u
+l=29.67u
+m=4
+spiceprefix=X}
+N -400 470 -400 450 {lab=sum}
+C {lab_pin.sym} -400 450 0 1 {name=l42 sig_type=std_logic lab=sum}
+N -400 530 -400 550 {lab=in}
+C {lab_pin.sym} -400 550 0 1 {name=l44 sig_type=std_logic lab=in}
+T {Cz, 4 x 1.325p} -330 445 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -200 500 0 0 {name=C2
+model=cap_cmim
+w=29.67u
+l=29.67u
+m=12
+spiceprefix=X}
+N -200 470 -200 450 {lab=sum}
+C {lab_pin.sym} -200 450 0 1 {name=l48 sig_type=std_logic lab=sum}
+N -200 530 -200 550 {lab=out}
+C {lab_pin.sym} -200 550 0 1 {name=l50 sig_type=std_logic lab=out}
+T {C2, 12 x 1.325p} -130 445 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
+N 400 -30 400 -50 {lab=sum}
+C {lab_pin.sym} 400 -50 0 1 {name=l54 sig_type=std_logic lab=sum}
+N 400 30 400 50 {lab=vss}
+C {lab_pin.sym} 400 50 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CP2 model=cparasitic C=50f spiceprefix=X}
+N 500 -30 500 -50 {lab=out}
+C {lab_pin.sym} 500 -50 0 1 {name=l59 sig_type=std_logic lab=out}
+N 500 30 500 50 {lab=vss}
+C {lab_pin.sym} 500 50 0 1 {name=l61 sig_type=std_logic lab=vss}
+T {C2 bottom plate and wire} 570 -55 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CP3 model=cparasitic C=30f spiceprefix=X}
+N 600 -30 600 -50 {lab=in}
+C {lab_pin.sym} 600 -50 0 1 {name=l65 sig_type=std_logic lab=in}
+N 600 30 600 50 {lab=vss}
+C {lab_pin.sym} 600 50 0 1 {name=l67 sig_type=std_logic lab=vss}
