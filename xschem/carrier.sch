@@ -25,8 +25,8 @@ C {lab_pin.sym} -100 60 0 0 {name=l17 sig_type=std_logic lab=vbat}
 N -80 80 -100 80 {lab=vss}
 C {lab_pin.sym} -100 80 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -800 300 0 0 {name=RTOP1
-w=0.5u
-l=492u
+w=1u
+l=145.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -37,10 +37,10 @@ N -800 270 -800 250 {lab=vlogic}
 C {lab_pin.sym} -800 250 0 1 {name=l22 sig_type=std_logic lab=vlogic}
 N -800 330 -800 350 {lab=rtop1}
 C {lab_pin.sym} -800 350 0 1 {name=l24 sig_type=std_logic lab=rtop1}
-T {divider, 4 x 250k a side} -730 245 0 0 0.25 0.25 {}
+T {divider, 4 x 37.5k a side, low enough that the input pair cannot drag it at power-up} -730 245 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -720 300 0 0 {name=RTOP2
-w=0.5u
-l=492u
+w=1u
+l=145.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -52,8 +52,8 @@ C {lab_pin.sym} -720 250 0 1 {name=l28 sig_type=std_logic lab=rtop1}
 N -720 330 -720 350 {lab=rtop2}
 C {lab_pin.sym} -720 350 0 1 {name=l30 sig_type=std_logic lab=rtop2}
 C {sg13g2_pr/rppd.sym} -640 300 0 0 {name=RTOP3
-w=0.5u
-l=492u
+w=1u
+l=145.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -65,8 +65,8 @@ C {lab_pin.sym} -640 250 0 1 {name=l33 sig_type=std_logic lab=rtop2}
 N -640 330 -640 350 {lab=rtop3}
 C {lab_pin.sym} -640 350 0 1 {name=l35 sig_type=std_logic lab=rtop3}
 C {sg13g2_pr/rppd.sym} -560 300 0 0 {name=RTOP4
-w=0.5u
-l=492u
+w=1u
+l=145.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -78,8 +78,8 @@ C {lab_pin.sym} -560 250 0 1 {name=l38 sig_type=std_logic lab=rtop3}
 N -560 330 -560 350 {lab=mid}
 C {lab_pin.sym} -560 350 0 1 {name=l40 sig_type=std_logic lab=mid}
 C {sg13g2_pr/rppd.sym} -400 300 0 0 {name=RBOT1
-w=0.5u
-l=492u
+w=1u
+l=145.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -91,8 +91,8 @@ C {lab_pin.sym} -400 250 0 1 {name=l43 sig_type=std_logic lab=mid}
 N -400 330 -400 350 {lab=rbot1}
 C {lab_pin.sym} -400 350 0 1 {name=l45 sig_type=std_logic lab=rbot1}
 C {sg13g2_pr/rppd.sym} -320 300 0 0 {name=RBOT2
-w=0.5u
-l=492u
+w=1u
+l=145.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -104,8 +104,8 @@ C {lab_pin.sym} -320 250 0 1 {name=l48 sig_type=std_logic lab=rbot1}
 N -320 330 -320 350 {lab=rbot2}
 C {lab_pin.sym} -320 350 0 1 {name=l50 sig_type=std_logic lab=rbot2}
 C {sg13g2_pr/rppd.sym} -240 300 0 0 {name=RBOT3
-w=0.5u
-l=492u
+w=1u
+l=145.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -117,8 +117,8 @@ C {lab_pin.sym} -240 250 0 1 {name=l53 sig_type=std_logic lab=rbot2}
 N -240 330 -240 350 {lab=rbot3}
 C {lab_pin.sym} -240 350 0 1 {name=l55 sig_type=std_logic lab=rbot3}
 C {sg13g2_pr/rppd.sym} -160 300 0 0 {name=RBOT4
-w=0.5u
-l=492u
+w=1u
+l=145.2u
 model=rppd
 body=vss
 spiceprefix=X

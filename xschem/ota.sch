@@ -11,9 +11,9 @@ C {ipin.sym} -600 -510 0 0 {name=p4 lab=ib}
 C {iopin.sym} -600 -480 0 0 {name=p5 lab=vbat}
 C {iopin.sym} -600 -450 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=MB
-l=8u
-w=8u
-ng=2
+l=2u
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -26,11 +26,11 @@ N -380 330 -380 350 {lab=vss}
 C {lab_pin.sym} -380 350 0 1 {name=l12 sig_type=std_logic lab=vss}
 N -380 300 -360 300 {lab=vss}
 C {lab_pin.sym} -360 300 0 1 {name=l14 sig_type=std_logic lab=vss}
-T {bias diode, 1 uA unit} -330 245 0 0 0.25 0.25 {}
+T {bias diode, 1 uA unit, small gate area so 1 uA charges it fast} -330 245 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MT
-l=8u
-w=8u
-ng=2
+l=2u
+w=2u
+ng=1
 m=5
 model=sg13_lv_nmos
 spiceprefix=X
@@ -130,9 +130,9 @@ N 620 0 640 0 {lab=vbat}
 C {lab_pin.sym} 640 0 0 1 {name=l74 sig_type=std_logic lab=vbat}
 T {second stage, 20 uA} 670 -55 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M6
-l=8u
-w=8u
-ng=2
+l=2u
+w=2u
+ng=1
 m=16
 model=sg13_lv_nmos
 spiceprefix=X
