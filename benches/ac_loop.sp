@@ -14,11 +14,12 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 * SWITCHING HALF-LOOPS
 * They run at the bench's own corner and code so that the triangle, the ripple at each comparator
 * and the switch resistance can be measured for the averaged elements below.
-vsbat sbat 0 {vdd}
+* Their battery ramps up in the transient and stays off in the DC and AC analyses of the averaged loop.
+vsbat sbat 0 dc 0 pwl(0 0 1u {vdd})
 vslog slog 0 {vlogic}
 rsvcm1 sbat svcm 100k
 rsvcm2 svcm 0 100k
-csvcm svcm 0 100p
+csvcm svcm 0 10p
 
 * Modulator pulses: reset to 1.0 us, count resumes at 64 counting up, inputs centred on the top turning points
 vsrst srst_src 0 pulse(0 {vlogic} 1u 1n 1n 1 2)
@@ -42,10 +43,10 @@ lsrec srec_l soutn 100u
 
 * AVERAGED LOOP
 * Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure.
-vabat abat 0 dc {vdd} ac 0
+vabat abat 0 dc {vdd} ac 0 pwl(0 0 1u {vdd})
 ravcm1 abat avcm 100k
 ravcm2 avcm 0 100k
-cavcm avcm 0 100p
+cavcm avcm 0 10p
 xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
 
 * Input averages behind the buffer's output resistance

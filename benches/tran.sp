@@ -14,7 +14,7 @@ vmeas pvdd vbat 0
 * Mid-rail from the battery, outside the measured supply
 rvcm1 pvdd vcm 100k
 rvcm2 vcm 0 100k
-cvcm vcm 0 100p
+cvcm vcm 0 10p
 
 * LOGIC RAIL AND BENCH BIAS
 vlogic vlogic_src 0 {vlogic}
@@ -28,11 +28,12 @@ vclk clk_a 0 pulse(0 {vlogic} 0 0.2n 0.2n 3.8n 8n)
 vrst rst_a 0 pulse(0 {vlogic} 0.996u 0.2n 0.2n 1 2)
 vstep s3_a 0 pulse(0 {vlogic} 6u 0.2n 0.2n 1 2)
 
-aadc [clk_a rst_a 0 0 0 s3_a 0 0 0] [clk_d rst_d s0_d s1_d s2_d s3_d s4_d s5_d s6_d] logic_in
+* d_cosim takes each vector most significant bit first: {rst_n, sample[6:0], clk} and {frame, dir, pwm_n, pwm_p}
+aadc [rst_a 0 0 0 s3_a 0 0 0 clk_a] [rst_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d clk_d] logic_in
 .model logic_in adc_bridge(in_low={0.4*vlogic} in_high={0.6*vlogic})
 
-adut [clk_d rst_d s0_d s1_d s2_d s3_d s4_d s5_d s6_d] [pp_d pn_d dir_d frame_d] modulator
-.model modulator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pwm_mod_cosim"]
+adut [rst_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d clk_d] [frame_d dir_d pn_d pp_d] modulator
+.model modulator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pwm_mod_cosim.vvp"]
 
 adac [pp_d pn_d dir_d] [pp_a pn_a dir_a] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vlogic} t_rise=0.5n t_fall=0.5n)
