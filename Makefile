@@ -11,6 +11,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists tran sim unit test clean
 
 all: netlists rtl cosim

@@ -83,23 +83,29 @@ larec arec_l aoutn 100u
 set num_threads=1
 
 * SWITCHING RUN
-* Six frames after the first bottom turning point; the last one is measured.
-tran 1n 14.824u 0 5n
-let tf0 = 12.776e-6
-let tf1 = 14.824e-6
-let tfh = 13.800e-6
+* Four frames after the first bottom turning point; the last one is measured.
+tran 1n 10.728u 0 5n
+let tf0 = 8.680e-6
+let tf1 = 10.728e-6
+let tfh = 9.704e-6
 let dt = 50e-9
 
-meas tran trimax max v(stri) from=12.776u to=14.824u
-meas tran trimin min v(stri) from=12.776u to=14.824u
+meas tran trimax max v(stri) from=8.680u to=10.728u
+meas tran trimin min v(stri) from=8.680u to=10.728u
 let vtri = trimax - trimin
 let vmid = (trimax + trimin)/2
 
-* Ripple factor of one leg: slopes of tri and v2 over 50 ns ahead of each crossing
-meas tran tpr when v(stri)=v(xsp.v2) rise=1 td=12.776u
-meas tran tpf when v(stri)=v(xsp.v2) fall=1 td=12.776u
-meas tran tnr when v(stri)=v(xsn.v2) rise=1 td=12.776u
-meas tran tnf when v(stri)=v(xsn.v2) fall=1 td=12.776u
+* Ripple factor of one leg: slopes of tri and v2 over 50 ns ahead of each crossing. Each leg is high
+* at the bottom turning point, so its first crossing after 8.680 us turns it off. The turn-on is looked
+* for 300 ns later, past any re-crossing while the bridge switches.
+let diff_p = v(stri) - v(xsp.v2)
+let diff_n = v(stri) - v(xsn.v2)
+meas tran tpf when diff_p=0 fall=1 td=8.680u
+meas tran tnf when diff_n=0 fall=1 td=8.680u
+let tpr_from = tpf + 300e-9
+let tnr_from = tnf + 300e-9
+meas tran tpr when diff_p=0 rise=1 td=$&tpr_from
+meas tran tnr when diff_n=0 rise=1 td=$&tnr_from
 let tpr0 = tpr - dt
 let tpf0 = tpf - dt
 let tnr0 = tnr - dt
@@ -130,13 +136,13 @@ let vtri_eff_p = vtri/((1/factor_pr + 1/factor_pf)/2)
 let vtri_eff_n = vtri/((1/factor_nr + 1/factor_nf)/2)
 
 * Switch resistance at the middle of each phase, from the receiver current
-meas tran ires_hi find i(vsrec) at=12.776u
-meas tran vp_hi find v(soutp) at=12.776u
-meas tran vn_hi find v(soutn) at=12.776u
-meas tran vbat_hi find v(sbat) at=12.776u
-meas tran ires_lo find i(vsrec) at=13.800u
-meas tran vp_lo find v(soutp) at=13.800u
-meas tran vn_lo find v(soutn) at=13.800u
+meas tran ires_hi find i(vsrec) at=8.680u
+meas tran vp_hi find v(soutp) at=8.680u
+meas tran vn_hi find v(soutn) at=8.680u
+meas tran vbat_hi find v(sbat) at=8.680u
+meas tran ires_lo find i(vsrec) at=9.704u
+meas tran vp_lo find v(soutp) at=9.704u
+meas tran vn_lo find v(soutn) at=9.704u
 let ron_pp = abs(vbat_hi - vp_hi)/abs(ires_hi)
 let ron_np = abs(vn_hi - vbat_hi)/abs(ires_hi)
 let ron_pn = abs(vp_lo)/abs(ires_lo)

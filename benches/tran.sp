@@ -23,13 +23,17 @@ clogic vlog 0 10n
 iref vbat iref 1u
 
 * MODULATOR
-* The clock rises every 8 ns from 0, so reset is released 4 ns before the edge at 1.000 us.
-vclk clk_a 0 pulse(0 {vlogic} 0 0.2n 0.2n 3.8n 8n)
+* The clock feeds only the modulator, so it is made digital to spare the analog solver 5000 edges.
+* It rises every 8 ns, and reset is released 4 ns before the edge at 1.000 us.
+vclk_rate clk_rate 0 0
+aclk clk_rate clk_d clock_125m
+.model clock_125m d_osc(cntl_array=[0 1] freq_array=[125e6 125e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-12 fall_delay=1e-12)
 vrst rst_a 0 pulse(0 {vlogic} 0.996u 0.2n 0.2n 1 2)
 vstep s3_a 0 pulse(0 {vlogic} 6u 0.2n 0.2n 1 2)
 
 * d_cosim takes each vector most significant bit first: {rst_n, sample[6:0], clk} and {frame, dir, pwm_n, pwm_p}
-aadc [rst_a 0 0 0 s3_a 0 0 0 clk_a] [rst_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d clk_d] logic_in
+aadc [rst_a 0 0 0 s3_a 0 0 0] [rst_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d] logic_in
 .model logic_in adc_bridge(in_low={0.4*vlogic} in_high={0.6*vlogic})
 
 adut [rst_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d clk_d] [frame_d dir_d pn_d pp_d] modulator

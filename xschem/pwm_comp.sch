@@ -683,3 +683,56 @@ N 580 2150 580 2130 {lab=gp}
 N 580 2210 580 2230 {lab=vss}
 N 840 2150 840 2130 {lab=gn}
 N 840 2210 840 2230 {lab=vss}
+T {HYSTERESIS} 0 2500 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 2600 0 0 {name=MHP1
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 2630 0 1 {name=l_MHP1_d sig_type=std_logic lab=hp}
+C {lab_pin.sym} 40 2600 0 0 {name=l_MHP1_g sig_type=std_logic lab=d1}
+C {lab_pin.sym} 80 2570 0 1 {name=l_MHP1_s sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 80 2600 0 1 {name=l_MHP1_b sig_type=std_logic lab=vbat}
+T {hysteresis source, 2 uA from the load mirror} 110 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 2760 0 0 {name=MHP2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 2790 0 1 {name=l_MHP2_d sig_type=std_logic lab=o1}
+C {lab_pin.sym} 40 2760 0 0 {name=l_MHP2_g sig_type=std_logic lab=o2}
+C {lab_pin.sym} 80 2730 0 1 {name=l_MHP2_s sig_type=std_logic lab=hp}
+C {lab_pin.sym} 80 2760 0 1 {name=l_MHP2_b sig_type=std_logic lab=vbat}
+T {on while the output is high} 110 2780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2600 0 0 {name=MHN2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 2570 0 1 {name=l_MHN2_d sig_type=std_logic lab=o1}
+C {lab_pin.sym} 300 2600 0 0 {name=l_MHN2_g sig_type=std_logic lab=o2}
+C {lab_pin.sym} 340 2630 0 1 {name=l_MHN2_s sig_type=std_logic lab=hn}
+C {lab_pin.sym} 340 2600 0 1 {name=l_MHN2_b sig_type=std_logic lab=vss}
+T {on while the output is low} 370 2620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2760 0 0 {name=MHN1
+l=1u
+w=1u
+ng=1
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 2730 0 1 {name=l_MHN1_d sig_type=std_logic lab=hn}
+C {lab_pin.sym} 300 2760 0 0 {name=l_MHN1_g sig_type=std_logic lab=ib}
+C {lab_pin.sym} 340 2790 0 1 {name=l_MHN1_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 2760 0 1 {name=l_MHN1_b sig_type=std_logic lab=vss}
+T {hysteresis sink, 2 uA} 370 2780 0 0 0.2 0.2 {}
