@@ -37,7 +37,7 @@ aadc [rst_a 0 0 0 s3_a 0 0 0] [rst_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d] logic_i
 .model logic_in adc_bridge(in_low={0.4*vlogic} in_high={0.6*vlogic})
 
 adut [rst_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d clk_d] [frame_d dir_d pn_d pp_d] modulator
-.model modulator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pwm_mod_cosim.vvp"]
+.model modulator d_cosim simulation="$ROOT/build/cosim/pwm_mod_cosim.so"
 
 adac [pp_d pn_d dir_d] [pp_a pn_a dir_a] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vlogic} t_rise=0.5n t_fall=0.5n)
@@ -49,11 +49,13 @@ xbdir dir dir_a vlog 0 sg13g2_buf_2
 xbrst rst_n rst_a vlog 0 sg13g2_buf_2
 
 * DRIVER AND RECEIVER
-xdrv pwm_p pwm_n dir rst_n vlog vcm iref 0 outp outn vbat pvdd 0 0 driver
+* The carrier's reference divider is the driver's only load on the logic rail, and counts as analog power
+vmeas_logic vlog vlog_driver 0
+xdrv pwm_p pwm_n dir rst_n vlog_driver vcm iref 0 outp outn vbat pvdd 0 0 driver
 rrec outp rec_l 32
 lrec rec_l outn 100u
 
-.save v(outp) v(outn) v(pvdd) v(vbat) i(vmeas)
+.save v(outp) v(outn) v(pvdd) v(vbat) i(vmeas) v(vlog_driver) i(vmeas_logic)
 .save v(xdrv.xhp.xleg.pgate) v(xdrv.xhp.xleg.ngate) v(xdrv.xhn.xleg.pgate) v(xdrv.xhn.xleg.ngate)
 .save v(xdrv.xhp.v1) v(xdrv.xhn.v1)
 
@@ -62,7 +64,7 @@ set num_threads=1
 tran 0.5n 20u 0 2n
 
 * Analog supply power over the two idle frames before the step
-let analog_power = v(vbat)*i(vmeas)
+let analog_power = v(vbat)*i(vmeas) + v(vlog_driver)*i(vmeas_logic)
 meas tran power avg analog_power from=2.536u to=6.632u
 let power_uw = power*1e6
 echo "power_uw = $&power_uw"

@@ -11,9 +11,15 @@ build/rtl/%.vvp: tb/%.sv $(RTL_SOURCES)
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ $(RTL_SOURCES) $<
 
-# d_cosim loads this image through the ivlng shim
-cosim: build/cosim/pwm_mod_cosim.vvp
+# d_cosim loads the Verilator image. The Icarus shim cannot step back when ngspice rejects a time
+# step and reports each such step as an error, while this logic has no delays for Verilator to track.
+cosim: build/cosim/pwm_mod_cosim.so
 
-build/cosim/pwm_mod_cosim.vvp: rtl/pwm_mod_cosim.sv $(RTL_SOURCES)
-	@mkdir -p build/cosim
-	$(IVERILOG) -o $@ $(RTL_SOURCES) rtl/pwm_mod_cosim.sv
+# vlnggen names its output after the first source ending in .v and works in the current folder
+build/cosim/pwm_mod_cosim.so: rtl/pwm_mod_cosim.sv $(RTL_SOURCES)
+	@rm -rf build/cosim/verilator && mkdir -p build/cosim/verilator
+	cp rtl/pwm_mod_cosim.sv build/cosim/verilator/pwm_mod_cosim.v
+	cp rtl/pwm_mod.sv build/cosim/verilator/pwm_mod.v
+	cd build/cosim/verilator && ngspice vlnggen pwm_mod_cosim.v pwm_mod.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	@test -f build/cosim/verilator/pwm_mod_cosim.so || (cat build/cosim/verilator/vlnggen.log; exit 1)
+	cp build/cosim/verilator/pwm_mod_cosim.so $@
