@@ -17,8 +17,8 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 * Their battery ramps up in the transient and stays off in the DC and AC analyses of the averaged loop.
 vsbat sbat 0 dc 0 pwl(0 0 1u {vdd})
 vslog slog 0 {vlogic}
-rsvcm1 sbat svcm 100k
-rsvcm2 svcm 0 100k
+rsvcm1 sbat svcm 20k
+rsvcm2 svcm 0 20k
 csvcm svcm 0 10p
 
 * Modulator pulses: reset to 1.0 us, count resumes at 64 counting up, inputs centred on the top turning points
@@ -44,8 +44,8 @@ lsrec srec_l soutn 100u
 * AVERAGED LOOP
 * Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure.
 vabat abat 0 dc {vdd} ac 0 pwl(0 0 1u {vdd})
-ravcm1 abat avcm 100k
-ravcm2 avcm 0 100k
+ravcm1 abat avcm 20k
+ravcm2 avcm 0 20k
 cavcm avcm 0 10p
 xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
 

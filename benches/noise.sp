@@ -10,8 +10,8 @@ noise: differential output noise of the loop at idle code, 20 Hz to 20 kHz, esti
 
 * SUPPLIES
 vabat abat 0 {vdd}
-ravcm1 abat avcm 100k
-ravcm2 avcm 0 100k
+ravcm1 abat avcm 20k
+ravcm2 avcm 0 20k
 cavcm avcm 0 10p
 xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
 

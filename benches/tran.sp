@@ -12,8 +12,8 @@ cbattery pvdd 0 100n
 vmeas pvdd vbat 0
 
 * Mid-rail from the battery, outside the measured supply
-rvcm1 pvdd vcm 100k
-rvcm2 vcm 0 100k
+rvcm1 pvdd vcm 20k
+rvcm2 vcm 0 20k
 cvcm vcm 0 10p
 
 * LOGIC RAIL AND BENCH BIAS

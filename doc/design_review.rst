@@ -116,6 +116,7 @@ network. It is recorded with its failing run and has not been through an indepen
        switching run of ``ac_loop`` at typ, ``vcm`` was 0.056 V when reset was released at 1.0 us,
        the input pairs were off, and the loop had not settled after 14 us.
      - serious
-     - 2 x 100 kohm with 10 pF (0.5 us). ``vcm`` tracks the battery above 30 kHz either way, so
-       rejection is unchanged.
-     - Row start of ``tran`` and the switching run of ``ac_loop``.
+     - 2 x 20 kohm with 10 pF, about 0.25 us with the gate capacitance of the four input pairs.
+       ``vcm`` tracks the battery well above 10 kHz either way, so rejection is unchanged.
+     - Rows start and limit_cycles of ``tran`` at every corner, and the switching run of
+       ``ac_loop``.
