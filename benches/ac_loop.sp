@@ -4,7 +4,7 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 
 .param frame=2.048u
 .param dinp=0.75
-.param vtri0={vlogic/2*1.024u/(150k*13.7p)}
+.param vtri0={vlogic/2*1.024u/(150k*19.18p)}
 .param vtc={vlogic/2}
 .param vtrip={vtri0}
 .param vtrin={vtri0}

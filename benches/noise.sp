@@ -5,7 +5,7 @@ noise: differential output noise of the loop at idle code, 20 Hz to 20 kHz, esti
 * Loop gain in the audio band is above 30 dB, so the nominal triangle serves here in place of the
 * measured one.
 
-.param vtri0={vlogic/2*1.024u/(150k*13.7p)}
+.param vtri0={vlogic/2*1.024u/(150k*19.18p)}
 .param vtc={vlogic/2}
 
 * SUPPLIES

@@ -8,6 +8,7 @@ Vbat vbat 0 {vdd}
 Vlogic vlogic 0 {vlogic}
 
 * INTEGRATOR 1 WITH INTEG2 AS ITS LOAD
+* The passives copy those of xschem/integ1.sch and must follow it.
 Rcm1a vbat vcm1 100k
 Rcm1b vcm1 0 100k
 Ccm1 vcm1 0 100p
@@ -65,6 +66,7 @@ Clp1 lp1 0 1u
 Bpwm1 fb1 0 v = v(vcm1) - 4*(v(lp1) - v(vcm1))
 
 * INTEGRATOR 2 DRIVEN BY INTEG1
+* The passives copy those of xschem/integ2.sch and must follow it.
 Rcm2a vbat vcm2 100k
 Rcm2b vcm2 0 100k
 Ccm2 vcm2 0 100p
@@ -93,18 +95,19 @@ Clp2 lp2 0 1u
 Bpwm2 fb2 0 v = v(vcm2) - 4*(v(lp2) - v(vcm2))
 
 * CARRIER, RESET SWITCH OPEN
+* The passives copy those of xschem/carrier.sch and must follow it.
 Iib3 vbat ib3 1u
 Rib3 vbat ib3 10meg
 Vdir3 dirsrc 0 {vlogic/2}
 Rdir3 dirsrc dir3 1k
-XRTOP3_1 vlogic rtop3_1 0 rppd w=0.5u l=492u b=0 m=1
-XRTOP3_2 rtop3_1 rtop3_2 0 rppd w=0.5u l=492u b=0 m=1
-XRTOP3_3 rtop3_2 rtop3_3 0 rppd w=0.5u l=492u b=0 m=1
-XRTOP3_4 rtop3_3 mid3 0 rppd w=0.5u l=492u b=0 m=1
-XRBOT3_1 mid3 rbot3_1 0 rppd w=0.5u l=492u b=0 m=1
-XRBOT3_2 rbot3_1 rbot3_2 0 rppd w=0.5u l=492u b=0 m=1
-XRBOT3_3 rbot3_2 rbot3_3 0 rppd w=0.5u l=492u b=0 m=1
-XRBOT3_4 rbot3_3 0 0 rppd w=0.5u l=492u b=0 m=1
+XRTOP3_1 vlogic rtop3_1 0 rppd w=1u l=145.2u b=0 m=1
+XRTOP3_2 rtop3_1 rtop3_2 0 rppd w=1u l=145.2u b=0 m=1
+XRTOP3_3 rtop3_2 rtop3_3 0 rppd w=1u l=145.2u b=0 m=1
+XRTOP3_4 rtop3_3 mid3 0 rppd w=1u l=145.2u b=0 m=1
+XRBOT3_1 mid3 rbot3_1 0 rppd w=1u l=145.2u b=0 m=1
+XRBOT3_2 rbot3_1 rbot3_2 0 rppd w=1u l=145.2u b=0 m=1
+XRBOT3_3 rbot3_2 rbot3_3 0 rppd w=1u l=145.2u b=0 m=1
+XRBOT3_4 rbot3_3 0 0 rppd w=1u l=145.2u b=0 m=1
 XRTRI3_1 dir3 rtri3_1 0 rppd w=1u l=58.11u b=0 m=1
 XRTRI3_2 rtri3_1 rtri3_2 0 rppd w=1u l=58.11u b=0 m=1
 XRTRI3_3 rtri3_2 rtri3_3 0 rppd w=1u l=58.11u b=0 m=1
@@ -121,7 +124,7 @@ XRDC3_3 rdc3_2 rdc3_3 0 rppd w=0.5u l=492u b=0 m=1
 XRDC3_4 rdc3_3 rdc3_4 0 rppd w=0.5u l=492u b=0 m=1
 XRDC3_5 rdc3_4 rdc3_5 0 rppd w=0.5u l=492u b=0 m=1
 XRDC3_6 rdc3_5 y3 0 rppd w=0.5u l=492u b=0 m=1
-XCTRI3 sum3 y3 cap_cmim w=30.17u l=30.17u m=10
+XCTRI3 sum3 y3 cap_cmim w=30.17u l=30.17u m=14
 XMRN3 sum3 rst3 y3 0 sg13_lv_nmos w=10u l=0.13u ng=4 m=1
 XMRP3 y3 vlogic sum3 vbat sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 XMIN3 rst3 vlogic 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1

@@ -343,13 +343,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CTRI
 model=cap_cmim
 w=30.17u
 l=30.17u
-m=10
+m=14
 spiceprefix=X}
 N 0 670 0 650 {lab=sum}
 C {lab_pin.sym} 0 650 0 1 {name=l145 sig_type=std_logic lab=sum}
 N 0 730 0 750 {lab=tri}
 C {lab_pin.sym} 0 750 0 1 {name=l147 sig_type=std_logic lab=tri}
-T {Ctri, 10 x 1.37p} 70 645 0 0 0.25 0.25 {}
+T {Ctri, 14 x 1.37p, triangle sets the PWM gain} 70 645 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MRN
 l=0.13u
 w=10u
