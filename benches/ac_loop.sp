@@ -155,9 +155,11 @@ let duty_n_sw = 1 - (tnr - tnf)/(tf1 - tf0)
 let ron_leg_p = (ron_pp + ron_pn)/2
 let ron_leg_n = (ron_np + ron_nn)/2
 let vtri_mv = 1000*vtri
+let tri_centre_mv = 1000*vmid
 let vtri_eff_p_mv = 1000*vtri_eff_p
 let vtri_eff_n_mv = 1000*vtri_eff_n
 echo "vtri_mv = $&vtri_mv"
+echo "tri_centre_mv = $&tri_centre_mv"
 echo "vtri_eff_p_mv = $&vtri_eff_p_mv"
 echo "vtri_eff_n_mv = $&vtri_eff_n_mv"
 echo "duty_p_switching = $&duty_p_sw"

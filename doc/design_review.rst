@@ -58,8 +58,8 @@ network. It is recorded with its failing run and has not been through an indepen
      - serious
      - Reset holds the count at 64 counting up and a switch across Ctri holds ``tri`` at its centre
        while ``rst_n`` is low.
-     - ``carrier_reset`` releases, asserts and releases reset and prints ``centre_error_mv``. Row
-       start of ``tran``. Row rtl_reset.
+     - ``carrier_reset`` releases, asserts and releases reset and prints ``centre_error_mv``, held
+       by the project row carrier_centre (at most 10 mV). Row start of ``tran``. Row rtl_reset.
    * - 6
      - With ``vcm`` at half the logic rail the legs sat at Dp = 0.40 and Dn = 0.75 at slow, so the
        differential supply term was a small difference of two large leg terms.
@@ -82,8 +82,8 @@ network. It is recorded with its failing run and has not been through an indepen
      - The carrier multiplies its OTA offset by 1 + Rdc/Rtri = 11, so 5 mV moves ``tri`` by 55 mV.
      - minor
      - Included in the swing budget of 0.25 to 0.85 V.
-     - ``ac_loop`` prints ``vtri_mv`` and the triangle centre it measured. Rows of ``tran`` at the
-       slow corners.
+     - ``ac_loop`` prints ``vtri_mv`` and ``tri_centre_mv``, the triangle it measured. The rows of
+       ``tran`` at the slow corners, where the headroom is least.
    * - 10
      - 2VDD/Vtri and 2D - 1 hold only for complementary legs.
      - minor

@@ -15,9 +15,41 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-Figures from the `signoff run` of this tree (build/signoff/fosdriveloop/spec/values.csv). Every figure below comes from the schematic netlists with estimated wire loads. No layout is extracted yet, and the loop model is not built yet.
+Figures from one `signoff run signoff/fosdriveloop.toml` of this tree (it leaves them in `build/signoff/fosdriveloop/spec/values.csv`). Every figure comes from the schematic netlists with estimated wire loads. No layout is extracted yet, so the supply rejection row, which the specification judges on the extracted loop filter, is met on the schematic only. The loop model is not built yet.
 
-RESULTS_TABLE
+| row | limit | typ | slow_cold | slow_hot | fast_cold | bench |
+|---|---|---|---|---|---|---|
+| supply rejection, 10 kHz, 75% code | >= 38 dB | 44.2 | 39.2 | 39.5 | 48.2 | `ac_loop` |
+| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.41 | -4.40 | -4.39 | -4.43 | `ac_loop` |
+| loop phase margin | >= 45 deg | 55.5 | 55.7 | 56.2 | 53.6 | `ac_loop` |
+| full-scale duty margin | >= 5 % | 18.6 | 9.6 | 9.6 | 19.1 | `ac_loop` |
+| output offset, 10 mismatch samples | reported | -1.14 to +1.29 mV (3 sigma about the mean: -2.2 to +2.6 mV) | | | | `ac_loop` |
+| output noise, 20 Hz to 20 kHz, estimate from .noise | <= 25 uVrms | 15.8 | 16.2 | 18.5 | 13.8 | `noise` |
+| OTA phase margin in integ1 / integ2 / carrier | >= 60 deg | 76.2 / 77.6 / 80.1 | 80.5 / 82.2 / 85.5 | 78.2 / 79.5 / 82.2 | 73.6 / 75.0 / 77.0 | `ota_pm` |
+| bias start-up, 1 us and 1 ms ramps | <= 2 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | `bias_start` |
+| analog power at idle | <= 250 uW | 219.1 | | | | `tran` |
+| start-up | <= 6 us | 1.51 | 1.51 | 1.51 | 1.51 | `tran` |
+| edges beyond two a frame and leg | 0 | 0 | 0 | 0 | 0 | `tran` |
+| least dead time, whole circuit | >= 1 ns | 3.44 | 4.05 | 4.83 | 2.61 | `tran` |
+| step over ideal step | 0.9 to 1.1 | 1.006 | 1.003 | 0.994 | 0.989 | `tran` |
+| step settling within 5% | <= 12 us | 7.86 | 7.77 | 7.89 | 6.69 | `tran` (judged at typ) |
+| least dead time, 8 mismatch samples | >= 1 ns | 3.37 | | | 2.57 | `dead_time` |
+| triangle centre after reset release | <= 10 mV | 3.3 | 3.3 | 4.1 | 2.5 | `carrier_reset` |
+| modulator bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | `rtl` |
+| THD, model; model against transistors | <= -60 dB; <= 2 dB | not built | | | | `model` |
+| routed modulator: violations, setup and hold slack | 0; >= 0 ns | not built | | | | `flow` |
+
+The bias start-up figure is the time from the battery at 90% to the bias current at 90% of its final value. The current gets there before the battery does at every corner, so the bench prints 0 (it prints the absolute time as `ib90_us`, 0.6 to 0.8 us after a 1 us ramp).
+
+Figures of `ac_loop` that set its averaged elements, from the same run:
+
+| figure | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| triangle, peak to peak (mV) | 256 | 230 | 226 | 293 |
+| effective triangle of leg P / leg N (mV) | 360 / 360 | 322 / 276 | 315 / 291 | 446 / 439 |
+| crossover of leg P / leg N (kHz) | 99 / 100 | 84 / 95 | 84 / 90 | 113 / 114 |
+| duty of leg P / leg N, element against switching run | 0.345 / 0.658 against 0.357 / 0.663 | 0.277 / 0.638 against 0.275 / 0.632 | 0.277 / 0.640 against 0.279 / 0.635 | 0.408 / 0.676 against 0.422 / 0.674 |
+| leg switch resistance (ohm) | 0.71 | 0.86 | 0.94 | 0.55 |
 
 The open-loop bridge at the same 75% code rejects battery ripple by 6.0 dB only (`ac_loop` prints `open_loop_psrr_db`, from Dp - Dn).
 
@@ -37,7 +69,7 @@ Two commands, from the project root:
 The project needs:
 
 - `signoff`, the sign-off command of this machine. It runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
-- ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator 5, Icarus Verilog 12 or later, and xschem.
+- ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator 5, Icarus Verilog and xschem.
 - The IHP SG13G2 open PDK under `PDK_ROOT`.
 - Python 3 with pytest (`.ci/run` installs pytest).
 
@@ -59,6 +91,18 @@ The project needs:
 - `ac_loop` runs both half-loops as transistors, switching at the 75% code, for four frames after reset release. From the last frame it measures the triangle, the slopes of the triangle and of each integ2 output ahead of each comparator crossing (the ripple factor), and the switch resistance. These set one averaged element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`) around transistor integrators, which then give the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset.
 - `noise` is `.noise` of the same averaged loop at idle code. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. The rppd model was checked to give the thermal noise of its resistance (15.77 nV/rtHz for 15 kohm at 27 C).
 - `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `scripts/tran_measure.py` reads its waveform.
+
+## Departures from the plan
+
+The first switching runs moved a few values away from the plan. Each has a note in `doc/failures/`.
+
+| item | plan | now | reason |
+|---|---|---|---|
+| bench mid-rail `vcm` | 2 x 100 kohm, 100 pF | 2 x 20 kohm, 10 pF | the 5 us time constant left the input pairs off at reset release |
+| Ctri | 13.7 pF | 19.2 pF (14 units) | supply rejection was 37.9 dB at slow_hot, because the ripple factor costs 2.5 to 3 dB there |
+| carrier reference divider | high-ohmic | 4 x 37.5 kohm a side | the input pair's gate capacitance dragged the reference during the battery ramp |
+| PWM comparator | no hysteresis | about 17 mV each way | the bridge edge kicks integ2's output back across the triangle |
+| modulator in `tran` | d_cosim through Icarus | d_cosim through Verilator (`vlnggen`) | the Icarus shim reports an error whenever ngspice rejects a time step |
 
 ## Status
 
