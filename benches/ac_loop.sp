@@ -21,11 +21,12 @@ rsvcm1 sbat svcm 20k
 rsvcm2 svcm 0 20k
 csvcm svcm 0 10p
 
-* Modulator pulses: reset to 1.0 us, count resumes at 64 counting up, inputs centred on the top turning points
+* Modulator pulses: reset to 1.0 us, count resumes at 64 counting up, so the top turning points
+* (dir falling) are at 1.512 us and every frame after, and the input pulses are centred on them.
 vsrst srst_src 0 pulse(0 {vlogic} 1u 1n 1n 1 2)
 vsdir sdir_src 0 pulse({vlogic} 0 1.512u 1n 1n {frame/2-1n} {frame})
-vspp spp_src 0 pulse(0 {vlogic} {1.512u+frame/2-dinp*frame/2} 1n 1n {dinp*frame-1n} {frame})
-vspn spn_src 0 pulse(0 {vlogic} {1.512u+frame/2-(1-dinp)*frame/2} 1n 1n {(1-dinp)*frame-1n} {frame})
+vspp spp_src 0 pulse(0 {vlogic} {1.512u-dinp*frame/2} 1n 1n {dinp*frame-1n} {frame})
+vspn spn_src 0 pulse(0 {vlogic} {1.512u-(1-dinp)*frame/2} 1n 1n {(1-dinp)*frame-1n} {frame})
 xsbrst srst srst_src slog 0 sg13g2_buf_2
 xsbdir sdir sdir_src slog 0 sg13g2_buf_2
 xsbpp spp spp_src slog 0 sg13g2_buf_2
@@ -83,25 +84,25 @@ larec arec_l aoutn 100u
 set num_threads=1
 
 * SWITCHING RUN
-* Four frames after the first bottom turning point; the last one is measured.
-tran 1n 10.728u 0 5n
-let tf0 = 8.680e-6
-let tf1 = 10.728e-6
-let tfh = 9.704e-6
+* Five frames after the first bottom turning point; the last one is measured.
+tran 1n 12.776u 0 5n
+let tf0 = 10.728e-6
+let tf1 = 12.776e-6
+let tfh = 11.752e-6
 let dt = 50e-9
 
-meas tran trimax max v(stri) from=8.680u to=10.728u
-meas tran trimin min v(stri) from=8.680u to=10.728u
+meas tran trimax max v(stri) from=10.728u to=12.776u
+meas tran trimin min v(stri) from=10.728u to=12.776u
 let vtri = trimax - trimin
 let vmid = (trimax + trimin)/2
 
 * Ripple factor of one leg: slopes of tri and v2 over 50 ns ahead of each crossing. Each leg is high
-* at the bottom turning point, so its first crossing after 8.680 us turns it off. The turn-on is looked
+* at the bottom turning point, so its first crossing after 10.728 us turns it off. The turn-on is looked
 * for 300 ns later, past any re-crossing while the bridge switches.
 let diff_p = v(stri) - v(xsp.v2)
 let diff_n = v(stri) - v(xsn.v2)
-meas tran tpf when diff_p=0 fall=1 td=8.680u
-meas tran tnf when diff_n=0 fall=1 td=8.680u
+meas tran tpf when diff_p=0 fall=1 td=10.728u
+meas tran tnf when diff_n=0 fall=1 td=10.728u
 let tpr_from = tpf + 300e-9
 let tnr_from = tnf + 300e-9
 meas tran tpr when diff_p=0 rise=1 td=$&tpr_from
@@ -136,13 +137,13 @@ let vtri_eff_p = vtri/((1/factor_pr + 1/factor_pf)/2)
 let vtri_eff_n = vtri/((1/factor_nr + 1/factor_nf)/2)
 
 * Switch resistance at the middle of each phase, from the receiver current
-meas tran ires_hi find i(vsrec) at=8.680u
-meas tran vp_hi find v(soutp) at=8.680u
-meas tran vn_hi find v(soutn) at=8.680u
-meas tran vbat_hi find v(sbat) at=8.680u
-meas tran ires_lo find i(vsrec) at=9.704u
-meas tran vp_lo find v(soutp) at=9.704u
-meas tran vn_lo find v(soutn) at=9.704u
+meas tran ires_hi find i(vsrec) at=10.728u
+meas tran vp_hi find v(soutp) at=10.728u
+meas tran vn_hi find v(soutn) at=10.728u
+meas tran vbat_hi find v(sbat) at=10.728u
+meas tran ires_lo find i(vsrec) at=11.752u
+meas tran vp_lo find v(soutp) at=11.752u
+meas tran vn_lo find v(soutn) at=11.752u
 let ron_pp = abs(vbat_hi - vp_hi)/abs(ires_hi)
 let ron_np = abs(vn_hi - vbat_hi)/abs(ires_hi)
 let ron_pn = abs(vp_lo)/abs(ires_lo)

@@ -1,7 +1,11 @@
-# Supply rejection at the edge of its limit at slow corners
+# Supply rejection short of its limit at slow corners
 
-With Ctri = 13.7 pF, the `signoff run` after the mid-rail change gave a supply rejection of 37.9 dB at slow_hot and 38.1 dB at slow_cold against the limit of 38 dB. The typical corner gave 42.6 dB.
+The specification asks for 38 dB of supply rejection at 10 kHz at every corner. The latest `ac_loop` runs give 44.3 dB at typ and 46.1 dB at fast_cold, but only 37.4 dB at slow_cold and 36.7 dB at slow_hot. The row stays open.
 
-`ac_loop` at slow_hot measured a triangle of 253 mV but effective triangles of 343 mV (leg P) and 322 mV (leg N). The integ2 ripple at the comparator is steep next to the triangle's slope, so the ripple factor takes 2.5 to 3 dB of PWM gain, as the plan warned.
+At slow_hot `ac_loop` measures a triangle of 226 mV and effective triangles of 400 mV (leg P) and 319 mV (leg N). At the 75% code, leg P's falling edge comes just after its input pulse has gone high again, so the input and output currents through C1 add. integ2's output then moves at about 0.7 times the triangle's slope toward it, and that edge's timing gain falls by 1.7 times. The ripple factor costs about 4.5 dB at the slow corners, where the plan allowed 2.5 dB.
 
-We raised Ctri to 19.2 pF (14 units of 1.37 pF), which lowers the triangle by 1.4 times and raises the loop gain in the audio band. In `ac_loop` the rejection became 39.4 dB at slow_hot, 39.2 dB at slow_cold and 48.2 dB at fast_cold. The loop phase margin rose to 53.6 to 56.2 degrees, because the crossover moved up toward the zero's lead. The ripple factor grows as the triangle gets flatter, so a still larger Ctri buys less.
+Attempts so far:
+- Ctri raised from 13.7 pF to 19.2 pF (14 units). The ripple term of the effective triangle does not scale with the triangle, so a smaller triangle still raises the PWM gain, by about 1.4 dB at slow_hot. It also raised the loop phase margin to 52 to 56 degrees. A larger Ctri would bring the ripple slope close to the triangle's slope, where the comparator can cross more than twice a frame.
+- The first readings after this change (39.2 and 39.5 dB) came from a bench whose input pulses sat on the bottom turning point instead of the top. With the pulses placed as the modulator places them, the readings are the ones above.
+
+Still to try: moving the zero up (a smaller Cz) to cut the ripple that reaches integ2's output, at the cost of phase margin, and a lower triangle slope limit by a faster comparator.
