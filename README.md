@@ -15,15 +15,15 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-Figures from one `signoff run signoff/fosdriveloop.toml` of this tree (it leaves them in `build/signoff/fosdriveloop/spec/values.csv`). Every figure comes from the schematic netlists with estimated wire loads. No layout is extracted yet, so the supply rejection row, which the specification judges on the extracted loop filter, is met on the schematic only. The loop model is not built yet.
+Figures from one `signoff run signoff/fosdriveloop.toml` of this tree (it leaves them in `build/signoff/fosdriveloop/spec/values.csv`). Every figure comes from the schematic netlists with estimated wire loads. No layout is extracted yet, so the supply rejection row, which the specification judges on the extracted loop filter, is judged here on the schematic. The loop model is not built yet.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| supply rejection, 10 kHz, 75% code | >= 38 dB | 44.2 | 39.2 | 39.5 | 48.2 | `ac_loop` |
-| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.41 | -4.40 | -4.39 | -4.43 | `ac_loop` |
-| loop phase margin | >= 45 deg | 55.5 | 55.7 | 56.2 | 53.6 | `ac_loop` |
+| supply rejection, 10 kHz, 75% code | >= 38 dB | 44.3 | **37.4** | **36.7** | 46.1 | `ac_loop` |
+| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.41 | -4.39 | -4.38 | -4.43 | `ac_loop` |
+| loop phase margin | >= 45 deg | 55.8 | 52.8 | 52.2 | 53.7 | `ac_loop` |
 | full-scale duty margin | >= 5 % | 18.6 | 9.6 | 9.6 | 19.1 | `ac_loop` |
-| output offset, 10 mismatch samples | reported | -1.14 to +1.29 mV (3 sigma about the mean: -2.2 to +2.6 mV) | | | | `ac_loop` |
+| output offset, 10 mismatch samples at typ | reported | -1.14 to +1.29 mV | | | | `ac_loop` |
 | output noise, 20 Hz to 20 kHz, estimate from .noise | <= 25 uVrms | 15.8 | 16.2 | 18.5 | 13.8 | `noise` |
 | OTA phase margin in integ1 / integ2 / carrier | >= 60 deg | 76.2 / 77.6 / 80.1 | 80.5 / 82.2 / 85.5 | 78.2 / 79.5 / 82.2 | 73.6 / 75.0 / 77.0 | `ota_pm` |
 | bias start-up, 1 us and 1 ms ramps | <= 2 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | `bias_start` |
@@ -39,17 +39,22 @@ Figures from one `signoff run signoff/fosdriveloop.toml` of this tree (it leaves
 | THD, model; model against transistors | <= -60 dB; <= 2 dB | not built | | | | `model` |
 | routed modulator: violations, setup and hold slack | 0; >= 0 ns | not built | | | | `flow` |
 
-The bias start-up figure is the time from the battery at 90% to the bias current at 90% of its final value. The current gets there before the battery does at every corner, so the bench prints 0 (it prints the absolute time as `ib90_us`, 0.6 to 0.8 us after a 1 us ramp).
+Figures in bold miss their limit. Supply rejection at the slow corners is open in `signoff/pending`, with the attempts so far in `doc/failures/psrr-slow-margin.md`. The stretch goal of 46 dB is met at fast_cold only.
+
+The bias start-up figure is the time from the battery at 90% to the bias current at 90% of its final value. The current gets there before the battery does at every corner, so the bench prints 0 (it prints the absolute time as `ib90_us`, 0.6 to 0.8 us after a 1 us ramp). Two of the ten offset samples printed values below 0.1 uV, which has not been looked into.
 
 Figures of `ac_loop` that set its averaged elements, from the same run:
 
 | figure | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|
 | triangle, peak to peak (mV) | 256 | 230 | 226 | 293 |
-| effective triangle of leg P / leg N (mV) | 360 / 360 | 322 / 276 | 315 / 291 | 446 / 439 |
-| crossover of leg P / leg N (kHz) | 99 / 100 | 84 / 95 | 84 / 90 | 113 / 114 |
-| duty of leg P / leg N, element against switching run | 0.345 / 0.658 against 0.357 / 0.663 | 0.277 / 0.638 against 0.275 / 0.632 | 0.277 / 0.640 against 0.279 / 0.635 | 0.408 / 0.676 against 0.422 / 0.674 |
+| triangle centre (mV) | 598 | 629 | 627 | 573 |
+| effective triangle of leg P / leg N (mV) | 354 / 345 | 383 / 305 | 400 / 319 | 443 / 193 |
+| crossover of leg P / leg N (kHz) | 101 / 103 | 73 / 88 | 70 / 83 | 113 / 230 |
+| duty of leg P / leg N, element and switching run | 0.345 / 0.658 and 0.361 / 0.661 | 0.277 / 0.638 and 0.323 / 0.662 | 0.277 / 0.640 and 0.325 / 0.635 | 0.408 / 0.676 and 0.420 / 0.672 |
 | leg switch resistance (ohm) | 0.71 | 0.86 | 0.94 | 0.55 |
+
+The switching duty is taken at the comparator's zero crossings, which the hysteresis moves, so it reads a little above the element's duty.
 
 The open-loop bridge at the same 75% code rejects battery ripple by 6.0 dB only (`ac_loop` prints `open_loop_psrr_db`, from Dp - Dn).
 
@@ -101,11 +106,11 @@ The first switching runs moved a few values away from the plan. Each has a note 
 | item | plan | now | reason |
 |---|---|---|---|
 | bench mid-rail `vcm` | 2 x 100 kohm, 100 pF | 2 x 20 kohm, 10 pF | the 5 us time constant left the input pairs off at reset release |
-| Ctri | 13.7 pF | 19.2 pF (14 units) | supply rejection was 37.9 dB at slow_hot, because the ripple factor costs 2.5 to 3 dB there |
+| Ctri | 13.7 pF | 19.2 pF (14 units) | the ripple factor costs about 4.5 dB of PWM gain at the slow corners, and a smaller triangle wins part of it back |
 | carrier reference divider | high-ohmic | 4 x 37.5 kohm a side | the input pair's gate capacitance dragged the reference during the battery ramp |
 | PWM comparator | no hysteresis | about 17 mV each way | the bridge edge kicks integ2's output back across the triangle |
 | modulator in `tran` | d_cosim through Icarus | d_cosim through Verilator (`vlnggen`) | the Icarus shim reports an error whenever ngspice rejects a time step |
 
 ## Status
 
-What is not built yet, or not met, is listed with its reason in `signoff/pending`, which CI prints. In short: the real-number loop model (rows thd and model_psrr), the modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold), the drawn integ1 with its analog configuration, and the planted faults that come with the model and the layout.
+What is not built yet, or not met, is listed with its reason in `signoff/pending`, which CI prints. In short: supply rejection at the slow corners, the real-number loop model (rows thd and model_psrr), the modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold), the drawn integ1 with its analog configuration, and the planted faults that come with the model and the layout.

@@ -8,4 +8,6 @@ Attempts so far:
 - Ctri raised from 13.7 pF to 19.2 pF (14 units). The ripple term of the effective triangle does not scale with the triangle, so a smaller triangle still raises the PWM gain, by about 1.4 dB at slow_hot. It also raised the loop phase margin to 52 to 56 degrees. A larger Ctri would bring the ripple slope close to the triangle's slope, where the comparator can cross more than twice a frame.
 - The first readings after this change (39.2 and 39.5 dB) came from a bench whose input pulses sat on the bottom turning point instead of the top. With the pulses placed as the modulator places them, the readings are the ones above.
 
+- Ctri raised further to 27.4 pF (20 units), in a trial that was not kept. `ac_loop` then read 36.5 dB at slow_cold and 29.4 dB at slow_hot, with the leg P switching run no longer settled in its five frames, and its switching transient stopped with "timestep too small" at fast_cold.
+
 Still to try: moving the zero up (a smaller Cz) to cut the ripple that reaches integ2's output, at the cost of phase margin, and a lower triangle slope limit by a faster comparator.
