@@ -86,23 +86,24 @@ set num_threads=1
 * SWITCHING RUN
 * Five frames after the first bottom turning point; the last one is measured.
 tran 1n 12.776u 0 5n
+* Last whole frame between bottom turning points, and the top turning point in its middle
 let tf0 = 10.728e-6
 let tf1 = 12.776e-6
 let tfh = 11.752e-6
 let dt = 50e-9
 
-meas tran trimax max v(stri) from=10.728u to=12.776u
-meas tran trimin min v(stri) from=10.728u to=12.776u
+meas tran trimax max v(stri) from=$&tf0 to=$&tf1
+meas tran trimin min v(stri) from=$&tf0 to=$&tf1
 let vtri = trimax - trimin
 let vmid = (trimax + trimin)/2
 
 * Ripple factor of one leg: slopes of tri and v2 over 50 ns ahead of each crossing. Each leg is high
-* at the bottom turning point, so its first crossing after 10.728 us turns it off. The turn-on is looked
+* at the bottom turning point, so its first crossing after tf0 turns it off. The turn-on is looked
 * for 300 ns later, past any re-crossing while the bridge switches.
 let diff_p = v(stri) - v(xsp.v2)
 let diff_n = v(stri) - v(xsn.v2)
-meas tran tpf when diff_p=0 fall=1 td=10.728u
-meas tran tnf when diff_n=0 fall=1 td=10.728u
+meas tran tpf when diff_p=0 fall=1 td=$&tf0
+meas tran tnf when diff_n=0 fall=1 td=$&tf0
 let tpr_from = tpf + 300e-9
 let tnr_from = tnf + 300e-9
 meas tran tpr when diff_p=0 rise=1 td=$&tpr_from
@@ -137,13 +138,13 @@ let vtri_eff_p = vtri/((1/factor_pr + 1/factor_pf)/2)
 let vtri_eff_n = vtri/((1/factor_nr + 1/factor_nf)/2)
 
 * Switch resistance at the middle of each phase, from the receiver current
-meas tran ires_hi find i(vsrec) at=10.728u
-meas tran vp_hi find v(soutp) at=10.728u
-meas tran vn_hi find v(soutn) at=10.728u
-meas tran vbat_hi find v(sbat) at=10.728u
-meas tran ires_lo find i(vsrec) at=11.752u
-meas tran vp_lo find v(soutp) at=11.752u
-meas tran vn_lo find v(soutn) at=11.752u
+meas tran ires_hi find i(vsrec) at=$&tf0
+meas tran vp_hi find v(soutp) at=$&tf0
+meas tran vn_hi find v(soutn) at=$&tf0
+meas tran vbat_hi find v(sbat) at=$&tf0
+meas tran ires_lo find i(vsrec) at=$&tfh
+meas tran vp_lo find v(soutp) at=$&tfh
+meas tran vn_lo find v(soutn) at=$&tfh
 let ron_pp = abs(vbat_hi - vp_hi)/abs(ires_hi)
 let ron_np = abs(vn_hi - vbat_hi)/abs(ires_hi)
 let ron_pn = abs(vp_lo)/abs(ires_lo)

@@ -29,9 +29,6 @@ xa2n av1n avcm av2n aib_n2 abat 0 integ2
 xacw_v2p av2p 0 cparasitic C=65f
 xacw_v2n av2n 0 cparasitic C=65f
 
-* Starting point of the loop's operating point
-.nodeset v(av1p)={vdd/2} v(av1n)={vdd/2} v(av2p)={vlogic/2} v(av2n)={vlogic/2} v(aoutp)={vdd/2} v(aoutn)={vdd/2}
-
 * AVERAGED PWM ELEMENTS
 bep aep 0 v = v(abat)*(0.5 + (vtc - v(av2p))/vtri0)
 ben aen 0 v = v(abat)*(0.5 + (vtc - v(av2n))/vtri0)
