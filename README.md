@@ -69,7 +69,7 @@ Two commands, from the project root:
 
 `make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing.
 
-`.ci/run` on a fresh clone with an empty HOME took 7 min 5 s on this machine's 8 cores (52.6 CPU-minutes), most of it in `tran` and `ac_loop`.
+`.ci/run` on a fresh clone with an empty HOME took 6 min 23 s on this machine's 8 cores (46.6 CPU-minutes), most of it in `tran` and `ac_loop`.
 
 ## Tools
 
