@@ -11,3 +11,5 @@ Attempts so far:
 - Ctri raised further to 27.4 pF (20 units), in a trial that was not kept. `ac_loop` then read 36.5 dB at slow_cold and 29.4 dB at slow_hot, with the leg P switching run no longer settled in its five frames, and its switching transient stopped with "timestep too small" at fast_cold.
 
 Still to try: moving the zero up (a smaller Cz) to cut the ripple that reaches integ2's output, at the cost of phase margin, and a lower triangle slope limit by a faster comparator.
+
+The figures here come from simulations of the schematic netlists, not from the model or an extracted layout.
