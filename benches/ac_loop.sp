@@ -34,8 +34,8 @@ xsbpn spn spn_src slog 0 sg13g2_buf_2
 
 xsbias 0 0 sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sbat 0 bias
 xscar sdir srst slog stri sib_car sbat 0 carrier
-xsp spp svcm stri soutp sib_p1 sib_p2 sib_pc sbat sbat 0 0 half_loop
-xsn spn svcm stri soutn sib_n1 sib_n2 sib_nc sbat sbat 0 0 half_loop
+xsp spp srst svcm stri soutp sib_p1 sib_p2 sib_pc sbat sbat 0 0 half_loop
+xsn spn srst svcm stri soutn sib_n1 sib_n2 sib_nc sbat sbat 0 0 half_loop
 
 * Receiver
 vsrec soutp srec 0
@@ -48,6 +48,7 @@ vabat abat 0 dc {vdd} ac 0 pwl(0 0 1u {vdd})
 ravcm1 abat avcm 20k
 ravcm2 avcm 0 20k
 cavcm avcm 0 10p
+vahi ahi 0 {vlogic}
 xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
 
 * Input averages behind the buffer's output resistance
@@ -56,10 +57,10 @@ vainn ainn_src 0 dc {vlogic*(1-dinp)} ac 0
 rainp ainp_src ainp 300
 rainn ainn_src ainn 300
 
-xa1p ainp aoutp avcm av1p aib_p1 abat 0 integ1
-xa2p av1p avcm av2p aib_p2 abat 0 integ2
-xa1n ainn aoutn avcm av1n aib_n1 abat 0 integ1
-xa2n av1n avcm av2n aib_n2 abat 0 integ2
+xa1p ainp aoutp avcm ahi av1p aib_p1 abat 0 integ1
+xa2p av1p avcm ahi av2p aib_p2 abat 0 integ2
+xa1n ainn aoutn avcm ahi av1n aib_n1 abat 0 integ1
+xa2n av1n avcm ahi av2n aib_n2 abat 0 integ2
 xacw_v2p av2p 0 cparasitic C=65f
 xacw_v2n av2n 0 cparasitic C=65f
 

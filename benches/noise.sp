@@ -13,6 +13,7 @@ vabat abat 0 {vdd}
 ravcm1 abat avcm 20k
 ravcm2 avcm 0 20k
 cavcm avcm 0 10p
+vahi ahi 0 {vlogic}
 xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
 
 * IDLE INPUT
@@ -22,10 +23,10 @@ rainp ainp_src ainp 300
 rainn ainn_src ainn 300
 
 * LOOP FILTERS
-xa1p ainp aoutp avcm av1p aib_p1 abat 0 integ1
-xa2p av1p avcm av2p aib_p2 abat 0 integ2
-xa1n ainn aoutn avcm av1n aib_n1 abat 0 integ1
-xa2n av1n avcm av2n aib_n2 abat 0 integ2
+xa1p ainp aoutp avcm ahi av1p aib_p1 abat 0 integ1
+xa2p av1p avcm ahi av2p aib_p2 abat 0 integ2
+xa1n ainn aoutn avcm ahi av1n aib_n1 abat 0 integ1
+xa2n av1n avcm ahi av2n aib_n2 abat 0 integ2
 xacw_v2p av2p 0 cparasitic C=65f
 xacw_v2n av2n 0 cparasitic C=65f
 

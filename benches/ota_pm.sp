@@ -54,7 +54,7 @@ XCP1a sum1 0 cparasitic C=20f
 XCP1b y1 0 cparasitic C=100f
 Iib1b vbat ib1b 1u
 Rib1b vbat ib1b 10meg
-Xload1 y1 vcm1 v2_1 ib1b vbat 0 integ2
+Xload1 y1 vcm1 vlogic v2_1 ib1b vbat 0 integ2
 XCL1 v2_1 0 cparasitic C=50f
 
 * The averaged PWM stage (gain -VBAT/Vtri) closes the outer loop at DC only, so every OTA finds its
@@ -73,7 +73,7 @@ Ccm2 vcm2 0 100p
 Iib2a vbat ib2a 1u
 Rib2a vbat ib2a 10meg
 Rpwm2 vcm2 in2 1k
-Xdrv2 in2 fb2 vcm2 v1_2 ib2a vbat 0 integ1
+Xdrv2 in2 fb2 vcm2 vlogic v1_2 ib2a vbat 0 integ1
 XR2_1 v1_2 r2_1 0 rppd w=0.5u l=245.9u b=0 m=1
 XR2_2 r2_1 r2_2 0 rppd w=0.5u l=245.9u b=0 m=1
 XR2_3 r2_2 r2_3 0 rppd w=0.5u l=245.9u b=0 m=1

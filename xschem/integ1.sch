@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=in}
 C {ipin.sym} -600 -570 0 0 {name=p2 lab=fb}
 C {ipin.sym} -600 -540 0 0 {name=p3 lab=vcm}
+C {ipin.sym} -700 -540 0 0 {name=p_rst lab=rst_n}
 C {opin.sym} -600 -510 0 0 {name=p4 lab=out}
 C {ipin.sym} -600 -480 0 0 {name=p5 lab=ib}
 C {iopin.sym} -600 -450 0 0 {name=p6 lab=vbat}
@@ -406,3 +407,69 @@ C {lab_pin.sym} 500 -50 0 1 {name=l190 sig_type=std_logic lab=out}
 N 500 30 500 50 {lab=vss}
 C {lab_pin.sym} 500 50 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {C1 bottom plate and wire} 570 -55 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSN
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 420 270 420 250 {lab=sum}
+C {lab_pin.sym} 420 250 0 1 {name=l_msn_0 sig_type=std_logic lab=sum}
+N 380 300 360 300 {lab=rst}
+C {lab_pin.sym} 360 300 0 0 {name=l_msn_1 sig_type=std_logic lab=rst}
+N 420 330 420 350 {lab=out}
+C {lab_pin.sym} 420 350 0 1 {name=l_msn_2 sig_type=std_logic lab=out}
+N 420 300 440 300 {lab=vss}
+C {lab_pin.sym} 440 300 0 1 {name=l_msn_3 sig_type=std_logic lab=vss}
+T {C1 reset switch, shorts the integrator while rst_n is low} 450 245 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MSP
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 620 270 620 250 {lab=sum}
+C {lab_pin.sym} 620 250 0 1 {name=l_msp_0 sig_type=std_logic lab=sum}
+N 580 300 560 300 {lab=rst_n}
+C {lab_pin.sym} 560 300 0 0 {name=l_msp_1 sig_type=std_logic lab=rst_n}
+N 620 330 620 350 {lab=out}
+C {lab_pin.sym} 620 350 0 1 {name=l_msp_2 sig_type=std_logic lab=out}
+N 620 300 640 300 {lab=vbat}
+C {lab_pin.sym} 640 300 0 1 {name=l_msp_3 sig_type=std_logic lab=vbat}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MIP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 820 270 820 250 {lab=vbat}
+C {lab_pin.sym} 820 250 0 1 {name=l_mip_0 sig_type=std_logic lab=vbat}
+N 780 300 760 300 {lab=rst_n}
+C {lab_pin.sym} 760 300 0 0 {name=l_mip_1 sig_type=std_logic lab=rst_n}
+N 820 330 820 350 {lab=rst}
+C {lab_pin.sym} 820 350 0 1 {name=l_mip_2 sig_type=std_logic lab=rst}
+N 820 300 840 300 {lab=vbat}
+C {lab_pin.sym} 840 300 0 1 {name=l_mip_3 sig_type=std_logic lab=vbat}
+T {reset inverter, minimum size} 850 245 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MIN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1020 270 1020 250 {lab=rst}
+C {lab_pin.sym} 1020 250 0 1 {name=l_min_0 sig_type=std_logic lab=rst}
+N 980 300 960 300 {lab=rst_n}
+C {lab_pin.sym} 960 300 0 0 {name=l_min_1 sig_type=std_logic lab=rst_n}
+N 1020 330 1020 350 {lab=vss}
+C {lab_pin.sym} 1020 350 0 1 {name=l_min_2 sig_type=std_logic lab=vss}
+N 1020 300 1040 300 {lab=vss}
+C {lab_pin.sym} 1040 300 0 1 {name=l_min_3 sig_type=std_logic lab=vss}

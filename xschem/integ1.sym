@@ -19,6 +19,9 @@ T {fb} -55 14 0 0 0.2 0.2 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vcm dir=in}
 L 4 -80 40 -60 40 {}
 T {vcm} -55 34 0 0 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=rst_n dir=in}
+L 4 80 40 60 40 {}
+T {rst_n} 55 34 0 1 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 L 4 80 0 60 0 {}
 T {out} 55 -6 0 1 0.2 0.2 {}
