@@ -6,16 +6,25 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 .param dinp=0.75
 .param vtri0={vlogic/2*1.024u/(150k*19.18p)}
 .param vtc={vlogic/2}
+.param dvtc=0
 .param vtrip={vtri0}
+.param dvtrip=0
 .param vtrin={vtri0}
+.param dvtrin=0
 .param ronp=1
 .param ronn=1
+.param dolp=0.5
+.param doln=0.5
 
 * SWITCHING HALF-LOOPS
 * They run at the bench's own corner and code so that the triangle, the ripple at each comparator
-* and the switch resistance can be measured for the averaged elements below.
-* Their battery ramps up in the transient and stays off in the DC and AC analyses of the averaged loop.
-vsbat sbat 0 dc 0 pwl(0 0 1u {vdd})
+* and the switch resistance can be measured for the averaged elements below. The battery steps up
+* by 50 mV at 11.9 us, after the first measured frame, so that the same run gives the elements'
+* dependence on the battery.
+* The battery stays off in the DC and AC analyses of the averaged loop.
+vsbat sbat_src 0 dc 0 pwl(0 0 1u {vdd} 11.9u {vdd} 11.95u {vdd+0.05})
+rsbat sbat_src sbat 0.5
+csbat sbat 0 100n
 vslog slog 0 {vlogic}
 rsvcm1 sbat svcm 20k
 rsvcm2 svcm 0 20k
@@ -68,9 +77,11 @@ xacw_v2n av2n 0 cparasitic C=65f
 vinjp av2pf av2p dc 0 ac 0
 vinjn av2nf av2n dc 0 ac 0
 
-* Per-leg element: VBAT * D - I * Ron
-bdp adp 0 v = 0.5 + (vtc - v(av2pf))/vtrip
-bdn adn 0 v = 0.5 + (vtc - v(av2nf))/vtrin
+* Per-leg element: VBAT * D - I * Ron, with the triangle's centre and effective height following
+* the battery as the switching run measured them. The duty is held within 0 to 1, which also keeps
+* the operating point's source stepping from driving the outputs far beyond the rails.
+bdp adp 0 v = min(max(0.5 + (vtc + dvtc*(v(abat) - vdd) - v(av2pf))/(vtrip + dvtrip*(v(abat) - vdd)), 0), 1)
+bdn adn 0 v = min(max(0.5 + (vtc + dvtc*(v(abat) - vdd) - v(av2nf))/(vtrin + dvtrin*(v(abat) - vdd)), 0), 1)
 bep aep 0 v = v(abat)*v(adp)
 ben aen 0 v = v(abat)*v(adn)
 raronp aep aoutp {ronp}
@@ -78,67 +89,135 @@ raronn aen aoutn {ronn}
 rarec aoutp arec_l 32
 larec arec_l aoutn 100u
 
+* OPEN-LOOP BRIDGE
+* The same elements with the duties fixed at the closed loop's operating point
+bop aop_src 0 v = v(abat)*dolp
+bon aon_src 0 v = v(abat)*doln
+raronpo aop_src aop {ronp}
+raronno aon_src aon {ronn}
+rareco aop areco_l 32
+lareco areco_l aon 100u
+
 .save v(stri) v(xsp.v2) v(xsn.v2) v(soutp) v(soutn) v(sbat) i(vsrec)
-.save v(av2p) v(av2pf) v(av2n) v(av2nf) v(aoutp) v(aoutn) v(adp) v(adn)
+.save v(av2p) v(av2pf) v(av2n) v(av2nf) v(aoutp) v(aoutn) v(adp) v(adn) v(aop) v(aon)
 
 .control
 set num_threads=1
 
 * SWITCHING RUN
-* Five frames after the first bottom turning point; the last one is measured.
-tran 1n 12.776u 0 5n
-* Last whole frame between bottom turning points, and the top turning point in its middle
-let tf0 = 10.728e-6
-let tf1 = 12.776e-6
-let tfh = 11.752e-6
+let frame = 2.048e-6
+let tstop = 21.992e-6
+tran 1n $&tstop 0 5n
+
+* A transient that stopped early leaves the measures below on stale values
+let tlast = time[length(time) - 1]
+if tlast < tstop - 1e-9
+  echo "ac_loop: switching run stopped at $&tlast s"
+  quit 1
+end
+
+* Frame duty of each leg between top turning points, so each frame holds one whole output pulse
+let high_p = v(soutp) gt 0.5*v(sbat)
+let high_n = v(soutn) gt 0.5*v(sbat)
 let dt = 50e-9
 
-meas tran trimax max v(stri) from=$&tf0 to=$&tf1
-meas tran trimin min v(stri) from=$&tf0 to=$&tf1
-let vtri = trimax - trimin
-let vmid = (trimax + trimin)/2
-
-* Ripple factor of one leg: slopes of tri and v2 over 50 ns ahead of each crossing. Each leg is high
-* at the bottom turning point, so its first crossing after tf0 turns it off. The turn-on is looked
-* for 300 ns later, past any re-crossing while the bridge switches.
+* MEASURED FRAMES
+* Two frames between bottom turning points, each with a top turning point in its middle: one at the
+* nominal battery and one 7 us after the 50 mV step. Each leg is high at the bottom turning point,
+* so its first crossing after the frame start turns it off; the turn-on is looked for 300 ns later,
+* past any re-crossing while the bridge switches.
+let bottoms = vector(2)
+let bottoms[0] = 8.680e-6
+let bottoms[1] = 18.920e-6
+let factors = vector(8)
+let vtris = vector(2)
+let vmids = vector(2)
+let vtri_effs_p = vector(2)
+let vtri_effs_n = vector(2)
+let settle = vector(4)
 let diff_p = v(stri) - v(xsp.v2)
 let diff_n = v(stri) - v(xsn.v2)
-meas tran tpf when diff_p=0 fall=1 td=$&tf0
-meas tran tnf when diff_n=0 fall=1 td=$&tf0
-let tpr_from = tpf + 300e-9
-let tnr_from = tnf + 300e-9
-meas tran tpr when diff_p=0 rise=1 td=$&tpr_from
-meas tran tnr when diff_n=0 rise=1 td=$&tnr_from
-let tpr0 = tpr - dt
-let tpf0 = tpf - dt
-let tnr0 = tnr - dt
-let tnf0 = tnf - dt
-meas tran tri_pr1 find v(stri) at=$&tpr
-meas tran tri_pr0 find v(stri) at=$&tpr0
-meas tran v2_pr1 find v(xsp.v2) at=$&tpr
-meas tran v2_pr0 find v(xsp.v2) at=$&tpr0
-meas tran tri_pf1 find v(stri) at=$&tpf
-meas tran tri_pf0 find v(stri) at=$&tpf0
-meas tran v2_pf1 find v(xsp.v2) at=$&tpf
-meas tran v2_pf0 find v(xsp.v2) at=$&tpf0
-meas tran tri_nr1 find v(stri) at=$&tnr
-meas tran tri_nr0 find v(stri) at=$&tnr0
-meas tran v2_nr1 find v(xsn.v2) at=$&tnr
-meas tran v2_nr0 find v(xsn.v2) at=$&tnr0
-meas tran tri_nf1 find v(stri) at=$&tnf
-meas tran tri_nf0 find v(stri) at=$&tnf0
-meas tran v2_nf1 find v(xsn.v2) at=$&tnf
-meas tran v2_nf0 find v(xsn.v2) at=$&tnf0
-let factor_pr = 1 - (v2_pr1 - v2_pr0)/(tri_pr1 - tri_pr0)
-let factor_pf = 1 - (v2_pf1 - v2_pf0)/(tri_pf1 - tri_pf0)
-let factor_nr = 1 - (v2_nr1 - v2_nr0)/(tri_nr1 - tri_nr0)
-let factor_nf = 1 - (v2_nf1 - v2_nf0)/(tri_nf1 - tri_nf0)
 
-* Each edge moves the duty by its own timing gain, so the leg's gain is the mean of 1/factor
-let vtri_eff_p = vtri/((1/factor_pr + 1/factor_pf)/2)
-let vtri_eff_n = vtri/((1/factor_nr + 1/factor_nf)/2)
+let k = 0
+while k < 2
+  let tf0 = bottoms[k]
+  let tf1 = tf0 + frame
+  let tfh = tf0 + frame/2
+  meas tran trimax max v(stri) from=$&tf0 to=$&tf1
+  meas tran trimin min v(stri) from=$&tf0 to=$&tf1
+  let vtris[k] = trimax - trimin
+  let vmids[k] = (trimax + trimin)/2
 
-* Switch resistance at the middle of each phase, from the receiver current
+  * Ripple factor of each edge: 1 minus the slope of v2 over the slope of tri, 50 ns ahead of the crossing
+  meas tran tpf when diff_p=0 fall=1 td=$&tf0
+  meas tran tnf when diff_n=0 fall=1 td=$&tf0
+  let tpr_from = tpf + 300e-9
+  let tnr_from = tnf + 300e-9
+  meas tran tpr when diff_p=0 rise=1 td=$&tpr_from
+  meas tran tnr when diff_n=0 rise=1 td=$&tnr_from
+  if tpf > tf1 or tnf > tf1 or tpr > tf1 or tnr > tf1
+    echo "ac_loop: a comparator crossing of the frame from $&tf0 s was not found inside it"
+    quit 1
+  end
+  let tpr0 = tpr - dt
+  let tpf0 = tpf - dt
+  let tnr0 = tnr - dt
+  let tnf0 = tnf - dt
+  meas tran tri_pr1 find v(stri) at=$&tpr
+  meas tran tri_pr0 find v(stri) at=$&tpr0
+  meas tran v2_pr1 find v(xsp.v2) at=$&tpr
+  meas tran v2_pr0 find v(xsp.v2) at=$&tpr0
+  meas tran tri_pf1 find v(stri) at=$&tpf
+  meas tran tri_pf0 find v(stri) at=$&tpf0
+  meas tran v2_pf1 find v(xsp.v2) at=$&tpf
+  meas tran v2_pf0 find v(xsp.v2) at=$&tpf0
+  meas tran tri_nr1 find v(stri) at=$&tnr
+  meas tran tri_nr0 find v(stri) at=$&tnr0
+  meas tran v2_nr1 find v(xsn.v2) at=$&tnr
+  meas tran v2_nr0 find v(xsn.v2) at=$&tnr0
+  meas tran tri_nf1 find v(stri) at=$&tnf
+  meas tran tri_nf0 find v(stri) at=$&tnf0
+  meas tran v2_nf1 find v(xsn.v2) at=$&tnf
+  meas tran v2_nf0 find v(xsn.v2) at=$&tnf0
+  let factor_pr = 1 - (v2_pr1 - v2_pr0)/(tri_pr1 - tri_pr0)
+  let factor_pf = 1 - (v2_pf1 - v2_pf0)/(tri_pf1 - tri_pf0)
+  let factor_nr = 1 - (v2_nr1 - v2_nr0)/(tri_nr1 - tri_nr0)
+  let factor_nf = 1 - (v2_nf1 - v2_nf0)/(tri_nf1 - tri_nf0)
+  let factors[4*k] = factor_pr
+  let factors[4*k + 1] = factor_pf
+  let factors[4*k + 2] = factor_nr
+  let factors[4*k + 3] = factor_nf
+
+  * Each edge moves the duty by its own timing gain, so the leg's gain is the mean of 1/factor
+  let vtri_effs_p[k] = vtris[k]/((1/factor_pr + 1/factor_pf)/2)
+  let vtri_effs_n[k] = vtris[k]/((1/factor_nr + 1/factor_nf)/2)
+
+  * Settling: duty of the three frames that hold the pulses around this frame's crossings
+  let ta = tfh - 2*frame
+  let tb = tfh - frame
+  let tc = tfh
+  let td = tfh + frame
+  meas tran dpa integ high_p from=$&ta to=$&tb
+  meas tran dpb integ high_p from=$&tb to=$&tc
+  meas tran dpc integ high_p from=$&tc to=$&td
+  meas tran dna integ high_n from=$&ta to=$&tb
+  meas tran dnb integ high_n from=$&tb to=$&tc
+  meas tran dnc integ high_n from=$&tc to=$&td
+  let three = vector(3)
+  let three[0] = dpa/frame
+  let three[1] = dpb/frame
+  let three[2] = dpc/frame
+  let settle[2*k] = vecmax(three) - vecmin(three)
+  let three[0] = dna/frame
+  let three[1] = dnb/frame
+  let three[2] = dnc/frame
+  let settle[2*k + 1] = vecmax(three) - vecmin(three)
+  let k = k + 1
+end
+
+* Switch resistance at the middle of each phase of the first frame, from the receiver current
+let tf0 = bottoms[0]
+let tfh = tf0 + frame/2
 meas tran ires_hi find i(vsrec) at=$&tf0
 meas tran vp_hi find v(soutp) at=$&tf0
 meas tran vn_hi find v(soutn) at=$&tf0
@@ -150,29 +229,59 @@ let ron_pp = abs(vbat_hi - vp_hi)/abs(ires_hi)
 let ron_np = abs(vn_hi - vbat_hi)/abs(ires_hi)
 let ron_pn = abs(vp_lo)/abs(ires_lo)
 let ron_nn = abs(vn_lo)/abs(ires_lo)
-
-* Comparator duty of each leg, for comparison with the elements
-let duty_p_sw = 1 - (tpr - tpf)/(tf1 - tf0)
-let duty_n_sw = 1 - (tnr - tnf)/(tf1 - tf0)
-
 let ron_leg_p = (ron_pp + ron_pn)/2
 let ron_leg_n = (ron_np + ron_nn)/2
-let vtri_mv = 1000*vtri
-let tri_centre_mv = 1000*vmid
-let vtri_eff_p_mv = 1000*vtri_eff_p
-let vtri_eff_n_mv = 1000*vtri_eff_n
+
+* Battery dependence of the triangle's centre and effective height, per volt
+let dvtc_meas = (vmids[1] - vmids[0])/0.05
+let dvtrip_meas = (vtri_effs_p[1] - vtri_effs_p[0])/0.05
+let dvtrin_meas = (vtri_effs_n[1] - vtri_effs_n[0])/0.05
+
+let vtri_mv = 1000*vtris[0]
+let tri_centre_mv = 1000*vmids[0]
+let vtri_eff_p_mv = 1000*vtri_effs_p[0]
+let vtri_eff_n_mv = 1000*vtri_effs_n[0]
+let vtri_eff_p_up_mv = 1000*vtri_effs_p[1]
+let vtri_eff_n_up_mv = 1000*vtri_effs_n[1]
+let tri_centre_up_mv = 1000*vmids[1]
+let factor_pr = factors[0]
+let factor_pf = factors[1]
+let factor_nr = factors[2]
+let factor_nf = factors[3]
+let nominal_factors = factors[0,3]
+let edge_factor_min = vecmin(nominal_factors)
+let edge_factor_max = vecmax(nominal_factors)
+let duty_settle_pct = 100*vecmax(settle)
+let duty_p_switching = dpb/frame
+let duty_n_switching = dnb/frame
 echo "vtri_mv = $&vtri_mv"
 echo "tri_centre_mv = $&tri_centre_mv"
 echo "vtri_eff_p_mv = $&vtri_eff_p_mv"
 echo "vtri_eff_n_mv = $&vtri_eff_n_mv"
-echo "duty_p_switching = $&duty_p_sw"
-echo "duty_n_switching = $&duty_n_sw"
+echo "vtri_eff_p_up_mv = $&vtri_eff_p_up_mv"
+echo "vtri_eff_n_up_mv = $&vtri_eff_n_up_mv"
+echo "tri_centre_up_mv = $&tri_centre_up_mv"
+echo "factor_pr = $&factor_pr"
+echo "factor_pf = $&factor_pf"
+echo "factor_nr = $&factor_nr"
+echo "factor_nf = $&factor_nf"
+echo "edge_factor_min = $&edge_factor_min"
+echo "edge_factor_max = $&edge_factor_max"
+echo "duty_settle_pct = $&duty_settle_pct"
 echo "ron_leg_p_ohm = $&ron_leg_p"
 echo "ron_leg_n_ohm = $&ron_leg_n"
+echo "duty_p_switching = $&duty_p_switching"
+echo "duty_n_switching = $&duty_n_switching"
 
-alterparam vtc = $&vmid
-alterparam vtrip = $&vtri_eff_p
-alterparam vtrin = $&vtri_eff_n
+let vtc_meas = vmids[0]
+let vtrip_meas = vtri_effs_p[0]
+let vtrin_meas = vtri_effs_n[0]
+alterparam vtc = $&vtc_meas
+alterparam dvtc = $&dvtc_meas
+alterparam vtrip = $&vtrip_meas
+alterparam dvtrip = $&dvtrip_meas
+alterparam vtrin = $&vtrin_meas
+alterparam dvtrin = $&dvtrin_meas
 alterparam ronp = $&ron_leg_p
 alterparam ronn = $&ron_leg_n
 reset
@@ -181,6 +290,9 @@ reset
 op
 echo "duty_p_avg = $&v(adp)"
 echo "duty_n_avg = $&v(adn)"
+alterparam dolp = $&v(adp)
+alterparam doln = $&v(adn)
+reset
 
 * Loop gain of each leg, broken at its element input
 alter @vinjp[acmag] = 1
@@ -228,23 +340,22 @@ echo "gain_5k_db = $&gain_5k"
 alter @vainp[acmag] = 0
 alter @vainn[acmag] = 0
 
-* Supply rejection, ripple on the whole battery
+* Supply rejection, ripple on the whole battery, closed loop and the open-loop bridge
 alter @vabat[acmag] = 1
 ac dec 40 1k 100k
 let rej = -db(v(aoutp) - v(aoutn))
 let rej_p = -db(v(aoutp))
 let rej_n = -db(v(aoutn))
+let rej_open = -db(v(aop) - v(aon))
 meas ac psrr_10k find rej at=10k
 meas ac psrr_p find rej_p at=10k
 meas ac psrr_n find rej_n at=10k
+meas ac psrr_open find rej_open at=10k
 echo "psrr_10k_db = $&psrr_10k"
 echo "psrr_leg_p_db = $&psrr_p"
 echo "psrr_leg_n_db = $&psrr_n"
+echo "open_loop_psrr_db = $&psrr_open"
 alter @vabat[acmag] = 0
-
-* Open-loop bridge at the same code, whose ripple is the battery's times Dp - Dn
-let open_loop = -20*log10(abs(2*0.75 - 1))
-echo "open_loop_psrr_db = $&open_loop"
 
 * FULL SCALE
 alterparam dinp = 0

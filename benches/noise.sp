@@ -31,8 +31,10 @@ xacw_v2p av2p 0 cparasitic C=65f
 xacw_v2n av2n 0 cparasitic C=65f
 
 * AVERAGED PWM ELEMENTS
-bep aep 0 v = v(abat)*(0.5 + (vtc - v(av2p))/vtri0)
-ben aen 0 v = v(abat)*(0.5 + (vtc - v(av2n))/vtri0)
+* The duty is held within 0 to 1, as a comparator's is. Without the limit, source stepping drives the
+* elements far beyond the rails and the operating point falls back to a transient.
+bep aep 0 v = v(abat)*min(max(0.5 + (vtc - v(av2p))/vtri0, 0), 1)
+ben aen 0 v = v(abat)*min(max(0.5 + (vtc - v(av2n))/vtri0, 0), 1)
 raronp aep aoutp 1
 raronn aen aoutn 1
 rarec aoutp arec_l 32
