@@ -22,7 +22,7 @@ Rth th_src inm 10k
 Cth inm 0 1p
 
 * DEVICE UNDER TEST
-Xcomp inp inm gp gn ib vbat 0 pwm_comp
+Xcomp inp inm vbat gp gn ib vbat 0 pwm_comp
 Xleg gp gn out pvdd 0 bridge_leg
 
 * RECEIVER

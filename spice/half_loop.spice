@@ -5,7 +5,7 @@ xint1 pwm out vcm rst_n v1 ib1 vbat vss integ1
 xint2 v1 vcm rst_n v2 ib2 vbat vss integ2
 
 * PWM STAGE
-xcomp tri v2 gp gn ibc vbat vss pwm_comp
+xcomp tri v2 rst_n gp gn ibc vbat vss pwm_comp
 xleg gp gn out pvdd pvss bridge_leg
 
 * WIRE LOADS

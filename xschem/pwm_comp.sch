@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=inm}
+C {ipin.sym} -300 40 0 0 {name=p_rst lab=rst_n}
 C {opin.sym} -200 80 0 0 {name=p3 lab=gp}
 C {opin.sym} -200 120 0 0 {name=p4 lab=gn}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=ib}
@@ -132,7 +133,7 @@ C {lab_pin.sym} 620 380 0 1 {name=l_MNX_36 sig_type=std_logic lab=vss}
 T {squaring inverter} 630 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 380 0 0 {name=MPX
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -140,9 +141,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 860 430 1 0 {name=l_MPX_37 sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 380 0 0 {name=l_MPX_38 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 860 330 3 0 {name=l_MPX_39 sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 860 330 3 0 {name=l_MPX_39 sig_type=std_logic lab=xs}
 C {lab_pin.sym} 880 380 0 1 {name=l_MPX_40 sig_type=std_logic lab=vbat}
-T {squaring inverter} 890 400 0 0 0.2 0.2 {}
+T {squaring NOR, 2u as it is stacked with MPXR} 890 400 0 0 0.2 0.2 {}
 T {NON-OVERLAP LOGIC} 0 670 0 0 0.4 0.4 {}
 T {gp falls only once gn has been low for the interlock delay, and gn rises only once gp has been high for it.} 400 675 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 760 0 0 {name=MPA1
@@ -561,7 +562,7 @@ N 600 410 600 430 {lab=vss}
 N 600 380 620 380 {lab=vss}
 N 860 410 860 430 {lab=x}
 N 820 380 800 380 {lab=o2}
-N 860 350 860 330 {lab=vbat}
+N 860 350 860 330 {lab=xs}
 N 860 380 880 380 {lab=vbat}
 N 80 790 80 810 {lab=pa}
 N 40 760 20 760 {lab=x}
@@ -736,3 +737,57 @@ C {lab_pin.sym} 300 2760 0 0 {name=l_MHN1_g sig_type=std_logic lab=ib}
 C {lab_pin.sym} 340 2790 0 1 {name=l_MHN1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 2760 0 1 {name=l_MHN1_b sig_type=std_logic lab=vss}
 T {hysteresis sink, 2 uA} 370 2780 0 0 0.2 0.2 {}
+T {RESET} 0 2990 0 0 0.4 0.4 {}
+T {While rst_n is low, x is held low, so the interlock turns the PMOS switch off and only then the NMOS switch on.} 400 2995 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 3100 0 0 {name=MPXR
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 3130 0 1 {name=l_MPXR_d sig_type=std_logic lab=xs}
+C {lab_pin.sym} 40 3100 0 0 {name=l_MPXR_g sig_type=std_logic lab=rst}
+C {lab_pin.sym} 80 3070 0 1 {name=l_MPXR_s sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 80 3100 0 1 {name=l_MPXR_b sig_type=std_logic lab=vbat}
+T {squaring NOR, reset input, as MPX} 110 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3100 0 0 {name=MNXR
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 340 3070 0 1 {name=l_MNXR_d sig_type=std_logic lab=x}
+C {lab_pin.sym} 300 3100 0 0 {name=l_MNXR_g sig_type=std_logic lab=rst}
+C {lab_pin.sym} 340 3130 0 1 {name=l_MNXR_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 3100 0 1 {name=l_MNXR_b sig_type=std_logic lab=vss}
+T {squaring NOR, reset input, as MNX} 370 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 3100 0 0 {name=MPR
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 600 3130 0 1 {name=l_MPR_d sig_type=std_logic lab=rst}
+C {lab_pin.sym} 560 3100 0 0 {name=l_MPR_g sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 600 3070 0 1 {name=l_MPR_s sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 600 3100 0 1 {name=l_MPR_b sig_type=std_logic lab=vbat}
+T {reset inverter, minimum size, off the signal path} 630 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 3100 0 0 {name=MNR
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 860 3070 0 1 {name=l_MNR_d sig_type=std_logic lab=rst}
+C {lab_pin.sym} 820 3100 0 0 {name=l_MNR_g sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 860 3130 0 1 {name=l_MNR_s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 3100 0 1 {name=l_MNR_b sig_type=std_logic lab=vss}
+T {reset inverter, minimum size, off the signal path} 890 3120 0 0 0.2 0.2 {}
