@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Figures of the whole-circuit transient, read from the waveform that benches/tran.sp writes."""
+"""Figures of the whole-circuit transients, read from the waveforms that benches/tran.sp and tran_reset.sp write."""
 
 import argparse
+import bisect
 import math
 import os
 import sys
@@ -15,10 +16,16 @@ RAMP_END = 1.0e-6                # battery ramp
 GAIN = 0.6                       # Rfb / Rin
 STEP_CODES = 8
 
+# tran_reset holds rst_n low until 5 us, and its code stays idle
+HELD_RELEASE = 5.0e-6
+HELD_FIRST_BOTTOM = HELD_RELEASE + (FIRST_BOTTOM - RELEASE)
+
 SWITCH_ON_V = 0.3                # |Vgs| at which a bridge switch counts as on
 SETTLE_BAND = 0.05
+DUTY_BAND = 0.01                 # absolute frame duty
 
 COLUMNS = ["time", "v(outp)", "v(outn)", "v(pvdd)",
+           "v(vbat)", "i(vmeas)", "v(vlog_driver)", "i(vmeas_logic)", "i(lrec)",
            "v(xdrv.xhp.xleg.pgate)", "v(xdrv.xhp.xleg.ngate)",
            "v(xdrv.xhn.xleg.pgate)", "v(xdrv.xhn.xleg.ngate)",
            "v(xdrv.xhp.v1)", "v(xdrv.xhn.v1)"]
@@ -112,10 +119,11 @@ def crossings(time, values, level, rising, since=0.0):
 
 
 # OUTPUT EDGES
-def leg_edges(time, out, supply, since):
-    """Output edges with hysteresis at 40% and 60% of the supply."""
+def leg_edges(time, out, supply, since, start_low=False):
+    """Output edges with hysteresis at 40% and 60% of the supply. With start_low, a leg
+    that is already high at since counts one edge there."""
     edges = []
-    state = None
+    state = False if start_low else None
     for k in range(len(time)):
         if time[k] < since:
             continue
@@ -132,9 +140,9 @@ def leg_edges(time, out, supply, since):
     return edges
 
 
-def frame_starts(stop):
+def frame_starts(stop, first_bottom=FIRST_BOTTOM):
     """Frames bounded by top turning points, so each holds one whole output pulse."""
-    first = FIRST_BOTTOM - FRAME / 2
+    first = first_bottom - FRAME / 2
     starts = []
     start = first
     while start + FRAME <= stop + 1e-15:
@@ -143,10 +151,10 @@ def frame_starts(stop):
     return starts
 
 
-def start_and_extra_edges(time, legs, supply):
+def start_and_extra_edges(time, legs, supply, first_bottom=FIRST_BOTTOM):
     """Start of the first frame from which every frame has at least two edges a leg,
     and the edges beyond two a frame and leg from then on."""
-    starts = frame_starts(time[-1])
+    starts = frame_starts(time[-1], first_bottom)
     if not starts:
         raise MeasureError("the run holds no whole frame after reset release")
     counts = []
@@ -163,6 +171,72 @@ def start_and_extra_edges(time, legs, supply):
         raise MeasureError("the last frame does not have two edges on each leg")
     extra = sum(max(0, count[k] - 2) for count in counts for k in range(first_good, len(starts)))
     return starts[first_good], extra
+
+
+# FRAME DUTY
+def time_above(time, values, level, start, stop):
+    """Time within start to stop that values spend above level, both linear between samples."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"duty window {start:.4g} to {stop:.4g} s lies outside the run")
+    first = bisect.bisect_right(time, start)
+    last = bisect.bisect_left(time, stop)
+    points = [(start, value_at(time, values, start) - value_at(time, level, start))]
+    points += [(time[k], values[k] - level[k]) for k in range(first, last)]
+    points.append((stop, value_at(time, values, stop) - value_at(time, level, stop)))
+    total = 0.0
+    for (t0, d0), (t1, d1) in zip(points, points[1:]):
+        if d0 > 0 and d1 > 0:
+            total += t1 - t0
+        elif d0 > 0 or d1 > 0:
+            fraction = d0 / (d0 - d1)
+            total += (t1 - t0) * (fraction if d0 > 0 else 1 - fraction)
+    return total
+
+
+def frame_duties(time, out, supply, starts):
+    """Fraction of each frame that the leg output spends above half the supply."""
+    half = [v / 2 for v in supply]
+    return [time_above(time, out, half, s, s + FRAME) / FRAME for s in starts]
+
+
+def settled_frame(duties, final):
+    """Index of the first frame from which every frame up to final has each leg's duty
+    within DUTY_BAND of its duty in frame final."""
+    first = final
+    for k in range(final - 1, -1, -1):
+        if all(abs(leg[k] - leg[final]) <= DUTY_BAND for leg in duties):
+            first = k
+        else:
+            break
+    return first
+
+
+def duty_moves(duties, frames):
+    """Frames among the given ones in which either leg's duty moves by more than
+    DUTY_BAND from the frame before."""
+    moves = 0
+    for k in sorted(set(frames)):
+        if k < 1:
+            raise MeasureError("a duty move needs the frame before")
+        if any(abs(leg[k] - leg[k - 1]) > DUTY_BAND for leg in duties):
+            moves += 1
+    return moves
+
+
+# SUPPLY POWER AND SWITCH VOLTAGE
+def analog_power(data):
+    return [vb * ib + vl * il for vb, ib, vl, il in
+            zip(data["v(vbat)"], data["i(vmeas)"], data["v(vlog_driver)"], data["i(vmeas_logic)"])]
+
+
+def switch_peak(data):
+    """Largest voltage across any bridge switch: pvdd to the output for the PMOS, the output
+    to ground for the NMOS, including the swing beyond either rail."""
+    peak = 0.0
+    for out in (data["v(outp)"], data["v(outn)"]):
+        for supply, node in zip(data["v(pvdd)"], out):
+            peak = max(peak, abs(supply - node), abs(node))
+    return peak
 
 
 # DEAD TIME
@@ -248,6 +322,16 @@ def ripple(time, values):
 
 
 # FIGURES
+def dead_time(data, time):
+    dead = []
+    supply = data["v(pvdd)"]
+    for leg in ("xhp", "xhn"):
+        pmos = [s - g for s, g in zip(supply, data[f"v(xdrv.{leg}.xleg.pgate)"])]
+        nmos = data[f"v(xdrv.{leg}.xleg.ngate)"]
+        dead.append(least_dead_time(time, pmos, nmos, RAMP_END))
+    return min(dead)
+
+
 def measure(data, vlogic):
     time = data["time"]
     if time[-1] < STEP_AT + 3 * FRAME:
@@ -256,42 +340,98 @@ def measure(data, vlogic):
     legs = [data["v(outp)"], data["v(outn)"]]
     start, extra = start_and_extra_edges(time, legs, supply)
 
-    dead = []
-    for leg in ("xhp", "xhn"):
-        pmos = [s - g for s, g in zip(supply, data[f"v(xdrv.{leg}.xleg.pgate)"])]
-        nmos = data[f"v(xdrv.{leg}.xleg.ngate)"]
-        dead.append(least_dead_time(time, pmos, nmos, RAMP_END))
+    # Idle frames end at the last frame boundary before the step
+    starts = frame_starts(time[-1])
+    idle = [k for k, s in enumerate(starts) if s + FRAME <= STEP_AT + 1e-15]
+    if not idle:
+        raise MeasureError("no whole idle frame before the step")
+    duties = [frame_duties(time, out, supply, starts) for out in legs]
+    settled = settled_frame(duties, idle[-1])
+    moves = duty_moves(duties, list(range(settled + 1, idle[-1] + 1)) + list(range(len(starts) - 4, len(starts))))
+    power_from, power_to = starts[settled], starts[idle[-1]] + FRAME
+    power = window_average(time, running_integral(time, analog_power(data)), power_from, power_to)
 
     difference = [p - n for p, n in zip(*legs)]
     ratio, settle = step_figures(time, difference, vlogic)
     return {
         "start_us": start * 1e6,
         "extra_edges": extra,
-        "dead_time_ns": min(dead) * 1e9,
+        "dead_time_ns": dead_time(data, time) * 1e9,
         "step_ratio": ratio,
         "step_settle_us": settle * 1e6,
         "ripple_p_mv": ripple(time, data["v(xdrv.xhp.v1)"]) * 1e3,
         "ripple_n_mv": ripple(time, data["v(xdrv.xhn.v1)"]) * 1e3,
+        "settled_start_us": starts[settled] * 1e6,
+        "duty_moves": moves,
+        "duty_p": duties[0][idle[-1]],
+        "duty_n": duties[1][idle[-1]],
+        "power_uw": power * 1e6,
+        "power_from_us": power_from * 1e6,
+        "power_to_us": power_to * 1e6,
+        "switch_peak_v": switch_peak(data),
+    }
+
+
+def measure_reset_held(data):
+    """Figures of tran_reset: the legs while rst_n is held low after the ramp, then start-up at idle code."""
+    time = data["time"]
+    supply = data["v(pvdd)"]
+    legs = [data["v(outp)"], data["v(outn)"]]
+    starts = frame_starts(time[-1], HELD_FIRST_BOTTOM)
+    if len(starts) < 4:
+        raise MeasureError(f"the run stops at {time[-1]:.4g} s, with fewer than four whole frames after release")
+
+    # Edges are counted once the supply is past half its final value, where out/supply means something
+    final_supply = supply[-1]
+    since = next((t for t, v in zip(time, supply) if v >= final_supply / 2), None)
+    if since is None or since >= HELD_RELEASE:
+        raise MeasureError("the supply does not reach half its final value while reset is held")
+    held = sum(sum(1 for t in leg_edges(time, out, supply, since, start_low=True) if t < HELD_RELEASE)
+               for out in legs)
+    current = [abs(i) for t, i in zip(time, data["i(lrec)"]) if t < HELD_RELEASE]
+    held_power = window_average(time, running_integral(time, analog_power(data)), RAMP_END + 1e-6, HELD_RELEASE)
+
+    start, extra = start_and_extra_edges(time, legs, supply, HELD_FIRST_BOTTOM)
+    duties = [frame_duties(time, out, supply, starts) for out in legs]
+    final = len(starts) - 1
+    settled = settled_frame(duties, final)
+    moves = duty_moves(duties, range(settled + 1, final + 1))
+    return {
+        "held_edges": held,
+        "held_peak_ma": max(current) * 1e3,
+        "held_power_uw": held_power * 1e6,
+        "start_us": (start - HELD_RELEASE) * 1e6,
+        "settled_start_us": (starts[settled] - HELD_RELEASE) * 1e6,
+        "extra_edges": extra,
+        "duty_moves": moves,
+        "duty_p": duties[0][final],
+        "duty_n": duties[1][final],
+        "dead_time_ns": dead_time(data, time) * 1e9,
+        "switch_peak_v": switch_peak(data),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--data", help="wrdata file (default: $SIGNOFF_DIR/tran.dat)")
+    parser.add_argument("--data", help="wrdata file (default: tran.dat or tran_reset.dat in $SIGNOFF_DIR)")
     parser.add_argument("--vlogic", type=float, help="logic rail in V (default: $SIGNOFF_VLOGIC)")
+    parser.add_argument("--reset-held", action="store_true", help="figures of tran_reset")
     args = parser.parse_args(argv)
     try:
         path = args.data
         if path is None:
             if "SIGNOFF_DIR" not in os.environ:
                 raise MeasureError("no --data and no SIGNOFF_DIR")
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "tran.dat")
-        vlogic = args.vlogic
-        if vlogic is None:
-            if "SIGNOFF_VLOGIC" not in os.environ:
-                raise MeasureError("no --vlogic and no SIGNOFF_VLOGIC")
-            vlogic = float(os.environ["SIGNOFF_VLOGIC"])
-        figures = measure(read_waveform(path), vlogic)
+            path = os.path.join(os.environ["SIGNOFF_DIR"], "tran_reset.dat" if args.reset_held else "tran.dat")
+        if args.reset_held:
+            figures = measure_reset_held(read_waveform(path))
+        else:
+            vlogic = args.vlogic
+            if vlogic is None:
+                if "SIGNOFF_VLOGIC" not in os.environ:
+                    raise MeasureError("no --vlogic and no SIGNOFF_VLOGIC")
+                vlogic = float(os.environ["SIGNOFF_VLOGIC"])
+            figures = measure(read_waveform(path), vlogic)
     except MeasureError as error:
         print(f"tran_measure: {error}", file=sys.stderr)
         return 1

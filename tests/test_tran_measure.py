@@ -40,19 +40,37 @@ def gate(on_intervals, high=1.2):
     return pwl(points)
 
 
-def leg_pulses(skip_frames=0, extra=None):
-    bottoms = [tm.FIRST_BOTTOM + k * T for k in range(skip_frames, 10)]
-    intervals = [(b - T / 4, b + T / 4) for b in bottoms if b + T / 4 < 20.4e-6]
+def leg_pulses(skip_frames=0, extra=None, duty=None, first_bottom=tm.FIRST_BOTTOM, frames=10, stop=20.4e-6):
+    # One pulse centred on each bottom turning point, of duty 1/2 unless duty maps a frame to another
+    duty = duty or {}
+    bottoms = [first_bottom + k * T for k in range(skip_frames, frames)]
+    intervals = [(b - duty.get(k + skip_frames, 0.5) * T / 2, b + duty.get(k + skip_frames, 0.5) * T / 2)
+                 for k, b in enumerate(bottoms)]
+    intervals = [(rise, fall) for rise, fall in intervals if fall < stop]
     if extra:
         intervals.append(extra)
         intervals.sort()
     return intervals
 
 
+def spikes(base, peaks, width=1 * NS):
+    # Adds triangular spikes of the given height above the base waveform at the given times
+    function, breaks = base
+
+    def value(t):
+        extra = sum(height * max(0.0, 1 - abs(t - at) / (width / 2)) for at, height in peaks)
+        return function(t) + extra
+    return value, list(breaks) + [at + d for at, _ in peaks for d in (-width / 2, 0, width / 2)]
+
+
 def write_case(path, skip_p=0, glitch_n=None, dead_p=(2 * NS, 3 * NS), dead_n=(4 * NS, 5 * NS),
-               shift=-0.09, shift_at=tm.STEP_AT + 3e-6, stop=20e-6, drop=None, garble=False):
-    out_p = leg_pulses(skip_p)
-    out_n = leg_pulses(0, glitch_n)
+               shift=-0.09, shift_at=tm.STEP_AT + 3e-6, stop=20e-6, drop=None, garble=False,
+               duty_p=None, duty_n=None, spike_p=(), spike_n=(), current=None, held=False, held_n=None):
+    first_bottom = tm.HELD_FIRST_BOTTOM if held else tm.FIRST_BOTTOM
+    out_p = leg_pulses(skip_p, None, duty_p, first_bottom, stop=stop + 0.4e-6)
+    out_n = leg_pulses(0, glitch_n, duty_n, first_bottom, stop=stop + 0.4e-6)
+    if held_n:
+        out_n = sorted(out_n + [held_n])
     columns = {}
     breaks = set()
 
@@ -61,11 +79,17 @@ def write_case(path, skip_p=0, glitch_n=None, dead_p=(2 * NS, 3 * NS), dead_n=(4
         columns[name] = function
         breaks.update(points)
 
-    base_p, _ = pulses(out_p)
-    add("v(outn)", pulses(out_n))
+    base_p, points_p = spikes(pulses(out_p), spike_p)
+    breaks.update(points_p)
+    add("v(outn)", spikes(pulses(out_n), spike_n))
     columns["v(outp)"] = lambda t: base_p(t) + (shift if t >= shift_at else 0.0)
     breaks.update([shift_at - 1e-12, shift_at])
     add("v(pvdd)", pwl([(0.0, 0.0), (tm.RAMP_END, 1.2)]))
+    add("v(vbat)", pwl([(0.0, 0.0), (tm.RAMP_END, 1.2)]))
+    add("v(vlog_driver)", pwl([(0.0, 1.2), (1.0, 1.2)]))
+    add("i(vmeas_logic)", pwl([(0.0, 10e-6), (1.0, 10e-6)]))
+    add("i(vmeas)", current or pwl([(0.0, 150e-6), (1.0, 150e-6)]))
+    add("i(lrec)", pwl([(0.0, 0.0), (1.0, 0.0)]))
     for leg, intervals, (dead_rise, dead_fall) in (("xhp", out_p, dead_p), ("xhn", out_n, dead_n)):
         # PMOS on from each rising edge to dead_fall before the falling edge, NMOS on in between
         pmos_on = [(rise, fall - dead_fall) for rise, fall in intervals]
@@ -75,6 +99,7 @@ def write_case(path, skip_p=0, glitch_n=None, dead_p=(2 * NS, 3 * NS), dead_n=(4
             nmos_on.append((previous, rise - dead_rise))
             previous = fall
         nmos_on.append((previous, 20.5e-6))
+        nmos_on = [(on, off) for on, off in nmos_on if off > on]
         pmos_vgs, points = gate(pmos_on)
         columns[f"v(xdrv.{leg}.xleg.pgate)"] = lambda t, f=pmos_vgs: 1.2 - f(t)
         breaks.update(points)
@@ -147,6 +172,108 @@ def test_glitch_counts_two_edges(tmp_path):
     assert result["start_us"] == pytest.approx(1.512, abs=1e-6)
 
 
+# FRAME DUTY, POWER AND SWITCH VOLTAGE
+def test_idle_figures(tmp_path):
+    result = figures(tmp_path)
+    assert result["settled_start_us"] == pytest.approx(1.512, abs=1e-6)
+    assert result["duty_moves"] == 0
+    assert result["duty_p"] == pytest.approx(0.5, abs=1e-3)
+    assert result["duty_n"] == pytest.approx(0.5, abs=1e-3)
+    # 150 uA from the battery and 10 uA from the logic rail, both at 1.2 V
+    assert result["power_uw"] == pytest.approx(192.0, abs=0.01)
+    assert result["power_from_us"] == pytest.approx(1.512, abs=1e-6)
+    assert result["power_to_us"] == pytest.approx(5.608, abs=1e-6)
+    # The step shift takes outp 0.09 V below ground
+    assert result["switch_peak_v"] == pytest.approx(1.29, abs=1e-3)
+
+
+def test_frame_duty_known_answer(tmp_path):
+    result = figures(tmp_path, duty_p={1: 0.25}, duty_n={1: 0.75})
+    assert result["duty_p"] == pytest.approx(0.25, abs=1e-3)
+    assert result["duty_n"] == pytest.approx(0.75, abs=1e-3)
+
+
+@pytest.mark.parametrize("leg", ["p", "n"])
+def test_late_settling_in_either_leg(tmp_path, leg):
+    result = figures(tmp_path, **{f"duty_{leg}": {0: 0.52}})
+    assert result["settled_start_us"] == pytest.approx(1.512 + 2.048, abs=1e-6)
+    assert result["power_from_us"] == pytest.approx(1.512 + 2.048, abs=1e-6)
+
+
+def test_settling_band_is_one_percent(tmp_path):
+    assert figures(tmp_path, duty_p={0: 0.508})["settled_start_us"] == pytest.approx(1.512, abs=1e-6)
+    assert figures(tmp_path, duty_p={0: 0.485})["settled_start_us"] == pytest.approx(3.560, abs=1e-6)
+
+
+@pytest.mark.parametrize("leg", ["p", "n"])
+def test_duty_moves_in_the_last_frames(tmp_path, leg):
+    # Frame 7 is one of the last four: it moves in, and frame 8 moves back
+    result = figures(tmp_path, **{f"duty_{leg}": {7: 0.53}})
+    assert result["duty_moves"] == 2
+
+
+def test_duty_moves_ignore_small_steps_and_the_step_response(tmp_path):
+    assert figures(tmp_path, duty_p={7: 0.505})["duty_moves"] == 0
+    assert figures(tmp_path, duty_p={3: 0.6})["duty_moves"] == 0
+
+
+def test_power_window_follows_settled_start(tmp_path):
+    # 300 uA before the first frame, 200 uA in it, 1 mA from 6.0 us (after the last idle frame)
+    current = pwl([(0.0, 300e-6), (1.512e-6, 300e-6), (1.513e-6, 200e-6), (3.559e-6, 200e-6),
+                   (3.561e-6, 150e-6), (5.9e-6, 150e-6), (6.0e-6, 1e-3), (20e-6, 1e-3)])
+    early = figures(tmp_path, current=current)
+    late = figures(tmp_path, current=current, duty_n={0: 0.45})
+    assert early["power_uw"] == pytest.approx(12 + 1.2 * 175, abs=0.2)
+    assert late["power_uw"] == pytest.approx(12 + 1.2 * 150, abs=0.2)
+
+
+def test_switch_peak_in_either_leg(tmp_path):
+    high = tm.FIRST_BOTTOM + 2 * T
+    low = tm.FIRST_BOTTOM + 2 * T + T / 2
+    # 0.46 V above pvdd puts 1.66 V across the NMOS, 0.5 V below ground puts 1.7 V across the PMOS
+    first = figures(tmp_path, spike_p=[(high, 0.46)], spike_n=[(low, -0.5)])
+    second = figures(tmp_path, spike_p=[(low, -0.5)], spike_n=[(high, 0.46)])
+    assert first["switch_peak_v"] == pytest.approx(1.7, abs=2e-3)
+    assert second["switch_peak_v"] == pytest.approx(1.7, abs=2e-3)
+    assert figures(tmp_path, spike_n=[(high, 0.46)])["switch_peak_v"] == pytest.approx(1.66, abs=2e-3)
+
+
+# RESET HELD
+def held_figures(tmp_path, **kwargs):
+    kwargs.setdefault("stop", 13.8e-6)
+    path = write_case(str(tmp_path / "tran_reset.dat"), held=True, shift=0.0, **kwargs)
+    return tm.measure_reset_held(tm.read_waveform(path))
+
+
+def test_held_known_waveform(tmp_path):
+    result = held_figures(tmp_path)
+    assert result["held_edges"] == 0
+    assert result["held_peak_ma"] == pytest.approx(0.0, abs=1e-9)
+    assert result["start_us"] == pytest.approx(0.512, abs=1e-6)
+    assert result["settled_start_us"] == pytest.approx(0.512, abs=1e-6)
+    assert result["duty_moves"] == 0
+    assert result["extra_edges"] == 0
+    assert result["held_power_uw"] == pytest.approx(192.0, abs=0.01)
+
+
+def test_held_glitch_and_stuck_leg(tmp_path):
+    assert held_figures(tmp_path, held_n=(3.0e-6, 3.1e-6))["held_edges"] == 2
+    # High from before the count begins until after release: one edge while held
+    assert held_figures(tmp_path, held_n=(0.45e-6, 5.5e-6))["held_edges"] == 1
+
+
+@pytest.mark.parametrize("leg", ["p", "n"])
+def test_held_late_settling_in_either_leg(tmp_path, leg):
+    result = held_figures(tmp_path, **{f"duty_{leg}": {0: 0.6, 1: 0.53}})
+    assert result["settled_start_us"] == pytest.approx(0.512 + 2 * 2.048, abs=1e-6)
+    assert result["duty_moves"] == 0
+
+
+def test_held_short_run(tmp_path):
+    with pytest.raises(tm.MeasureError):
+        held_figures(tmp_path, stop=11e-6)
+
+
 # BAD INPUT
 def test_missing_file(tmp_path):
     with pytest.raises(tm.MeasureError):
@@ -179,8 +306,22 @@ def test_main_prints_figures(tmp_path, capsys):
     path = write_case(str(tmp_path / "tran.dat"))
     assert tm.main(["--data", path, "--vlogic", "1.2"]) == 0
     printed = capsys.readouterr().out
-    for name in ("start_us", "extra_edges", "dead_time_ns", "step_ratio", "step_settle_us"):
+    for name in ("start_us", "extra_edges", "dead_time_ns", "step_ratio", "step_settle_us",
+                 "settled_start_us", "duty_moves", "power_uw", "power_from_us", "power_to_us", "switch_peak_v"):
         assert f"{name} = " in printed
+
+
+def test_main_reset_held(tmp_path, capsys):
+    path = write_case(str(tmp_path / "tran_reset.dat"), held=True, shift=0.0, stop=13.8e-6)
+    assert tm.main(["--reset-held", "--data", path]) == 0
+    printed = capsys.readouterr().out
+    for name in ("held_edges", "settled_start_us", "duty_moves", "switch_peak_v"):
+        assert f"{name} = " in printed
+
+
+def test_reset_held_missing_power_column(tmp_path):
+    path = write_case(str(tmp_path / "tran_reset.dat"), held=True, shift=0.0, stop=13.8e-6, drop="i(vmeas)")
+    assert tm.main(["--reset-held", "--data", path]) == 1
 
 
 def test_main_without_vlogic(tmp_path, monkeypatch):
