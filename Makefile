@@ -27,6 +27,16 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	$(XSCHEM) -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no subcircuit"; exit 1)
 
+# LOOP-BROKEN INTEGRATORS
+# ota_pm opens each OTA's output inside its own cell, so these copies follow the schematics
+BROKEN := $(addprefix build/ota_pm/,integ1_brk.spice integ2_brk.spice carrier_brk.spice)
+
+netlists: $(BROKEN)
+
+build/ota_pm/%_brk.spice: build/xschem/%.spice scripts/break_loop.py
+	@mkdir -p build/ota_pm
+	python3 scripts/break_loop.py $< $@
+
 # MAIN JOB
 # Whole driver at the typical corner, printing its figures
 tran: all
