@@ -80,8 +80,11 @@ vinjn av2nf av2n dc 0 ac 0
 * Per-leg element: VBAT * D - I * Ron, with the triangle's centre and effective height following
 * the battery as the switching run measured them. The duty is held within 0 to 1, which also keeps
 * the operating point's source stepping from driving the outputs far beyond the rails.
-bdp adp 0 v = min(max(0.5 + (vtc + dvtc*(v(abat) - vdd) - v(av2pf))/(vtrip + dvtrip*(v(abat) - vdd)), 0), 1)
-bdn adn 0 v = min(max(0.5 + (vtc + dvtc*(v(abat) - vdd) - v(av2nf))/(vtrin + dvtrin*(v(abat) - vdd)), 0), 1)
+* The battery's excursion is limited to 0.1 V in these terms, because source stepping starts the
+* operating point from a battery near zero.
+bdv adv 0 v = min(max(v(abat) - vdd, -0.1), 0.1)
+bdp adp 0 v = min(max(0.5 + (vtc + dvtc*v(adv) - v(av2pf))/(vtrip + dvtrip*v(adv)), 0), 1)
+bdn adn 0 v = min(max(0.5 + (vtc + dvtc*v(adv) - v(av2nf))/(vtrin + dvtrin*v(adv)), 0), 1)
 bep aep 0 v = v(abat)*v(adp)
 ben aen 0 v = v(abat)*v(adn)
 raronp aep aoutp {ronp}
