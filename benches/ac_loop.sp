@@ -46,10 +46,13 @@ xscar sdir srst slog stri sib_car sbat 0 carrier
 xsp spp srst svcm stri soutp sib_p1 sib_p2 sib_pc sbat sbat 0 0 half_loop
 xsn spn srst svcm stri soutn sib_n1 sib_n2 sib_nc sbat sbat 0 0 half_loop
 
-* Receiver
+* Receiver with the pad, wiring and winding capacitance of each terminal. Without it the dead-time
+* swing that the inductor forces onto the body diodes stops the transient with a timestep too small.
 vsrec soutp srec 0
 rsrec srec srec_l 32
 lsrec srec_l soutn 100u
+csrecp soutp 0 10p
+csrecn soutn 0 10p
 
 * AVERAGED LOOP
 * Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure.

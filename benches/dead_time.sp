@@ -28,6 +28,7 @@ Xleg gp gn out pvdd 0 bridge_leg
 * RECEIVER
 Rrx out rx 32
 Lrx rx kick 100u
+Crx out 0 10p
 * The operating point starts the leg low, so the receiver is given its average
 * current at t = 0 through this source, which falls to zero in 1 ns.
 Bkick kick mid v = -{vdd} * v(duty) * max(0, 1 - time / 1n)

@@ -47,8 +47,12 @@ xbrst rst_n rst_a vlog 0 sg13g2_buf_2
 * The carrier's reference divider is the driver's only load on the logic rail, and counts as analog power
 vmeas_logic vlog vlog_driver 0
 xdrv pwm_p pwm_n dir rst_n vlog_driver vcm iref 0 outp outn vbat pvdd 0 0 driver
+* Receiver with the pad, wiring and winding capacitance of each terminal. Without it the dead-time
+* swing that the inductor forces onto the body diodes stops the transient with a timestep too small.
 rrec outp rec_l 32
 lrec rec_l outn 100u
+crecp outp 0 10p
+crecn outn 0 10p
 
 .save v(outp) v(outn) v(pvdd) v(vbat) i(vmeas) v(vlog_driver) i(vmeas_logic) i(lrec)
 .save v(xdrv.xhp.xleg.pgate) v(xdrv.xhp.xleg.ngate) v(xdrv.xhn.xleg.pgate) v(xdrv.xhn.xleg.ngate)
