@@ -19,10 +19,10 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 * SWITCHING HALF-LOOPS
 * They run at the bench's own corner and code so that the triangle, the ripple at each comparator
 * and the switch resistance can be measured for the averaged elements below. The battery steps up
-* by 50 mV at 11.9 us, after the first measured frame, so that the same run gives the elements'
+* by 50 mV at 20.1 us, after the first measured frame, so that the same run gives the elements'
 * dependence on the battery.
 * The battery stays off in the DC and AC analyses of the averaged loop.
-vsbat sbat_src 0 dc 0 pwl(0 0 1u {vdd} 11.9u {vdd} 11.95u {vdd+0.05})
+vsbat sbat_src 0 dc 0 pwl(0 0 1u {vdd} 20.1u {vdd} 20.15u {vdd+0.05})
 rsbat sbat_src sbat 0.5
 csbat sbat 0 100n
 vslog slog 0 {vlogic}
@@ -112,7 +112,7 @@ set num_threads=1
 
 * SWITCHING RUN
 let frame = 2.048e-6
-let tstop = 21.992e-6
+let tstop = 30.184e-6
 tran 1n $&tstop 0 5n
 
 * A transient that stopped early leaves the measures below on stale values
@@ -129,12 +129,12 @@ let dt = 50e-9
 
 * MEASURED FRAMES
 * Two frames between bottom turning points, each with a top turning point in its middle: one at the
-* nominal battery and one 7 us after the 50 mV step. Each leg is high at the bottom turning point,
+* nominal battery and one 7 us after the 50 mV step. Start-up at slow_hot takes about 13 us. Each leg is high at the bottom turning point,
 * so its first crossing after the frame start turns it off; the turn-on is looked for 300 ns later,
 * past any re-crossing while the bridge switches.
 let bottoms = vector(2)
-let bottoms[0] = 8.680e-6
-let bottoms[1] = 18.920e-6
+let bottoms[0] = 16.872e-6
+let bottoms[1] = 27.112e-6
 let factors = vector(8)
 let vtris = vector(2)
 let vmids = vector(2)

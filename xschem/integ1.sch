@@ -473,3 +473,14 @@ N 1020 330 1020 350 {lab=vss}
 C {lab_pin.sym} 1020 350 0 1 {name=l_min_2 sig_type=std_logic lab=vss}
 N 1020 300 1040 300 {lab=vss}
 C {lab_pin.sym} 1040 300 0 1 {name=l_min_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CF
+model=cap_cmim
+w=30.22u
+l=30.22u
+m=2
+spiceprefix=X}
+N 600 670 600 650 {lab=rin5}
+C {lab_pin.sym} 600 650 0 1 {name=l_cf_0 sig_type=std_logic lab=rin5}
+N 600 730 600 750 {lab=vss}
+C {lab_pin.sym} 600 750 0 1 {name=l_cf_1 sig_type=std_logic lab=vss}
+T {input filter, 2 C1 units at Rin's middle: 100 ns spreads each input edge} 650 645 0 0 0.25 0.25 {}
