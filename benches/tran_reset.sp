@@ -10,7 +10,7 @@ tran_reset: whole driver on transistors with reset held 4 us after the battery r
 
 .control
 set num_threads=1
-tran 0.5n 13.8u 0 2n
+tran 0.5n 20u 0 2n
 
 set wr_singlescale
 set wr_vecnames

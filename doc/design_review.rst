@@ -6,6 +6,8 @@ The plan was read against the specification before design work began, in three i
 hand and reported only faults it could show. Findings 1 to 14 come from that review. Finding 15
 was met later, in the first switching run of the transistor loop, and changed the bench's mid-rail
 network. It is recorded with its failing run and has not been through an independent review.
+Findings 16 to 21 come from a second reading of the plan and from the runs of the first landing,
+and are recorded in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +122,63 @@ network. It is recorded with its failing run and has not been through an indepen
        ``vcm`` tracks the battery well above 10 kHz either way, so rejection is unchanged.
      - Rows start and limit_cycles of ``tran`` at every corner, and the switching run of
        ``ac_loop``.
+   * - 16
+     - With ``rst_n`` held low the modulator's pulses stayed low, but the integrators and
+       comparators kept running and the bridge oscillated by itself around the held triangle. Both
+       legs switched together at about 430 kHz and 81% duty, 9 edges a leg from 1 to 11 us (typ,
+       schematic, cells before the fix, reset held for the whole run).
+     - serious
+     - Reset switches across the integrating capacitors of integ1 and integ2, and ``pwm_comp``
+       holds its leg low while ``rst_n`` is low, turning the PMOS switch off through the interlock
+       before the NMOS switch comes on.
+     - Row reset_edges of ``tran_reset``, which holds ``rst_n`` low for 4 us after the battery
+       ramp (0 edges at typ and fast_cold). ``tran_reset`` prints ``held_peak_ma`` beside it.
+   * - 17
+     - Row start only asks for two edges a leg in every frame. A limit cycle that keeps two edges a
+       frame (a duty pattern of period 2 or 3) passes it, and so does a slow drift of the duty.
+     - serious
+     - ``tran`` takes each leg's duty frame by frame. Row settled_start holds the first frame from
+       which both duties stay within 0.01 of the last idle frame, and row duty_moves counts the
+       frames after it, and among the last four, in which a duty moves by more than 0.01. Only two
+       idle frames precede the step, so ``tran`` prints ``idle_frames_after_settle`` beside its
+       figure, and the bench ``tran_reset`` releases reset at 5 us into a 20 us run with the code
+       idle, which leaves seven frames after release.
+     - Rows settled_start and duty_moves of ``tran``, row reset_start of ``tran_reset``, and
+       ``tests/test_tran_measure.py`` (``test_late_settling_in_either_leg``,
+       ``test_duty_moves_in_the_last_frames``, ``test_held_slow_drift``).
+   * - 18
+     - The power row averaged the supply from the first bottom turning point to the step, a
+       window that can hold frames in which ``vcm`` and the loop have not settled.
+     - minor
+     - Power is averaged over the whole idle frames from the settled start to the last frame
+       before the step, and ``tran`` prints the window (``power_from_us``, ``power_to_us``).
+     - Row power of ``tran`` and ``test_power_window_follows_settled_start``.
+   * - 19
+     - The direction and value of the benches' bias current were not defined, and the bias
+       cell's mode with ``bias_ext`` high, which mirrors the bench current, was never simulated.
+       Every OTA and comparator current scales with it.
+     - serious
+     - Every bench feeds 1 uA from the battery into ``iref``. The bench ``bias_ref`` runs the bias
+       cell with ``bias_ext`` high and the bias diodes of the cells each output feeds, at every
+       corner.
+     - Row bias_ref (at most 10%), 4.6% at slow_cold to 7.4% at fast_cold (``bias_ref``,
+       schematic).
+   * - 20
+     - ``ota_pm`` held hand-made copies of the resistors and capacitors around each OTA, so a
+       change to the integ1, integ2 or carrier schematic would not have reached the bench.
+     - minor
+     - The build makes loop-broken copies of the three cell netlists (``scripts/break_loop.py``,
+       ``build/ota_pm/``), with each OTA output on a port of its own, and ``ota_pm`` includes them.
+     - Rows ota_pm_int1, ota_pm_int2 and ota_pm_carrier, ``tests/test_break_loop.py``, and the
+       planted fault ota_miller_cap_tenth, which rebuilds the netlists.
+   * - 21
+     - During the dead time the receiver current drives each output beyond its rail, so a bridge
+       switch sees more than the battery. ``tran`` gave up to 1.64 V at typ and 1.74 V at
+       fast_cold across a switch (schematic).
+     - minor
+     - None in the circuit, because the figures stay below the rating. Rows switch_peak and
+       reset_switch_peak hold the largest voltage across any bridge switch, overshoot included,
+       to 1.8 V, against a drain breakdown of at least 2.0 V (NMOS) and 2.2 V (PMOS) in the
+       process specification.
+     - Rows switch_peak of ``tran`` and reset_switch_peak of ``tran_reset`` (1.47 V at typ and
+       1.59 V at fast_cold), and ``test_switch_peak_in_either_leg``.

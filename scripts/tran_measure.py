@@ -19,6 +19,7 @@ STEP_CODES = 8
 # tran_reset holds rst_n low until 5 us, and its code stays idle
 HELD_RELEASE = 5.0e-6
 HELD_FIRST_BOTTOM = HELD_RELEASE + (FIRST_BOTTOM - RELEASE)
+HELD_FRAMES = 6                  # least whole frames after release
 
 SWITCH_ON_V = 0.3                # |Vgs| at which a bridge switch counts as on
 SETTLE_BAND = 0.05
@@ -347,6 +348,10 @@ def measure(data, vlogic):
         raise MeasureError("no whole idle frame before the step")
     duties = [frame_duties(time, out, supply, starts) for out in legs]
     settled = settled_frame(duties, idle[-1])
+
+    # Only two idle frames precede the step, so the settled start here can never pass its limit,
+    # and tran_reset, with seven idle frames after release, is the check that can.
+    idle_after_settle = idle[-1] - settled + 1
     moves = duty_moves(duties, list(range(settled + 1, idle[-1] + 1)) + list(range(len(starts) - 4, len(starts))))
     power_from, power_to = starts[settled], starts[idle[-1]] + FRAME
     power = window_average(time, running_integral(time, analog_power(data)), power_from, power_to)
@@ -362,6 +367,7 @@ def measure(data, vlogic):
         "ripple_p_mv": ripple(time, data["v(xdrv.xhp.v1)"]) * 1e3,
         "ripple_n_mv": ripple(time, data["v(xdrv.xhn.v1)"]) * 1e3,
         "settled_start_us": starts[settled] * 1e6,
+        "idle_frames_after_settle": idle_after_settle,
         "duty_moves": moves,
         "duty_p": duties[0][idle[-1]],
         "duty_n": duties[1][idle[-1]],
@@ -378,8 +384,8 @@ def measure_reset_held(data):
     supply = data["v(pvdd)"]
     legs = [data["v(outp)"], data["v(outn)"]]
     starts = frame_starts(time[-1], HELD_FIRST_BOTTOM)
-    if len(starts) < 4:
-        raise MeasureError(f"the run stops at {time[-1]:.4g} s, with fewer than four whole frames after release")
+    if len(starts) < HELD_FRAMES:
+        raise MeasureError(f"the run stops at {time[-1]:.4g} s, with fewer than {HELD_FRAMES} whole frames after release")
 
     # Edges are counted once the supply is past half its final value, where out/supply means something
     final_supply = supply[-1]

@@ -176,6 +176,7 @@ def test_glitch_counts_two_edges(tmp_path):
 def test_idle_figures(tmp_path):
     result = figures(tmp_path)
     assert result["settled_start_us"] == pytest.approx(1.512, abs=1e-6)
+    assert result["idle_frames_after_settle"] == 2
     assert result["duty_moves"] == 0
     assert result["duty_p"] == pytest.approx(0.5, abs=1e-3)
     assert result["duty_n"] == pytest.approx(0.5, abs=1e-3)
@@ -197,6 +198,7 @@ def test_frame_duty_known_answer(tmp_path):
 def test_late_settling_in_either_leg(tmp_path, leg):
     result = figures(tmp_path, **{f"duty_{leg}": {0: 0.52}})
     assert result["settled_start_us"] == pytest.approx(1.512 + 2.048, abs=1e-6)
+    assert result["idle_frames_after_settle"] == 1
     assert result["power_from_us"] == pytest.approx(1.512 + 2.048, abs=1e-6)
 
 
@@ -240,7 +242,7 @@ def test_switch_peak_in_either_leg(tmp_path):
 
 # RESET HELD
 def held_figures(tmp_path, **kwargs):
-    kwargs.setdefault("stop", 13.8e-6)
+    kwargs.setdefault("stop", 20e-6)
     path = write_case(str(tmp_path / "tran_reset.dat"), held=True, shift=0.0, **kwargs)
     return tm.measure_reset_held(tm.read_waveform(path))
 
@@ -269,9 +271,21 @@ def test_held_late_settling_in_either_leg(tmp_path, leg):
     assert result["duty_moves"] == 0
 
 
+def test_held_slow_drift(tmp_path):
+    # Each frame moves 0.008 toward the last one, inside the band from frame to frame
+    drift = {k: 0.5 - 0.008 * (6 - k) for k in range(7)}
+    result = held_figures(tmp_path, duty_p=drift, duty_n=drift)
+    assert result["settled_start_us"] == pytest.approx(0.512 + 5 * 2.048, abs=1e-6)
+    assert result["duty_moves"] == 0
+
+
 def test_held_short_run(tmp_path):
+    # Six whole frames after release end at 17.8 us
+    assert held_figures(tmp_path, stop=17.85e-6)["duty_moves"] == 0
     with pytest.raises(tm.MeasureError):
-        held_figures(tmp_path, stop=11e-6)
+        held_figures(tmp_path, stop=17.7e-6)
+    with pytest.raises(tm.MeasureError):
+        held_figures(tmp_path, stop=13.8e-6)
 
 
 # BAD INPUT
@@ -307,12 +321,12 @@ def test_main_prints_figures(tmp_path, capsys):
     assert tm.main(["--data", path, "--vlogic", "1.2"]) == 0
     printed = capsys.readouterr().out
     for name in ("start_us", "extra_edges", "dead_time_ns", "step_ratio", "step_settle_us",
-                 "settled_start_us", "duty_moves", "power_uw", "power_from_us", "power_to_us", "switch_peak_v"):
+                 "settled_start_us", "idle_frames_after_settle", "duty_moves", "power_uw", "power_from_us", "power_to_us", "switch_peak_v"):
         assert f"{name} = " in printed
 
 
 def test_main_reset_held(tmp_path, capsys):
-    path = write_case(str(tmp_path / "tran_reset.dat"), held=True, shift=0.0, stop=13.8e-6)
+    path = write_case(str(tmp_path / "tran_reset.dat"), held=True, shift=0.0, stop=20e-6)
     assert tm.main(["--reset-held", "--data", path]) == 0
     printed = capsys.readouterr().out
     for name in ("held_edges", "settled_start_us", "duty_moves", "switch_peak_v"):
@@ -320,7 +334,7 @@ def test_main_reset_held(tmp_path, capsys):
 
 
 def test_reset_held_missing_power_column(tmp_path):
-    path = write_case(str(tmp_path / "tran_reset.dat"), held=True, shift=0.0, stop=13.8e-6, drop="i(vmeas)")
+    path = write_case(str(tmp_path / "tran_reset.dat"), held=True, shift=0.0, stop=20e-6, drop="i(vmeas)")
     assert tm.main(["--reset-held", "--data", path]) == 1
 
 
