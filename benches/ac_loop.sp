@@ -15,14 +15,15 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 .param ronn=1
 .param dolp=0.5
 .param doln=0.5
+.param vsw={vdd}
+.csparam vdd={vdd}
 
 * SWITCHING HALF-LOOPS
 * They run at the bench's own corner and code so that the triangle, the ripple at each comparator
-* and the switch resistance can be measured for the averaged elements below. The battery steps up
-* by 50 mV at 20.1 us, after the first measured frame, so that the same run gives the elements'
-* dependence on the battery.
+* and the switch resistance can be measured for the averaged elements below. They run twice, at the
+* nominal battery and 50 mV above it, for the elements' dependence on the battery.
 * The battery stays off in the DC and AC analyses of the averaged loop.
-vsbat sbat_src 0 dc 0 pwl(0 0 1u {vdd} 20.1u {vdd} 20.15u {vdd+0.05})
+vsbat sbat_src 0 dc 0 pwl(0 0 1u {vsw})
 rsbat sbat_src sbat 0.5
 csbat sbat 0 100n
 vslog slog 0 {vlogic}
@@ -110,51 +111,44 @@ lareco areco_l aon 100u
 .control
 set num_threads=1
 
-* SWITCHING RUN
-let frame = 2.048e-6
-let tstop = 30.184e-6
-tran 1n $&tstop 0 5n
-
-* A transient that stopped early leaves the measures below on stale values
-let tlast = time[length(time) - 1]
-if tlast < tstop - 1e-9
-  echo "ac_loop: switching run stopped at $&tlast s"
-  quit 1
-end
-
-* Frame duty of each leg between top turning points, so each frame holds one whole output pulse
-let high_p = v(soutp) gt 0.5*v(sbat)
-let high_n = v(soutn) gt 0.5*v(sbat)
-let dt = 50e-9
-
-* MEASURED FRAMES
-* Two frames between bottom turning points, each with a top turning point in its middle: one at the
-* nominal battery and one 7 us after the 50 mV step. Start-up at slow_hot takes about 13 us. Each leg is high at the bottom turning point,
-* so its first crossing after the frame start turns it off; the turn-on is looked for 300 ns later,
-* past any re-crossing while the bridge switches.
-let bottoms = vector(2)
-let bottoms[0] = 16.872e-6
-let bottoms[1] = 27.112e-6
-let factors = vector(8)
-let vtris = vector(2)
-let vmids = vector(2)
-let vtri_effs_p = vector(2)
-let vtri_effs_n = vector(2)
-let settle = vector(4)
-let diff_p = v(stri) - v(xsp.v2)
-let diff_n = v(stri) - v(xsn.v2)
+* SWITCHING RUNS
+* The measured frame lies between the bottom turning points at 12.776 and 14.824 us, with a top
+* turning point in its middle. Start-up at slow_hot takes about 10 us. Results of each run are kept
+* as text, because every transient starts a new plot.
+let vup = vdd + 0.05
+set names = ( vtri vmid factor_pr factor_pf factor_nr factor_nf vtri_eff_p vtri_eff_n settle_p settle_n duty_p duty_n )
 
 let k = 0
 while k < 2
-  let tf0 = bottoms[k]
+  if k = 1
+    alterparam vsw = $&vup
+    reset
+  end
+  tran 1n 15.848u 0 5n
+  let frame = 2.048e-6
+  let tstop = 15.848e-6
+  let tf0 = 12.776e-6
   let tf1 = tf0 + frame
   let tfh = tf0 + frame/2
+  let dt = 50e-9
+
+  * A transient that stopped early leaves the measures below on stale values
+  let tlast = time[length(time) - 1]
+  if tlast < tstop - 1e-9
+    echo "ac_loop: switching run stopped at $&tlast s"
+    quit 1
+  end
+
   meas tran trimax max v(stri) from=$&tf0 to=$&tf1
   meas tran trimin min v(stri) from=$&tf0 to=$&tf1
-  let vtris[k] = trimax - trimin
-  let vmids[k] = (trimax + trimin)/2
+  let vtri = trimax - trimin
+  let vmid = (trimax + trimin)/2
 
-  * Ripple factor of each edge: 1 minus the slope of v2 over the slope of tri, 50 ns ahead of the crossing
+  * Ripple factor of each edge: 1 minus the slope of v2 over the slope of tri, 50 ns ahead of the
+  * crossing. Each leg is high at the bottom turning point, so its first crossing after tf0 turns it
+  * off; the turn-on is looked for 300 ns later, past any re-crossing while the bridge switches.
+  let diff_p = v(stri) - v(xsp.v2)
+  let diff_n = v(stri) - v(xsn.v2)
   meas tran tpf when diff_p=0 fall=1 td=$&tf0
   meas tran tnf when diff_n=0 fall=1 td=$&tf0
   let tpr_from = tpf + 300e-9
@@ -162,7 +156,7 @@ while k < 2
   meas tran tpr when diff_p=0 rise=1 td=$&tpr_from
   meas tran tnr when diff_n=0 rise=1 td=$&tnr_from
   if tpf > tf1 or tnf > tf1 or tpr > tf1 or tnr > tf1
-    echo "ac_loop: a comparator crossing of the frame from $&tf0 s was not found inside it"
+    echo "ac_loop: a comparator crossing of the measured frame was not found inside it"
     quit 1
   end
   let tpr0 = tpr - dt
@@ -189,16 +183,15 @@ while k < 2
   let factor_pf = 1 - (v2_pf1 - v2_pf0)/(tri_pf1 - tri_pf0)
   let factor_nr = 1 - (v2_nr1 - v2_nr0)/(tri_nr1 - tri_nr0)
   let factor_nf = 1 - (v2_nf1 - v2_nf0)/(tri_nf1 - tri_nf0)
-  let factors[4*k] = factor_pr
-  let factors[4*k + 1] = factor_pf
-  let factors[4*k + 2] = factor_nr
-  let factors[4*k + 3] = factor_nf
 
   * Each edge moves the duty by its own timing gain, so the leg's gain is the mean of 1/factor
-  let vtri_effs_p[k] = vtris[k]/((1/factor_pr + 1/factor_pf)/2)
-  let vtri_effs_n[k] = vtris[k]/((1/factor_nr + 1/factor_nf)/2)
+  let vtri_eff_p = vtri/((1/factor_pr + 1/factor_pf)/2)
+  let vtri_eff_n = vtri/((1/factor_nr + 1/factor_nf)/2)
 
-  * Settling: duty of the three frames that hold the pulses around this frame's crossings
+  * Settling: duty of each leg in the three frames between top turning points that hold the
+  * pulses around the measured frame's crossings
+  let high_p = v(soutp) gt 0.5*v(sbat)
+  let high_n = v(soutn) gt 0.5*v(sbat)
   let ta = tfh - 2*frame
   let tb = tfh - frame
   let tc = tfh
@@ -213,53 +206,77 @@ while k < 2
   let three[0] = dpa/frame
   let three[1] = dpb/frame
   let three[2] = dpc/frame
-  let settle[2*k] = vecmax(three) - vecmin(three)
+  let settle_p = vecmax(three) - vecmin(three)
   let three[0] = dna/frame
   let three[1] = dnb/frame
   let three[2] = dnc/frame
-  let settle[2*k + 1] = vecmax(three) - vecmin(three)
+  let settle_n = vecmax(three) - vecmin(three)
+  let duty_p = dpb/frame
+  let duty_n = dnb/frame
+
+  if k = 0
+    * Switch resistance at the middle of each phase, from the receiver current
+    meas tran ires_hi find i(vsrec) at=$&tf0
+    meas tran vp_hi find v(soutp) at=$&tf0
+    meas tran vn_hi find v(soutn) at=$&tf0
+    meas tran vbat_hi find v(sbat) at=$&tf0
+    meas tran ires_lo find i(vsrec) at=$&tfh
+    meas tran vp_lo find v(soutp) at=$&tfh
+    meas tran vn_lo find v(soutn) at=$&tfh
+    let ron_pp = abs(vbat_hi - vp_hi)/abs(ires_hi)
+    let ron_np = abs(vn_hi - vbat_hi)/abs(ires_hi)
+    let ron_pn = abs(vp_lo)/abs(ires_lo)
+    let ron_nn = abs(vn_lo)/abs(ires_lo)
+    let ron_leg_p = (ron_pp + ron_pn)/2
+    let ron_leg_n = (ron_np + ron_nn)/2
+    set ron_leg_p = "$&ron_leg_p"
+    set ron_leg_n = "$&ron_leg_n"
+    foreach name $names
+      let value = $name
+      set nominal_$name = "$&value"
+    end
+  else
+    foreach name $names
+      let value = $name
+      set up_$name = "$&value"
+    end
+  end
   let k = k + 1
 end
 
-* Switch resistance at the middle of each phase of the first frame, from the receiver current
-let tf0 = bottoms[0]
-let tfh = tf0 + frame/2
-meas tran ires_hi find i(vsrec) at=$&tf0
-meas tran vp_hi find v(soutp) at=$&tf0
-meas tran vn_hi find v(soutn) at=$&tf0
-meas tran vbat_hi find v(sbat) at=$&tf0
-meas tran ires_lo find i(vsrec) at=$&tfh
-meas tran vp_lo find v(soutp) at=$&tfh
-meas tran vn_lo find v(soutn) at=$&tfh
-let ron_pp = abs(vbat_hi - vp_hi)/abs(ires_hi)
-let ron_np = abs(vn_hi - vbat_hi)/abs(ires_hi)
-let ron_pn = abs(vp_lo)/abs(ires_lo)
-let ron_nn = abs(vn_lo)/abs(ires_lo)
-let ron_leg_p = (ron_pp + ron_pn)/2
-let ron_leg_n = (ron_np + ron_nn)/2
-
 * Battery dependence of the triangle's centre and effective height, per volt
-let dvtc_meas = (vmids[1] - vmids[0])/0.05
-let dvtrip_meas = (vtri_effs_p[1] - vtri_effs_p[0])/0.05
-let dvtrin_meas = (vtri_effs_n[1] - vtri_effs_n[0])/0.05
+let dvtc_meas = ($up_vmid - $nominal_vmid)/0.05
+let dvtrip_meas = ($up_vtri_eff_p - $nominal_vtri_eff_p)/0.05
+let dvtrin_meas = ($up_vtri_eff_n - $nominal_vtri_eff_n)/0.05
 
-let vtri_mv = 1000*vtris[0]
-let tri_centre_mv = 1000*vmids[0]
-let vtri_eff_p_mv = 1000*vtri_effs_p[0]
-let vtri_eff_n_mv = 1000*vtri_effs_n[0]
-let vtri_eff_p_up_mv = 1000*vtri_effs_p[1]
-let vtri_eff_n_up_mv = 1000*vtri_effs_n[1]
-let tri_centre_up_mv = 1000*vmids[1]
-let factor_pr = factors[0]
-let factor_pf = factors[1]
-let factor_nr = factors[2]
-let factor_nf = factors[3]
-let nominal_factors = factors[0,3]
+let vtri_mv = 1000*$nominal_vtri
+let tri_centre_mv = 1000*$nominal_vmid
+let vtri_eff_p_mv = 1000*$nominal_vtri_eff_p
+let vtri_eff_n_mv = 1000*$nominal_vtri_eff_n
+let vtri_eff_p_up_mv = 1000*$up_vtri_eff_p
+let vtri_eff_n_up_mv = 1000*$up_vtri_eff_n
+let tri_centre_up_mv = 1000*$up_vmid
+let factor_pr = $nominal_factor_pr
+let factor_pf = $nominal_factor_pf
+let factor_nr = $nominal_factor_nr
+let factor_nf = $nominal_factor_nf
+let nominal_factors = vector(4)
+let nominal_factors[0] = factor_pr
+let nominal_factors[1] = factor_pf
+let nominal_factors[2] = factor_nr
+let nominal_factors[3] = factor_nf
 let edge_factor_min = vecmin(nominal_factors)
 let edge_factor_max = vecmax(nominal_factors)
-let duty_settle_pct = 100*vecmax(settle)
-let duty_p_switching = dpb/frame
-let duty_n_switching = dnb/frame
+let settles = vector(4)
+let settles[0] = $nominal_settle_p
+let settles[1] = $nominal_settle_n
+let settles[2] = $up_settle_p
+let settles[3] = $up_settle_n
+let duty_settle_pct = 100*vecmax(settles)
+let duty_p_switching = $nominal_duty_p
+let duty_n_switching = $nominal_duty_n
+let ron_leg_p = $ron_leg_p
+let ron_leg_n = $ron_leg_n
 echo "vtri_mv = $&vtri_mv"
 echo "tri_centre_mv = $&tri_centre_mv"
 echo "vtri_eff_p_mv = $&vtri_eff_p_mv"
@@ -279,9 +296,9 @@ echo "ron_leg_n_ohm = $&ron_leg_n"
 echo "duty_p_switching = $&duty_p_switching"
 echo "duty_n_switching = $&duty_n_switching"
 
-let vtc_meas = vmids[0]
-let vtrip_meas = vtri_effs_p[0]
-let vtrin_meas = vtri_effs_n[0]
+let vtrip_meas = $nominal_vtri_eff_p
+let vtrin_meas = $nominal_vtri_eff_n
+let vtc_meas = $nominal_vmid
 alterparam vtc = $&vtc_meas
 alterparam dvtc = $&dvtc_meas
 alterparam vtrip = $&vtrip_meas
