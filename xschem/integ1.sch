@@ -396,17 +396,6 @@ N 400 670 400 650 {lab=sum}
 C {lab_pin.sym} 400 650 0 1 {name=l180 sig_type=std_logic lab=sum}
 N 400 730 400 750 {lab=out}
 C {lab_pin.sym} 400 750 0 1 {name=l182 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
-N 400 -30 400 -50 {lab=sum}
-C {lab_pin.sym} 400 -50 0 1 {name=l185 sig_type=std_logic lab=sum}
-N 400 30 400 50 {lab=vss}
-C {lab_pin.sym} 400 50 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CP2 model=cparasitic C=100f spiceprefix=X}
-N 500 -30 500 -50 {lab=out}
-C {lab_pin.sym} 500 -50 0 1 {name=l190 sig_type=std_logic lab=out}
-N 500 30 500 50 {lab=vss}
-C {lab_pin.sym} 500 50 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {C1 bottom plate and wire} 570 -55 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSN
 l=0.13u
 w=2u
