@@ -10,14 +10,18 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+PYTHON_EXE ?= python3
+SCHEMATIC_CELLS := $(filter-out integ1,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists tran sim unit test clean
+.PHONY: all netlists layout tran sim unit test clean
 
-all: netlists rtl cosim
+all: netlists rtl cosim layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lvs/integ1.spice build/lvs/schematic_cells.spice
+
+layout: build/gds/integ1.gds
 
 include rtl/rtl.mk
 
@@ -26,6 +30,22 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* has no subcircuit"; exit 1)
+
+# DRAWN INTEG1
+# LVS refuses the kit's ideal wire loads, so the drawn integ1 and its OTA lose them here. The OTA is
+# renamed so that it never stands in for the loaded one of integ2 and the carrier in a simulation.
+build/lvs/integ1.spice: build/xschem/integ1.spice
+	@mkdir -p build/lvs
+	sed -e '/ cparasitic /d' -e 's/^\(\.subckt\) ota /\1 integ1_ota /' -e 's/^\(x.*\) ota$$/\1 integ1_ota/' $< >$@
+
+# The cells that stay schematic, each subcircuit once, for the analog configuration of integ1
+build/lvs/schematic_cells.spice: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/lvs
+	awk '/^\.subckt/ { skip = seen[$$2]++ } !skip { print } /^\.ends/ { skip = 0 }' $^ >$@
+
+build/gds/integ1.gds: layout/integ1.py build/lvs/integ1.spice
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/integ1.py build/lvs/integ1.spice $@
 
 # MAIN JOB
 # Whole driver at the typical corner, printing its figures
