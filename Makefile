@@ -47,6 +47,10 @@ build/gds/integ1.gds: layout/integ1.py build/lvs/integ1.spice
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/integ1.py build/lvs/integ1.spice $@
 
+# Picture for the README, committed: make doc/integ1_layout.png
+doc/integ1_layout.png: build/gds/integ1.gds layout/integ1_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/integ1_png.py
+
 # MAIN JOB
 # Whole driver at the typical corner, printing its figures
 tran: all

@@ -390,7 +390,7 @@ def main(netlist_path, gds_path):
 
     # MILLER CAPACITOR
     cc_side = size(ota, "XCC", "w")
-    miller_cap(drawing, cc_side, res_right + 4.0, 8.0, trunks)
+    cc_right, _ = miller_cap(drawing, cc_side, res_right + 4.0, 8.0, trunks)
 
     # NMOS: BIAS MIRROR, TAIL, SECOND-STAGE SINK, RESET SWITCH AND INVERTER
     def nmos_like(cell, name, drains, gate, sources="vss", kind="nmos"):
@@ -407,7 +407,7 @@ def main(netlist_path, gds_path):
         nmos_like(top, "XMIN", "rst", "rst_n"),
     ]
     bias_bottom = max(res_top_track, 12.0 + seg_length) + 3.0
-    bias_top, _ = transistor_block(drawing, [bias_row], 0.0, bias_bottom, trunks, "ptap1", "vss")
+    bias_top, bias_right = transistor_block(drawing, [bias_row], 0.0, bias_bottom, trunks, "ptap1", "vss")
 
     # NMOS: INPUT PAIR
     # Two-finger devices in two rows, M1 (A) and M2 (B) crossed between the rows, a dummy at each end
@@ -422,7 +422,7 @@ def main(netlist_path, gds_path):
     per_row = pair_fingers // 4
     upper = [dummy] + [device_a, device_b] * per_row + [dummy]
     lower = [dummy] + [device_b, device_a] * per_row + [dummy]
-    pair_top, _ = transistor_block(drawing, [lower, upper], 0.0, bias_top + 2.0, trunks, "ptap1", "vss")
+    pair_top, pair_right = transistor_block(drawing, [lower, upper], 0.0, bias_top + 2.0, trunks, "ptap1", "vss")
 
     # PMOS: MIRROR, SECOND STAGE, RESET SWITCH AND INVERTER
     mirror_fingers = count(ota, "XM3", "ng")
@@ -443,6 +443,9 @@ def main(netlist_path, gds_path):
     pmos_bottom = pair_top + 3.0
     pmos_top, pmos_right = transistor_block(drawing, [pmos_row], 0.0, pmos_bottom, trunks, "ntap1", "vbat")
     drawing.box("NWell", -0.3, pmos_bottom - 0.3, pmos_right + 0.3, pmos_top + 0.3)
+    widest = max(cc_right, bias_right, pair_right, pmos_right + 0.3)
+    if widest > min(trunks.values()) - 1.5:
+        raise SystemExit(f"the devices reach x = {widest:.2f} um, into the channel; move column_right")
 
     # C1
     array_x = trunks["vss"] + 4.0
