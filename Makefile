@@ -10,14 +10,18 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+PYTHON_EXE ?= python3
+SCHEMATIC_CELLS := $(filter-out integ1,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists tran sim unit test clean
+.PHONY: all netlists layout tran sim unit test clean
 
-all: netlists rtl cosim
+all: netlists rtl cosim layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/lvs/integ1.spice build/lvs/schematic_cells.spice
+
+layout: build/gds/integ1.gds
 
 include rtl/rtl.mk
 
@@ -36,6 +40,26 @@ netlists: $(BROKEN)
 build/ota_pm/%_brk.spice: build/xschem/%.spice scripts/break_loop.py
 	@mkdir -p build/ota_pm
 	python3 scripts/break_loop.py $< $@
+
+# DRAWN INTEG1
+# LVS refuses the kit's ideal wire loads, so the drawn integ1 and its OTA lose them here. The OTA is
+# renamed so that it never stands in for the loaded one of integ2 and the carrier in a simulation.
+build/lvs/integ1.spice: build/xschem/integ1.spice
+	@mkdir -p build/lvs
+	sed -e '/ cparasitic /d' -e 's/^\(\.subckt\) ota /\1 integ1_ota /' -e 's/^\(x.*\) ota$$/\1 integ1_ota/' $< >$@
+
+# The cells that stay schematic, each subcircuit once, for the analog configuration of integ1
+build/lvs/schematic_cells.spice: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/lvs
+	awk '/^\.subckt/ { skip = seen[$$2]++ } !skip { print } /^\.ends/ { skip = 0 }' $^ >$@
+
+build/gds/integ1.gds: layout/integ1.py build/lvs/integ1.spice
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/integ1.py build/lvs/integ1.spice $@
+
+# Picture for the README, committed: make doc/integ1_layout.png
+doc/integ1_layout.png: build/gds/integ1.gds layout/integ1_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/integ1_png.py
 
 # MAIN JOB
 # Whole driver at the typical corner, printing its figures
