@@ -44,8 +44,8 @@ xsbpn spn spn_src slog 0 sg13g2_buf_2
 
 xsbias 0 0 sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sbat 0 bias
 xscar sdir srst slog stri sib_car sbat 0 carrier
-xsp spp srst svcm stri soutp sib_p1 sib_p2 sib_pc sbat sbat 0 0 half_loop
-xsn spn srst svcm stri soutn sib_n1 sib_n2 sib_nc sbat sbat 0 0 half_loop
+xsp spp srst svcm slog stri soutp sib_p1 sib_p2 sib_pc sbat sbat 0 0 half_loop
+xsn spn srst svcm slog stri soutn sib_n1 sib_n2 sib_nc sbat sbat 0 0 half_loop
 
 * Receiver with the pad, wiring and winding capacitance of each terminal. Without it the dead-time
 * swing that the inductor forces onto the body diodes stops the transient with a timestep too small.
@@ -71,9 +71,9 @@ rainp ainp_src ainp 300
 rainn ainn_src ainn 300
 
 xa1p ainp aoutp avcm ahi av1p aib_p1 abat 0 integ1
-xa2p av1p avcm ahi av2p aib_p2 abat 0 integ2
+xa2p av1p ahi ahi av2p aib_p2 abat 0 integ2
 xa1n ainn aoutn avcm ahi av1n aib_n1 abat 0 integ1
-xa2n av1n avcm ahi av2n aib_n2 abat 0 integ2
+xa2n av1n ahi ahi av2n aib_n2 abat 0 integ2
 xacw_v2p av2p 0 cparasitic C=65f
 xacw_v2n av2n 0 cparasitic C=65f
 
@@ -124,7 +124,7 @@ while k < 2
     alterparam vsw = $&vup
     reset
   end
-  tran 1n 15.848u 0 5n
+  tran 1n 15.848u 0 2n
   let frame = 2.048e-6
   let tstop = 15.848e-6
   let tf0 = 12.776e-6

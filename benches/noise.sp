@@ -24,9 +24,9 @@ rainn ainn_src ainn 300
 
 * LOOP FILTERS
 xa1p ainp aoutp avcm ahi av1p aib_p1 abat 0 integ1
-xa2p av1p avcm ahi av2p aib_p2 abat 0 integ2
+xa2p av1p ahi ahi av2p aib_p2 abat 0 integ2
 xa1n ainn aoutn avcm ahi av1n aib_n1 abat 0 integ1
-xa2n av1n avcm ahi av2n aib_n2 abat 0 integ2
+xa2n av1n ahi ahi av2n aib_n2 abat 0 integ2
 xacw_v2p av2p 0 cparasitic C=65f
 xacw_v2n av2n 0 cparasitic C=65f
 

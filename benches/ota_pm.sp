@@ -25,7 +25,7 @@ Vbrk1 y1 ota1 dc 0 ac 0
 Iinj1 0 y1 dc 0 ac 0
 Iib1b vbat ib1b 1u
 Rib1b vbat ib1b 10meg
-Xload1 y1 vcm1 vlogic v2_1 ib1b vbat 0 integ2
+Xload1 y1 vlogic vlogic v2_1 ib1b vbat 0 integ2
 XCL1 v2_1 0 cparasitic C=50f
 
 * The averaged PWM stage (gain -VBAT/Vtri) closes the outer loop at DC only, so every OTA finds its
@@ -46,7 +46,7 @@ Rpwm2 vcm2 in2 1k
 Xdrv2 in2 fb2 vcm2 vlogic v1_2 ib2a vbat 0 integ1
 Iib2 vbat ib2 1u
 Rib2 vbat ib2 10meg
-Xint2 v1_2 vcm2 vlogic y2 ib2 vbat 0 ota2 integ2_brk
+Xint2 v1_2 vlogic vlogic y2 ib2 vbat 0 ota2 integ2_brk
 Vbrk2 y2 ota2 dc 0 ac 0
 Iinj2 0 y2 dc 0 ac 0
 XCL2 y2 0 cparasitic C=50f

@@ -7,8 +7,8 @@ xbias iref bias_ext ib_p1 ib_p2 ib_pc ib_n1 ib_n2 ib_nc ib_car vbat vss bias
 xcar dir rst_n vlogic tri ib_car vbat vss carrier
 
 * HALF-LOOPS
-xhp pwm_p rst_n vcm tri outp ib_p1 ib_p2 ib_pc vbat pvdd vss pvss half_loop
-xhn pwm_n rst_n vcm tri outn ib_n1 ib_n2 ib_nc vbat pvdd vss pvss half_loop
+xhp pwm_p rst_n vcm vlogic tri outp ib_p1 ib_p2 ib_pc vbat pvdd vss pvss half_loop
+xhn pwm_n rst_n vcm vlogic tri outn ib_n1 ib_n2 ib_nc vbat pvdd vss pvss half_loop
 
 * WIRE LOADS
 * tri is routed to both comparators

@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=in}
-C {ipin.sym} -600 -570 0 0 {name=p2 lab=vcm}
+C {ipin.sym} -600 -570 0 0 {name=p2 lab=vlogic}
 C {ipin.sym} -700 -570 0 0 {name=p_rst lab=rst_n}
 C {opin.sym} -600 -540 0 0 {name=p3 lab=out}
 C {ipin.sym} -600 -510 0 0 {name=p4 lab=ib}
 C {iopin.sym} -600 -480 0 0 {name=p5 lab=vbat}
 C {iopin.sym} -600 -450 0 0 {name=p6 lab=vss}
 C {ota.sym} 0 0 0 0 {name=x1}
-N -80 0 -100 0 {lab=vcm}
-C {lab_pin.sym} -100 0 0 0 {name=l8 sig_type=std_logic lab=vcm}
+N -80 0 -100 0 {lab=vref}
+C {lab_pin.sym} -100 0 0 0 {name=l8 sig_type=std_logic lab=vref}
 N -80 20 -100 20 {lab=sum}
 C {lab_pin.sym} -100 20 0 0 {name=l10 sig_type=std_logic lab=sum}
 N 80 0 100 0 {lab=out}
@@ -181,3 +181,108 @@ N 1020 330 1020 350 {lab=vss}
 C {lab_pin.sym} 1020 350 0 1 {name=l_min_2 sig_type=std_logic lab=vss}
 N 1020 300 1040 300 {lab=vss}
 C {lab_pin.sym} 1040 300 0 1 {name=l_min_3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} -800 900 0 0 {name=RREF1
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -800 870 -800 850 {lab=vlogic}
+C {lab_pin.sym} -800 850 0 1 {name=l_rref1_a sig_type=std_logic lab=vlogic}
+N -800 930 -800 950 {lab=rt1}
+C {lab_pin.sym} -800 950 0 1 {name=l_rref1_b sig_type=std_logic lab=rt1}
+T {reference at half the logic rail, 4 x 125k a side} -730 845 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} -720 900 0 0 {name=RREF2
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -720 870 -720 850 {lab=rt1}
+C {lab_pin.sym} -720 850 0 1 {name=l_rref2_a sig_type=std_logic lab=rt1}
+N -720 930 -720 950 {lab=rt2}
+C {lab_pin.sym} -720 950 0 1 {name=l_rref2_b sig_type=std_logic lab=rt2}
+C {sg13g2_pr/rppd.sym} -640 900 0 0 {name=RREF3
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -640 870 -640 850 {lab=rt2}
+C {lab_pin.sym} -640 850 0 1 {name=l_rref3_a sig_type=std_logic lab=rt2}
+N -640 930 -640 950 {lab=rt3}
+C {lab_pin.sym} -640 950 0 1 {name=l_rref3_b sig_type=std_logic lab=rt3}
+C {sg13g2_pr/rppd.sym} -560 900 0 0 {name=RREF4
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -560 870 -560 850 {lab=rt3}
+C {lab_pin.sym} -560 850 0 1 {name=l_rref4_a sig_type=std_logic lab=rt3}
+N -560 930 -560 950 {lab=vref}
+C {lab_pin.sym} -560 950 0 1 {name=l_rref4_b sig_type=std_logic lab=vref}
+C {sg13g2_pr/rppd.sym} -480 900 0 0 {name=RREF5
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -480 870 -480 850 {lab=vref}
+C {lab_pin.sym} -480 850 0 1 {name=l_rref5_a sig_type=std_logic lab=vref}
+N -480 930 -480 950 {lab=rb1}
+C {lab_pin.sym} -480 950 0 1 {name=l_rref5_b sig_type=std_logic lab=rb1}
+C {sg13g2_pr/rppd.sym} -400 900 0 0 {name=RREF6
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -400 870 -400 850 {lab=rb1}
+C {lab_pin.sym} -400 850 0 1 {name=l_rref6_a sig_type=std_logic lab=rb1}
+N -400 930 -400 950 {lab=rb2}
+C {lab_pin.sym} -400 950 0 1 {name=l_rref6_b sig_type=std_logic lab=rb2}
+C {sg13g2_pr/rppd.sym} -320 900 0 0 {name=RREF7
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -320 870 -320 850 {lab=rb2}
+C {lab_pin.sym} -320 850 0 1 {name=l_rref7_a sig_type=std_logic lab=rb2}
+N -320 930 -320 950 {lab=rb3}
+C {lab_pin.sym} -320 950 0 1 {name=l_rref7_b sig_type=std_logic lab=rb3}
+C {sg13g2_pr/rppd.sym} -240 900 0 0 {name=RREF8
+w=0.5u
+l=245.9u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N -240 870 -240 850 {lab=rb3}
+C {lab_pin.sym} -240 850 0 1 {name=l_rref8_a sig_type=std_logic lab=rb3}
+N -240 930 -240 950 {lab=vss}
+C {lab_pin.sym} -240 950 0 1 {name=l_rref8_b sig_type=std_logic lab=vss}

@@ -13,9 +13,9 @@ T {@name} -40 -60 0 0 0.25 0.25 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
 L 4 -80 0 -60 0 {}
 T {in} -55 -6 0 0 0.2 0.2 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=vcm dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=vlogic dir=in}
 L 4 -80 20 -60 20 {}
-T {vcm} -55 14 0 0 0.2 0.2 {}
+T {vlogic} -55 14 0 0 0.2 0.2 {}
 B 5 77.5 37.5 82.5 42.5 {name=rst_n dir=in}
 L 4 80 40 60 40 {}
 T {rst_n} 55 34 0 1 0.2 0.2 {}
