@@ -56,17 +56,19 @@ csrecp soutp 0 10p
 csrecn soutn 0 10p
 
 * AVERAGED LOOP
-* Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure.
-vabat abat 0 dc {vdd} ac 0 pwl(0 0 1u {vdd})
+* Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure. Its sources
+* are off in the switching runs, where its high-gain loop only slowed the solver and, at its duty
+* limits, stopped it with a timestep too small.
+vabat abat 0 dc {vdd} ac 0 pwl(0 0 1 0)
 ravcm1 abat avcm 20k
 ravcm2 avcm 0 20k
 cavcm avcm 0 10p
-vahi ahi 0 {vlogic}
+vahi ahi 0 dc {vlogic} pwl(0 0 1 0)
 xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
 
 * Input averages behind the buffer's output resistance
-vainp ainp_src 0 dc {vlogic*dinp} ac 0
-vainn ainn_src 0 dc {vlogic*(1-dinp)} ac 0
+vainp ainp_src 0 dc {vlogic*dinp} ac 0 pwl(0 0 1 0)
+vainn ainn_src 0 dc {vlogic*(1-dinp)} ac 0 pwl(0 0 1 0)
 rainp ainp_src ainp 300
 rainn ainn_src ainn 300
 
@@ -112,8 +114,8 @@ lareco areco_l aon 100u
 set num_threads=1
 
 * SWITCHING RUNS
-* The measured frame lies between the bottom turning points at 12.776 and 14.824 us, with a top
-* turning point in its middle. Start-up at slow_hot takes about 10 us. Results of each run are kept
+* The measured frame lies between the bottom turning points at 14.824 and 16.872 us, with a top
+* turning point in its middle. Start-up at slow_hot takes about 12 us. Results of each run are kept
 * as text, because every transient starts a new plot.
 let vup = vdd + 0.05
 set names = ( vtri vmid factor_pr factor_pf factor_nr factor_nf vtri_eff_p vtri_eff_n settle_p settle_n duty_p duty_n )
@@ -124,10 +126,10 @@ while k < 2
     alterparam vsw = $&vup
     reset
   end
-  tran 1n 15.848u 0 2n
+  tran 1n 17.896u 0 2n
   let frame = 2.048e-6
-  let tstop = 15.848e-6
-  let tf0 = 12.776e-6
+  let tstop = 17.896e-6
+  let tf0 = 14.824e-6
   let tf1 = tf0 + frame
   let tfh = tf0 + frame/2
   let dt = 50e-9
