@@ -92,13 +92,13 @@ C {sg13g2_pr/cap_cmim.sym} -200 500 0 0 {name=C2
 model=cap_cmim
 w=29.67u
 l=29.67u
-m=12
+m=9
 spiceprefix=X}
 N -200 470 -200 450 {lab=sum}
 C {lab_pin.sym} -200 450 0 1 {name=l48 sig_type=std_logic lab=sum}
 N -200 530 -200 550 {lab=out}
 C {lab_pin.sym} -200 550 0 1 {name=l50 sig_type=std_logic lab=out}
-T {C2, 12 x 1.325p} -130 445 0 0 0.25 0.25 {}
+T {C2, 9 x 1.325p, sets the loop gain with C1: crossover 130 to 150 kHz} -130 445 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=CP1 model=cparasitic C=20f spiceprefix=X}
 N 400 -30 400 -50 {lab=sum}
 C {lab_pin.sym} 400 -50 0 1 {name=l54 sig_type=std_logic lab=sum}
