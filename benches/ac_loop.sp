@@ -126,7 +126,7 @@ while k < 2
     alterparam vsw = $&vup
     reset
   end
-  tran 1n 17.896u 0 2n
+  tran 0.5n 17.896u 0 2n
   let frame = 2.048e-6
   let tstop = 17.896e-6
   let tf0 = 14.824e-6
