@@ -6,7 +6,7 @@ The plan was read against the specification before design work began, in three i
 hand and reported only faults it could show. Findings 1 to 14 come from that review. Finding 15
 was met later, in the first switching run of the transistor loop, and changed the bench's mid-rail
 network. It is recorded with its failing run and has not been through an independent review.
-Findings 16 to 21 come from a second reading of the plan and from the runs of the first landing,
+Findings 16 to 29 come from a second reading of the plan and from the runs of the first landing,
 and are recorded in the same way.
 
 .. list-table::
@@ -182,3 +182,79 @@ and are recorded in the same way.
        process specification.
      - Rows switch_peak of ``tran`` and reset_switch_peak of ``tran_reset`` (1.47 V at typ and
        1.59 V at fast_cold), and ``test_switch_peak_in_either_leg``.
+   * - 22
+     - At the 75% code leg N fell into a subharmonic limit cycle at both slow corners. In a 40 us
+       switching run at slow_hot its frame duty alternated between 0.604 and 0.682 for as long as
+       the run lasted. Each edge's ripple factor (1 minus the slope of integ2's output over the
+       triangle's, just ahead of the crossing) ran from 1.15 to 2.49 at slow_hot. An input pulse
+       edge that falls within a few tens of nanoseconds of an output edge kicks integ1's OTA, and
+       the kick reaches the comparator through Cz.
+     - serious
+     - An input filter inside integ1: two C1 units (2.75 pF) from the middle of Rin to ground,
+       which spread each input edge over about 100 ns. The filter sits outside the loop, so it
+       costs no phase margin. The factors then lie between 0.90 and 1.48 at every corner. A
+       larger C1 with C2 rescaled was tried first and left the factors as they were.
+     - Row duty_settled of ``ac_loop`` (the switching run's duty over three frames, at most 0.5%),
+       ``edge_factor_min`` and ``edge_factor_max`` printed at every corner, and the largest
+       frame-to-frame duty step of ``make switching``.
+   * - 23
+     - ``ac_loop`` took its triangle, ripple factors and switch resistance from a frame 10.7 us
+       into its switching run. At slow_hot leg P was still starting up there (frame duties 0.25,
+       0.278, 0.285 against 0.275 settled) and leg N was in the limit cycle above, so the elements
+       at the slow corners came from an unsettled frame, on either phase of the cycle. The bench
+       printed nothing that showed it.
+     - serious
+     - The measured frame starts at 14.824 us, and the duty of the three frames around it must agree
+       within 0.5% for each leg. A switching run that ends early stops the bench with no figure.
+     - Row duty_settled at every corner.
+   * - 24
+     - The averaged elements held the effective triangle and its centre fixed, while the ripple
+       inside them moves with the battery. Two runs 50 mV apart gave leg P's effective triangle
+       4.5% higher at typ and 16% lower at slow_hot.
+     - serious
+     - ``ac_loop`` runs its switching half-loops at the nominal battery and 50 mV above it, and each
+       element's centre and effective triangle follow the battery linearly between the two.
+     - ``ac_loop`` prints ``vtri_eff_p_up_mv``, ``vtri_eff_n_up_mv`` and ``tri_centre_up_mv``
+       beside the nominal figures. ``make switching`` sets the switching run's rejection beside
+       ``psrr_10k_db``.
+   * - 25
+     - The mismatch run of ``ac_loop`` lost 2 of its 10 samples at typ to "timestep too small", and
+       the two printed offsets below 0.1 uV and a rejection of 9.5 dB from values that ngspice keeps
+       after a failed measure. Trial runs stopped the same way at several corners.
+     - serious
+     - The bench battery has 0.5 ohm and 100 nF, each receiver terminal 10 pF, the averaged loop is
+       unpowered during the switching runs, and the switching runs use the print step and tolerances
+       of ``tran``. A run that stops early quits with an error.
+     - Rows offset and offset_slow_hot (10 samples each), psrr_10k_mismatch at slow_hot, and
+       ``doc/failures/switching-run-timestep.md``.
+   * - 26
+     - ``noise`` reached its operating point only through the transient fallback, so its figure
+       rested on a point that no converged analysis had found.
+     - minor
+     - The elements hold the duty within 0 to 1, as a comparator does, and the operating point
+       converges by source stepping. The figure at typ is unchanged to five digits.
+     - Row noise at every corner, and ``doc/failures/noise-operating-point.md``.
+   * - 27
+     - The differential rejection is the residue of two common-mode responses of about -1.5 dB each,
+       because ``vcm`` is half the battery, so a few hundredths of a dB between the legs set it and
+       a mismatch between the legs moves it by several dB. Only the typical corner had samples.
+     - serious
+     - None in the circuit: half the battery for ``vcm`` is what centres both legs for full scale at
+       1.1 V. Each leg's figure is printed beside the differential one, and the 10 mismatch samples
+       also run at slow_hot, where the loop gain is least.
+     - Rows psrr_10k_mismatch (at least 38 dB, 10 samples at slow_hot) and offset_slow_hot;
+       ``psrr_leg_p_db`` and ``psrr_leg_n_db``.
+   * - 28
+     - The open-loop bridge's rejection was a formula in the deck (6.0 dB from Dp - Dn), not a
+       simulation.
+     - minor
+     - The same elements with their duties fixed at the closed loop's operating point, in the same
+       AC run as the closed loop.
+     - ``open_loop_psrr_db`` of ``ac_loop`` at every corner.
+   * - 29
+     - integ2 was reset to ``vcm``, half the battery, while it idles near the triangle's centre,
+       half the logic rail. At fast_cold it was released 90 mV away and the legs settled 6.656 us
+       after release, against the 6 us start limit.
+     - serious
+     - integ2 takes its reference from a divider of its own on the logic rail.
+     - Row reset_start of ``tran_reset`` at every corner.

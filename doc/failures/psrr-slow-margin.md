@@ -1,15 +1,17 @@
 # Supply rejection short of its limit at slow corners
 
-The specification asks for 38 dB of supply rejection at 10 kHz at every corner. The latest `ac_loop` runs give 44.3 dB at typ and 46.1 dB at fast_cold, but only 37.4 dB at slow_cold and 36.7 dB at slow_hot. The row stays open.
+The specification asks for 38 dB of supply rejection at 10 kHz at every corner. The first landing gave 44.3 dB at typ and 46.1 dB at fast_cold, but only 37.4 dB at slow_cold and 36.7 dB at slow_hot, with crossovers of 70 to 230 kHz across legs and corners. Those slow-corner figures later turned out to come from an unsettled switching frame (design review finding 23).
 
-At slow_hot `ac_loop` measures a triangle of 226 mV and effective triangles of 400 mV (leg P) and 319 mV (leg N). At the 75% code, leg P's falling edge comes just after its input pulse has gone high again, so the input and output currents through C1 add. integ2's output then moves at about 0.7 times the triangle's slope toward it, and that edge's timing gain falls by 1.7 times. The ripple factor costs about 4.5 dB at the slow corners, where the plan allowed 2.5 dB.
+At slow_hot the effective triangle of leg P read 400 mV against a triangle of 226 mV. At the 75% code the output edges of leg P fall within a few tens of nanoseconds of its input edges at the slow corners. Each input edge kicks integ1's OTA, the kick passes to the comparator through Cz, and the edge's ripple factor rose to 2.5.
 
-Attempts so far:
-- Ctri raised from 13.7 pF to 19.2 pF (14 units). The ripple term of the effective triangle does not scale with the triangle, so a smaller triangle still raises the PWM gain, by about 1.4 dB at slow_hot. It also raised the loop phase margin to 52 to 56 degrees. A larger Ctri would bring the ripple slope close to the triangle's slope, where the comparator can cross more than twice a frame.
-- The first readings after this change (39.2 and 39.5 dB) came from a bench whose input pulses sat on the bottom turning point instead of the top. With the pulses placed as the modulator places them, the readings are the ones above.
+## Attempts
 
-- Ctri raised further to 27.4 pF (20 units), in a trial that was not kept. `ac_loop` then read 36.5 dB at slow_cold and 29.4 dB at slow_hot, with the leg P switching run no longer settled in its five frames, and its switching transient stopped with "timestep too small" at fast_cold.
+1. Ctri raised from 13.7 pF to 19.2 pF (14 units), kept. A smaller triangle raises the PWM gain, by about 1.4 dB at slow_hot, because the ripple term of the effective triangle does not scale with it. The phase margin rose to 52 to 56 degrees.
+2. Ctri raised further to 27.4 pF (20 units), not kept. `ac_loop` read 36.5 dB at slow_cold and 29.4 dB at slow_hot, leg P's switching run was no longer settled, and the run stopped with "timestep too small" at fast_cold.
+3. The ripple at integ2's output cut against the triangle's slope. Four trials were run at slow_hot first, then the chosen one at every corner.
+   - C1 raised 1.5 times (units of 37.01 um) with C2 cut to 8 units, so that the loop gain stayed the same. 36.5 dB, and the edge factors (2.47, 1.42, 1.67, 1.20) did not move. At a fixed loop gain the ripple that reaches integ2 through Cz is set by the crossover, not by C1.
+   - The zero moved up (Cz of 3 units, C2 of 9) and the loop gain raised (C2 of 9 units). Both runs stopped with "timestep too small" in the bench as it then was and gave no figure (finding 25).
+   - An input filter in integ1, two C1 units from the middle of Rin to ground (2.75 pF, about 100 ns). Chosen. The edge factors fell to 0.90 to 1.29 at typ and slow_hot, leg N's limit cycle at the slow corners went away, and the crossovers moved to 105 to 132 kHz with 59 to 61 degrees of phase margin. slow_hot then read 37.8 dB and typ 51.1 dB.
+   - With the factors near 1 there was room for more loop gain. C2 cut from 12 to 9 units raises it by 2.5 dB at every frequency: slow_hot 41.1 dB with 63 degrees, fast_cold 56.2 dB with 59 degrees. The zero moved up instead (Cz of 3 units with C2 of 9) gave 42.3 dB at slow_hot but only 49 degrees at fast_cold, and its slow_hot run had not settled within 0.5%, so the loop-gain change was kept.
 
-Still to try: moving the zero up (a smaller Cz) to cut the ripple that reaches integ2's output, at the cost of phase margin, and a lower triangle slope limit by a faster comparator.
-
-The figures here come from simulations of the schematic netlists, not from the model or an extracted layout.
+The figures of attempt 3 come from `signoff sim signoff/fosdriveloop.toml ac_loop --corner C --samples 0 --schematic` on trial copies of the tree, with the bench as it stood at each trial, on the schematic netlists. The README gives the figures of the kept design at every corner.
