@@ -13,7 +13,7 @@ CORNER ?= typ
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists tran sim unit test clean
+.PHONY: all netlists tran sim unit test clean switching switching-runs crossings crossings-runs
 
 all: netlists rtl cosim
 
@@ -45,3 +45,63 @@ test: all unit
 
 clean:
 	rm -rf build
+
+# SWEEPS OUTSIDE CI
+# Each run is one signoff sim call with one ngspice thread, four at a time. Its output and exit
+# status go to a record, so a run that stops is reported in doc/runs/ and never stops make.
+SWEEP_JOBS := 4
+record = { echo "command: $(2)"; $(2) 2>&1; echo "exit: $$?"; } >$(1).part; mv $(1).part $(1)
+
+# Whole driver at a static code with battery ripple, and at five static codes without
+SWITCHING_CORNERS := typ slow_cold slow_hot fast_cold
+SWITCHING_CODES := 13 32 64 96 115
+RIPPLE_PERIOD_FRAMES := 48
+RIPPLE_PERIODS := 2
+SWITCHING_RIPPLE := --at ripple=0.05 --at code=96 --at period_frames=$(RIPPLE_PERIOD_FRAMES) --at settle_frames=10 --at frames=$(shell echo $$(($(RIPPLE_PERIODS) * $(RIPPLE_PERIOD_FRAMES))))
+SWITCHING_STATIC := --at ripple=0 --at settle_frames=6 --at frames=12
+SWITCHING_RECORDS := $(foreach corner,$(SWITCHING_CORNERS),build/switching/ripple-$(corner).txt build/switching/ac_loop-$(corner).txt \
+	$(foreach code,$(SWITCHING_CODES),build/switching/static-$(code)-$(corner).txt))
+
+switching: all
+	rm -rf build/switching
+	$(MAKE) -j$(SWEEP_JOBS) switching-runs
+	@mkdir -p doc/runs
+	python3 scripts/collect_runs.py switching $(SWITCHING_RECORDS) --out doc/runs/switching.txt
+	cat doc/runs/switching.txt
+
+switching-runs: $(SWITCHING_RECORDS)
+
+build/switching/ripple-%.txt:
+	@mkdir -p build/switching
+	$(call record,$@,signoff sim crossings/switching.toml switching_ripple --corner $* $(SWITCHING_RIPPLE) -j 1 --out build/switching/ripple-$*)
+
+build/switching/ac_loop-%.txt:
+	@mkdir -p build/switching
+	$(call record,$@,signoff sim signoff/fosdriveloop.toml ac_loop --corner $* --samples 0 -j 1 --out build/switching/ac_loop-$*)
+
+# static-CODE-CORNER; corner names hold underscores only, so the code ends at the first dash
+build/switching/static-%.txt:
+	@mkdir -p build/switching
+	$(call record,$@,signoff sim crossings/switching.toml switching_static --corner $(word 2,$(subst -, ,$*)) --at code=$(word 1,$(subst -, ,$*)) $(SWITCHING_STATIC) -j 1 --out build/switching/static-$*)
+
+# Shortest bench of each block at the crossings of the specification's ranges, and tran where the bias runs high
+CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs_hot fast_wcs_cold
+CROSSING_BENCHES := ota_pm bias_start dead_time carrier_reset ac_loop
+CROSSING_RECORDS := $(CROSSING_CORNERS:%=build/crossings/%.txt) build/crossings/tran-fast_hot_low.txt
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -j$(SWEEP_JOBS) crossings-runs
+	@mkdir -p doc/runs
+	python3 scripts/collect_runs.py crossings $(CROSSING_RECORDS) --out doc/runs/crossings.txt
+	grep -A40 '^Misses' doc/runs/crossings.txt | sed '/^$$/q'
+
+crossings-runs: $(CROSSING_RECORDS)
+
+build/crossings/tran-%.txt:
+	@mkdir -p build/crossings
+	$(call record,$@,signoff sim crossings/crossings.toml tran --corner $* -j 1 --out build/crossings/tran-$*)
+
+build/crossings/%.txt:
+	@mkdir -p build/crossings
+	$(call record,$@,signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$*)

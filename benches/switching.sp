@@ -1,0 +1,67 @@
+switching: whole driver on transistors at a static code, with or without battery ripple
+
+.include $ROOT/spice/half_loop.spice
+.include $ROOT/spice/driver.spice
+
+.param frame=2.048u
+.param code=96
+.param ripple=0.05
+.param period_frames=48
+.param settle_frames=10
+.param frames=96
+.param dinp={code/128}
+.param fripple={1/(period_frames*frame)}
+.param tstop={1.512u+(settle_frames+frames)*frame+20n}
+.csparam tstop={tstop}
+
+* BATTERY
+* Ramped in 1 us, with the ripple in series from the start, behind the battery's own source
+* resistance and decoupling as in the whole-circuit transient
+vbattery battery 0 pwl(0 0 1u {vdd})
+vripple battery_r battery sin(0 {ripple} {fripple} 0)
+rbattery battery_r pvdd 0.5
+cbattery pvdd 0 100n
+
+* Mid-rail from the battery
+rvcm1 pvdd vcm 20k
+rvcm2 vcm 0 20k
+cvcm vcm 0 10p
+
+* LOGIC RAIL AND BENCH BIAS
+vlogic vlogic_src 0 {vlogic}
+rlogic vlogic_src vlog 0.2
+clogic vlog 0 10n
+iref pvdd iref 1u
+
+* MODULATOR PULSES
+* Reset to 1.0 us. The count resumes at 64 counting up, so the top turning points (dir falling)
+* are at 1.512 us and every frame after, and both input pulses are centred on them. The pulse
+* trains are gated by rst_n, because the modulator plays no pulses in reset and its first pulse
+* after release starts with the release.
+vrst rst_src 0 pulse(0 {vlogic} 1u 1n 1n 1 2)
+vdir dir_src 0 pulse({vlogic} 0 1.512u 1n 1n {frame/2-1n} {frame})
+vpp pp_src 0 pulse(0 {vlogic} {1.512u-dinp*frame/2} 1n 1n {dinp*frame-1n} {frame})
+vpn pn_src 0 pulse(0 {vlogic} {1.512u-(1-dinp)*frame/2} 1n 1n {(1-dinp)*frame-1n} {frame})
+xbrst rst_n rst_src vlog 0 sg13g2_buf_2
+xbdir dir dir_src vlog 0 sg13g2_buf_2
+xbpp pwm_p pp_src rst_src vlog 0 sg13g2_and2_2
+xbpn pwm_n pn_src rst_src vlog 0 sg13g2_and2_2
+
+* DRIVER AND RECEIVER
+xdrv pwm_p pwm_n dir rst_n vlog vcm iref 0 outp outn pvdd pvdd 0 0 driver
+rrec outp rec_l 32
+lrec rec_l outn 100u
+
+.save v(outp) v(outn) v(pvdd)
+
+.control
+set num_threads=1
+tran 1n $&tstop 0 5n
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata switching.dat v(outp) v(outn) v(pvdd)
+.endc
+
+.end

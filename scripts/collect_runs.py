@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+"""Figures, row verdicts and stopped runs of recorded signoff sim runs, written as one text report."""
+
+import argparse
+import math
+import os
+import re
+import shlex
+import subprocess
+import sys
+import tomllib
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER}|none)$")
+LOG_FIGURE = re.compile(rf"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+MORE = re.compile(r"^(.*) and (\d+) more$")
+ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+STOP = re.compile(r"(?i)timestep too small|\berror\b|aborted|fatal|singular|failed|not finite|switching_measure:|tran_measure:")
+
+
+class CollectError(Exception):
+    pass
+
+
+# CONFIGURATION
+def load_config(path, seen=()):
+    """Rows and corners of a configuration and everything it includes."""
+    if path in seen:
+        raise CollectError(f"{path} includes itself")
+    if not os.path.isfile(path):
+        raise CollectError(f"no configuration {path}")
+    with open(path, "rb") as handle:
+        try:
+            config = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise CollectError(f"{path}: {error}") from None
+    rows, corners = {}, {}
+    includes = config.get("include", [])
+    for other in [includes] if isinstance(includes, str) else includes:
+        more_rows, more_corners = load_config(other, (*seen, path))
+        rows.update(more_rows)
+        corners.update(more_corners)
+    for entry in config.get("spec", []):
+        rows[entry["name"]] = entry
+    for entry in config.get("corner", []):
+        corners[entry["name"]] = entry
+    return rows, corners
+
+
+def describe_corner(corner):
+    words = [corner.get("process", "?"), f"{corner.get('vdd', '?')} V", f"{corner.get('temp', '?')} C"]
+    passives = [f"{kind} {corner[kind]}" for kind in ("res", "cap", "hbt") if kind in corner]
+    words.append(", ".join(passives) if passives else "typical passives")
+    words += [f"{name} {value}" for name, value in corner.get("params", {}).items()]
+    return ", ".join(words)
+
+
+# RECORDS
+class Record:
+    """One signoff sim call: its command, what it printed and its exit status."""
+
+    def __init__(self, path):
+        self.path = path
+        if not os.path.isfile(path):
+            raise CollectError(f"no record {path}")
+        with open(path, errors="replace") as handle:
+            lines = [line.rstrip("\n") for line in handle]
+        if not lines or not lines[0].startswith("command: "):
+            raise CollectError(f"{path} does not begin with the command")
+        self.command = lines[0][len("command: "):]
+        self.argv = shlex.split(self.command)
+        if self.argv[:2] != ["signoff", "sim"] or len(self.argv) < 4:
+            raise CollectError(f"{path}: not a signoff sim command: {self.command}")
+        self.config = self.argv[2]
+        self.benches, self.options = [], {}
+        self.at = {}
+        words = self.argv[3:]
+        while words and not words[0].startswith("-"):
+            self.benches.append(words.pop(0))
+        while words:
+            option = words.pop(0)
+            if not words:
+                raise CollectError(f"{path}: {option} has no value")
+            value = words.pop(0)
+            if option == "--at":
+                name, _, setting = value.partition("=")
+                self.at[name] = setting
+            else:
+                self.options[option] = value
+        self.exit = None
+        body = lines[1:]
+        while body and not body[-1].strip():
+            body.pop()
+        if body and re.fullmatch(r"exit: \d+", body[-1]):
+            self.exit = int(body.pop()[len("exit: "):])
+        self.lines = body
+
+    @property
+    def corner(self):
+        return self.options.get("--corner", "")
+
+    @property
+    def out(self):
+        return self.options.get("--out", "")
+
+
+class Run:
+    """One bench at one point, as signoff sim reported it."""
+
+    def __init__(self, bench, point, text):
+        self.bench, self.point = bench, point
+        self.figures = {}
+        self.fault = None
+        self.truncated = 0
+        self.log_lines = []
+        self.rows = []
+        content = text
+        more = MORE.match(content)
+        if more:
+            content, self.truncated = more[1], int(more[2])
+        words = content.split(", ")
+        if content and all(FIGURE.match(word) for word in words):
+            for word in words:
+                name, value = word.split("=", 1)
+                self.figures[name] = value
+        elif text == "no line 'name = number' was printed":
+            self.fault = "the bench printed no figure"
+        else:
+            self.fault = text
+
+    @property
+    def folder(self):
+        return re.sub(r"[^\w.+-]", "_", self.point)
+
+
+def log_figures(folder):
+    """Every 'name = number' line of a run's ngspice and post logs, the last value of each name."""
+    found = {}
+    logs = [name for name in ("run.log", "post.log") if os.path.isfile(os.path.join(folder, name))]
+    if "run.log" not in logs:
+        raise CollectError(f"no run.log in {folder}")
+    for name in logs:
+        with open(os.path.join(folder, name), errors="replace") as handle:
+            for line in handle:
+                match = LOG_FIGURE.match(line)
+                if match and "bytes." not in line:
+                    found[match[1].lower()] = match[2]
+    return found
+
+
+def stop_lines(folder, most=3):
+    lines = []
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            with open(path, errors="replace") as handle:
+                lines += [f"{name}: {line.strip()}" for line in handle if STOP.search(line)]
+    return lines[:most] or ["no log line names the cause"]
+
+
+def read_runs(record, rows):
+    """The runs of one record, with their rows attached, and the record's own faults."""
+    runs, faults = [], []
+    for line in record.lines:
+        if line.startswith("SIGNOFF ERROR"):
+            faults.append(line)
+            continue
+        row = ROW.match(line)
+        if row:
+            bench = rows.get(row[1], {}).get("figure", "").split(".")[0]
+            attached = False
+            for run in runs:
+                if run.bench == bench and (row[3].endswith(f" at {run.point}") or f" at {run.point};" in row[3]):
+                    run.rows.append((row[1], row[2], row[3]))
+                    attached = True
+            if not attached:
+                faults.append(f"row {row[1]} names no run of this record: {line}")
+            continue
+        for bench in record.benches:
+            if line.startswith(bench + " ") and ": " in line:
+                point, text = line[len(bench) + 1:].split(": ", 1)
+                runs.append(Run(bench, point, text))
+                break
+    if record.exit is None:
+        faults.append("the record has no exit status, so the call was cut short")
+    elif record.exit and not runs:
+        faults.append(f"signoff sim exited with {record.exit} and reported no run")
+    if not runs and not faults:
+        faults.append("signoff sim reported no run")
+    for run in runs:
+        folder = os.path.join(record.out, "spec", run.bench, run.folder)
+        if run.fault:
+            run.log_lines = stop_lines(folder)
+        elif run.truncated:
+            shown = len(run.figures)
+            for name, value in log_figures(folder).items():
+                run.figures.setdefault(name, value)
+            if len(run.figures) < shown + run.truncated:
+                raise CollectError(f"{folder}: the logs hold {len(run.figures) - shown} more figures, "
+                                   f"where signoff counted {run.truncated}")
+    return runs, faults
+
+
+# VERDICTS
+def is_miss(status):
+    return not (status.startswith("met") or status.startswith("measured"))
+
+
+def row_note(name, status, rows):
+    entry = rows.get(name, {})
+    words = [name]
+    if entry.get("stretch"):
+        words.append("stretch")
+    if "corners" in entry:
+        words.append("binds at " + " and ".join(entry["corners"]))
+    label = "MISS" if is_miss(status) else "met"
+    return f"{label} {' '.join(words) if len(words) == 1 else words[0] + ' (' + ', '.join(words[1:]) + ')'}"
+
+
+def run_report(run, rows):
+    """Lines of one run: figures marked with their rows, then any fault."""
+    lines = [f"{run.bench} at {run.point}"]
+    marks = {}
+    for name, status, text in run.rows:
+        figure = rows.get(name, {}).get("figure", "")
+        short = figure.split(".", 1)[1].lower() if figure.startswith(run.bench + ".") else None
+        note = row_note(name, status, rows) + f": {text}"
+        marks.setdefault(short, []).append(note)
+    if run.fault:
+        lines.append(f"  STOPPED: {run.fault}")
+        lines += [f"    {line}" for line in run.log_lines]
+    for figure, value in run.figures.items():
+        line = f"  {figure} = {value}"
+        if value == "none":
+            line += "  MISS: no value"
+        lines.append(line)
+        for note in marks.pop(figure.lower(), []):
+            lines.append(f"      {note}")
+    for notes in marks.values():
+        lines += [f"  {note}" for note in notes]
+    return lines
+
+
+def misses(run, rows, corner_name):
+    found = []
+    if run.fault:
+        found.append(f"{corner_name}: {run.bench} at {run.point} stopped: {run.fault}; {'; '.join(run.log_lines)}")
+    for name, status, text in run.rows:
+        if is_miss(status):
+            found.append(f"{corner_name}: {row_note(name, status, rows)}, {status}: {text}")
+    for figure, value in run.figures.items():
+        if value == "none":
+            found.append(f"{corner_name}: {run.bench} at {run.point} printed no value for {figure}")
+    return found
+
+
+def tree_name():
+    try:
+        described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    name = described.stdout.strip()
+    if name.endswith("-dirty"):
+        return f"commit {name[:-len('-dirty')]} with uncommitted changes"
+    return f"commit {name}"
+
+
+# CROSSINGS
+def crossings_report(records, make_command):
+    rows, corners = load_config(records[0].config)
+    body, missed = [], []
+    for record in records:
+        runs, faults = read_runs(record, rows)
+        corner_name = record.corner
+        corner = corners.get(corner_name)
+        title = f"{corner_name} ({describe_corner(corner)})" if corner else f"{corner_name} (no such corner in {record.config})"
+        body += ["", f"== {title}", f"command: {record.command}", f"exit status: {record.exit}"]
+        for fault in faults:
+            body.append(f"MISS: {fault}")
+            missed.append(f"{corner_name}: {fault}")
+        for run in runs:
+            body += [""] + run_report(run, rows)
+            missed += misses(run, rows, corner_name)
+    head = [
+        "Crossing runs",
+        "",
+        f"Written by `{make_command}` (scripts/collect_runs.py) from {tree_name()}; every figure comes from the",
+        "schematic netlists with estimated wire loads. A figure that misses a row of the configuration is marked MISS,",
+        "and so is a run that stopped, with its log line. Rows that bind at typ only are still judged here, as marked.",
+        "",
+        "Corners:",
+    ]
+    for name in dict.fromkeys(record.corner for record in records):
+        if name in corners:
+            head.append(f"- {name}: {describe_corner(corners[name])}")
+    head += ["", f"Misses and stopped runs: {len(missed)}"]
+    head += [f"- {line}" for line in missed] or ["- none"]
+    return "\n".join(head + body) + "\n"
+
+
+# SWITCHING
+def number(text):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        return math.nan
+
+
+def cell(value, digits=1):
+    return "stopped" if value is None else "none" if math.isnan(value) else f"{value:.{digits}f}"
+
+
+def switching_report(records, make_command):
+    rows, corners = {}, {}
+    ripple, loop, static, missed, commands = {}, {}, {}, [], []
+    for record in records:
+        more_rows, more_corners = load_config(record.config)
+        rows.update(more_rows)
+        corners.update(more_corners)
+        runs, faults = read_runs(record, rows)
+        commands.append(record.command)
+        corner = record.corner
+        missed += [f"{corner}: {fault} ({record.command})" for fault in faults]
+        for run in runs:
+            missed += misses(run, rows, corner)
+            figures = None if run.fault else {name: number(value) for name, value in run.figures.items()}
+            if run.bench == "switching_ripple":
+                ripple[corner] = (record, figures)
+            elif run.bench == "switching_static":
+                static[(corner, record.at.get("code", "?"))] = figures
+            elif run.bench == "ac_loop":
+                loop[corner] = figures
+            else:
+                raise CollectError(f"{record.path}: unexpected bench {run.bench}")
+
+    limit = rows.get("psrr_10k", {}).get("min")
+    order = [name for name in corners if name in ripple or name in loop or any(key[0] == name for key in static)]
+    lines = [
+        "Switching supply rejection",
+        "",
+        f"Written by `{make_command}` (scripts/collect_runs.py) from {tree_name()}.",
+        "Every figure comes from the schematic netlists with estimated wire loads.",
+        "",
+        "The whole driver (spice/driver.spice) runs on transistors with the modulator's pulses fed through kit",
+        "gates on the logic rail (benches/switching.sp). The ripple is a sine in series with the battery, ahead",
+        "of its 0.5 ohm and 100 nF. The tone is taken from the continuous outp - outn over whole ripple periods,",
+        "each a whole number of frames, and set against the battery's own component at that frequency.",
+        "Frame duties are the time each leg spends above half the battery between top turning points.",
+    ]
+    for corner, (record, _) in list(ripple.items())[:1]:
+        period = int(number(record.at.get("period_frames")))
+        frames = int(number(record.at.get("frames")))
+        settle = int(number(record.at.get("settle_frames")))
+        start = 1.512 + settle * 2.048
+        lines += [
+            "",
+            f"Ripple: {number(record.at.get('ripple')) * 1e3:g} mV peak at {1 / (period * 2.048e-6):.1f} Hz "
+            f"({period} frames a period), static code {record.at.get('code')}, window of {frames} frames "
+            f"({frames // period} periods) from {start:.3f} us.",
+        ]
+    lines += ["", "| corner | switching psrr (dB) | leg P (dB) | leg N (dB) | each period (dB) | "
+                  "ac_loop psrr_10k_db | largest duty step P / N |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in order:
+        _, figures = ripple.get(corner, (None, None))
+        loop_figures = loop.get(corner)
+        if figures is None:
+            periods, step = "stopped", "stopped"
+            main = leg_p = leg_n = None
+        else:
+            main, leg_p, leg_n = (figures.get(name, math.nan) for name in ("psrr_db", "psrr_leg_p_db", "psrr_leg_n_db"))
+            periods = " / ".join(cell(value) for name, value in figures.items() if name.startswith("psrr_period")) or "none"
+            step = f"{cell(figures.get('duty_step_p', math.nan), 4)} / {cell(figures.get('duty_step_n', math.nan), 4)}"
+        psrr = None if loop_figures is None else loop_figures.get("psrr_10k_db", math.nan)
+        lines.append(f"| {corner} | {cell(main)} | {cell(leg_p)} | {cell(leg_n)} | {periods} | {cell(psrr)} | {step} |")
+        if limit is not None and main is not None and not main >= limit:
+            missed.append(f"{corner}: switching psrr {cell(main)} dB is below the psrr_10k limit of {limit} dB")
+
+    codes = sorted({key[1] for key in static}, key=number)
+    if codes:
+        lines += ["", "Static codes without ripple, largest frame-to-frame duty step of each leg:", "",
+                  "| corner | code | input duty | duty P | duty N | step P | step N |", "|---|---|---|---|---|---|---|"]
+        for corner in order:
+            for code in codes:
+                if (corner, code) not in static:
+                    continue
+                figures = static[(corner, code)]
+                values = [None] * 4 if figures is None else [figures.get(name, math.nan) for name in
+                                                              ("duty_p", "duty_n", "duty_step_p", "duty_step_n")]
+                lines.append(f"| {corner} | {code} | {number(code) / 128:.3f} | "
+                             + " | ".join(cell(value, 4) for value in values) + " |")
+    lines += ["", f"Misses and stopped runs: {len(missed)}"]
+    lines += [f"- {line}" for line in missed] or ["- none"]
+    lines += ["", "Commands:"] + [f"- `{command}`" for command in commands]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["switching", "crossings"])
+    parser.add_argument("records", nargs="+")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--make", help="the command named in the report (default: make KIND)")
+    args = parser.parse_args(argv)
+    try:
+        records = [Record(path) for path in args.records]
+        command = args.make or f"make {args.kind}"
+        text = (switching_report if args.kind == "switching" else crossings_report)(records, command)
+    except (CollectError, KeyError, ValueError) as error:
+        print(f"collect_runs: {error}", file=sys.stderr)
+        return 1
+    with open(args.out, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
