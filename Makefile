@@ -50,7 +50,7 @@ clean:
 # Each run is one signoff sim call with one ngspice thread, four at a time. Its output and exit
 # status go to a record, so a run that stops is reported in doc/runs/ and never stops make.
 SWEEP_JOBS := 4
-record = { echo "command: $(2)"; $(2) 2>&1; echo "exit: $$?"; } >$(1).part; mv $(1).part $(1)
+record = { echo "command: $(2)"; echo "tree: $$(git describe --always --dirty)"; $(2) 2>&1; echo "exit: $$?"; } >$(1).part; mv $(1).part $(1)
 
 # Whole driver at a static code with battery ripple, and at five static codes without
 SWITCHING_CORNERS := typ slow_cold slow_hot fast_cold
@@ -59,8 +59,9 @@ RIPPLE_PERIOD_FRAMES := 48
 RIPPLE_PERIODS := 2
 SWITCHING_RIPPLE := --at ripple=0.05 --at code=96 --at period_frames=$(RIPPLE_PERIOD_FRAMES) --at settle_frames=10 --at frames=$(shell echo $$(($(RIPPLE_PERIODS) * $(RIPPLE_PERIOD_FRAMES))))
 SWITCHING_STATIC := --at ripple=0 --at settle_frames=6 --at frames=12
-SWITCHING_RECORDS := $(foreach corner,$(SWITCHING_CORNERS),build/switching/ripple-$(corner).txt build/switching/ac_loop-$(corner).txt \
-	$(foreach code,$(SWITCHING_CODES),build/switching/static-$(code)-$(corner).txt))
+# The ripple runs are the longest, so they go first
+SWITCHING_RECORDS := $(SWITCHING_CORNERS:%=build/switching/ripple-%.txt) $(SWITCHING_CORNERS:%=build/switching/ac_loop-%.txt) \
+	$(foreach corner,$(SWITCHING_CORNERS),$(foreach code,$(SWITCHING_CODES),build/switching/static-$(code)-$(corner).txt))
 
 switching: all
 	rm -rf build/switching
@@ -87,7 +88,8 @@ build/switching/static-%.txt:
 # Shortest bench of each block at the crossings of the specification's ranges, and tran where the bias runs high
 CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs_hot fast_wcs_cold
 CROSSING_BENCHES := ota_pm bias_start dead_time carrier_reset ac_loop
-CROSSING_RECORDS := $(CROSSING_CORNERS:%=build/crossings/%.txt) build/crossings/tran-fast_hot_low.txt
+# tran is the longest run, so it goes first
+CROSSING_RECORDS := build/crossings/tran-fast_hot_low.txt $(CROSSING_CORNERS:%=build/crossings/%.txt)
 
 crossings: all
 	rm -rf build/crossings

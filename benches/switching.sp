@@ -12,7 +12,9 @@ switching: whole driver on transistors at a static code, with or without battery
 .param dinp={code/128}
 .param fripple={1/(period_frames*frame)}
 .param tstop={1.512u+(settle_frames+frames)*frame+20n}
+.param maxstep=5n
 .csparam tstop={tstop}
+.csparam maxstep={maxstep}
 
 * BATTERY
 * Ramped in 1 us, with the ripple in series from the start, behind the battery's own source
@@ -56,7 +58,7 @@ lrec rec_l outn 100u
 
 .control
 set num_threads=1
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 $&maxstep
 
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import shlex
-import subprocess
 import sys
 import tomllib
 
@@ -87,10 +86,13 @@ class Record:
                 self.at[name] = setting
             else:
                 self.options[option] = value
-        self.exit = None
+        self.tree = None
         body = lines[1:]
+        if body and body[0].startswith("tree: "):
+            self.tree = body.pop(0)[len("tree: "):].strip() or None
         while body and not body[-1].strip():
             body.pop()
+        self.exit = None
         if body and re.fullmatch(r"exit: \d+", body[-1]):
             self.exit = int(body.pop()[len("exit: "):])
         self.lines = body
@@ -254,15 +256,18 @@ def misses(run, rows, corner_name):
     return found
 
 
-def tree_name():
-    try:
-        described = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "a tree outside git"
-    name = described.stdout.strip()
-    if name.endswith("-dirty"):
-        return f"commit {name[:-len('-dirty')]} with uncommitted changes"
-    return f"commit {name}"
+def tree_names(records):
+    """The trees that the records were run from, as git describe named them."""
+    names = []
+    for record in records:
+        name = record.tree or "a tree that was not recorded"
+        if name.endswith("-dirty"):
+            name = f"commit {name[:-len('-dirty')]} with uncommitted changes"
+        elif record.tree:
+            name = f"commit {name}"
+        if name not in names:
+            names.append(name)
+    return " and ".join(names)
 
 
 # CROSSINGS
@@ -284,7 +289,7 @@ def crossings_report(records, make_command):
     head = [
         "Crossing runs",
         "",
-        f"Written by `{make_command}` (scripts/collect_runs.py) from {tree_name()}; every figure comes from the",
+        f"Written by `{make_command}` (scripts/collect_runs.py) from {tree_names(records)}; every figure comes from the",
         "schematic netlists with estimated wire loads. A figure that misses a row of the configuration is marked MISS,",
         "and so is a run that stopped, with its log line. Rows that bind at typ only are still judged here, as marked.",
         "",
@@ -338,7 +343,7 @@ def switching_report(records, make_command):
     lines = [
         "Switching supply rejection",
         "",
-        f"Written by `{make_command}` (scripts/collect_runs.py) from {tree_name()}.",
+        f"Written by `{make_command}` (scripts/collect_runs.py) from {tree_names(records)}.",
         "Every figure comes from the schematic netlists with estimated wire loads.",
         "",
         "The whole driver (spice/driver.spice) runs on transistors with the modulator's pulses fed through kit",

@@ -40,6 +40,12 @@ def test_crossings_figures_and_marks():
     assert "- hot: ss, 1.1 V, 70 C, res bcs, vlogic 1.26" in text
 
 
+def test_trees_of_the_runs():
+    assert "from commit 5b80106 and commit 5b80106 with uncommitted changes;" in report("crossings", ["hot.txt", "cold.txt"])
+    assert "from commit 5b80106;" in report("crossings", ["hot.txt"])
+    assert "from a tree that was not recorded;" in report("crossings", ["cut.txt"])
+
+
 def test_stopped_run_with_its_log_line():
     text = report("crossings", ["hot.txt", "cold.txt"])
     count, listed = misses(text)
