@@ -170,12 +170,13 @@ def read_runs(record, rows):
         row = ROW.match(line)
         if row:
             bench = rows.get(row[1], {}).get("figure", "").split(".")[0]
-            attached = False
-            for run in runs:
-                if run.bench == bench and (row[3].endswith(f" at {run.point}") or f" at {run.point};" in row[3]):
-                    run.rows.append((row[1], row[2], row[3]))
-                    attached = True
-            if not attached:
+            own = [run for run in runs if run.bench == bench]
+            # A row that was not measured names no point, so it goes to the bench's stopped runs
+            chosen = [run for run in own if row[3].endswith(f" at {run.point}") or f" at {run.point};" in row[3]]
+            chosen = chosen or [run for run in own if run.fault] or own
+            for run in chosen:
+                run.rows.append((row[1], row[2], row[3]))
+            if not chosen:
                 faults.append(f"row {row[1]} names no run of this record: {line}")
             continue
         for bench in record.benches:
@@ -216,7 +217,9 @@ def row_note(name, status, rows):
     if "corners" in entry:
         words.append("binds at " + " and ".join(entry["corners"]))
     label = "MISS" if is_miss(status) else "met"
-    return f"{label} {' '.join(words) if len(words) == 1 else words[0] + ' (' + ', '.join(words[1:]) + ')'}"
+    if len(words) > 1:
+        return f"{label} {name} ({', '.join(words[1:])})"
+    return f"{label} {name}"
 
 
 def run_report(run, rows):

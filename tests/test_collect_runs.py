@@ -65,6 +65,14 @@ def test_misses_keep_their_corner_in_either_order():
         assert any(line.startswith("- cold: ac_loop at cold stopped") for line in listed)
 
 
+def test_rows_go_to_their_own_point():
+    text = report("crossings", ["two_points.txt"])
+    assert "bias_start at hot\n  ib0_ua = 1.36\n  start_us = 0.05\n      met bias_start: 0.05 us" in text
+    assert "bias_start at hot tramp=1m\n  ib0_ua = 1.36\n  start_us = 2.5\n      MISS bias_start_slow: 2.5 us" in text
+    _, listed = misses(text)
+    assert listed == ["- hot: MISS bias_start_slow, missed on the schematic: 2.5 us (at most 2) at hot tramp=1m"]
+
+
 def test_record_without_exit_status():
     _, listed = misses(report("crossings", ["cut.txt"]))
     assert listed == ["- hot: the record has no exit status, so the call was cut short"]

@@ -34,3 +34,14 @@ name = "power"
 figure = "tran.power_uw"
 max = 250
 corners = ["typ"]
+
+[[spec]]
+name = "bias_start"
+figure = "bias_start.start_us"
+max = 2
+
+[[spec]]
+name = "bias_start_slow"
+figure = "bias_start.start_us"
+max = 2
+at = {tramp = "1m"}
