@@ -17,12 +17,12 @@ switching: whole driver on transistors at a static code, with or without battery
 .csparam maxstep={maxstep}
 
 * BATTERY
-* Ramped in 1 us, with the ripple in series from the start, behind the battery's own source
-* resistance and decoupling as in the whole-circuit transient
+* Ramped in 1 us, with the ripple in series from the start. The battery drives pvdd directly, as in
+* ac_loop's switching half. Behind the 0.5 ohm and 100 nF of the whole-circuit transient, this run
+* stopped at typ with "timestep too small" at node pvdd while a comparator switched (30.6 us with
+* 2 ns steps, 66.5 us with 5 ns steps).
 vbattery battery 0 pwl(0 0 1u {vdd})
-vripple battery_r battery sin(0 {ripple} {fripple} 0)
-rbattery battery_r pvdd 0.5
-cbattery pvdd 0 100n
+vripple pvdd battery sin(0 {ripple} {fripple} 0)
 
 * Mid-rail from the battery
 rvcm1 pvdd vcm 20k
