@@ -350,10 +350,11 @@ def switching_report(records, make_command):
         "Every figure comes from the schematic netlists with estimated wire loads.",
         "",
         "The whole driver (spice/driver.spice) runs on transistors with the modulator's pulses fed through kit",
-        "gates on the logic rail (benches/switching.sp). The ripple is a sine in series with the battery, ahead",
-        "of its 0.5 ohm and 100 nF. The tone is taken from the continuous outp - outn over whole ripple periods,",
-        "each a whole number of frames, and set against the battery's own component at that frequency.",
-        "Frame duties are the time each leg spends above half the battery between top turning points.",
+        "gates on the logic rail (benches/switching.sp). The ripple is a sine in series with the battery, which",
+        "drives the supply pins directly. The tone is taken from the continuous outp - outn (and from each leg)",
+        "over whole ripple periods, each a whole number of frames, and set against the battery's own component",
+        "at that frequency. Frame duties are the time each leg spends above half the battery between top",
+        "turning points. ac_loop's psrr_10k_db comes from its averaged elements at 10 kHz.",
     ]
     for corner, (record, _) in list(ripple.items())[:1]:
         period = int(number(record.at.get("period_frames")))
