@@ -18,9 +18,10 @@ switching: whole driver on transistors at a static code, with or without battery
 
 * BATTERY
 * Ramped in 1 us, with the ripple in series from the start. The battery drives pvdd directly, as in
-* ac_loop's switching half. Behind the 0.5 ohm and 100 nF of the whole-circuit transient, this run
-* stopped at typ with "timestep too small" at node pvdd while a comparator switched (30.6 us with
-* 2 ns steps, 66.5 us with 5 ns steps).
+* ac_loop's switching half. Behind the 0.5 ohm and 100 nF of the whole-circuit transient, the ripple
+* run at typ stopped with "timestep too small" at node pvdd while a comparator switched (30.6 us
+* with 2 ns steps, 66.5 us with 5 ns steps, 80.8 us with trapezoidal integration). Fed directly it
+* has stopped too, at 158.6 us at node vcm, so a stop is recorded as a miss, not worked around.
 vbattery battery 0 pwl(0 0 1u {vdd})
 vripple pvdd battery sin(0 {ripple} {fripple} 0)
 
