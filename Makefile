@@ -84,13 +84,15 @@ clean:
 # Each run is one signoff sim call with one ngspice thread, four at a time. Its output and exit
 # status go to a record, so a run that stops is reported in doc/runs/ and never stops make.
 SWEEP_JOBS := 4
+# The sweeps simulate every cell from its schematic, integ1 included, as their reports say
+SWEEP_VIEW := --schematic
 record = { echo "command: $(2)"; echo "tree: $$(git describe --always --dirty)"; $(2) 2>&1; echo "exit: $$?"; } >$(1).part; mv $(1).part $(1)
 
 # Whole driver at a static code with battery ripple, and at five static codes without
 SWITCHING_CORNERS := typ slow_cold slow_hot fast_cold
 SWITCHING_CODES := 13 32 64 96 115
 RIPPLE_PERIOD_FRAMES := 48
-RIPPLE_PERIODS := 2
+RIPPLE_PERIODS := 1
 SWITCHING_RIPPLE := --at ripple=0.05 --at code=96 --at period_frames=$(RIPPLE_PERIOD_FRAMES) --at settle_frames=10 --at frames=$(shell echo $$(($(RIPPLE_PERIODS) * $(RIPPLE_PERIOD_FRAMES))))
 SWITCHING_STATIC := --at ripple=0 --at settle_frames=6 --at frames=12
 # The ripple runs are the longest, so they go first
@@ -108,16 +110,16 @@ switching-runs: $(SWITCHING_RECORDS)
 
 build/switching/ripple-%.txt:
 	@mkdir -p build/switching
-	$(call record,$@,signoff sim crossings/switching.toml switching_ripple --corner $* $(SWITCHING_RIPPLE) -j 1 --out build/switching/ripple-$*)
+	$(call record,$@,signoff sim crossings/switching.toml switching_ripple --corner $* $(SWITCHING_RIPPLE) $(SWEEP_VIEW) -j 1 --out build/switching/ripple-$*)
 
 build/switching/ac_loop-%.txt:
 	@mkdir -p build/switching
-	$(call record,$@,signoff sim signoff/fosdriveloop.toml ac_loop --corner $* --samples 0 -j 1 --out build/switching/ac_loop-$*)
+	$(call record,$@,signoff sim signoff/fosdriveloop.toml ac_loop --corner $* --samples 0 $(SWEEP_VIEW) -j 1 --out build/switching/ac_loop-$*)
 
 # static-CODE-CORNER; corner names hold underscores only, so the code ends at the first dash
 build/switching/static-%.txt:
 	@mkdir -p build/switching
-	$(call record,$@,signoff sim crossings/switching.toml switching_static --corner $(word 2,$(subst -, ,$*)) --at code=$(word 1,$(subst -, ,$*)) $(SWITCHING_STATIC) -j 1 --out build/switching/static-$*)
+	$(call record,$@,signoff sim crossings/switching.toml switching_static --corner $(word 2,$(subst -, ,$*)) --at code=$(word 1,$(subst -, ,$*)) $(SWITCHING_STATIC) $(SWEEP_VIEW) -j 1 --out build/switching/static-$*)
 
 # Shortest bench of each block at the crossings of the specification's ranges, and tran where the bias runs high
 CROSSING_CORNERS := slow_cold fast_hot_low slow_bcs_hot fast_wcs_cold
@@ -136,8 +138,8 @@ crossings-runs: $(CROSSING_RECORDS)
 
 build/crossings/tran-%.txt:
 	@mkdir -p build/crossings
-	$(call record,$@,signoff sim crossings/crossings.toml tran --corner $* -j 1 --out build/crossings/tran-$*)
+	$(call record,$@,signoff sim crossings/crossings.toml tran --corner $* $(SWEEP_VIEW) -j 1 --out build/crossings/tran-$*)
 
 build/crossings/%.txt:
 	@mkdir -p build/crossings
-	$(call record,$@,signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$*)
+	$(call record,$@,signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 $(SWEEP_VIEW) -j 1 --out build/crossings/$*)

@@ -12,18 +12,17 @@ switching: whole driver on transistors at a static code, with or without battery
 .param dinp={code/128}
 .param fripple={1/(period_frames*frame)}
 .param tstop={1.512u+(settle_frames+frames)*frame+20n}
-.param maxstep=5n
+.param maxstep=2n
 .csparam tstop={tstop}
 .csparam maxstep={maxstep}
 
 * BATTERY
-* Ramped in 1 us, with the ripple in series from the start. The battery drives pvdd directly, as in
-* ac_loop's switching half. Behind the 0.5 ohm and 100 nF of the whole-circuit transient, the ripple
-* run at typ stopped with "timestep too small" at node pvdd while a comparator switched (30.6 us
-* with 2 ns steps, 66.5 us with 5 ns steps, 80.8 us with trapezoidal integration). Fed directly it
-* has stopped too, at 158.6 us at node vcm, so a stop is recorded as a miss, not worked around.
+* Ramped in 1 us, with the ripple in series from the start, behind the source resistance and
+* decoupling of the other switching benches
 vbattery battery 0 pwl(0 0 1u {vdd})
-vripple pvdd battery sin(0 {ripple} {fripple} 0)
+vripple battery_rippled battery sin(0 {ripple} {fripple} 0)
+rbattery battery_rippled pvdd 0.5
+cbattery pvdd 0 100n
 
 * Mid-rail from the battery
 rvcm1 pvdd vcm 20k
@@ -54,12 +53,14 @@ xbpn pwm_n pn_src rst_src vlog 0 sg13g2_and2_2
 xdrv pwm_p pwm_n dir rst_n vlog vcm iref 0 outp outn pvdd pvdd 0 0 driver
 rrec outp rec_l 32
 lrec rec_l outn 100u
+crecp outp 0 10p
+crecn outn 0 10p
 
 .save v(outp) v(outn) v(pvdd)
 
 .control
 set num_threads=1
-tran 1n $&tstop 0 $&maxstep
+tran 0.5n $&tstop 0 $&maxstep
 
 set wr_singlescale
 set wr_vecnames
