@@ -791,3 +791,99 @@ C {lab_pin.sym} 820 3100 0 0 {name=l_MNR_g sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 860 3130 0 1 {name=l_MNR_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 3100 0 1 {name=l_MNR_b sig_type=std_logic lab=vss}
 T {reset inverter, minimum size, off the signal path} 890 3120 0 0 0.2 0.2 {}
+T {wire loads of the inner nets, without which a regenerating transition could stop the solver} 60 3300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 60 3400 0 0 {name=CW_D1 model=cparasitic C=2f spiceprefix=X}
+N 60 3370 60 3350 {}
+N 60 3430 60 3450 {}
+C {lab_pin.sym} 60 3350 3 0 {name=l_CW_D1_a sig_type=std_logic lab=d1}
+C {lab_pin.sym} 60 3450 1 0 {name=l_CW_D1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 3400 0 0 {name=CW_TAIL model=cparasitic C=2f spiceprefix=X}
+N 320 3370 320 3350 {}
+N 320 3430 320 3450 {}
+C {lab_pin.sym} 320 3350 3 0 {name=l_CW_TAIL_a sig_type=std_logic lab=tail}
+C {lab_pin.sym} 320 3450 1 0 {name=l_CW_TAIL_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 580 3400 0 0 {name=CW_HP model=cparasitic C=2f spiceprefix=X}
+N 580 3370 580 3350 {}
+N 580 3430 580 3450 {}
+C {lab_pin.sym} 580 3350 3 0 {name=l_CW_HP_a sig_type=std_logic lab=hp}
+C {lab_pin.sym} 580 3450 1 0 {name=l_CW_HP_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 840 3400 0 0 {name=CW_HN model=cparasitic C=2f spiceprefix=X}
+N 840 3370 840 3350 {}
+N 840 3430 840 3450 {}
+C {lab_pin.sym} 840 3350 3 0 {name=l_CW_HN_a sig_type=std_logic lab=hn}
+C {lab_pin.sym} 840 3450 1 0 {name=l_CW_HN_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 3400 0 0 {name=CW_X model=cparasitic C=2f spiceprefix=X}
+N 1100 3370 1100 3350 {}
+N 1100 3430 1100 3450 {}
+C {lab_pin.sym} 1100 3350 3 0 {name=l_CW_X_a sig_type=std_logic lab=x}
+C {lab_pin.sym} 1100 3450 1 0 {name=l_CW_X_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1360 3400 0 0 {name=CW_XS model=cparasitic C=2f spiceprefix=X}
+N 1360 3370 1360 3350 {}
+N 1360 3430 1360 3450 {}
+C {lab_pin.sym} 1360 3350 3 0 {name=l_CW_XS_a sig_type=std_logic lab=xs}
+C {lab_pin.sym} 1360 3450 1 0 {name=l_CW_XS_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1620 3400 0 0 {name=CW_PA model=cparasitic C=2f spiceprefix=X}
+N 1620 3370 1620 3350 {}
+N 1620 3430 1620 3450 {}
+C {lab_pin.sym} 1620 3350 3 0 {name=l_CW_PA_a sig_type=std_logic lab=pa}
+C {lab_pin.sym} 1620 3450 1 0 {name=l_CW_PA_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 3400 0 0 {name=CW_SA model=cparasitic C=2f spiceprefix=X}
+N 1880 3370 1880 3350 {}
+N 1880 3430 1880 3450 {}
+C {lab_pin.sym} 1880 3350 3 0 {name=l_CW_SA_a sig_type=std_logic lab=sa}
+C {lab_pin.sym} 1880 3450 1 0 {name=l_CW_SA_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 60 3600 0 0 {name=CW_SB model=cparasitic C=2f spiceprefix=X}
+N 60 3570 60 3550 {}
+N 60 3630 60 3650 {}
+C {lab_pin.sym} 60 3550 3 0 {name=l_CW_SB_a sig_type=std_logic lab=sb}
+C {lab_pin.sym} 60 3650 1 0 {name=l_CW_SB_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 3600 0 0 {name=CW_NA model=cparasitic C=2f spiceprefix=X}
+N 320 3570 320 3550 {}
+N 320 3630 320 3650 {}
+C {lab_pin.sym} 320 3550 3 0 {name=l_CW_NA_a sig_type=std_logic lab=na}
+C {lab_pin.sym} 320 3650 1 0 {name=l_CW_NA_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 580 3600 0 0 {name=CW_PB model=cparasitic C=2f spiceprefix=X}
+N 580 3570 580 3550 {}
+N 580 3630 580 3650 {}
+C {lab_pin.sym} 580 3550 3 0 {name=l_CW_PB_a sig_type=std_logic lab=pb}
+C {lab_pin.sym} 580 3650 1 0 {name=l_CW_PB_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 840 3600 0 0 {name=CW_NB model=cparasitic C=2f spiceprefix=X}
+N 840 3570 840 3550 {}
+N 840 3630 840 3650 {}
+C {lab_pin.sym} 840 3550 3 0 {name=l_CW_NB_a sig_type=std_logic lab=nb}
+C {lab_pin.sym} 840 3650 1 0 {name=l_CW_NB_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 3600 0 0 {name=CW_DP1 model=cparasitic C=2f spiceprefix=X}
+N 1100 3570 1100 3550 {}
+N 1100 3630 1100 3650 {}
+C {lab_pin.sym} 1100 3550 3 0 {name=l_CW_DP1_a sig_type=std_logic lab=dp1}
+C {lab_pin.sym} 1100 3650 1 0 {name=l_CW_DP1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1360 3600 0 0 {name=CW_DP2 model=cparasitic C=2f spiceprefix=X}
+N 1360 3570 1360 3550 {}
+N 1360 3630 1360 3650 {}
+C {lab_pin.sym} 1360 3550 3 0 {name=l_CW_DP2_a sig_type=std_logic lab=dp2}
+C {lab_pin.sym} 1360 3650 1 0 {name=l_CW_DP2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1620 3600 0 0 {name=CW_DP model=cparasitic C=2f spiceprefix=X}
+N 1620 3570 1620 3550 {}
+N 1620 3630 1620 3650 {}
+C {lab_pin.sym} 1620 3550 3 0 {name=l_CW_DP_a sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1620 3650 1 0 {name=l_CW_DP_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1880 3600 0 0 {name=CW_NDN1 model=cparasitic C=2f spiceprefix=X}
+N 1880 3570 1880 3550 {}
+N 1880 3630 1880 3650 {}
+C {lab_pin.sym} 1880 3550 3 0 {name=l_CW_NDN1_a sig_type=std_logic lab=ndn1}
+C {lab_pin.sym} 1880 3650 1 0 {name=l_CW_NDN1_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 60 3800 0 0 {name=CW_NDN2 model=cparasitic C=2f spiceprefix=X}
+N 60 3770 60 3750 {}
+N 60 3830 60 3850 {}
+C {lab_pin.sym} 60 3750 3 0 {name=l_CW_NDN2_a sig_type=std_logic lab=ndn2}
+C {lab_pin.sym} 60 3850 1 0 {name=l_CW_NDN2_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 3800 0 0 {name=CW_NDN model=cparasitic C=2f spiceprefix=X}
+N 320 3770 320 3750 {}
+N 320 3830 320 3850 {}
+C {lab_pin.sym} 320 3750 3 0 {name=l_CW_NDN_a sig_type=std_logic lab=ndn}
+C {lab_pin.sym} 320 3850 1 0 {name=l_CW_NDN_b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 580 3800 0 0 {name=CW_RST model=cparasitic C=2f spiceprefix=X}
+N 580 3770 580 3750 {}
+N 580 3830 580 3850 {}
+C {lab_pin.sym} 580 3750 3 0 {name=l_CW_RST_a sig_type=std_logic lab=rst}
+C {lab_pin.sym} 580 3850 1 0 {name=l_CW_RST_b sig_type=std_logic lab=vss}
