@@ -25,7 +25,10 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 * The battery stays off in the DC and AC analyses of the averaged loop.
 vsbat sbat_src 0 dc 0 pwl(0 0 1u {vsw})
 rsbat sbat_src sbat 0.5
-csbat sbat 0 100n
+* The decoupling capacitor has its ESR. Placed straight on the supply node, its 100 nF stopped the
+* solver with "timestep too small" in comparator transitions.
+csbat sbat_esr 0 100n
+rsbat_esr sbat sbat_esr 50m
 vslog slog 0 {vlogic}
 rsvcm1 sbat svcm 20k
 rsvcm2 svcm 0 20k
