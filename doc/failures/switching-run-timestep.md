@@ -1,12 +1,15 @@
 # Switching runs stopped with "timestep too small"
 
-The switching run of `ac_loop` stopped in 2 of its 10 mismatch samples at typ (samples 1 and 8, at 7.4 us and 3.3 us, "trouble with node svcm"), and in trial runs at slow_hot. Every stop came while a leg was in its dead time.
+The switching run of `ac_loop` stopped in 2 of its 10 mismatch samples at typ (samples 1 and 8, at 7.4 us and 3.3 us, "trouble with node svcm"), and trial runs stopped the same way at every corner. The two stopped samples printed offsets below 0.1 uV and a supply rejection of 9.5 dB from the values that ngspice keeps after a failed measure.
 
-The bench fed the half-loops from an ideal battery and loaded them with the receiver alone, 32 ohm and 100 uH. During the dead time the inductor forces the receiver current into whichever body diode is free, and the output node, which held only 60 fF of wire, jumped past the rail in a fraction of a nanosecond. The step control gave up there. A battery with source resistance alone (0.5 ohm with 100 nF, as in `tran`) moved the stop to a later edge (12.7 us at slow_hot, "trouble with node sbat").
+Every stop that was looked at closely (runs saved from a few nanoseconds before the stop) came while a PWM comparator regenerated through its hysteresis, with the node named in the message being the largest capacitor on the supply: the mid-rail's 10 pF with an ideal battery, the battery's 100 nF once the battery had a source resistance. Several things were wrong with the bench at once, and each change below cleared some of the stops:
 
-Fix:
-- The bench battery has 0.5 ohm and 100 nF, as the whole-circuit benches have.
-- Each receiver terminal carries 10 pF to ground for the pad, the wiring and the winding. With it, sample 8 and the slow_hot trial ran through. The same load is in `tran`, `tran_reset` and `dead_time`.
-- A switching run that ends before its stop time makes `ac_loop` quit with an error, so no figure is printed from the values that ngspice keeps after a failed measure. Before this, the two stopped samples printed offsets below 0.1 uV and a supply rejection of 9.5 dB from the deck's defaults.
+- The bench battery was ideal. It now has 0.5 ohm and a 100 nF decoupling capacitor with 50 mohm of ESR, in every switching bench. The capacitor placed straight on the supply node stopped the solver in comparator transitions; with its ESR the same runs go through.
+- The receiver was 32 ohm and 100 uH alone, so in each dead time the inductor forced the output past a rail within a fraction of a nanosecond. Each receiver terminal now carries 10 pF for the pad, the wiring and the winding.
+- The averaged loop of `ac_loop` ran through the switching transient as well, a loop with a DC gain above 10^6 and duty limits. Its sources are now off in the transient.
+- Twenty inner nets of `pwm_comp` (the hysteresis nodes among them) had no estimated wire load. Each now has 2 fF.
+- The switching runs use the 0.5 ns print step and 2 ns largest step of `tran`, and the options add `abstol=1e-10 vntol=1e-5 chgtol=1e-13 itl4=100 rshunt=1e10`.
 
-Runs: `signoff sim signoff/fosdriveloop.toml ac_loop --corner typ` (samples 1 and 8) and trial decks at slow_hot, on the schematic netlists.
+A switching run that ends before its stop time now makes `ac_loop` quit with an error, so no figure is printed from stale values.
+
+Runs: `signoff sim signoff/fosdriveloop.toml ac_loop --corner C --schematic`, with its mismatch samples at typ and slow_hot, and decks cut from those runs to stop just after each failing point, on the schematic netlists.
