@@ -2,6 +2,10 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 
 .include $ROOT/spice/half_loop.spice
 
+* KLU's pivoting carried the switching runs through comparator transitions where the default
+* solver stopped with "timestep too small". This bench has no .noise, which KLU would break.
+.options klu
+
 .param frame=2.048u
 .param dinp=0.75
 .param vtri0={vlogic/2*1.024u/(150k*19.18p)}

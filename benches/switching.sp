@@ -3,6 +3,9 @@ switching: whole driver on transistors at a static code, with or without battery
 .include $ROOT/spice/half_loop.spice
 .include $ROOT/spice/driver.spice
 
+* KLU's pivoting carries the comparator transitions where the default solver stopped
+.options klu
+
 .param frame=2.048u
 .param code=96
 .param ripple=0.05
