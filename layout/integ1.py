@@ -10,6 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 C1_UNITS = 16
 C1_UNIT_SIDE = 30.22  # um, square cap_cmim unit
+CF_UNITS = 2  # input filter, C1 units from a node of Rin to vss
 RFB_POSITIONS = (1, 5, 8, 9, 12, 16)  # in the row of Rin and Rfb segments, from the left
 
 LAYERS = {
@@ -346,6 +347,26 @@ def miller_cap(drawing, side, x, y, trunks):
     return x + side + 0.6, y + side + 0.6
 
 
+def filter_cap(drawing, units, side, x, y, net, trunks):
+    """CF units in a row from (x, y), plates joined across the gaps, top plates to net and bottom
+    plates to vss by tabs to the right."""
+    gap = 2.4
+    for index in range(units):
+        drawing.place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x + index * (side + gap), y)
+        if index:
+            left = x + index * (side + gap) - gap
+            drawing.box("Metal5", left, y - 0.6, left + gap, y + side + 0.6)
+            drawing.box("TopMetal1", left, y - 0.01, left + gap, y + side + 0.01)
+    right = x + units * (side + gap) - gap
+    drawing.box("TopMetal1", right - 1.0, y + side * 0.75 - 1.0, trunks[net] + 1.0, y + side * 0.75 + 1.0)
+    drawing.stack("Metal3", "TopMetal1", trunks[net], y + side * 0.75)
+    drawing.to_trunk(net, y + side * 0.75)
+    drawing.box("Metal5", right, y + side * 0.25 - 0.5, trunks["vss"] + 0.5, y + side * 0.25 + 0.5)
+    drawing.stack("Metal3", "Metal5", trunks["vss"], y + side * 0.25)
+    drawing.to_trunk("vss", y + side * 0.25)
+    return right + 0.6, y + side + 0.6
+
+
 # INTEG1
 
 def main(netlist_path, gds_path):
@@ -360,6 +381,14 @@ def main(netlist_path, gds_path):
     rfb = sorted(name for name in top if name.startswith("XRFB"))
     if len(rin) + len(rfb) != 16 or len(rfb) != len(RFB_POSITIONS):
         raise SystemExit(f"{netlist_path}: {len(rin)} Rin and {len(rfb)} Rfb segments against the row's 16 with Rfb at {RFB_POSITIONS}")
+    rin_nodes = [f"rin{i}" for i in range(1, len(rin))]
+    filter_units = [(nodes, params) for name, (nodes, model, params) in top.items() if name.startswith("XCF")]
+    if (len(filter_units) != 1 or int(filter_units[0][1].get("m", "1")) != CF_UNITS
+            or any(abs(size_um(filter_units[0][1][key]) - C1_UNIT_SIDE) > 1e-6 for key in ("w", "l"))):
+        raise SystemExit(f"{netlist_path}: CF must be one cap_cmim of {CF_UNITS} units of {C1_UNIT_SIDE} um")
+    filter_node, filter_bottom = filter_units[0][0]
+    if filter_node not in rin_nodes or filter_bottom != "vss":
+        raise SystemExit(f"{netlist_path}: CF runs from {filter_node} to {filter_bottom}, not from a node of Rin to vss")
 
     def size(cell, name, key):
         return size_um(cell[name][2][key])
@@ -371,8 +400,10 @@ def main(netlist_path, gds_path):
 
     # CHANNEL
     # Vertical Metal3 trunks between the transistors and C1. sum, out and zero keep 2.4 um apart, so the
-    # Metal5 tabs of C1 and Cc that end on out clear the stacks of the others.
-    order = ["vbat", "ib", "vcm", "rst_n", "rst", "in", "fb", "mir", "first", "tail", "sum", "", "out", "", "zero", "vss"]
+    # Metal5 tabs of C1 and Cc that end on out clear the stacks of the others. The filter node sits
+    # beside in, away from sum.
+    order = ["vbat", "ib", "vcm", "rst_n", "rst", "in", filter_node, "fb", "mir", "first", "tail", "sum", "", "out", "",
+             "zero", "vss"]
     column_right = 118.0
     trunks = {net: column_right + 2.0 + i * TRUNK for i, net in enumerate(order) if net}
 
@@ -443,7 +474,13 @@ def main(netlist_path, gds_path):
     pmos_bottom = pair_top + 3.0
     pmos_top, pmos_right = transistor_block(drawing, [pmos_row], 0.0, pmos_bottom, trunks, "ntap1", "vbat")
     drawing.box("NWell", -0.3, pmos_bottom - 0.3, pmos_right + 0.3, pmos_top + 0.3)
-    widest = max(cc_right, bias_right, pair_right, pmos_right + 0.3)
+
+    # CF
+    # Above the PMOS row, in the corner that C1's height leaves free, so the block does not grow
+    filter_width = CF_UNITS * (C1_UNIT_SIDE + 2.4) - 2.4
+    filter_right, filter_top = filter_cap(drawing, CF_UNITS, C1_UNIT_SIDE, min(trunks.values()) - 4.0 - filter_width,
+                                          pmos_top + 3.0, filter_node, trunks)
+    widest = max(cc_right, bias_right, pair_right, pmos_right + 0.3, filter_right)
     if widest > min(trunks.values()) - 1.5:
         raise SystemExit(f"the devices reach x = {widest:.2f} um, into the channel; move column_right")
 
