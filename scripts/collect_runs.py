@@ -10,12 +10,16 @@ import sys
 import tomllib
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER}|none)$")
+# A bench that prints a name twice is summed up as a range, first..last
+FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER}|{NUMBER}\.\.{NUMBER}|none)$")
 LOG_FIGURE = re.compile(rf"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 MORE = re.compile(r"^(.*) and (\d+) more$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 STOP = re.compile(r"(?i)timestep too small|\berror\b|aborted|fatal|singular|failed|not finite|switching_measure:|tran_measure:")
 
+
+# signoff sim options that take no value
+FLAGS = {"--schematic"}
 
 class CollectError(Exception):
     pass
@@ -78,6 +82,9 @@ class Record:
             self.benches.append(words.pop(0))
         while words:
             option = words.pop(0)
+            if option in FLAGS:
+                self.options[option] = True
+                continue
             if not words:
                 raise CollectError(f"{path}: {option} has no value")
             value = words.pop(0)
@@ -124,7 +131,8 @@ class Run:
         if content and all(FIGURE.match(word) for word in words):
             for word in words:
                 name, value = word.split("=", 1)
-                self.figures[name] = value
+                if ".." not in value:
+                    self.figures[name] = value
         elif text == "no line 'name = number' was printed":
             self.fault = "the bench printed no figure"
         else:

@@ -141,3 +141,32 @@ def test_main_writes_report(tmp_path):
 def test_unexpected_bench_in_switching(tmp_path):
     out = str(tmp_path / "report.txt")
     assert cr.main(["switching", "hot.txt", "--out", out]) == 1
+
+
+def test_schematic_flag_takes_no_value(tmp_path):
+    record = tmp_path / "flag.txt"
+    record.write_text("command: signoff sim crossings/crossings.toml ota_pm --corner slow_cold --schematic -j 1 --out x\n"
+                      "tree: abc1234\nexit: 0\n")
+    parsed = cr.Record(str(record))
+    assert parsed.options["--schematic"] is True
+    assert parsed.options["--corner"] == "slow_cold"
+    assert parsed.options["--out"] == "x"
+
+
+def test_option_without_value_fails(tmp_path):
+    record = tmp_path / "cut.txt"
+    record.write_text("command: signoff sim crossings/crossings.toml ota_pm --corner\nexit: 0\n")
+    with pytest.raises(cr.CollectError):
+        cr.Record(str(record))
+
+
+def test_printed_twice_is_a_range_not_a_stop():
+    run = cr.Run("ac_loop", "slow_cold", "trimax=0.74393..0.74424, psrr_10k_db=47.69")
+    assert run.fault is None
+    assert "trimax" not in run.figures
+    assert run.figures["psrr_10k_db"] == "47.69"
+
+
+def test_garbled_summary_is_a_stop():
+    run = cr.Run("ac_loop", "slow_cold", "trimax=0.74393...0.74424, psrr_10k_db=47.69")
+    assert run.fault is not None
