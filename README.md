@@ -15,7 +15,7 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-Figures from one `signoff run signoff/fosdriveloop.toml` of this tree (it leaves them in `build/signoff/fosdriveloop/spec/values.csv`). Every figure comes from the schematic netlists with estimated wire loads. No layout is extracted yet, so the supply rejection row, which the specification judges on the extracted loop filter, is judged here on the schematic. The loop model is not built yet.
+Figures from one `signoff run signoff/fosdriveloop.toml` of this tree (it leaves them in `build/signoff/fosdriveloop/spec/values.csv`). Every figure comes from the schematic netlists with estimated wire loads. The supply rejection row, which the specification judges on the extracted loop filter, is judged here on the schematic. Figures with the drawn integ1 extracted are under Drawn integ1 below. The loop model is not built yet.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | bench |
 |---|---|---|---|---|---|---|
@@ -58,6 +58,65 @@ The switching duty is taken at the comparator's zero crossings, which the hyster
 
 The open-loop bridge at the same 75% code rejects battery ripple by 6.0 dB only (`ac_loop` prints `open_loop_psrr_db`, from Dp - Dn).
 
+## Drawn integ1
+
+integ1 (the first integrator with Rin, Rfb, C1, the input filter and its OTA) is drawn by `layout/integ1.py` from the kit's PCells. `make layout` writes `build/gds/integ1.gds`. The script reads the load-free netlist `build/lvs/integ1.spice` and stops when the schematic no longer agrees with what it draws (C1 and CF unit count and size, the Rin and Rfb segment counts, CF's nodes, the input pair's fingers).
+
+![integ1 layout](doc/integ1_layout.png)
+
+The picture is drawn by `make doc/integ1_layout.png` from the GDS of this tree. It shows the layout only, nothing simulated.
+
+The block is 337.4 x 198.6 um (67,012 um2). It contains:
+
+- C1, 16 units of 30.22 um in a 4 x 4 common-centroid array with a ring of 20 dummy units, both plates of every dummy on vss (right). Top plates are sum, bottom plates out.
+- Rin (10 segments) and Rfb (6) of 15 kohm rppd interleaved in one row with a dummy at each end, and the OTA's RZ beside them (bottom left), then the Miller capacitor Cc.
+- The OTA and the reset switch in three tap rings: the NMOS bias mirror, tail, sink, reset switch and inverter; the input pair as two-finger devices crossed over two rows with end dummies; the PMOS mirror interleaved with end dummies, the second stage and the PMOS reset devices.
+- CF, the input filter, two C1-size units from rin5 (between the fifth and sixth Rin segments) to vss, above the PMOS row (top left).
+- A vertical Metal3 trunk for each net between the devices and C1, with the ports labelled at their top ends.
+
+CF sits in the corner that the height of the C1 array leaves free, so the block grew only by one trunk pitch (1.2 um). rin5 reaches it on its own trunk beside `in`, away from sum, and the bottom plates face the substrate on vss. We did not use the dummy ring of C1. Every dummy there has both plates joined to vss, so a CF unit would have to be cut out of the ring and rin5 routed across the array, and two units would be needed on opposite sides to keep the ring symmetric. Beside the resistor row the two units would have widened the block by about 65 um.
+
+`signoff run signoff/integ1.toml` (its `--only drawn` part takes 20 s) gives:
+
+| check | result |
+|---|---|
+| DRC, kit deck | 0 errors |
+| LVS | 47 devices and 8 ports match |
+| extracted wiring capacitance (C only) | 1206 fF |
+| planted fault `integ1_c1_top_plate_on_out` | caught by LVS |
+
+Most of the wiring capacitance is plate and trunk capacitance to the substrate: vss 755 fF, out 338 fF, sum 296 fF. The OTA's internal nodes carry more than the schematic's estimated loads (mir 131 fF, first 102 fF and tail 92 fF against 5 fF each). rin5 carries 49 fF, and it couples 6 fF each to `in`, `fb` and the OTA's zero node.
+
+### Loop with integ1 extracted
+
+`ac_loop` with the extracted integ1 in both half-loops, from `signoff run signoff/integ1.toml -j 2` of this tree (`build/signoff/integ1/spec/ac_loop/CORNER/run.log`):
+
+| figure | limit | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| supply rejection at 10 kHz (dB) | >= 38 | 53.97 | **37.31** | **no figure** | 56.59 |
+| closed-loop gain at 5 kHz (dB) | -4.94 to -3.94 | -4.42 | -4.41 | | -4.43 |
+| loop phase margin, leg P / leg N (deg) | >= 45 | 61.4 / 60.4 | 61.4 / 63.0 | | 58.9 / 59.2 |
+| crossover, leg P / leg N (kHz) | | 140 / 132 | 118 / 134 | | 149 / 151 |
+| full-scale duty margin (%) | >= 5 | 18.58 | 9.61 | | 19.05 |
+| duty change around the measured frame (%) | <= 0.5 | 0.17 | 0.23 | | 0.06 |
+| edge ripple factors, least and largest | 0.8 to 1.6 | 1.21, 1.36 | 0.88, 1.41 | | 1.39, 1.44 |
+| effective triangle of leg P / leg N (mV) | | 317 / 340 | 285 / 247 | | 419 / 412 |
+| the same, battery 50 mV up (mV) | | 319 / 350 | 258 / 257 | | 428 / 418 |
+
+At slow_hot the first switching run stops at 1.006 us, right after reset release, with "timestep too small" at node sbat, so the bench quits and prints nothing. The driver's configuration runs the same deck with the same extracted integ1, and there slow_hot runs through. The only difference we found between the two decks is the kit's buffer cells, which the driver's configuration leaves unextracted. Every operating point converged by gmin or source stepping, with no transient fallback.
+
+At slow_cold the effective triangle of leg P falls from 285 to 258 mV when the battery rises by 50 mV. Through the averaged element this carries battery ripple into leg P's duty, and we take it to be the cause of the shortfall. No run has isolated it yet, and the schematic has not been run at slow_cold with the current bench.
+
+The same bench through the driver's configuration (`signoff sim signoff/fosdriveloop.toml ac_loop --corner CORNER --samples 0`, integ1 extracted) gives:
+
+| corner | supply rejection (dB) | phase margin (deg) | full-scale duty margin (%) |
+|---|---|---|---|
+| slow_cold | **37.49** | 61.4 | 9.61 |
+| slow_hot | 42.41 | 62.8 | 9.54 |
+| fast_cold | 56.59 | 58.9 | 19.05 |
+
+The supply rejection row of integ1 stays open in `signoff/pending`.
+
 ## Set-up
 
 Two commands, from the project root:
@@ -91,7 +150,8 @@ The project needs:
 | `scripts/` | `tran_measure.py` (edges, dead time, step figures of `tran`), `rtl_check.sh` |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | tests of the measurement script, planted faults |
-| `doc/` | `design_review.rst` and `failures/` |
+| `layout/` | `integ1.py`, the drawing of integ1 from the kit's PCells, and `integ1_png.py` for its picture |
+| `doc/` | `design_review.rst`, `failures/` and `integ1_layout.png` |
 
 ## Benches
 
@@ -113,4 +173,4 @@ The first switching runs moved a few values away from the plan. Each has a note 
 
 ## Status
 
-What is not built yet, or not met, is listed with its reason in `signoff/pending`, which CI prints. In short: supply rejection at the slow corners, the real-number loop model (rows thd and model_psrr), the modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold), the drawn integ1 with its analog configuration, and the planted faults that come with the model and the layout.
+What is not built yet, or not met, is listed with its reason in `signoff/pending`, which CI prints. In short: supply rejection at the slow corners, the real-number loop model (rows thd and model_psrr), the modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold), supply rejection with the drawn integ1 extracted (slow_cold, and slow_hot where the switching run stops), and the planted fault that comes with the model.
