@@ -27,7 +27,8 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 * and the switch resistance can be measured for the averaged elements below. They run twice, at the
 * nominal battery and 50 mV above it, for the elements' dependence on the battery.
 * The battery stays off in the DC and AC analyses of the averaged loop.
-vsbat sbat_src 0 dc 0 pwl(0 0 1u {vsw})
+* The battery is up 0.5 us before reset is released, so that the two do not meet in one time step
+vsbat sbat_src 0 dc 0 pwl(0 0 0.5u {vsw})
 rsbat sbat_src sbat 0.5
 * The decoupling capacitor has its ESR. Placed straight on the supply node, its 100 nF stopped the
 * solver with "timestep too small" in comparator transitions.
