@@ -35,6 +35,11 @@ rsbat sbat_src sbat 0.5
 csbat sbat_esr 0 100n
 rsbat_esr sbat sbat_esr 50m
 vslog slog 0 {vlogic}
+* The analog blocks take the battery through a branch of their own, as their pins do, so that the
+* bridge's current edges do not reach the comparators' supply through the bench's shared node
+rsana sbat_src sana 0.5
+csana sana_esr 0 10n
+rsana_esr sana sana_esr 50m
 rsvcm1 sbat svcm 20k
 rsvcm2 svcm 0 20k
 csvcm svcm 0 10p
@@ -50,10 +55,10 @@ xsbdir sdir sdir_src slog 0 sg13g2_buf_2
 xsbpp spp spp_src slog 0 sg13g2_buf_2
 xsbpn spn spn_src slog 0 sg13g2_buf_2
 
-xsbias 0 0 sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sbat 0 bias
-xscar sdir srst slog stri sib_car sbat 0 carrier
-xsp spp srst svcm slog stri soutp sib_p1 sib_p2 sib_pc sbat sbat 0 0 half_loop
-xsn spn srst svcm slog stri soutn sib_n1 sib_n2 sib_nc sbat sbat 0 0 half_loop
+xsbias 0 0 sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sana 0 bias
+xscar sdir srst slog stri sib_car sana 0 carrier
+xsp spp srst svcm slog stri soutp sib_p1 sib_p2 sib_pc sana sbat 0 0 half_loop
+xsn spn srst svcm slog stri soutn sib_n1 sib_n2 sib_nc sana sbat 0 0 half_loop
 
 * Receiver with the pad, wiring and winding capacitance of each terminal. Without it the dead-time
 * swing that the inductor forces onto the body diodes stops the transient with a timestep too small.

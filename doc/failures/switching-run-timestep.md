@@ -8,6 +8,7 @@ Every stop that was looked at closely (runs saved from a few nanoseconds before 
 - The receiver was 32 ohm and 100 uH alone, so in each dead time the inductor forced the output past a rail within a fraction of a nanosecond. Each receiver terminal now carries 10 pF for the pad, the wiring and the winding.
 - The averaged loop of `ac_loop` ran through the switching transient as well, a loop with a DC gain above 10^6 and duty limits. Its sources are now off in the transient.
 - Twenty inner nets of `pwm_comp` (the hysteresis nodes among them) had no estimated wire load. Each now has 2 fF.
+- The analog blocks of `ac_loop` take the battery through a branch of their own (0.5 ohm, 10 nF with its ESR), as their pins do, so that the bridge's current edges do not reach the comparators' supply through one shared bench node. Before this, about one run in five of the mismatch samples still stopped in a comparator transition, and the node named was always the shared battery node.
 - The switching runs use the 0.5 ns print step and 2 ns largest step of `tran`, and the options add `abstol=1e-10 vntol=1e-5 chgtol=1e-13 itl4=100 rshunt=1e9 pivtol=1e-15 pivrel=1e-5`.
 
 A switching run that ends before its stop time now makes `ac_loop` quit with an error, so no figure is printed from stale values.
