@@ -34,7 +34,15 @@ rsbat sbat_src sbat 0.5
 * solver with "timestep too small" in comparator transitions.
 csbat sbat_esr 0 100n
 rsbat_esr sbat sbat_esr 50m
-vslog slog 0 {vlogic}
+* Logic rail behind its regulator's output resistance and decoupling, as in tran
+vslog slog_src 0 {vlogic}
+rslog slog_src slog 0.2
+cslog slog 0 10n
+
+* Time marks every 2 ns, as the modulator's clock events give tran. The solver restarts its step
+* at each, and the switching runs then went through comparator transitions where they had stopped.
+vstick stick 0 pulse(0 1 0 0.1n 0.1n 1.9n 4n)
+rstick stick 0 1k
 * The analog blocks take the battery through a branch of their own, as their pins do, so that the
 * bridge's current edges do not reach the comparators' supply through the bench's shared node
 rsana sbat_src sana 0.5
@@ -55,7 +63,8 @@ xsbdir sdir sdir_src slog 0 sg13g2_buf_2
 xsbpp spp spp_src slog 0 sg13g2_buf_2
 xsbpn spn spn_src slog 0 sg13g2_buf_2
 
-xsbias 0 0 sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sana 0 bias
+isref sana siref 1u
+xsbias siref 0 sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sana 0 bias
 xscar sdir srst slog stri sib_car sana 0 carrier
 xsp spp srst svcm slog stri soutp sib_p1 sib_p2 sib_pc sana sbat 0 0 half_loop
 xsn spn srst svcm slog stri soutn sib_n1 sib_n2 sib_nc sana sbat 0 0 half_loop

@@ -1,6 +1,6 @@
 # fosdriveloop
 
-fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail.
+fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. While `rst_n` is low both legs are held low and the integrators are shorted, so nothing switches until the carrier runs.
 
 ```
  sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
@@ -8,55 +8,44 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
  rst_n ───────┘                           ├─ pwm_n ─► half_loop N ─► outn ─┘
                                           └─ dir ───► carrier ─► tri (to both comparators)
 
- half_loop:  pwm ─Rin─┬─► integ1 ─► R2 ∥ Cz ─► integ2 ─► pwm_comp (against tri) ─gp,gn─► bridge_leg ─► out
-                      └──────────── Rfb ◄────────────────────────────────────────────────────────────┘
- bias: beta-multiplier with start-up, seven 1 uA outputs to the five OTAs and two comparators
-```
+ half_loop:  pwm ─Rin/2─┬─Rin/2─┬─► integ1 ─► R2 ∥ Cz ─► integ2 ─► pwm_comp (against tri) ─gp,gn─► bridge_leg ─► out
+                        CF      └──────────── Rfb ◄──────────────────────────────────────────────────────────┘
+                        ┴
+ integ2 reference: half the logic rail, from its own divider
+ bias: beta-multiplier with start-up, or 1 uA into iref with bias_ext high; seven 1 uA outputs
 
 ## Results
 
-Figures from one `signoff run signoff/fosdriveloop.toml` of this tree (it leaves them in `build/signoff/fosdriveloop/spec/values.csv`). Every figure comes from the schematic netlists with estimated wire loads. The supply rejection row, which the specification judges on the extracted loop filter, is judged here on the schematic. Figures with the drawn integ1 extracted are under Drawn integ1 below. The loop model is not built yet.
+A whole `signoff run` of this tree has not completed: in the CI runs made while closing this work, a few of the 28 `ac_loop` runs per configuration stopped with "timestep too small" (about one in ten), which voids those runs and fails their rows (see Status). The figures below therefore come from the separate runs named in each row, every one of the cells as they are in this tree. "sch" marks the schematic netlists with estimated wire loads, "ext" the drawn integ1 extracted (C only) with the other cells from their schematics.
 
-| row | limit | typ | slow_cold | slow_hot | fast_cold | bench |
+| row | limit | typ | slow_cold | slow_hot | fast_cold | run |
 |---|---|---|---|---|---|---|
-| supply rejection, 10 kHz, 75% code | >= 38 dB | 44.3 | **37.4** | **36.7** | 46.1 | `ac_loop` |
-| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.41 | -4.39 | -4.38 | -4.43 | `ac_loop` |
-| loop phase margin | >= 45 deg | 55.8 | 52.8 | 52.2 | 53.7 | `ac_loop` |
-| full-scale duty margin | >= 5 % | 18.6 | 9.6 | 9.6 | 19.1 | `ac_loop` |
-| output offset, 10 mismatch samples at typ | reported | -1.14 to +1.29 mV | | | | `ac_loop` |
-| output noise, 20 Hz to 20 kHz, estimate from .noise | <= 25 uVrms | 15.8 | 16.2 | 18.5 | 13.8 | `noise` |
-| OTA phase margin in integ1 / integ2 / carrier | >= 60 deg | 76.2 / 77.6 / 80.1 | 80.5 / 82.2 / 85.5 | 78.2 / 79.5 / 82.2 | 73.6 / 75.0 / 77.0 | `ota_pm` |
-| bias start-up, 1 us and 1 ms ramps | <= 2 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | `bias_start` |
-| analog power at idle | <= 250 uW | 219.1 | | | | `tran` |
-| start-up | <= 6 us | 1.51 | 1.51 | 1.51 | 1.51 | `tran` |
-| edges beyond two a frame and leg | 0 | 0 | 0 | 0 | 0 | `tran` |
-| least dead time, whole circuit | >= 1 ns | 3.44 | 4.05 | 4.83 | 2.61 | `tran` |
-| step over ideal step | 0.9 to 1.1 | 1.006 | 1.003 | 0.994 | 0.989 | `tran` |
-| step settling within 5% | <= 12 us | 7.86 | 7.77 | 7.89 | 6.69 | `tran` (judged at typ) |
-| least dead time, 8 mismatch samples | >= 1 ns | 3.37 | | | 2.57 | `dead_time` |
-| triangle centre after reset release | <= 10 mV | 3.3 | 3.3 | 4.1 | 2.5 | `carrier_reset` |
-| modulator bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | `rtl` |
-| THD, model; model against transistors | <= -60 dB; <= 2 dB | not built | | | | `model` |
-| routed modulator: violations, setup and hold slack | 0; >= 0 ns | not built | | | | `flow` |
+| supply rejection, 10 kHz, 75% code | >= 38 dB | 54.8 sch, 54.0 ext | 47.7 sch, **37.3 ext** | 41.3 sch, 42.4 ext | 56.2 sch, 56.6 ext | `ac_loop` (A, B, C) |
+| supply rejection, switching run, one ripple period | reported | stopped | 48.9 sch | 46.6 sch | stopped | `make switching` |
+| supply rejection under mismatch, 10 samples | >= 38 dB | 54.0 to 56.8 sch (3 samples) | | 42.1 to 48.2 sch (3 samples) | | `ac_loop` (A) |
+| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.42 | -4.42 | -4.42 | -4.43 | `ac_loop` (B, C) |
+| loop phase margin | >= 45 deg | 60.3 | 62.8 | 63.0 | 58.9 | `ac_loop` (B, C) |
+| crossover, leg P / leg N | reported | 140 / 132 ext | 131 / 137 sch | 133 / 132 sch | 148 / 151 sch | `ac_loop` (B, C, D) |
+| full-scale duty margin | >= 5 % | 18.6 | 9.6 | 9.5 | 19.0 | `ac_loop` (B, C) |
+| duty change over three frames, switching run | <= 0.5 % | 0.18 | 0.27 | 0.26 | 0.08 | `ac_loop` (A, C, D) |
+| edge ripple factors, least and largest | 0.8 to 1.6 | 1.21, 1.36 ext | 0.86, 1.33 sch | 0.91, 1.35 sch | 1.39, 1.48 sch | `ac_loop` (B, C, D) |
+| OTA phase margin in integ1 / integ2 / carrier | >= 60 deg | | 84.1 / 75.2 / 85.5 sch | | | `ota_pm` (D) |
+| dead time, comparator and bridge leg | >= 1 ns | | 4.54 sch | | | `dead_time` (D) |
+| triangle centre after reset release | <= 10 mV | | 3.5 sch | | | `carrier_reset` (D) |
+| bias start-up, 1 us and 1 ms ramps | <= 2 us | | 0 / 0 sch | | | `bias_start` (D) |
 
-Figures in bold miss their limit. Supply rejection at the slow corners is open in `signoff/pending`, with the attempts so far in `doc/failures/psrr-slow-margin.md`. The stretch goal of 46 dB is met at fast_cold only.
+Runs, each `signoff sim signoff/fosdriveloop.toml ac_loop --corner CORNER` unless named otherwise:
 
-The bias start-up figure is the time from the battery at 90% to the bias current at 90% of its final value. The current gets there before the battery does at every corner, so the bench prints 0 (it prints the absolute time as `ib90_us`, 0.6 to 0.8 us after a 1 us ramp). Two of the ten offset samples printed values below 0.1 uV, which has not been looked into.
+- A: with its mismatch samples, schematic, at typ and slow_hot, stopped after the nominal run and three samples of each.
+- B: `--samples 0 --schematic`, at typ and slow_cold, with the bench's earlier print step of 1 ns.
+- C: `--samples 0 --schematic` at slow_hot and fast_cold, and, for "ext", `signoff run signoff/integ1.toml` and `signoff sim` of the driver's configuration with integ1 extracted.
+- D: `make crossings`, whose slow_cold corner is the same as the specification's (`doc/runs/crossings.txt`).
 
-Figures of `ac_loop` that set its averaged elements, from the same run:
+The whole-circuit benches (`tran`, `tran_reset`), `noise`, `bias_ref` and the modulator's bench have not been run on this tree at the four corners; their rows are judged only by the CI run. `tran` at ff, 70 C and 1.1 V (`make crossings`) gives dead time 4.27 ns, step ratio 0.998, settling 4.7 us and analog power 268.5 uW.
 
-| figure | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|
-| triangle, peak to peak (mV) | 256 | 230 | 226 | 293 |
-| triangle centre (mV) | 598 | 629 | 627 | 573 |
-| effective triangle of leg P / leg N (mV) | 354 / 345 | 383 / 305 | 400 / 319 | 443 / 193 |
-| crossover of leg P / leg N (kHz) | 101 / 103 | 73 / 88 | 70 / 83 | 113 / 230 |
-| duty of leg P / leg N, element and switching run | 0.345 / 0.658 and 0.361 / 0.661 | 0.277 / 0.638 and 0.323 / 0.662 | 0.277 / 0.640 and 0.325 / 0.635 | 0.408 / 0.676 and 0.420 / 0.672 |
-| leg switch resistance (ohm) | 0.71 | 0.86 | 0.94 | 0.55 |
+The figures at the slow corners differ by up to 10 dB between the schematic and the extracted integ1, and between `ac_loop` and the switching run. They are set by one term: how leg P's effective triangle moves with the battery. `ac_loop` takes it from the slopes ahead of each crossing in two switching runs 50 mV apart, and at the slow corners leg P's output edges lie close to its filtered input edges, where those slopes change fast. At slow_cold the term read +0.1% on the schematic and -9.5% with integ1 extracted, for 47.7 and 37.3 dB.
 
-The switching duty is taken at the comparator's zero crossings, which the hysteresis moves, so it reads a little above the element's duty.
-
-The open-loop bridge at the same 75% code rejects battery ripple by 6.0 dB only (`ac_loop` prints `open_loop_psrr_db`, from Dp - Dn).
+The differential rejection is the residue of two common-mode responses, each leg passing about -1.8 dB of the ripple (`psrr_leg_p_db`, `psrr_leg_n_db`), because the mid-rail `vcm` is half the battery. Half the battery is what centres both legs for full scale at 1.1 V. The open-loop bridge with the same elements and duties rejects the ripple by 9.3 dB at slow_cold and 10.2 dB at ff, 70 C, 1.1 V (`open_loop_psrr_db`, run D).
 
 ## Drawn integ1
 
@@ -76,7 +65,7 @@ The block is 337.4 x 198.6 um (67,012 um2). It contains:
 
 CF sits in the corner that the height of the C1 array leaves free, so the block grew only by one trunk pitch (1.2 um). rin5 reaches it on its own trunk beside `in`, away from sum, and the bottom plates face the substrate on vss. We did not use the dummy ring of C1. Every dummy there has both plates joined to vss, so a CF unit would have to be cut out of the ring and rin5 routed across the array, and two units would be needed on opposite sides to keep the ring symmetric. Beside the resistor row the two units would have widened the block by about 65 um.
 
-`signoff run signoff/integ1.toml` (its `--only drawn` part takes 20 s) gives:
+`signoff run signoff/integ1.toml` (its `--only drawn` part takes 20 s) gives, in the same run:
 
 | check | result |
 |---|---|
@@ -89,46 +78,19 @@ Most of the wiring capacitance is plate and trunk capacitance to the substrate: 
 
 ### Loop with integ1 extracted
 
-`ac_loop` with the extracted integ1 in both half-loops, from `signoff run signoff/integ1.toml -j 2` of this tree (`build/signoff/integ1/spec/ac_loop/CORNER/run.log`):
-
-| figure | limit | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| supply rejection at 10 kHz (dB) | >= 38 | 53.97 | **37.31** | **no figure** | 56.59 |
-| closed-loop gain at 5 kHz (dB) | -4.94 to -3.94 | -4.42 | -4.41 | | -4.43 |
-| loop phase margin, leg P / leg N (deg) | >= 45 | 61.4 / 60.4 | 61.4 / 63.0 | | 58.9 / 59.2 |
-| crossover, leg P / leg N (kHz) | | 140 / 132 | 118 / 134 | | 149 / 151 |
-| full-scale duty margin (%) | >= 5 | 18.58 | 9.61 | | 19.05 |
-| duty change around the measured frame (%) | <= 0.5 | 0.17 | 0.23 | | 0.06 |
-| edge ripple factors, least and largest | 0.8 to 1.6 | 1.21, 1.36 | 0.88, 1.41 | | 1.39, 1.44 |
-| effective triangle of leg P / leg N (mV) | | 317 / 340 | 285 / 247 | | 419 / 412 |
-| the same, battery 50 mV up (mV) | | 319 / 350 | 258 / 257 | | 428 / 418 |
-
-At slow_hot the first switching run stops at 1.006 us, right after reset release, with "timestep too small" at node sbat, so the bench quits and prints nothing. The driver's configuration runs the same deck with the same extracted integ1, and there slow_hot runs through. The only difference we found between the two decks is the kit's buffer cells, which the driver's configuration leaves unextracted. Every operating point converged by gmin or source stepping, with no transient fallback.
-
-At slow_cold the effective triangle of leg P falls from 285 to 258 mV when the battery rises by 50 mV. Through the averaged element this carries battery ripple into leg P's duty, and we take it to be the cause of the shortfall. No run has isolated it yet, and the schematic has not been run at slow_cold with the current bench.
-
-The same bench through the driver's configuration (`signoff sim signoff/fosdriveloop.toml ac_loop --corner CORNER --samples 0`, integ1 extracted) gives:
-
-| corner | supply rejection (dB) | phase margin (deg) | full-scale duty margin (%) |
-|---|---|---|---|
-| slow_cold | **37.49** | 61.4 | 9.61 |
-| slow_hot | 42.41 | 62.8 | 9.54 |
-| fast_cold | 56.59 | 58.9 | 19.05 |
-
-The supply rejection row of integ1 stays open in `signoff/pending`.
-
+Every bench of `signoff/fosdriveloop.toml` simulates integ1 extracted, so the results table above comes from the drawn integ1. `signoff/integ1.toml` runs `ac_loop` once more with integ1 extracted for its own row, psrr_10k, and read 53.97, 37.31 and 56.59 dB at typ, slow_cold and fast_cold in the run that gave the checks above; at slow_hot that run stopped with "timestep too small" and gave no figure.
 ## Set-up
 
 Two commands, from the project root:
 
 | command | what it does |
 |---|---|
-| `make tran` | builds the netlists and the modulator image, then runs the whole-circuit transient at typ and prints its figures |
+| `make tran` | builds the netlists, the layout and the modulator image, then runs the whole-circuit transient at typ and prints its figures |
 | `make test` | builds everything, runs the measurement tests, then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
 
-`make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing.
+`make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing. `make switching` and `make crossings` run the sweeps below, outside CI.
 
-`.ci/run` on a fresh clone with an empty HOME took 6 min 23 s on this machine's 8 cores (46.6 CPU-minutes), most of it in `tran` and `ac_loop`.
+`.ci/run` on a fresh clone with an empty HOME has not finished on this tree; each of its `ac_loop` stages alone takes about 30 minutes on this machine's 8 cores, over the 30 minutes that CI aims at for the whole run.
 
 ## Tools
 
@@ -136,6 +98,7 @@ The project needs:
 
 - `signoff`, the sign-off command of this machine. It runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator 5, Icarus Verilog and xschem.
+- KLayout with its Python module (`$PYTHON_EXE`, else `python3`), Magic and Netgen, which signoff drives for DRC, LVS and extraction.
 - The IHP SG13G2 open PDK under `PDK_ROOT`.
 - Python 3 with pytest (`.ci/run` installs pytest).
 
@@ -145,32 +108,67 @@ The project needs:
 |---|---|
 | `xschem/` | leaf cells: `ota`, `integ1`, `integ2`, `carrier`, `pwm_comp`, `bridge_leg`, `bias` |
 | `spice/` | `half_loop` and `driver`, hand-written |
-| `rtl/`, `tb/` | modulator, its d_cosim wrapper, the self-checking bench and the reset test |
-| `benches/` | ngspice decks `ac_loop`, `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `dead_time`, `tran` |
-| `scripts/` | `tran_measure.py` (edges, dead time, step figures of `tran`), `rtl_check.sh` |
-| `signoff/` | configuration, locked limits, pending list |
-| `tests/` | tests of the measurement script, planted faults |
 | `layout/` | `integ1.py`, the drawing of integ1 from the kit's PCells, and `integ1_png.py` for its picture |
-| `doc/` | `design_review.rst`, `failures/` and `integ1_layout.png` |
+| `rtl/`, `tb/` | modulator, its d_cosim wrapper, the self-checking bench and the reset test |
+| `benches/` | ngspice decks: `ac_loop`, `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_ref`, `dead_time`, `tran`, `tran_reset`, and `switching` for the sweeps |
+| `scripts/` | `tran_measure.py` (figures of `tran` and `tran_reset`), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching_measure.py` and `collect_runs.py` (the sweeps), `rtl_check.sh` |
+| `signoff/` | the driver's and integ1's configurations, locked limits, pending list |
+| `crossings/` | configurations of the sweeps, which add the crossing corners and the switching benches to the driver's |
+| `tests/` | tests of the measurement scripts, their cases, planted faults |
+| `doc/` | `design_review.rst`, `failures/`, `runs/` (sweep reports, generated) and `integ1_layout.png` |
 
 ## Benches
 
-- `ac_loop` runs both half-loops as transistors, switching at the 75% code, for four frames after reset release. From the last frame it measures the triangle, the slopes of the triangle and of each integ2 output ahead of each comparator crossing (the ripple factor), and the switch resistance. These set one averaged element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`) around transistor integrators, which then give the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset.
-- `noise` is `.noise` of the same averaged loop at idle code. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. The rppd model was checked to give the thermal noise of its resistance (15.77 nV/rtHz for 15 kohm at 27 C).
-- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `scripts/tran_measure.py` reads its waveform.
+- `ac_loop` runs both half-loops as transistors, switching at the 75% code, twice: at the nominal battery and 50 mV above it. In each run the frame from 14.824 to 16.872 us is measured, after a check that each leg's duty over the three frames around it agrees within 0.5%. It measures the triangle and its centre, the slopes of the triangle and of each integ2 output 50 ns ahead of each comparator crossing (the ripple factor of each edge), and the switch resistance. These set one averaged element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`, both terms following the battery linearly between the two runs) around transistor integrators, which then give the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. The open-loop bridge is the same elements with their duties fixed.
+- `noise` is `.noise` of the same averaged loop at idle code, with the nominal triangle. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. The rppd model was checked to give the thermal noise of its resistance (15.77 nV/rtHz for 15 kohm at 27 C).
+- `ota_pm` breaks each OTA's output inside loop-broken copies of the integ1, integ2 and carrier netlists, which the build derives from the cells.
+- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release. `scripts/tran_measure.py` reads their waveforms.
+- `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
+- `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets.
+
+Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `ac_loop` and `switching` solve with KLU. `doc/failures/switching-run-timestep.md` says why.
+
+## Sweeps outside CI
+
+Two make targets run longer records than CI holds, and write reports that are committed with their generator (`scripts/collect_runs.py`). Both simulate every cell from its schematic, integ1 included, and record each stopped run as a miss with its log line.
+
+- `make switching` runs the whole driver (`benches/switching.sp`, pulses through kit gates, no d_cosim) at the 75% code with 50 mV of battery ripple at 10172.5 Hz, 48 frames a period, and takes the output's component over exactly one ripple period after 10 frames of settling. It also runs the codes 13, 32, 64, 96 and 115 without ripple and prints the largest frame-to-frame duty step of each leg over 12 frames. Report: `doc/runs/switching.txt`.
+- `make crossings` runs `ota_pm`, `bias_start`, `dead_time`, `carrier_reset` and `ac_loop` at the crossings of the specification's ranges (slow and cold; ff, 70 C and 1.1 V with bcs passives; ss with bcs passives at 70 C and 1.1 V; ff with wcs passives at 0 C and 1.32 V), and `tran` at ff, 70 C and 1.1 V. Report: `doc/runs/crossings.txt`.
+
+What the last reports show:
+
+- The switching run's rejection is 48.9 dB at slow_cold and 46.6 dB at slow_hot, against 47.7 and 41.3 dB from `ac_loop` on the schematic at the same corners. At slow_hot the two differ by 5.3 dB, more than the 2 dB we aim at. Leg P's effective triangle there falls by 5% when the battery rises by 50 mV, and that term of its element alone lowers `ac_loop`'s figure by about 4.7 dB (a trial run of the averaged loop with the term set to zero). The effective triangle comes from slopes 50 ns ahead of each crossing, and leg P's output edges lie close to its filtered input edges at the slow corners, so this term is the least certain part of the element.
+- The ripple runs at typ and fast_cold, and three of the 20 static runs, stopped with "timestep too small" and gave no figure. They ran before the last solver options were set.
+- At the 75% code with ripple, the largest frame-to-frame duty step is 0.0036 (leg P) and 0.0012 (leg N) at both slow corners: leg N's period-2 limit cycle of the first landing is gone.
+- At slow_hot the static codes 13 and 115 show frame-to-frame duty steps of 0.0127 and 0.0128 on the leg whose duty is 0.16, more than the 0.01 that `tran`'s row duty_moves allows. No CI row runs these codes. This is open.
+- At ff, 70 C and 1.1 V the bias runs 41% high and the analog power reaches 268.5 uW (`tran`), over the 250 uW that the specification sets at typ. The OTAs keep their phase margin there (`doc/runs/crossings.txt`).
+- `ac_loop`'s operating point did not converge at ff with wcs passives (0 C, 1.32 V), so that crossing has no loop figures. This is open.
 
 ## Departures from the plan
 
-The first switching runs moved a few values away from the plan. Each has a note in `doc/failures/`.
+Each has a note in `doc/failures/` or a row in `doc/design_review.rst`.
 
 | item | plan | now | reason |
 |---|---|---|---|
 | bench mid-rail `vcm` | 2 x 100 kohm, 100 pF | 2 x 20 kohm, 10 pF | the 5 us time constant left the input pairs off at reset release |
-| Ctri | 13.7 pF | 19.2 pF (14 units) | the ripple factor costs about 4.5 dB of PWM gain at the slow corners, and a smaller triangle wins part of it back |
+| Ctri | 13.7 pF | 19.2 pF (14 units) | a smaller triangle raises the PWM gain at the slow corners |
 | carrier reference divider | high-ohmic | 4 x 37.5 kohm a side | the input pair's gate capacitance dragged the reference during the battery ramp |
-| PWM comparator | no hysteresis | about 17 mV each way | the bridge edge kicks integ2's output back across the triangle |
+| PWM comparator | no hysteresis, no reset | about 20 mV each way; holds its leg low while `rst_n` is low | the bridge edge kicks integ2's output back across the triangle; the bridge oscillated by itself in reset |
+| integ1 and integ2 | no reset | a switch across C1 and C2 while `rst_n` is low | the same oscillation in reset |
+| integ1 input | Rin of 10 x 15 kohm | the same, with 2.75 pF (two C1 units) from its middle to ground | input edges near output edges kicked integ1's OTA; leg N fell into a period-2 limit cycle at the slow corners |
+| C2 | 15.9 pF (12 units) | 11.9 pF (9 units) | with the ripple factors near 1, 2.5 dB more loop gain for supply rejection at the slow corners |
+| integ2 reference | `vcm`, half the battery | half the logic rail, from a divider of its own (4 x 125 kohm a side) | integ2 was released 90 mV away from its idle level, and the legs settled late |
 | modulator in `tran` | d_cosim through Icarus | d_cosim through Verilator (`vlnggen`) | the Icarus shim reports an error whenever ngspice rejects a time step |
 
 ## Status
 
-What is not built yet, or not met, is listed with its reason in `signoff/pending`, which CI prints. In short: supply rejection at the slow corners, the real-number loop model (rows thd and model_psrr), the modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold), supply rejection with the drawn integ1 extracted (slow_cold, and slow_hot where the switching run stops), and the planted fault that comes with the model.
+The switching runs of `ac_loop` still stop now and then with "timestep too small" in a comparator transition, about one run in ten over the corners and mismatch samples, at a point that moves with every change of solver setting. A run that stops prints no figure, so its rows fail, and a whole `signoff run` has not completed on this tree. The changes tried so far are listed in `doc/failures/switching-run-timestep.md`. This must be mended in the bench before CI can pass.
+
+What is not built yet, or not met, is listed with its reason in `signoff/pending`, which CI prints:
+
+- Supply rejection misses 38 dB at slow_cold with integ1 extracted (row psrr_10k of both configurations). Three attempts are recorded in `doc/failures/psrr-slow-margin.md`. On the schematic the same corner reads 46 to 48 dB, and the switching run 48.9 dB.
+- The real-number loop model (rows thd and model_psrr) and its planted circuit fault.
+- The modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold).
+- The pop-free soft-start sequencer, later work of the specification.
+
+Open findings that no CI row holds yet are listed in the sweep reports: the frame-to-frame duty steps of about 1.3% at the codes 13 and 115 at slow_hot, the analog power of 268.5 uW at ff, 70 C and 1.1 V, where the bias runs 41% high, and `ac_loop`'s operating point at ff with wcs passives.
