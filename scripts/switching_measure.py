@@ -8,6 +8,10 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tran_measure  # noqa: E402
+from tran_measure import MeasureError  # noqa: E402,F401
+
 FRAME = 2.048e-6                 # 256 clocks of 8 ns
 FIRST_TOP = 1.512e-6             # first top turning point after reset release at 1.0 us
 HIGH_LEVEL = 0.5                 # share of the battery above which a leg counts as high
@@ -16,45 +20,9 @@ LEAST_RIPPLE = 1e-3              # battery component below which the ripple run 
 COLUMNS = ["time", "v(outp)", "v(outn)", "v(pvdd)"]
 
 
-class MeasureError(Exception):
-    pass
-
-
 # WAVEFORM INPUT
 def read_waveform(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no waveform file {path}")
-    with open(path) as handle:
-        names = [name.lower() for name in handle.readline().split()]
-        if not names:
-            raise MeasureError(f"{path} is empty")
-        missing = [column for column in COLUMNS if column not in names]
-        if missing:
-            raise MeasureError(f"{path} has no column {', '.join(missing)}")
-        index = [names.index(column) for column in COLUMNS]
-        data = {column: [] for column in COLUMNS}
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(names):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-            try:
-                values = [float(fields[k]) for k in index]
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number") from None
-            if not all(math.isfinite(value) for value in values):
-                raise MeasureError(f"{path}:{number}: not a finite number")
-            for column, value in zip(COLUMNS, values):
-                data[column].append(value)
-    time = data["time"]
-    if len(time) < 2:
-        raise MeasureError(f"{path} holds fewer than two points")
-    for earlier, later in zip(time, time[1:]):
-        if later < earlier:
-            raise MeasureError(f"{path}: time runs backwards at {later}")
-    return data
+    return tran_measure.read_waveform(path, COLUMNS)
 
 
 # WINDOW

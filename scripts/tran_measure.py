@@ -37,21 +37,19 @@ class MeasureError(Exception):
 
 
 # WAVEFORM INPUT
-def read_waveform(path):
+def read_waveform(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"no waveform file {path}")
     with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
+        names = [name.lower() for name in handle.readline().split()]
+        if not names:
             raise MeasureError(f"{path} is empty")
-        names = [name.lower() for name in header]
-        index = {}
-        for column in COLUMNS:
-            if column not in names:
-                raise MeasureError(f"{path} has no column {column}")
-            index[column] = names.index(column)
-        data = {column: [] for column in COLUMNS}
+        missing = [column for column in columns if column not in names]
+        if missing:
+            raise MeasureError(f"{path} has no column {', '.join(missing)}")
+        index = [names.index(column) for column in columns]
+        data = {column: [] for column in columns}
         for number, line in enumerate(handle, start=2):
             fields = line.split()
             if not fields:
@@ -59,11 +57,13 @@ def read_waveform(path):
             if len(fields) != len(names):
                 raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
             try:
-                values = [float(field) for field in fields]
+                values = [float(fields[k]) for k in index]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number") from None
-            for column in COLUMNS:
-                data[column].append(values[index[column]])
+            if not all(math.isfinite(value) for value in values):
+                raise MeasureError(f"{path}:{number}: not a finite number")
+            for column, value in zip(columns, values):
+                data[column].append(value)
     time = data["time"]
     if len(time) < 2:
         raise MeasureError(f"{path} holds fewer than two points")
