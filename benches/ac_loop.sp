@@ -39,10 +39,6 @@ vslog slog_src 0 {vlogic}
 rslog slog_src slog 0.2
 cslog slog 0 10n
 
-* Time marks every 2 ns, as the modulator's clock events give tran. The solver restarts its step
-* at each, and the switching runs then went through comparator transitions where they had stopped.
-vstick stick 0 pulse(0 1 0 0.1n 0.1n 1.9n 4n)
-rstick stick 0 1k
 * The analog blocks take the battery through a branch of their own, as their pins do, so that the
 * bridge's current edges do not reach the comparators' supply through the bench's shared node
 rsana sbat_src sana 0.5

@@ -126,7 +126,7 @@ The project needs:
 - `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
 - `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets.
 
-Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `ac_loop` and `switching` solve with KLU, and `ac_loop` runs its switching half on its own analog battery branch, with time marks every 2 ns and a logic rail behind its decoupling, as `tran` has them. `doc/failures/switching-run-timestep.md` says why, and what is still open.
+Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `ac_loop` and `switching` solve with KLU, and `ac_loop` runs its switching half on its own analog battery branch, with a logic rail behind its decoupling and 1 uA into `iref`, as `tran` has them. `doc/failures/switching-run-timestep.md` says why, and what is still open.
 
 ## Sweeps outside CI
 

@@ -11,7 +11,7 @@ Every stop that was looked at closely (runs saved from a few nanoseconds before 
 - The analog blocks of `ac_loop` take the battery through a branch of their own (0.5 ohm, 10 nF with its ESR), as their pins do, so that the bridge's current edges do not reach the comparators' supply through one shared bench node. Before this, about one run in five of the mismatch samples still stopped in a comparator transition, and the node named was always the shared battery node.
 - The switching runs use the 0.5 ns print step and 2 ns largest step of `tran`, and the options add `abstol=1e-10 vntol=1e-5 chgtol=1e-13 itl4=100 rshunt=1e9 pivtol=1e-15 pivrel=1e-5`.
 
-Still open: with all of the above, about one `ac_loop` run in ten still stopped in the CI runs made while closing this work (nominal runs at fast_cold and slow_cold, and mismatch samples at typ), every time at the bridge's battery node. Trapezoidal integration, KLU alone and a larger `rshunt` each carried the one failing point they were tried on and stopped elsewhere. The whole-circuit `tran` bench, whose modulator runs through d_cosim with a clock event every 4 ns, has not stopped in any run so far. The last change gives `ac_loop`'s switching runs the same conditions: time marks every 2 ns, the logic rail behind 0.2 ohm and 10 nF, and 1 uA into the bias cell's `iref`. Its first eight runs (typ and slow_hot, nominal and three samples each) had not stopped when this note was written, which is too few runs to call it mended. A bench that retries a stopped run with a smaller largest step, as a command bench whose log holds only the run that went through, is the fallback.
+Still open: with all of the above, about one `ac_loop` run in ten still stopped in the CI runs made while closing this work (nominal runs at fast_cold and slow_cold, and mismatch samples at typ), every time at the bridge's battery node. Trapezoidal integration, KLU alone and a larger `rshunt` each carried the one failing point they were tried on and stopped elsewhere. The whole-circuit `tran` bench, whose modulator runs through d_cosim with a clock event every 4 ns, has not stopped in any run so far. The last change gives `ac_loop`'s switching runs more of the conditions of `tran`: the logic rail behind 0.2 ohm and 10 nF, and 1 uA into the bias cell's `iref`. Time marks every 2 ns, as the modulator's clock events give `tran`, were tried as well. None of eight runs had stopped after 17 minutes, but none had finished its first switching run either, more than four times slower than before, so the marks were taken out again. Neither change is shown to mend the stops. A bench that retries a stopped run with a smaller largest step, as a command bench whose log holds only the run that went through, is the fallback.
 
 A switching run that ends before its stop time now makes `ac_loop` quit with an error, so no figure is printed from stale values.
 
