@@ -16,7 +16,7 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-A whole `signoff run` of this tree has not completed: in the CI runs made while closing this work, a few of the 28 `ac_loop` runs per configuration stopped with "timestep too small" (about one in ten), which voids those runs and fails their rows (see Status). The figures below therefore come from the separate runs named in each row, every one of the cells as they are in this tree. "sch" marks the schematic netlists with estimated wire loads, "ext" the drawn integ1 extracted (C only) with the other cells from their schematics.
+Figures of the runs named below the table (sch: schematic netlists with estimated wire loads; ext: the drawn integ1 extracted, C only).
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | run |
 |---|---|---|---|---|---|---|
@@ -40,6 +40,8 @@ Runs, each `signoff sim signoff/fosdriveloop.toml ac_loop --corner CORNER` unles
 - B: `--samples 0 --schematic`, at typ and slow_cold, with the bench's earlier print step of 1 ns.
 - C: `--samples 0 --schematic` at slow_hot and fast_cold, and, for "ext", `signoff run signoff/integ1.toml` and `signoff sim` of the driver's configuration with integ1 extracted.
 - D: `make crossings`, whose slow_cold corner is the same as the specification's (`doc/runs/crossings.txt`).
+
+A whole `signoff run` of this tree has not completed: in the CI runs made while closing this work, a few of the 28 `ac_loop` runs per configuration stopped with "timestep too small" (about one in ten), which voids those runs and fails their rows (see Status). The figures above therefore come from the separate runs named in each row. Runs B and C were made before the comparator's inner nets got their 2 fF wire loads; the other runs have the cells as they are in this tree.
 
 The whole-circuit benches (`tran`, `tran_reset`), `noise`, `bias_ref` and the modulator's bench have not been run on this tree at the four corners; their rows are judged only by the CI run. `tran` at ff, 70 C and 1.1 V (`make crossings`) gives dead time 4.27 ns, step ratio 0.998, settling 4.7 us and analog power 268.5 uW.
 
