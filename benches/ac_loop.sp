@@ -2,8 +2,8 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 
 .include $ROOT/spice/half_loop.spice
 
-* KLU's pivoting carried the switching runs through comparator transitions where the default
-* solver stopped with "timestep too small". This bench has no .noise, which KLU would break.
+* KLU carried some comparator transitions where the default solver stopped with "timestep too
+* small", though not all of them. This bench has no .noise, which KLU would break.
 .options klu
 
 .param frame=2.048u
@@ -30,8 +30,8 @@ ac_loop: transistor loop filters with per-leg averaged PWM elements, static code
 * The battery is up 0.5 us before reset is released, so that the two do not meet in one time step
 vsbat sbat_src 0 dc 0 pwl(0 0 0.5u {vsw})
 rsbat sbat_src sbat 0.5
-* The decoupling capacitor has its ESR. Placed straight on the supply node, its 100 nF stopped the
-* solver with "timestep too small" in comparator transitions.
+* The decoupling capacitor has its ESR, which let a run through that stopped with the 100 nF placed
+* straight on the supply node
 csbat sbat_esr 0 100n
 rsbat_esr sbat sbat_esr 50m
 * Logic rail behind its regulator's output resistance and decoupling, as in tran
@@ -136,6 +136,7 @@ set num_threads=1
 * turning point in its middle. Start-up at slow_hot takes about 12 us. Results of each run are kept
 * as text, because every transient starts a new plot.
 let vup = vdd + 0.05
+let tstop = 17.896e-6
 set names = ( vtri vmid factor_pr factor_pf factor_nr factor_nf vtri_eff_p vtri_eff_n settle_p settle_n duty_p duty_n )
 
 let k = 0
@@ -144,9 +145,8 @@ while k < 2
     alterparam vsw = $&vup
     reset
   end
-  tran 0.5n 17.896u 0 2n
+  tran 0.5n $&tstop 0 2n
   let frame = 2.048e-6
-  let tstop = 17.896e-6
   let tf0 = 14.824e-6
   let tf1 = tf0 + frame
   let tfh = tf0 + frame/2

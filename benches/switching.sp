@@ -25,8 +25,7 @@ switching: whole driver on transistors at a static code, with or without battery
 vbattery battery 0 pwl(0 0 1u {vdd})
 vripple battery_rippled battery sin(0 {ripple} {fripple} 0)
 rbattery battery_rippled pvdd 0.5
-* The decoupling capacitor has its ESR. Placed straight on the supply node, its 100 nF stopped the
-* solver with "timestep too small" in comparator transitions.
+* The decoupling capacitor has its ESR, as in ac_loop
 cbattery pvdd_esr 0 100n
 rbattery_esr pvdd pvdd_esr 50m
 

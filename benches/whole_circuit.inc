@@ -3,8 +3,7 @@
 * an ammeter so that the analog power is measured apart from the bridge.
 vbattery battery 0 pwl(0 0 1u {vdd})
 rbattery battery pvdd 0.5
-* The decoupling capacitor has its ESR. Placed straight on the supply node, its 100 nF stopped the
-* solver with "timestep too small" in comparator transitions.
+* The decoupling capacitor has its ESR, as in ac_loop
 cbattery pvdd_esr 0 100n
 rbattery_esr pvdd pvdd_esr 50m
 vmeas pvdd vbat 0

@@ -4,7 +4,7 @@ The switching run of `ac_loop` stopped in 2 of its 10 mismatch samples at typ (s
 
 Every stop that was looked at closely (runs saved from a few nanoseconds before the stop) came while a PWM comparator regenerated through its hysteresis, with the node named in the message being the largest capacitor on the supply: the mid-rail's 10 pF with an ideal battery, the battery's 100 nF once the battery had a source resistance. Several things were wrong with the bench at once, and each change below cleared some of the stops:
 
-- The bench battery was ideal. It now has 0.5 ohm and a 100 nF decoupling capacitor with 50 mohm of ESR, in every switching bench. The capacitor placed straight on the supply node stopped the solver in comparator transitions; with its ESR the same runs go through.
+- The bench battery was ideal. It now has 0.5 ohm and a 100 nF decoupling capacitor with 50 mohm of ESR, in every switching bench. With the capacitor placed straight on the supply node one run stopped in a comparator transition; with its ESR that run went through.
 - The receiver was 32 ohm and 100 uH alone, so in each dead time the inductor forced the output past a rail within a fraction of a nanosecond. Each receiver terminal now carries 10 pF for the pad, the wiring and the winding.
 - The averaged loop of `ac_loop` ran through the switching transient as well, a loop with a DC gain above 10^6 and duty limits. Its sources are now off in the transient.
 - Twenty inner nets of `pwm_comp` (the hysteresis nodes among them) had no estimated wire load. Each now has 2 fF.
