@@ -30,11 +30,13 @@ XCL1 v2_1 0 cparasitic C=50f
 
 * The averaged PWM stage (gain -VBAT/Vtri) closes the outer loop at DC only, so every OTA finds its
 * operating point. Its 0.16 Hz low-pass keeps the outer loop out of the measured loop gain, where it
-* would add a notch near 50 kHz that can cross unity.
+* would add a notch near 50 kHz that can cross unity. Like the bridge's average, it stays between
+* 0 and the battery: unbounded, it let the operating point settle at slow_hot with fb1 at 4 V, both
+* integrators at their rails and no loop gain to measure.
 Esense1 sense1 0 v2_1 0 1
 Rlp1 sense1 lp1 1meg
 Clp1 lp1 0 1u
-Bpwm1 fb1 0 v = v(vcm1) - 4*(v(lp1) - v(vcm1))
+Bpwm1 fb1 0 v = min(max(v(vcm1) - 4*(v(lp1) - v(vcm1)), 0), v(vbat))
 
 * INTEGRATOR 2 DRIVEN BY INTEG1
 Rcm2a vbat vcm2 100k
@@ -53,7 +55,7 @@ XCL2 y2 0 cparasitic C=50f
 Esense2 sense2 0 y2 0 1
 Rlp2 sense2 lp2 1meg
 Clp2 lp2 0 1u
-Bpwm2 fb2 0 v = v(vcm2) - 4*(v(lp2) - v(vcm2))
+Bpwm2 fb2 0 v = min(max(v(vcm2) - 4*(v(lp2) - v(vcm2)), 0), v(vbat))
 
 * CARRIER, RESET SWITCH OPEN
 Iib3 vbat ib3 1u
