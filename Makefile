@@ -74,8 +74,15 @@ sim: all
 unit:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, since integ1's has only four simulations; each log is
+# printed when all have ended, and any that fails fails the target.
 test: all unit
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@pids=""; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config, log $$log"; signoff run $$config >$$log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

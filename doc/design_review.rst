@@ -90,7 +90,7 @@ and are recorded in the same way.
      - 2VDD/Vtri and 2D - 1 hold only for complementary legs.
      - minor
      - One element per leg, VBAT D - I Ron.
-     - ``benches/ac_loop.sp`` (elements ``bep`` and ``ben``).
+     - ``benches/ac_loop_averaged.sp`` (elements ``bep`` and ``ben``).
    * - 11
      - A +8-code step moves ``outp - outn`` by -G vlogic 16/128, so an unsigned ratio hides a sign
        error.
@@ -204,16 +204,20 @@ and are recorded in the same way.
        at the slow corners came from an unsettled frame, on either phase of the cycle. The bench
        printed nothing that showed it.
      - serious
-     - The measured frame starts at 14.824 us, and the duty of the three frames around it must agree
-       within 0.5% for each leg. A switching run that ends early stops the bench with no figure.
+     - The measured frame at the nominal battery starts at 18.92 us, 17.9 us after reset is
+       released, and the duty of the three frames around it must agree within 0.5% for each leg; the
+       frame at 50 mV above it starts 10 us after the battery step. At slow_hot the frame duties
+       around the first measured frame moved by 0.20% (leg P) and 0.11% (leg N) on the schematic.
+       A switching run that ends early gives no figure.
      - Row duty_settled at every corner.
    * - 24
      - The averaged elements held the effective triangle and its centre fixed, while the ripple
        inside them moves with the battery. Two runs 50 mV apart gave leg P's effective triangle
        4.5% higher at typ and 16% lower at slow_hot.
      - serious
-     - ``ac_loop`` runs its switching half-loops at the nominal battery and 50 mV above it, and each
-       element's centre and effective triangle follow the battery linearly between the two.
+     - ``ac_loop``'s switching run measures a frame at the nominal battery and, after a 50 mV
+       battery step in the same transient, a frame at 50 mV above it; each element's centre and
+       effective triangle follow the battery linearly between the two.
      - ``ac_loop`` prints ``vtri_eff_p_up_mv``, ``vtri_eff_n_up_mv`` and ``tri_centre_up_mv``
        beside the nominal figures. ``make switching`` sets the switching run's rejection beside
        ``psrr_10k_db``.
@@ -222,11 +226,12 @@ and are recorded in the same way.
        the two printed offsets below 0.1 uV and a rejection of 9.5 dB from values that ngspice keeps
        after a failed measure. Trial runs stopped the same way at several corners.
      - serious
-     - The bench battery has 0.5 ohm and 100 nF, each receiver terminal 10 pF, the averaged loop is
-       unpowered during the switching runs, and the switching runs use the print step and tolerances
-       of ``tran``. A run that stops early quits with an error.
-     - Rows offset and offset_slow_hot (10 samples each), psrr_10k_mismatch at slow_hot, and
-       ``doc/failures/switching-run-timestep.md``.
+     - The bench battery has 0.5 ohm and 100 nF, each receiver terminal 10 pF, and the switching
+       run and the averaged loop are separate decks. ``ac_loop`` is a command bench
+       (``scripts/ac_loop.py``) that makes a stopped switching run again with a smaller largest
+       time step (2, 1.5, then 1 ns), and fails after a third stop or any other fault.
+     - Rows offset and offset_slow_hot (10 samples each), psrr_10k_mismatch at slow_hot,
+       ``tests/test_ac_loop.py`` and ``doc/failures/switching-run-timestep.md``.
    * - 26
      - ``noise`` reached its operating point only through the transient fallback, so its figure
        rested on a point that no converged analysis had found.

@@ -1,0 +1,177 @@
+* ac_loop, averaged half: the transistor loop filters closed through per-leg PWM elements
+*
+* scripts/ac_loop.py puts this body behind the corner's models, the cells' netlists and the
+* elements' parameters that benches/ac_loop_switching.sp measured at the same corner and sample:
+*   vtc, dvtc       triangle centre (V) and its change per volt of battery
+*   vtrip, dvtrip   leg P's effective triangle (V) and its change per volt of battery
+*   vtrin, dvtrin   the same for leg N
+*   ronp, ronn      each leg's switch resistance (ohm)
+* It prints the loop gain's crossover and phase margin of each leg, the closed-loop gain, the supply
+* rejection, the full-scale duty margin and the idle offset.
+
+.param frame=2.048u
+.param dinp=0.75
+.param dolp=0.5
+.param doln=0.5
+.csparam vdd={vdd}
+
+* AVERAGED LOOP
+* Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure
+vabat abat 0 dc {vdd} ac 0
+ravcm1 abat avcm 20k
+ravcm2 avcm 0 20k
+cavcm avcm 0 10p
+vahi ahi 0 dc {vlogic}
+xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
+
+* Input averages behind the buffer's output resistance
+vainp ainp_src 0 dc {vlogic*dinp} ac 0
+vainn ainn_src 0 dc {vlogic*(1-dinp)} ac 0
+rainp ainp_src ainp 300
+rainn ainn_src ainn 300
+
+xa1p ainp aoutp avcm ahi av1p aib_p1 abat 0 integ1
+xa2p av1p ahi ahi av2p aib_p2 abat 0 integ2
+xa1n ainn aoutn avcm ahi av1n aib_n1 abat 0 integ1
+xa2n av1n ahi ahi av2n aib_n2 abat 0 integ2
+xacw_v2p av2p 0 cparasitic C=65f
+xacw_v2n av2n 0 cparasitic C=65f
+
+* Loop-break injection, exact here because the element input draws no current
+vinjp av2pf av2p dc 0 ac 0
+vinjn av2nf av2n dc 0 ac 0
+
+* Per-leg element: VBAT * D - I * Ron, with the triangle's centre and effective height following
+* the battery as the switching run measured them. The duty is held within 0 to 1, which also keeps
+* the operating point's source stepping from driving the outputs far beyond the rails.
+* The battery's excursion is limited to 0.1 V in these terms, because source stepping starts the
+* operating point from a battery near zero.
+bdv adv 0 v = min(max(v(abat) - vdd, -0.1), 0.1)
+bdp adp 0 v = min(max(0.5 + (vtc + dvtc*v(adv) - v(av2pf))/(vtrip + dvtrip*v(adv)), 0), 1)
+bdn adn 0 v = min(max(0.5 + (vtc + dvtc*v(adv) - v(av2nf))/(vtrin + dvtrin*v(adv)), 0), 1)
+bep aep 0 v = v(abat)*v(adp)
+ben aen 0 v = v(abat)*v(adn)
+raronp aep aoutp {ronp}
+raronn aen aoutn {ronn}
+rarec aoutp arec_l 32
+larec arec_l aoutn 100u
+
+* OPEN-LOOP BRIDGE
+* The same elements with the duties fixed at the closed loop's operating point
+bop aop_src 0 v = v(abat)*dolp
+bon aon_src 0 v = v(abat)*doln
+raronpo aop_src aop {ronp}
+raronno aon_src aon {ronn}
+rareco aop areco_l 32
+lareco areco_l aon 100u
+
+.save v(av2p) v(av2pf) v(av2n) v(av2nf) v(aoutp) v(aoutn) v(adp) v(adn) v(aop) v(aon)
+
+.control
+set num_threads=1
+
+* AVERAGED LOOP AT 75% DUTY
+op
+echo "duty_p_avg = $&v(adp)"
+echo "duty_n_avg = $&v(adn)"
+alterparam dolp = $&v(adp)
+alterparam doln = $&v(adn)
+reset
+
+* Loop gain of each leg, broken at its element input
+alter @vinjp[acmag] = 1
+ac dec 40 1k 10meg
+let loop = -v(av2p)/v(av2pf)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac fc_p when loop_db=0 fall=1
+meas ac ph_p find loop_ph at=$&fc_p
+let pm_p = 180 + ph_p
+let pm_p = pm_p - 360*floor((pm_p + 180)/360)
+let fc_p_khz = fc_p/1000
+echo "loop_pm_p_deg = $&pm_p"
+echo "crossover_p_khz = $&fc_p_khz"
+set pm_p_text = "$&pm_p"
+alter @vinjp[acmag] = 0
+
+alter @vinjn[acmag] = 1
+ac dec 40 1k 10meg
+let loop = -v(av2n)/v(av2nf)
+let loop_db = db(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac fc_n when loop_db=0 fall=1
+meas ac ph_n find loop_ph at=$&fc_n
+let pm_n = 180 + ph_n
+let pm_n = pm_n - 360*floor((pm_n + 180)/360)
+let fc_n_khz = fc_n/1000
+echo "loop_pm_n_deg = $&pm_n"
+echo "crossover_n_khz = $&fc_n_khz"
+let loop_pm = $pm_p_text
+if pm_n < loop_pm
+  let loop_pm = pm_n
+end
+echo "loop_pm_deg = $&loop_pm"
+alter @vinjn[acmag] = 0
+
+* Closed-loop gain, differential input average to differential output
+alter @vainp[acmag] = 0.5
+alter @vainn[acmag] = 0.5
+alter @vainn[acphase] = 180
+ac dec 40 1k 100k
+let gain = db(v(aoutp) - v(aoutn))
+meas ac gain_5k find gain at=5k
+echo "gain_5k_db = $&gain_5k"
+alter @vainp[acmag] = 0
+alter @vainn[acmag] = 0
+
+* Supply rejection, ripple on the whole battery, closed loop and the open-loop bridge
+alter @vabat[acmag] = 1
+ac dec 40 1k 100k
+let rej = -db(v(aoutp) - v(aoutn))
+let rej_p = -db(v(aoutp))
+let rej_n = -db(v(aoutn))
+let rej_open = -db(v(aop) - v(aon))
+meas ac psrr_10k find rej at=10k
+meas ac psrr_p find rej_p at=10k
+meas ac psrr_n find rej_n at=10k
+meas ac psrr_open find rej_open at=10k
+echo "psrr_10k_db = $&psrr_10k"
+echo "psrr_leg_p_db = $&psrr_p"
+echo "psrr_leg_n_db = $&psrr_n"
+echo "open_loop_psrr_db = $&psrr_open"
+alter @vabat[acmag] = 0
+
+* FULL SCALE
+alterparam dinp = 0
+reset
+op
+set dp_lo = "$&v(adp)"
+set dn_lo = "$&v(adn)"
+alterparam dinp = 0.9921875
+reset
+op
+let duties = vector(4)
+let duties[0] = $dp_lo
+let duties[1] = $dn_lo
+let duties[2] = v(adp)
+let duties[3] = v(adn)
+let margins = vector(8)
+let margins[0] = duties[0]
+let margins[1] = 1 - duties[0]
+let margins[2] = duties[1]
+let margins[3] = 1 - duties[1]
+let margins[4] = duties[2]
+let margins[5] = 1 - duties[2]
+let margins[6] = duties[3]
+let margins[7] = 1 - duties[3]
+let fs_margin = 100*vecmin(margins)
+echo "fs_margin_pct = $&fs_margin"
+
+* IDLE OFFSET
+alterparam dinp = 0.5
+reset
+op
+let offset = 1000*(v(aoutp) - v(aoutn))
+echo "offset_mv = $&offset"
+.endc
+

@@ -15,4 +15,20 @@ Still open: with all of the above, about one `ac_loop` run in ten still stopped 
 
 A switching run that ends before its stop time now makes `ac_loop` quit with an error, so no figure is printed from stale values.
 
+## What mends it
+
+A CI run of the whole configuration lost `ac_loop` at fast_cold to a stop at 12.29 us, and the same deck stopped at the same time point here, so the stop repeats exactly for one netlist and one set of options. Cut-down decks of that run (the switching half alone up to 12.5 us, fast_cold, schematic netlists) gave:
+
+| change | result | run time to 12.3 us |
+|---|---|---|
+| none (print step 0.5 ns, largest step 2 ns, averaged loop in the netlist) | stopped at 12.29 us | 204 s |
+| averaged loop taken out of the netlist | stopped at 12.29 us | 147 s |
+| largest step 1 ns | went through | 166 s |
+| largest step 3 ns or 4 ns | went through | 129 s, 128 s |
+| print step 2 ns | went through | 134 s |
+
+The averaged loop had no part in the stop but cost 28% of the run time. The stop depends on the sequence of time points, not on the circuit: any of several step settings carries the same transition, and the frame duties of the runs that went through agree within 0.0003.
+
+`ac_loop` is now a command bench, `scripts/ac_loop.py`. Its switching run (`benches/ac_loop_switching.sp`) holds the two half-loops alone, and measures both battery levels in one transient, 50 mV apart with a step between them. A run that stops in a comparator transition is made again with a largest step of 1.5 ns, then 1 ns, and the bench prints `switching_attempts`; a third stop, or any other fault of a run, fails the bench. The averaged loop is a deck of its own (`benches/ac_loop_averaged.sp`) that takes the switching run's figures as parameters.
+
 Runs: `signoff sim signoff/fosdriveloop.toml ac_loop --corner C --schematic`, with its mismatch samples at typ and slow_hot, and decks cut from those runs to stop just after each failing point, on the schematic netlists.
