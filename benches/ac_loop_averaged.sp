@@ -9,7 +9,7 @@
 * It prints the loop gain's crossover and phase margin of each leg, the closed-loop gain, the supply
 * rejection, the full-scale duty margin and the idle offset.
 
-.param frame=2.048u
+.options klu
 .param dinp=0.75
 .param dolp=0.5
 .param doln=0.5

@@ -14,6 +14,10 @@
 
 .include $ROOT/spice/half_loop.spice
 
+* KLU: without it about half of the switching runs of one CI run stopped in a comparator
+* transition with "timestep too small", against about one in ten with it
+.options klu
+
 .param frame=2.048u
 .param dinp=0.75
 * Frame A's top turning point and the battery step, both on the modulator's frame grid

@@ -16,7 +16,7 @@ The switching transient is a chain of comparator regenerations, and now and then
 step control cannot pass one ("timestep too small"). Such a run is made again with a smaller
 largest time step, which gives the solver a different sequence of time points through the same
 circuit; doc/failures/switching-run-timestep.md has the record. Any other fault of a run, or a
-third stop, fails the bench.
+fourth stop, fails the bench.
 
 Every figure is printed as "name = value" from the runs that went through.
 """
@@ -29,7 +29,7 @@ import sys
 from pathlib import Path
 
 # Largest time step of each attempt of the switching run
-SWITCHING_STEPS = ("2n", "1.5n", "1n")
+SWITCHING_STEPS = ("2n", "1.5n", "1.25n", "1n")
 # Battery rise between frames A and B (V), as the switching deck's .param vup
 BATTERY_STEP = 0.05
 
@@ -126,6 +126,21 @@ def derive(sw, battery_step=BATTERY_STEP):
     return figures, params
 
 
+def switching(run, steps=SWITCHING_STEPS):
+    """The switching run's values, and the number of runs that it took. run(attempt, step) runs the
+    deck with that largest time step and gives its log and exit code; a run that stopped in a
+    transition is made again with the next step, and any other fault ends the bench."""
+    for attempt, step in enumerate(steps, 1):
+        text, code = run(attempt, step)
+        state = run_state(text, code)
+        if state == "fault":
+            raise BenchFault(f"the switching run failed; see switching_{attempt}.log")
+        if state == "ok":
+            return read_values(text, SWITCHING_NAMES), attempt
+        print(f"ac_loop: the switching run with a largest step of {step} ended early; its log is switching_{attempt}.log")
+    raise BenchFault(f"the switching run ended early with each largest step {', '.join(steps)}")
+
+
 def deck(title, header, netlist, params, body):
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f".param {name}={value}" for name, value in params.items()]
@@ -146,22 +161,14 @@ def main():
     def body(name):
         return (root / "benches" / name).read_text().replace("$ROOT", str(root))
 
-    sw = None
-    for attempt, step in enumerate(SWITCHING_STEPS, 1):
+    def switching_run(attempt, step):
         path = here / f"switching_{attempt}.sp"
         path.write_text(deck(f"ac_loop switching run, attempt {attempt}", header, netlist, {
-            "vsw": "{vdd}", "vup": f"{{vdd + {BATTERY_STEP}}}", "tprint": "2n", "tmax": step}, body("ac_loop_switching.sp")))
-        text, code = ngspice(path, here / f"switching_{attempt}.log")
-        state = run_state(text, code)
-        if state == "fault":
-            raise BenchFault(f"the switching run failed; see switching_{attempt}.log")
-        if state == "ok":
-            sw = read_values(text, SWITCHING_NAMES)
-            print(f"switching_attempts = {attempt}")
-            break
-        print(f"ac_loop: the switching run with a largest step of {step} ended early; its log is switching_{attempt}.log")
-    if sw is None:
-        raise BenchFault(f"the switching run ended early with each largest step {', '.join(SWITCHING_STEPS)}")
+            "vsw": "{vdd}", "vup": f"{{vdd + {BATTERY_STEP}}}", "tprint": "0.5n", "tmax": step}, body("ac_loop_switching.sp")))
+        return ngspice(path, here / f"switching_{attempt}.log")
+
+    sw, attempts = switching(switching_run)
+    print(f"switching_attempts = {attempts}")
 
     figures, params = derive(sw)
     path = here / "averaged.sp"

@@ -92,3 +92,46 @@ def test_derive_refuses_a_missing_value_or_no_step():
         ac_loop.derive(sw, 0.05)
     with pytest.raises(ac_loop.BenchFault):
         ac_loop.derive(switching_values(), 0)
+
+
+def switching_log():
+    return "".join(f"{name} = {value}\n" for name, value in switching_values().items())
+
+
+def scripted_runs(outcomes):
+    """A stand-in for ngspice that gives the listed (log, exit code) pairs in turn, and records the steps."""
+    steps = []
+
+    def run(attempt, step):
+        steps.append(step)
+        return outcomes[attempt - 1]
+    return run, steps
+
+
+def test_switching_takes_a_run_that_went_through():
+    run, steps = scripted_runs([(switching_log(), 0)])
+    values, attempts = ac_loop.switching(run, ("2n", "1n"))
+    assert attempts == 1 and steps == ["2n"] and values["vtri_a"] == 0.4
+
+
+def test_switching_runs_again_after_a_stop_with_the_next_step():
+    stop = ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-05\nac_loop: switching run stopped at 1.2e-05 s\n", 1)
+    run, steps = scripted_runs([stop, stop, (switching_log(), 0)])
+    values, attempts = ac_loop.switching(run, ("2n", "1.5n", "1n"))
+    assert attempts == 3 and steps == ["2n", "1.5n", "1n"]
+
+
+def test_switching_fails_after_the_last_stop_or_any_other_fault():
+    stop = ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-05\n", 1)
+    run, _ = scripted_runs([stop, stop])
+    with pytest.raises(ac_loop.BenchFault):
+        ac_loop.switching(run, ("2n", "1n"))
+    # A fault that is not a stop ends the bench at once, with no second run
+    run, steps = scripted_runs([("Error: measure  tpf  when(WHEN) : out of interval\n", 0), (switching_log(), 0)])
+    with pytest.raises(ac_loop.BenchFault):
+        ac_loop.switching(run, ("2n", "1n"))
+    assert steps == ["2n"]
+    # A run that went through but printed a garbled value fails too
+    run, _ = scripted_runs([(switching_log().replace("vtri_a = 0.4", "vtri_a = x"), 0)])
+    with pytest.raises(ac_loop.BenchFault):
+        ac_loop.switching(run, ("2n",))

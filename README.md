@@ -112,8 +112,8 @@ The project needs:
 | `spice/` | `half_loop` and `driver`, hand-written |
 | `layout/` | `integ1.py`, the drawing of integ1 from the kit's PCells, and `integ1_png.py` for its picture |
 | `rtl/`, `tb/` | modulator, its d_cosim wrapper, the self-checking bench and the reset test |
-| `benches/` | ngspice decks: `ac_loop`, `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_ref`, `dead_time`, `tran`, `tran_reset`, and `switching` for the sweeps |
-| `scripts/` | `tran_measure.py` (figures of `tran` and `tran_reset`), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching_measure.py` and `collect_runs.py` (the sweeps), `rtl_check.sh` |
+| `benches/` | ngspice decks: `ac_loop_switching` and `ac_loop_averaged` (run by `scripts/ac_loop.py`), `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_ref`, `dead_time`, `tran`, `tran_reset`, and `switching` for the sweeps |
+| `scripts/` | `ac_loop.py` (the `ac_loop` bench), `tran_measure.py` (figures of `tran` and `tran_reset`), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching_measure.py` and `collect_runs.py` (the sweeps), `rtl_check.sh` |
 | `signoff/` | the driver's and integ1's configurations, locked limits, pending list |
 | `crossings/` | configurations of the sweeps, which add the crossing corners and the switching benches to the driver's |
 | `tests/` | tests of the measurement scripts, their cases, planted faults |
@@ -121,14 +121,14 @@ The project needs:
 
 ## Benches
 
-- `ac_loop` runs both half-loops as transistors, switching at the 75% code, twice: at the nominal battery and 50 mV above it. In each run the frame from 14.824 to 16.872 us is measured, after a check that each leg's duty over the three frames around it agrees within 0.5%. It measures the triangle and its centre, the slopes of the triangle and of each integ2 output 50 ns ahead of each comparator crossing (the ripple factor of each edge), and the switch resistance. These set one averaged element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`, both terms following the battery linearly between the two runs) around transistor integrators, which then give the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. The open-loop bridge is the same elements with their duties fixed.
+- `ac_loop` is a command bench, `scripts/ac_loop.py`, that runs two decks at each corner and mismatch sample. The switching deck, `benches/ac_loop_switching.sp`, runs both half-loops as transistors at the 75% code. At the nominal battery it measures the frame from 18.92 to 20.968 us, 17.9 us after reset is released. The battery then rises by 50 mV over 1 us, and the frame 12.288 us later is measured. For each frame it takes the triangle and its centre, the slopes of the triangle and of each integ2 output 50 ns ahead of each comparator crossing (the ripple factor of each edge), and how far each leg's duty moves over the three frames around it (row duty_settled). The switch resistance comes from the first frame. The averaged deck, `benches/ac_loop_averaged.sp`, closes the transistor integrators through one element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`, both terms following the battery linearly between the two frames). It gives the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. The open-loop bridge is the same elements with their duties fixed. A switching run that stops in a comparator transition is made again with a smaller largest time step (`switching_attempts` says how many runs it took), and a third stop fails the bench.
 - `noise` is `.noise` of the same averaged loop at idle code, with the nominal triangle. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. The rppd model was checked to give the thermal noise of its resistance (15.77 nV/rtHz for 15 kohm at 27 C).
 - `ota_pm` breaks each OTA's output inside loop-broken copies of the integ1, integ2 and carrier netlists, which the build derives from the cells.
 - `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release. `scripts/tran_measure.py` reads their waveforms.
 - `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
 - `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets.
 
-Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `ac_loop` and `switching` solve with KLU, and `ac_loop` runs its switching half on its own analog battery branch, with a logic rail behind its decoupling and 1 uA into `iref`, as `tran` has them. `doc/failures/switching-run-timestep.md` says why, and what is still open.
+Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `switching` solves with KLU. `ac_loop`'s switching deck feeds its analog blocks through a battery branch of their own, with a logic rail behind its decoupling and 1 uA into `iref`, as `tran` has them. `doc/failures/switching-run-timestep.md` says why.
 
 ## Sweeps outside CI
 

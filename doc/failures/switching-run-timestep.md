@@ -29,6 +29,6 @@ A CI run of the whole configuration lost `ac_loop` at fast_cold to a stop at 12.
 
 The averaged loop had no part in the stop but cost 28% of the run time. The stop depends on the sequence of time points, not on the circuit: any of several step settings carries the same transition, and the frame duties of the runs that went through agree within 0.0003.
 
-`ac_loop` is now a command bench, `scripts/ac_loop.py`. Its switching run (`benches/ac_loop_switching.sp`) holds the two half-loops alone, and measures both battery levels in one transient, 50 mV apart with a step between them. A run that stops in a comparator transition is made again with a largest step of 1.5 ns, then 1 ns, and the bench prints `switching_attempts`; a third stop, or any other fault of a run, fails the bench. The averaged loop is a deck of its own (`benches/ac_loop_averaged.sp`) that takes the switching run's figures as parameters.
+`ac_loop` is now a command bench, `scripts/ac_loop.py`. Its switching run (`benches/ac_loop_switching.sp`) holds the two half-loops alone, and measures both battery levels in one transient, 50 mV apart with a step between them. A run that stops in a comparator transition is made again with a largest step of 1.5 ns, 1.25 ns, then 1 ns, and the bench prints `switching_attempts`; a fourth stop, or any other fault of a run, fails the bench. The averaged loop is a deck of its own (`benches/ac_loop_averaged.sp`) that takes the switching run's figures as parameters.
 
-Runs: `signoff sim signoff/fosdriveloop.toml ac_loop --corner C --schematic`, with its mismatch samples at typ and slow_hot, and decks cut from those runs to stop just after each failing point, on the schematic netlists.
+The first CI run of the command bench had the switching deck without KLU and with a print step of 2 ns: 5 of its first 14 switching runs stopped (slow_cold, typ, and typ samples 4, 7 and 8), and each that was made again went through. The same five decks with KLU and a print step of 0.5 ns: four went through, and typ sample 8 stopped at 12.14 us. A 1 nF capacitor straight on the battery node moved that stop to 30.9 us, so it is no cure either, and the deck does not have it. The switching deck now solves with KLU and a print step of 0.5 ns, as the earlier `ac_loop` did, with about one run in ten stopping, and the four largest steps make a lost figure unlikely as long as the stops of one deck at different steps are independent.
