@@ -16,38 +16,42 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-Figures of the runs named below the table (sch: schematic netlists with estimated wire loads; ext: the drawn integ1 extracted, C only).
+All figures below come from run R: `.ci/run` on a fresh clone of commit 7340b04 with an empty HOME, which ran `signoff run` on both configurations (33 min 46 s on 8 cores). In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked.
 
-| row | limit | typ | slow_cold | slow_hot | fast_cold | run |
-|---|---|---|---|---|---|---|
-| supply rejection, 10 kHz, 75% code | >= 38 dB | 54.8 sch, 54.0 ext | 47.7 sch, **37.3 ext** | 41.3 sch, 42.4 ext | 56.2 sch, 56.6 ext | `ac_loop` (A, B, C) |
-| supply rejection, switching run, one ripple period | reported | stopped | 48.9 sch | 46.6 sch | stopped | `make switching` |
-| supply rejection under mismatch, 10 samples | >= 38 dB | 54.0 to 56.8 sch (3 samples) | | 42.1 to 48.2 sch (3 samples) | | `ac_loop` (A) |
-| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.42 | -4.42 | -4.42 | -4.43 | `ac_loop` (B, C) |
-| loop phase margin | >= 45 deg | 60.3 | 62.8 | 63.0 | 58.9 | `ac_loop` (B, C) |
-| crossover, leg P / leg N | reported | 140 / 132 ext | 131 / 137 sch | 133 / 132 sch | 148 / 151 sch | `ac_loop` (B, C, D) |
-| full-scale duty margin | >= 5 % | 18.6 | 9.6 | 9.5 | 19.0 | `ac_loop` (B, C) |
-| duty change over three frames, switching run | <= 0.5 % | 0.18 | 0.27 | 0.26 | 0.08 | `ac_loop` (A, C, D) |
-| edge ripple factors, least and largest | 0.8 to 1.6 | 1.21, 1.36 ext | 0.86, 1.33 sch | 0.91, 1.35 sch | 1.39, 1.48 sch | `ac_loop` (B, C, D) |
-| OTA phase margin in integ1 / integ2 / carrier | >= 60 deg | | 84.1 / 75.2 / 85.5 sch | | | `ota_pm` (D) |
-| dead time, comparator and bridge leg | >= 1 ns | | 4.54 sch | | | `dead_time` (D) |
-| triangle centre after reset release | <= 10 mV | | 3.5 sch | | | `carrier_reset` (D) |
-| bias start-up, 1 us and 1 ms ramps | <= 2 us | | 0 / 0 sch | | | `bias_start` (D) |
+| row | limit | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| supply rejection, 10 kHz, 75% code (`ac_loop`) | >= 38 dB | 53.7 | 40.0 | 42.9 | 56.4 |
+| the same, `signoff/integ1.toml` | >= 38 dB | 53.9 | 39.2 | 42.9 | 56.3 |
+| supply rejection under mismatch, 10 samples | >= 38 dB | | | **34.3** to 64.1 | |
+| each leg's own rejection, P / N | reported | 1.93 / 1.95 dB | 1.85 / 1.95 dB | 1.91 / 1.98 dB | 1.92 / 1.94 dB |
+| open-loop bridge, same elements and duties | reported | 10.5 dB | 9.3 dB | 9.3 dB | 11.7 dB |
+| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.42 | -4.41 | -4.42 | -4.43 |
+| loop phase margin | >= 45 deg | 60.7 | 61.2 | 62.9 | 58.7 |
+| crossover, leg P / leg N | reported | 138 / 134 kHz | 116 / 138 kHz | 131 / 136 kHz | 147 / 153 kHz |
+| full-scale duty margin | >= 5 % | 18.4 | 9.9 | 9.8 | 18.9 |
+| duty change over three frames, switching run | <= 0.5 % | 0.07 | 0.11 | 0.19 | 0.04 |
+| edge ripple factors, least and largest | 0.8 to 1.6 | 1.26, 1.31 | 0.89, 1.46 | 0.92, 1.26 | 1.37, 1.47 |
+| output noise, 20 Hz to 20 kHz (estimate) | <= 25 uVrms | 15.9 | 16.4 | 18.8 | 13.9 |
+| OTA phase margin, integ1 / integ2 / carrier | >= 60 deg | 79.5 / 71.4 / 80.2 | 84.1 / 75.3 / 85.6 | 81.6 / 72.8 / 82.3 | 76.7 / 69.1 / 77.1 |
+| analog power at idle | <= 250 uW at typ | 228.0 | | | |
+| start-up (two edges a frame) / settled start | <= 6 us | 1.51 / 3.56 | 1.51 / 3.56 | 1.51 / 3.56 | 3.56 / 3.56 |
+| extra edges / duty moves after start-up | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| dead time, whole circuit | >= 1 ns | 3.83 | 4.61 | 5.50 | 2.86 |
+| dead time under mismatch, 8 samples | >= 1 ns | 2.82 to 3.85 over typ and fast_cold | | | |
+| step ratio, 8-code step | 0.9 to 1.1 | 0.999 | 1.013 | 1.011 | 0.992 |
+| step settling | <= 12 us at typ | 5.62 | | | |
+| largest voltage across a bridge switch | <= 1.8 V | 1.61 | 1.58 | 1.54 | 1.70 |
+| reset held 4 us: edges / release to settled | 0 / <= 6 us | 0 / 0.51 | 0 / 2.56 | 0 / 2.56 | 0 / 4.61 |
+| bias with `bias_ext` high, worst output error | <= 10 % | 7.5 | 5.2 | 7.8 | 8.3 |
+| bias start-up, 1 us and 1 ms ramps | <= 2 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| triangle centre after reset release | <= 10 mV | 6.0 | 5.9 | 6.7 | 5.3 |
+| offset at idle, 3 sigma of 10 samples | reported | -2.87 mV | | -2.81 mV | |
 
-Runs, each `signoff sim signoff/fosdriveloop.toml ac_loop --corner CORNER` unless named otherwise:
+The modulator's bench and its reset test pass (0 errors, 0 unknown outputs), and the planted faults are caught: `pwm_n_short_pulse` by the modulator's bench, `ota_miller_cap_tenth` by row ota_pm_int1 and `integ1_c1_top_plate_on_out` by LVS. `signoff/integ1.toml` ended SIGNOFF PASS. `signoff/fosdriveloop.toml` ended SIGNOFF FAIL in run R, on row psrr_10k_mismatch, which is now listed in `signoff/pending`, and on the rows of the loop model and the modulator's flow, which are not built yet.
 
-- A: with its mismatch samples, schematic, at typ and slow_hot, stopped after the nominal run and three samples of each.
-- B: `--samples 0 --schematic`, at typ and slow_cold, with the bench's earlier print step of 1 ns.
-- C: `--samples 0 --schematic` at slow_hot and fast_cold, and, for "ext", `signoff run signoff/integ1.toml` and `signoff sim` of the driver's configuration with integ1 extracted.
-- D: `make crossings`, whose slow_cold corner is the same as the specification's (`doc/runs/crossings.txt`).
+Supply rejection is the figure that the benches resolve least well. The two configurations simulate the same netlists at slow_cold and read 40.0 and 39.2 dB, because the switching run's time points fall differently when the cells' netlists come in another order. The figure rests on one term: how each leg's effective triangle follows the battery (`element_dvtrip`, `element_dvtrin`), which `ac_loop` takes from the slopes of the triangle and of integ2's output 50 ns ahead of each comparator crossing, in two frames 50 mV of battery apart. At slow_cold leg P's effective triangle falls by 5.9% for the 50 mV while leg N's rises by 5.6%, and under mismatch at slow_hot leg P's falls by 14.7% and 10.9% in samples 4 and 8, the two below 38 dB, against 2.7% without mismatch. In those two samples leg P's effective triangle at the nominal battery is also the largest (294 and 275 mV against 251 mV), so its edges carry more ripple there.
 
-A whole `signoff run` of this tree has not completed: in the CI runs made while closing this work, a few of the 28 `ac_loop` runs per configuration stopped with "timestep too small" (about one in ten), which voids those runs and fails their rows (see Status). The figures above therefore come from the separate runs named in each row. Runs B and C were made before the comparator's inner nets got their 2 fF wire loads; the other runs have the cells as they are in this tree.
-
-The whole-circuit benches (`tran`, `tran_reset`), `noise`, `bias_ref` and the modulator's bench have not been run on this tree at the four corners; their rows are judged only by the CI run. `tran` at ff, 70 C and 1.1 V (`make crossings`) gives dead time 4.27 ns, step ratio 0.998, settling 4.7 us and analog power 268.5 uW.
-
-The figures at the slow corners differ by up to 10 dB between the schematic and the extracted integ1, and between `ac_loop` and the switching run. They are set by one term: how leg P's effective triangle moves with the battery. `ac_loop` takes it from the slopes ahead of each crossing in two switching runs 50 mV apart, and at the slow corners leg P's output edges lie close to its filtered input edges, where those slopes change fast. At slow_cold the term read +0.1% on the schematic and -9.5% with integ1 extracted, for 47.7 and 37.3 dB.
-
-The differential rejection is the residue of two common-mode responses, each leg passing about -1.8 dB of the ripple (`psrr_leg_p_db`, `psrr_leg_n_db`), because the mid-rail `vcm` is half the battery. Half the battery is what centres both legs for full scale at 1.1 V. The open-loop bridge with the same elements and duties rejects the ripple by 9.3 dB at slow_cold and 10.2 dB at ff, 70 C, 1.1 V (`open_loop_psrr_db`, run D).
+The differential rejection is the residue of two common-mode responses, each leg passing about -1.9 dB of the ripple, because the mid-rail `vcm` is half the battery. Half the battery is what centres both legs for full scale at 1.1 V. So any difference between the legs, a mismatch or a second-order path, shows in the differential figure at full weight.
 
 ## Drawn integ1
 

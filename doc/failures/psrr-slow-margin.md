@@ -15,3 +15,11 @@ At slow_hot the effective triangle of leg P read 400 mV against a triangle of 22
    - With the factors near 1 there was room for more loop gain. C2 cut from 12 to 9 units raises it by 2.5 dB at every frequency: slow_hot 41.1 dB with 63 degrees, fast_cold 56.2 dB with 59 degrees. The zero moved up instead (Cz of 3 units with C2 of 9) gave 42.3 dB at slow_hot but only 49 degrees at fast_cold, and its slow_hot run had not settled within 0.5%, so the loop-gain change was kept.
 
 The figures of attempt 3 come from `signoff sim signoff/fosdriveloop.toml ac_loop --corner C --samples 0 --schematic` on trial copies of the tree, with the bench as it stood at each trial, on the schematic netlists. The README gives the figures of the kept design at every corner.
+
+## Under mismatch
+
+Row psrr_10k_mismatch holds supply rejection to 38 dB in 10 mismatch samples at slow_hot. In the CI run of the command bench (integ1 extracted, the other cells from their schematics) the samples read 34.3 to 64.1 dB, with 42.9 dB at slow_hot without mismatch. Each leg passes the battery ripple at about -1.9 dB (`psrr_leg_p_db`, `psrr_leg_n_db`), because the mid-rail is half the battery, so the differential figure is the residue of two nearly equal responses.
+
+The two samples below 38 dB are the two in which leg P's effective triangle moves most with the battery: it falls by 14.7% (sample 4, 34.3 dB) and 10.9% (sample 8, 36.7 dB) for the 50 mV, `element_dvtrip` of -0.86 and -0.60 V/V, against -0.06 to -0.14 V/V in six of the other eight and -0.14 V/V (2.7%) without mismatch. In those two samples leg P's effective triangle at the nominal battery is also the largest (294 and 275 mV against 251 mV without mismatch). Leg P's own rejection there drops to 1.77 and 1.83 dB while leg N's stays at 1.97 dB. The offsets of the same samples (-1.96 and -0.85 mV) are the two largest negative ones of the ten; which device's mismatch moves both figures was not looked into.
+
+The three attempts above are the ones that bear on this term: each changed the triangle or the ripple against it at the comparator, which set how the effective triangle follows the battery. None of them was made for the mismatch row, and no fourth attempt has been made. The design choice that sets the sensitivity is the mid-rail at half the battery, which centres both legs for full scale at 1.1 V; a mid-rail from the regulated logic rail would take the common-mode ripple out of each leg, at the cost of full-scale range at the lowest battery.
