@@ -161,8 +161,8 @@ and are recorded in the same way.
      - Every bench feeds 1 uA from the battery into ``iref``. The bench ``bias_ref`` runs the bias
        cell with ``bias_ext`` high and the bias diodes of the cells each output feeds, at every
        corner.
-     - Row bias_ref (at most 10%), 4.6% at slow_cold to 7.4% at fast_cold (``bias_ref``,
-       schematic).
+     - Row bias_ref (at most 10%): 5.2% at slow_cold to 8.3% at fast_cold in the CI run of
+       commit 7340b04 (``bias_ref``, schematic).
    * - 20
      - ``ota_pm`` held hand-made copies of the resistors and capacitors around each OTA, so a
        change to the integ1, integ2 or carrier schematic would not have reached the bench.
@@ -180,8 +180,9 @@ and are recorded in the same way.
        reset_switch_peak hold the largest voltage across any bridge switch, overshoot included,
        to 1.8 V, against a drain breakdown of at least 2.0 V (NMOS) and 2.2 V (PMOS) in the
        process specification.
-     - Rows switch_peak of ``tran`` and reset_switch_peak of ``tran_reset`` (1.47 V at typ and
-       1.59 V at fast_cold), and ``test_switch_peak_in_either_leg``.
+     - Rows switch_peak of ``tran`` (1.61 V at typ, 1.70 V at fast_cold) and reset_switch_peak of
+       ``tran_reset`` (1.29 V and 1.41 V) in the CI run of commit 7340b04, and
+       ``test_switch_peak_in_either_leg``.
    * - 22
      - At the 75% code leg N fell into a subharmonic limit cycle at both slow corners. In a 40 us
        switching run at slow_hot its frame duty alternated between 0.604 and 0.682 for as long as
@@ -248,7 +249,9 @@ and are recorded in the same way.
        1.1 V. Each leg's figure is printed beside the differential one, and the 10 mismatch samples
        also run at slow_hot, where the loop gain is least.
      - Rows psrr_10k_mismatch (at least 38 dB, 10 samples at slow_hot) and offset_slow_hot;
-       ``psrr_leg_p_db`` and ``psrr_leg_n_db``.
+       ``psrr_leg_p_db`` and ``psrr_leg_n_db``. In the CI run of commit 7340b04 the samples read
+       34.3 to 64.1 dB, two of them below 38 dB, and the row is listed in ``signoff/pending``
+       (``doc/failures/psrr-slow-margin.md``).
    * - 28
      - The open-loop bridge's rejection was a formula in the deck (6.0 dB from Dp - Dn), not a
        simulation.

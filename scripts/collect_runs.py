@@ -144,11 +144,14 @@ class Run:
 
 
 def log_figures(folder):
-    """Every 'name = number' line of a run's ngspice and post logs, the last value of each name."""
+    """Every 'name = number' line of a run's logs, the last value of each name: the ngspice and post
+    logs of a deck bench, or the output of a command bench."""
     found = {}
     logs = [name for name in ("run.log", "post.log") if os.path.isfile(os.path.join(folder, name))]
     if "run.log" not in logs:
-        raise CollectError(f"no run.log in {folder}")
+        if not os.path.isfile(os.path.join(folder, "command.log")):
+            raise CollectError(f"no run.log or command.log in {folder}")
+        logs = ["command.log"]
     for name in logs:
         with open(os.path.join(folder, name), errors="replace") as handle:
             for line in handle:
@@ -160,7 +163,10 @@ def log_figures(folder):
 
 def stop_lines(folder, most=3):
     lines = []
-    for name in ("run.log", "post.log"):
+    # A command bench keeps the logs of its own ngspice runs beside its output
+    own = sorted(name for name in os.listdir(folder) if name.startswith("switching_") and name.endswith(".log")) \
+        if os.path.isdir(folder) else []
+    for name in ("run.log", "post.log", "command.log", *own, "averaged.log"):
         path = os.path.join(folder, name)
         if os.path.isfile(path):
             with open(path, errors="replace") as handle:

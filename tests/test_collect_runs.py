@@ -170,3 +170,15 @@ def test_printed_twice_is_a_range_not_a_stop():
 def test_garbled_summary_is_a_stop():
     run = cr.Run("ac_loop", "slow_cold", "trimax=0.74393...0.74424, psrr_10k_db=47.69")
     assert run.fault is not None
+
+
+def test_figures_of_a_command_bench(tmp_path):
+    (tmp_path / "command.log").write_text("switching_attempts = 2\npsrr_10k_db = 40.0152\n")
+    assert cr.log_figures(str(tmp_path)) == {"switching_attempts": "2", "psrr_10k_db": "40.0152"}
+    (tmp_path / "switching_1.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-05\n")
+    assert cr.stop_lines(str(tmp_path))[0].startswith("switching_1.log: doAnalyses: TRAN:  Timestep too small")
+
+
+def test_run_with_neither_log_fails(tmp_path):
+    with pytest.raises(cr.CollectError):
+        cr.log_figures(str(tmp_path))

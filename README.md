@@ -84,7 +84,8 @@ Most of the wiring capacitance is plate and trunk capacitance to the substrate: 
 
 ### Loop with integ1 extracted
 
-Every bench of `signoff/fosdriveloop.toml` simulates integ1 extracted, so the results table above comes from the drawn integ1. `signoff/integ1.toml` runs `ac_loop` once more with integ1 extracted for its own row, psrr_10k, and read 53.97, 37.31 and 56.59 dB at typ, slow_cold and fast_cold in the run that gave the checks above; at slow_hot that run stopped with "timestep too small" and gave no figure.
+Every bench of `signoff/fosdriveloop.toml` simulates integ1 extracted, so the results table above comes from the drawn integ1, except `ota_pm`, which breaks each OTA's loop inside copies of the cell schematics. `signoff/integ1.toml` runs `ac_loop` once more for its own row, psrr_10k: 53.9, 39.2, 42.9 and 56.3 dB at typ, slow_cold, slow_hot and fast_cold in run R.
+
 ## Set-up
 
 Two commands, from the project root:
@@ -96,7 +97,7 @@ Two commands, from the project root:
 
 `make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing. `make switching` and `make crossings` run the sweeps below, outside CI.
 
-`.ci/run` on a fresh clone with an empty HOME has not finished on this tree; each of its `ac_loop` stages alone takes about 30 minutes on this machine's 8 cores, over the 30 minutes that CI aims at for the whole run.
+`.ci/run` on a fresh clone with an empty HOME took 33 min 46 s on this machine's 8 cores in run R, over the 30 minutes that CI aims at. The 28 `ac_loop` runs take most of it, each a switching transient of 34 us (5 to 6 minutes, about twice that when a stopped run is made again) and the averaged loop (about 40 s).
 
 ## Tools
 
@@ -143,12 +144,12 @@ Two make targets run longer records than CI holds, and write reports that are co
 
 What the last reports show:
 
-- The switching run's rejection is 48.9 dB at slow_cold and 46.6 dB at slow_hot, against 47.7 and 41.3 dB from `ac_loop` on the schematic at the same corners. At slow_hot the two differ by 5.3 dB, more than the 2 dB we aim at. Leg P's effective triangle there falls by 5% when the battery rises by 50 mV, and that term of its element alone lowers `ac_loop`'s figure by about 4.7 dB (a trial run of the averaged loop with the term set to zero). The effective triangle comes from slopes 50 ns ahead of each crossing, and leg P's output edges lie close to its filtered input edges at the slow corners, so this term is the least certain part of the element.
-- The ripple runs at typ and fast_cold, and three of the 20 static runs, stopped with "timestep too small" and gave no figure. They ran before the last solver options were set.
+- `make crossings` was run again with the command bench (`doc/runs/crossings.txt`). `ac_loop` now gives figures at all four crossings, among them ff with wcs passives at 0 C and 1.32 V, whose operating point had not converged with the earlier deck: supply rejection 57.1 dB at slow_cold, 63.8 dB at ff, 70 C and 1.1 V, 54.2 dB at ss with bcs passives and 57.5 dB at ff with wcs passives, all with integ1 from its schematic. Two of the four needed a second switching run. The slow_cold figure on the schematic, 57.1 dB, against 40.0 dB with integ1 extracted in run R, shows again how strongly the supply term of the elements moves the figure.
+- In the same report `tran` at ff, 70 C and 1.1 V stopped at 7.17 us with "timestep too small" at the battery node, so that crossing has no whole-circuit figures. `tran` has no retry. The earlier report (commit 16fcb3c, before the solver options and the comparator's wire loads) gave an analog power of 268.5 uW there, with the bias 41% high, over the 250 uW that the specification sets at typ. This is open.
+- `make switching` was not run again after `ac_loop` became a command bench, so its report sets the switching run beside the earlier `ac_loop` deck (two separate transients of 17.9 us). The switching run's rejection is 48.9 dB at slow_cold and 46.6 dB at slow_hot, against 47.7 and 41.3 dB from that deck on the schematic. At slow_hot the two differ by 5.3 dB, more than the 2 dB we aim at. Leg P's effective triangle there fell by 5% when the battery rose by 50 mV, and that term of its element alone lowered the deck's figure by about 4.7 dB (a trial run of the averaged loop with the term set to zero).
+- In that report the ripple runs at typ and fast_cold, and three of the 20 static runs, stopped with "timestep too small" and gave no figure.
 - At the 75% code with ripple, the largest frame-to-frame duty step is 0.0036 (leg P) and 0.0012 (leg N) at both slow corners: leg N's period-2 limit cycle of the first landing is gone.
 - At slow_hot the static codes 13 and 115 show frame-to-frame duty steps of 0.0127 and 0.0128 on the leg whose duty is 0.16, more than the 0.01 that `tran`'s row duty_moves allows. No CI row runs these codes. This is open.
-- At ff, 70 C and 1.1 V the bias runs 41% high and the analog power reaches 268.5 uW (`tran`), over the 250 uW that the specification sets at typ. The OTAs keep their phase margin there (`doc/runs/crossings.txt`).
-- `ac_loop`'s operating point did not converge at ff with wcs passives (0 C, 1.32 V), so that crossing has no loop figures. This is open.
 
 ## Departures from the plan
 
@@ -168,13 +169,15 @@ Each has a note in `doc/failures/` or a row in `doc/design_review.rst`.
 
 ## Status
 
-The switching runs of `ac_loop` still stop now and then with "timestep too small" in a comparator transition, about one run in ten over the corners and mismatch samples, at a point that moves with every change of solver setting. A run that stops prints no figure, so its rows fail, and a whole `signoff run` has not completed on this tree. The changes tried so far are listed in `doc/failures/switching-run-timestep.md`. This must be mended in the bench before CI can pass.
+The switching runs of `ac_loop` still stop now and then with "timestep too small" in a comparator transition; `ac_loop` makes such a run again with a smaller largest time step. In run R, 4 of the 28 `ac_loop` runs needed a second switching run and none a third (`switching_attempts`). `doc/failures/switching-run-timestep.md` has the record.
 
 What is not built yet, or not met, is listed with its reason in `signoff/pending`, which CI prints:
 
-- Supply rejection misses 38 dB at slow_cold with integ1 extracted (row psrr_10k of both configurations). Three attempts are recorded in `doc/failures/psrr-slow-margin.md`. On the schematic the same corner reads 46 to 48 dB, and the switching run 48.9 dB.
+- Supply rejection under mismatch at slow_hot (row psrr_10k_mismatch): 34.3 and 36.7 dB in 2 of the 10 samples, against 38 dB. The three attempts that bear on it, and what sets it, are in `doc/failures/psrr-slow-margin.md`.
 - The real-number loop model (rows thd and model_psrr) and its planted circuit fault.
 - The modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold).
 - The pop-free soft-start sequencer, later work of the specification.
 
-Open findings that no CI row holds yet are listed in the sweep reports: the frame-to-frame duty steps of about 1.3% at the codes 13 and 115 at slow_hot, the analog power of 268.5 uW at ff, 70 C and 1.1 V, where the bias runs 41% high, and `ac_loop`'s operating point at ff with wcs passives.
+The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. CI took 33 min 46 s against the 30 minutes aimed at.
+
+Open findings that no CI row holds yet are listed in the sweep reports: the frame-to-frame duty steps of about 1.3% at the codes 13 and 115 at slow_hot, the analog power of 268.5 uW at ff, 70 C and 1.1 V, where the bias runs 41% high, and `tran`'s stop at that crossing in the last report.
