@@ -74,15 +74,12 @@ sim: all
 unit:
 	python3 -m pytest -q tests
 
-# The configurations run side by side. The driver's comes first, and the others run at a lower
-# priority, so that they take the cores that the driver's leaves idle near its end. Each log is
+# The configurations run side by side, since integ1's has only four simulations; each log is
 # printed when all have ended, and any that fails fails the target.
-FIRST_CONFIG := signoff/fosdriveloop.toml
 test: all unit
 	@pids=""; for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
-	  if [ $$config = $(FIRST_CONFIG) ]; then priority=0; else priority=10; fi; \
-	  echo "== signoff run $$config, log $$log"; nice -n $$priority signoff run $$config >$$log 2>&1 & pids="$$pids $$!"; \
+	  echo "== signoff run $$config, log $$log"; signoff run $$config >$$log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status

@@ -13,7 +13,6 @@
 .param dinp=0.75
 .param dolp=0.5
 .param doln=0.5
-.csparam vdd={vdd}
 
 * AVERAGED LOOP
 * Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure

@@ -29,8 +29,6 @@
 .csparam tstop={tfh_b + frame}
 .csparam tprint={tprint}
 .csparam tmax={tmax}
-.csparam vsw={vsw}
-.csparam vup={vup}
 
 * BATTERY
 * Up 0.5 us before reset is released, so that the two do not meet in one time step. The
@@ -179,9 +177,6 @@ while k < 2
   let duty_p = dpb/frame
   let duty_n = dnb/frame
 
-  * Battery at the bridge over the measured frame
-  meas tran vbat_avg avg v(sbat) from=$&tf0 to=$&tf1
-
   echo "vtri_$tag = $&vtri"
   echo "vmid_$tag = $&vmid"
   echo "factor_pr_$tag = $&factor_pr"
@@ -192,7 +187,6 @@ while k < 2
   echo "settle_n_$tag = $&settle_n"
   echo "duty_p_$tag = $&duty_p"
   echo "duty_n_$tag = $&duty_n"
-  echo "vbat_$tag = $&vbat_avg"
 
   if k = 0
     * Switch resistance at the middle of each phase, from the receiver current

@@ -35,7 +35,7 @@ BATTERY_STEP = 0.05
 
 SWITCHING_NAMES = [f"{name}_{tag}" for tag in ("a", "b") for name in (
     "vtri", "vmid", "factor_pr", "factor_pf", "factor_nr", "factor_nf",
-    "settle_p", "settle_n", "duty_p", "duty_n", "vbat")] + ["ron_leg_p_ohm", "ron_leg_n_ohm"]
+    "settle_p", "settle_n", "duty_p", "duty_n")] + ["ron_leg_p_ohm", "ron_leg_n_ohm"]
 
 AVERAGED_NAMES = [
     "duty_p_avg", "duty_n_avg", "loop_pm_p_deg", "crossover_p_khz", "loop_pm_n_deg",

@@ -163,10 +163,10 @@ def log_figures(folder):
 
 def stop_lines(folder, most=3):
     lines = []
-    # A command bench keeps the logs of its own ngspice runs beside its output
-    own = sorted(name for name in os.listdir(folder) if name.startswith("switching_") and name.endswith(".log")) \
-        if os.path.isdir(folder) else []
-    for name in ("run.log", "post.log", "command.log", *own, "averaged.log"):
+    # A command bench keeps the logs of its own runs beside its output
+    own = sorted(os.listdir(folder)) if os.path.isdir(folder) else []
+    first = ["run.log", "post.log", "command.log"]
+    for name in first + [name for name in own if name.endswith(".log") and name not in first]:
         path = os.path.join(folder, name)
         if os.path.isfile(path):
             with open(path, errors="replace") as handle:

@@ -14,7 +14,7 @@ def switching_values(**changes):
     values = {}
     for tag in ("a", "b"):
         values |= {f"vtri_{tag}": 0.4, f"vmid_{tag}": 0.6, f"settle_p_{tag}": 0.001, f"settle_n_{tag}": 0.001,
-                   f"duty_p_{tag}": 0.3, f"duty_n_{tag}": 0.65, f"vbat_{tag}": 1.2}
+                   f"duty_p_{tag}": 0.3, f"duty_n_{tag}": 0.65}
         values |= {f"factor_{edge}_{tag}": 1.0 for edge in ("pr", "pf", "nr", "nf")}
     values |= {"ron_leg_p_ohm": 1.5, "ron_leg_n_ohm": 1.6}
     return values | changes

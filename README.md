@@ -61,7 +61,7 @@ integ1 (the first integrator with Rin, Rfb, C1, the input filter and its OTA) is
 
 The picture is drawn by `make doc/integ1_layout.png` from the GDS of this tree. It shows the layout only, nothing simulated.
 
-The block is 337.4 x 198.6 um (67,012 um2). It contains:
+The block is 337.4 x 198.6 um (67,012 um2, `integ1.area_um2` of the CI runs; the size is printed by `layout/integ1.py`). It contains:
 
 - C1, 16 units of 30.22 um in a 4 x 4 common-centroid array with a ring of 20 dummy units, both plates of every dummy on vss (right). Top plates are sum, bottom plates out.
 - Rin (10 segments) and Rfb (6) of 15 kohm rppd interleaved in one row with a dummy at each end, and the OTA's RZ beside them (bottom left), then the Miller capacitor Cc.
@@ -71,7 +71,7 @@ The block is 337.4 x 198.6 um (67,012 um2). It contains:
 
 CF sits in the corner that the height of the C1 array leaves free, so the block grew only by one trunk pitch (1.2 um). rin5 reaches it on its own trunk beside `in`, away from sum, and the bottom plates face the substrate on vss. We did not use the dummy ring of C1. Every dummy there has both plates joined to vss, so a CF unit would have to be cut out of the ring and rin5 routed across the array, and two units would be needed on opposite sides to keep the ring symmetric. Beside the resistor row the two units would have widened the block by about 65 um.
 
-`signoff run signoff/integ1.toml` (its `--only drawn` part takes 20 s) gives, in the same run:
+`signoff run signoff/integ1.toml` gives, in each CI run of this change (run R and the three after it; the figures below were read from the CI run of commit 92bd409, extracted layout):
 
 | check | result |
 |---|---|
@@ -80,7 +80,7 @@ CF sits in the corner that the height of the C1 array leaves free, so the block 
 | extracted wiring capacitance (C only) | 1206 fF |
 | planted fault `integ1_c1_top_plate_on_out` | caught by LVS |
 
-Most of the wiring capacitance is plate and trunk capacitance to the substrate: vss 755 fF, out 338 fF, sum 296 fF. The OTA's internal nodes carry more than the schematic's estimated loads (mir 131 fF, first 102 fF and tail 92 fF against 5 fF each). rin5 carries 49 fF, and it couples 6 fF each to `in`, `fb` and the OTA's zero node.
+Summed from the same run's extracted netlist, most of the wiring capacitance is plate and trunk capacitance to the substrate: vss 755 fF, out 338 fF, sum 296 fF. The OTA's internal nodes carry more than the schematic's estimated loads (mir 131 fF, first 102 fF and tail 92 fF against 5 fF each). rin5 carries 49 fF, and it couples 6 fF each to `in`, `fb` and the OTA's zero node.
 
 ### Loop with integ1 extracted
 
@@ -97,7 +97,7 @@ Two commands, from the project root:
 
 `make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing. `make switching` and `make crossings` run the sweeps below, outside CI.
 
-`.ci/run` on a fresh clone with an empty HOME took 31 min 39 s, 30 min 5 s and 31 min 15 s on this machine's 8 cores in the last three runs (commits fef6539, 1d215bb and 92bd409), so it sits at or just over the 30 minutes that CI aims at. The 28 `ac_loop` runs take most of it, each a switching transient of 34 us (5 to 6 minutes, about twice that when a stopped run is made again) and the averaged loop (about 40 s). `make test` starts the driver's configuration first and `signoff/integ1.toml` beside it at a lower priority, so that integ1's four runs take the cores that the driver's leaves idle near its end.
+`.ci/run` on a fresh clone with an empty HOME took 31 min 39 s, 30 min 5 s and 31 min 15 s on this machine's 8 cores in the last three runs (commits fef6539, 1d215bb and 92bd409), so it sits at or just over the 30 minutes that CI aims at. The 28 `ac_loop` runs take most of it, each a switching transient of 34 us (5 to 6 minutes, about twice that when a stopped run is made again) and the averaged loop (about 40 s). `make test` runs the two configurations side by side. Running integ1's at a lower priority (commits 1d215bb and 92bd409) gave no clear gain and was taken out again.
 
 ## Tools
 
@@ -127,7 +127,7 @@ The project needs:
 ## Benches
 
 - `ac_loop` is a command bench, `scripts/ac_loop.py`, that runs two decks at each corner and mismatch sample. The switching deck, `benches/ac_loop_switching.sp`, runs both half-loops as transistors at the 75% code. At the nominal battery it measures the frame from 18.92 to 20.968 us, 17.9 us after reset is released. The battery then rises by 50 mV over 1 us, and the frame 12.288 us later is measured. For each frame it takes the triangle and its centre, the slopes of the triangle and of each integ2 output 50 ns ahead of each comparator crossing (the ripple factor of each edge), and how far each leg's duty moves over the three frames around it (row duty_settled). The switch resistance comes from the first frame. The averaged deck, `benches/ac_loop_averaged.sp`, closes the transistor integrators through one element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`, both terms following the battery linearly between the two frames). It gives the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. The open-loop bridge is the same elements with their duties fixed. A switching run that stops in a comparator transition is made again with a smaller largest time step (`switching_attempts` says how many runs it took), and a third stop fails the bench.
-- `noise` is `.noise` of the same averaged loop at idle code, with the nominal triangle. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. The rppd model was checked to give the thermal noise of its resistance (15.77 nV/rtHz for 15 kohm at 27 C).
+- `noise` is `.noise` of the same averaged loop at idle code, with the nominal triangle. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. An earlier `.noise` run of one 15 kohm rppd resistor at 27 C, a one-off deck that is not kept in the tree, gave 15.77 nV/rtHz, the thermal noise of its resistance (schematic).
 - `ota_pm` breaks each OTA's output inside loop-broken copies of the integ1, integ2 and carrier netlists, which the build derives from the cells.
 - `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release. `scripts/tran_measure.py` reads their waveforms.
 - `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
