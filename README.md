@@ -16,7 +16,7 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-All figures below come from run R: `.ci/run` on a fresh clone of commit 7340b04 with an empty HOME, which ran `signoff run` on both configurations. The CI runs of the later commits fef6539, 1d215bb and 92bd409, which changed documentation, the order in which the configurations take the cores and the build's job count, printed the same figures to the last digit, as ngspice repeats a run exactly for the same netlist and options. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked.
+All figures below come from run R: `.ci/run` on a fresh clone of commit 7340b04 with an empty HOME, which ran `signoff run` on both configurations. The CI runs of the later commits fef6539, 1d215bb, 92bd409 and 8bb6f91, which changed documentation, the order in which the configurations take the cores, the build's job count and control lines that print nothing the rows use, printed the same figures to the last digit, as ngspice repeats a run exactly for the same netlist and options. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Two commands, from the project root:
 
 `make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing. `make switching` and `make crossings` run the sweeps below, outside CI.
 
-`.ci/run` on a fresh clone with an empty HOME took 31 min 39 s, 30 min 5 s and 31 min 15 s on this machine's 8 cores in the last three runs (commits fef6539, 1d215bb and 92bd409), so it sits at or just over the 30 minutes that CI aims at. The 28 `ac_loop` runs take most of it, each a switching transient of 34 us (5 to 6 minutes, about twice that when a stopped run is made again) and the averaged loop (about 40 s). `make test` runs the two configurations side by side. Running integ1's at a lower priority (commits 1d215bb and 92bd409) gave no clear gain and was taken out again.
+`.ci/run` on a fresh clone with an empty HOME took 31 min 39 s, 30 min 5 s, 31 min 15 s and 30 min 3 s on this machine's 8 cores in the last four runs (commits fef6539, 1d215bb, 92bd409 and 8bb6f91), so it sits just over the 30 minutes that CI aims at. The 28 `ac_loop` runs take most of it, each a switching transient of 34 us (5 to 6 minutes, about twice that when a stopped run is made again) and the averaged loop (about 40 s). `make test` runs the two configurations side by side. Running integ1's at a lower priority (commits 1d215bb and 92bd409) gave no clear gain and was taken out again.
 
 ## Tools
 
@@ -178,6 +178,6 @@ What is not built yet, or not met, is listed with its reason in `signoff/pending
 - The modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold).
 - The pop-free soft-start sequencer, later work of the specification.
 
-The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. `.ci/run` takes 30 to 32 minutes, at or just over the 30 minutes aimed at.
+The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. `.ci/run` takes 30 to 32 minutes, just over the 30 minutes aimed at.
 
 Open findings that no CI row holds yet are listed in the sweep reports: the frame-to-frame duty steps of about 1.3% at the codes 13 and 115 at slow_hot, the analog power of 268.5 uW at ff, 70 C and 1.1 V, where the bias runs 41% high, and `tran`'s stop at that crossing in the last report.
