@@ -15,7 +15,7 @@ SCHEMATIC_CELLS := $(filter-out integ1,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout tran sim unit test clean switching switching-runs crossings crossings-runs
+.PHONY: all netlists layout tran sim unit test clean switching switching-runs crossings crossings-runs datasheet
 
 all: netlists rtl cosim layout
 
@@ -150,3 +150,18 @@ build/crossings/tran-%.txt:
 build/crossings/%.txt:
 	@mkdir -p build/crossings
 	$(call record,$@,signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 $(SWEEP_VIEW) -j 1 --out build/crossings/$*)
+
+# DATASHEET
+# Tables and plots from the folders that one whole `signoff run` of each configuration left in
+# build/signoff (make test); RUN names that run on every table and plot, e.g.
+#   make datasheet RUN="the CI run of commit abc1234"
+DATASHEET_RUN_DIR ?= build/signoff
+
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet: name the run with RUN=..."; exit 1; }
+	python3 -c 'import matplotlib, numpy' || python3 -m pip install --quiet matplotlib numpy
+	python3 scripts/datasheet.py doc/datasheet.md --name driver --run "$(RUN)" --pending signoff/pending \
+	  --rows signoff/fosdriveloop.limits.toml signoff/fosdriveloop.toml --values $(DATASHEET_RUN_DIR)/fosdriveloop/spec/values.csv
+	python3 scripts/datasheet.py doc/datasheet.md --name integ1 --run "$(RUN)" --pending signoff/pending \
+	  --rows signoff/integ1.limits.toml signoff/integ1.toml --values $(DATASHEET_RUN_DIR)/integ1/spec/values.csv
+	python3 scripts/plots.py $(DATASHEET_RUN_DIR)/fosdriveloop/spec doc/plots --run "$(RUN)"

@@ -7,7 +7,8 @@
 *   vtrin, dvtrin   the same for leg N
 *   ronp, ronn      each leg's switch resistance (ohm)
 * It prints the loop gain's crossover and phase margin of each leg, the closed-loop gain, the supply
-* rejection, the full-scale duty margin and the idle offset.
+* rejection, the full-scale duty margin and the idle offset, and writes the curves behind the first
+* four for the datasheet's plots.
 
 .options klu
 .param dinp=0.75
@@ -90,6 +91,7 @@ let pm_p = pm_p - 360*floor((pm_p + 180)/360)
 let fc_p_khz = fc_p/1000
 echo "loop_pm_p_deg = $&pm_p"
 echo "crossover_p_khz = $&fc_p_khz"
+wrdata loop_p.dat loop_db loop_ph
 set pm_p_text = "$&pm_p"
 alter @vinjp[acmag] = 0
 
@@ -105,6 +107,7 @@ let pm_n = pm_n - 360*floor((pm_n + 180)/360)
 let fc_n_khz = fc_n/1000
 echo "loop_pm_n_deg = $&pm_n"
 echo "crossover_n_khz = $&fc_n_khz"
+wrdata loop_n.dat loop_db loop_ph
 let loop_pm = $pm_p_text
 if pm_n < loop_pm
   let loop_pm = pm_n
@@ -116,16 +119,17 @@ alter @vinjn[acmag] = 0
 alter @vainp[acmag] = 0.5
 alter @vainn[acmag] = 0.5
 alter @vainn[acphase] = 180
-ac dec 40 1k 100k
+ac dec 40 100 1meg
 let gain = db(v(aoutp) - v(aoutn))
 meas ac gain_5k find gain at=5k
 echo "gain_5k_db = $&gain_5k"
+wrdata gain.dat gain
 alter @vainp[acmag] = 0
 alter @vainn[acmag] = 0
 
 * Supply rejection, ripple on the whole battery, closed loop and the open-loop bridge
 alter @vabat[acmag] = 1
-ac dec 40 1k 100k
+ac dec 40 100 100k
 let rej = -db(v(aoutp) - v(aoutn))
 let rej_p = -db(v(aoutp))
 let rej_n = -db(v(aoutn))
@@ -138,6 +142,7 @@ echo "psrr_10k_db = $&psrr_10k"
 echo "psrr_leg_p_db = $&psrr_p"
 echo "psrr_leg_n_db = $&psrr_n"
 echo "open_loop_psrr_db = $&psrr_open"
+wrdata psrr.dat rej rej_open
 alter @vabat[acmag] = 0
 
 * FULL SCALE

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from the run folders of one `signoff run` of the driver."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold")
+COLOURS = {"typ": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:red", "fast_cold": "tab:green"}
+FRAME = 2.048e-6
+WIDTH = 6.4
+DPI = 90
+
+
+class PlotFault(Exception):
+    pass
+
+
+# READERS
+def read_columns(path, columns):
+    """wrdata writes a scale column before each vector, so value k sits in column 2k + 1."""
+    if not path.is_file():
+        raise PlotFault(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotFault(f"{path}: {error}") from error
+    if data.shape[1] != 2 * columns or len(data) < 10 or not np.isfinite(data).all():
+        raise PlotFault(f"{path}: expected {columns} vectors of finite values")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def read_tran(path):
+    if not path.is_file():
+        raise PlotFault(f"{path}: missing")
+    with path.open() as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or len(data) < 1000:
+        raise PlotFault(f"{path}: header and columns disagree, or the record is short")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def frame_average(time, value):
+    """Running mean over one frame, from the waveform's own time points."""
+    uniform = np.arange(time[0], time[-1], 1e-9)
+    resampled = np.interp(uniform, time, value)
+    window = int(round(FRAME / 1e-9))
+    kernel = np.ones(window) / window
+    return uniform[window - 1:], np.convolve(resampled, kernel, mode="valid")
+
+
+def footer(figure, text):
+    figure.text(0.01, 0.005, text, fontsize=7, color="0.35", ha="left", va="bottom")
+
+
+# PLOTS
+def loop_gain(spec, run, out):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(WIDTH, 5.2), sharex=True)
+    for corner in CORNERS:
+        for leg, style in (("p", "-"), ("n", "--")):
+            freq, (db, ph) = read_columns(spec / "ac_loop" / corner / f"loop_{leg}.dat", 2)
+            label = f"{corner}, leg {leg.upper()}"
+            gain.semilogx(freq, db, style, color=COLOURS[corner], label=label, linewidth=1)
+            phase.semilogx(freq, ph, style, color=COLOURS[corner], linewidth=1)
+    gain.axhline(0, color="0.5", linewidth=0.6)
+    phase.axhline(-135, color="0.5", linewidth=0.6, linestyle=":")
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.legend(fontsize=7, ncol=2)
+    gain.set_title("Loop gain of each leg, broken at the PWM element's input")
+    for axis in (gain, phase):
+        axis.grid(True, which="both", linewidth=0.3)
+    footer(figure, f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "loop_gain.png", dpi=DPI)
+    plt.close(figure)
+
+
+def supply_rejection(spec, run, out):
+    figure, axis = plt.subplots(figsize=(WIDTH, 4))
+    for corner in CORNERS:
+        freq, (closed, open_loop) = read_columns(spec / "ac_loop" / corner / "psrr.dat", 2)
+        axis.semilogx(freq, closed, color=COLOURS[corner], label=f"driver, {corner}", linewidth=1)
+        axis.semilogx(freq, open_loop, ":", color=COLOURS[corner], label=f"open-loop bridge, {corner}", linewidth=1)
+    axis.axhline(38, color="0.4", linewidth=0.6, linestyle="--")
+    axis.axvline(10e3, color="0.6", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("supply rejection (dB)")
+    axis.set_title("Battery ripple to differential output, 75% code")
+    axis.legend(fontsize=6.5, ncol=2)
+    axis.grid(True, which="both", linewidth=0.3)
+    footer(figure, f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "supply_rejection.png", dpi=DPI)
+    plt.close(figure)
+
+
+def closed_loop_gain(spec, run, out):
+    figure, axis = plt.subplots(figsize=(WIDTH, 3.6))
+    for corner in CORNERS:
+        freq, (gain,) = read_columns(spec / "ac_loop" / corner / "gain.dat", 1)
+        axis.semilogx(freq, gain, color=COLOURS[corner], label=corner, linewidth=1)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain (dB)")
+    axis.set_title("Differential input average to differential output")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    footer(figure, f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "closed_loop_gain.png", dpi=DPI)
+    plt.close(figure)
+
+
+def transient(spec, run, out):
+    wave = read_tran(spec / "tran" / "typ" / "tran.dat")
+    time = wave["time"]
+    figure, (supply, legs, output) = plt.subplots(3, 1, figsize=(WIDTH, 6.4), sharex=True,
+                                                  gridspec_kw={"height_ratios": [1, 1.4, 2]})
+    supply.plot(time * 1e6, wave["v(vbat)"], label="battery", linewidth=1)
+    supply.plot(time * 1e6, wave["v(vlog_driver)"], label="logic rail", linewidth=1)
+    supply.set_ylabel("V")
+    supply.legend(fontsize=7)
+    for leg in ("outp", "outn"):
+        mean_time, mean = frame_average(time, wave[f"v({leg})"])
+        legs.plot(mean_time * 1e6, mean, linewidth=1, label=f"{leg}, one-frame running mean")
+    legs.set_ylabel("V")
+    legs.legend(fontsize=7, loc="lower right")
+    differential = wave["v(outp)"] - wave["v(outn)"]
+    smooth_time, smooth = frame_average(time, differential)
+    output.plot(time * 1e6, differential, color="0.8", linewidth=0.4, label="outp - outn")
+    output.plot(smooth_time * 1e6, smooth, color="tab:blue", linewidth=1.2, label="one-frame running mean")
+    output.plot(time * 1e6, 32 * wave["i(lrec)"], color="tab:red", linewidth=1, label="receiver current x 32 ohm")
+    output.set_ylim(-0.5, 0.5)
+    output.set_xlabel("time (us)")
+    output.set_ylabel("V")
+    output.legend(fontsize=7, loc="lower left")
+    supply.set_title("Start-up from the battery ramp, then a +8-code step")
+    for axis in (supply, legs, output):
+        axis.grid(True, linewidth=0.3)
+    footer(figure, f"tran at typ, {run}; modulator RTL through d_cosim, integ1 extracted (C only), other cells schematic")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "transient.png", dpi=DPI)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=Path, help="the spec folder of a whole signoff run of the driver")
+    parser.add_argument("out", type=Path, help="folder for the PNG files")
+    parser.add_argument("--run", required=True, help="words that name the run, printed on every plot")
+    args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
+    for plot in (loop_gain, supply_rejection, closed_loop_gain, transient):
+        plot(args.spec, args.run, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (PlotFault, OSError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)

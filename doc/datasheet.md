@@ -1,0 +1,93 @@
+# fosdriveloop datasheet
+
+fosdriveloop drives a 32 ohm hearing-aid receiver in bridge-tied form from a 1.1 to 1.32 V battery on IHP SG13G2. A centre-aligned PWM modulator on a 1.2 V logic rail turns each 7-bit sample into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of the H-bridge, and the bridge output is fed back to the first integrator. Battery ripple, dead time and switch resistance are therefore suppressed by the loop gain. The triangular carrier is made by integrating the modulator's direction bit, so carrier and input pulses stay locked. All analog devices are sg13_lv.
+
+```
+ sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
+ clk 125 MHz ─┼─► pwm_mod (logic rail) ───┤                                 ├─ 32 ohm + 100 uH
+ rst_n ───────┘                           ├─ pwm_n ─► half_loop N ─► outn ─┘
+                                          └─ dir ───► carrier ─► tri (to both comparators)
+
+ half_loop:  pwm ─Rin─┬─► integ1 ─► R2 ∥ Cz ─► integ2 ─► pwm_comp (against tri) ─► bridge_leg ─► out
+                      └──────────── Rfb ◄──────────────────────────────────────────────────────┘
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| `clk` | input | logic rail | modulator clock, 125 MHz; a frame is 256 clocks (2.048 us) |
+| `rst_n` | input | logic rail, asynchronous | low holds the modulator (count 64 counting up, no pulses, sample 0), shorts C1 and C2, holds the triangle at its centre and both legs low |
+| `sample[6:0]` | input | logic rail | two's complement sample, taken at each bottom turning point |
+| `frame` | output | logic rail | one-clock strobe at the bottom turning point where a sample is taken |
+| `outp`, `outn` | output | battery | bridge outputs to the receiver |
+| `vcm` | input | battery | mid-rail, half the battery through 2 x 20 kohm with 10 pF |
+| `bias_ext` | input | battery | low selects the internal beta-multiplier bias, high the current into `iref` |
+| `iref` | input | battery | 1 uA flowing into the pin when `bias_ext` is high |
+| `vlogic` | supply | | logic rail, also the reference of integ2 and the carrier |
+| `vbat` | supply | | battery, analog blocks |
+| `pvdd` | supply | | battery, bridge and its drivers |
+| `vss`, `pvss` | ground | | analog and bridge grounds |
+
+Inside the IP, `pwm_p`, `pwm_n` and `dir` pass from the modulator to the analog blocks through sg13g2_buf_2 cells on the logic rail.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| battery (`vbat`, `pvdd`) | 1.1 | 1.2 | 1.32 | V |
+| logic rail (`vlogic`) | 1.14 | 1.2 | 1.26 | V |
+| temperature | 0 | 27 | 70 | C |
+| clock | | 125 | | MHz |
+| receiver | | 32 ohm with 100 uH | | |
+| `iref` with `bias_ext` high | | 1 | | uA |
+
+The characteristics below are taken at four corners. The slow corners pair the low battery with the high logic rail, because the loop gain scales with the battery over the logic rail.
+
+| corner | process | battery | logic rail | temperature | resistors and capacitors |
+|---|---|---|---|---|---|
+| typ | tt | 1.2 V | 1.2 V | 27 C | typical |
+| slow_cold | ss | 1.1 V | 1.26 V | 0 C | wcs |
+| slow_hot | ss | 1.1 V | 1.26 V | 70 C | wcs |
+| fast_cold | ff | 1.32 V | 1.14 V | 0 C | bcs |
+
+## Electrical characteristics
+
+The table is written by `scripts/datasheet.py` from one `signoff run` of `signoff/fosdriveloop.toml`. Min and max are taken over the corners (or the mismatch samples, where the row has them), and typ is the typ corner. The column "from" says what was simulated. "schematic, integ1 extracted" means that integ1 is its extracted layout (C only) and every other cell its schematic with estimated wire loads. Noise is an estimate from `.noise` of the averaged loop, because ngspice has no periodic noise analysis for this clocked circuit.
+
+<!-- BEGIN driver table, written by scripts/datasheet.py; edit the generator, not the table -->
+<!-- END driver table -->
+
+integ1 has its own configuration, `signoff/integ1.toml`, which runs `ac_loop` once more with integ1 extracted for its one binding row.
+
+<!-- BEGIN integ1 table, written by scripts/datasheet.py; edit the generator, not the table -->
+<!-- END integ1 table -->
+
+## Typical curves
+
+The plots are drawn by `scripts/plots.py` from the run folders of the same `signoff run`, and each names that run at its foot.
+
+![loop gain](plots/loop_gain.png)
+
+Loop gain and phase of each leg, broken at the averaged PWM element's input, at each corner.
+
+![supply rejection](plots/supply_rejection.png)
+
+Supply rejection against frequency at the 75% code, for the driver and for the open-loop bridge with the same switch resistance and duties.
+
+![closed-loop gain](plots/closed_loop_gain.png)
+
+Closed-loop gain from the differential input average to the differential output.
+
+![transient](plots/transient.png)
+
+Whole-circuit transient at typ: battery ramp, reset released at 1.0 us, idle frames and a +8-code step at 6.632 us. The receiver current is drawn as the voltage that it makes across 32 ohm.
+
+![integ1 layout](integ1_layout.png)
+
+The drawn integ1, from `make doc/integ1_layout.png`. It shows the layout only, nothing simulated.
+
+## Modes
+
+- Reset held. While `rst_n` is low the legs stay low and nothing switches (row reset_edges of `tran_reset`, which holds reset for 4 us after the battery ramp). After release the duty settles within the time of row reset_start.
+- External bias. With `bias_ext` high every OTA and comparator current is mirrored from 1 uA into `iref` (row bias_ref). Every other row runs with the internal beta-multiplier.
