@@ -6,6 +6,7 @@
 *   vtrip, dvtrip   leg P's effective triangle (V) and its change per volt of battery
 *   vtrin, dvtrin   the same for leg N
 *   ronp, ronn      each leg's switch resistance (ohm)
+*   fpsrr           frequency of the supply rejection figures (Hz), 10 kHz in ac_loop
 * It prints the loop gain's crossover and phase margin of each leg, the closed-loop gain, the supply
 * rejection, the full-scale duty margin and the idle offset, and writes the curves behind the first
 * four for the datasheet's plots.
@@ -14,6 +15,7 @@
 .param dinp=0.75
 .param dolp=0.5
 .param doln=0.5
+.csparam fpsrr={fpsrr}
 
 * AVERAGED LOOP
 * Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure
@@ -134,10 +136,10 @@ let rej = -db(v(aoutp) - v(aoutn))
 let rej_p = -db(v(aoutp))
 let rej_n = -db(v(aoutn))
 let rej_open = -db(v(aop) - v(aon))
-meas ac psrr_10k find rej at=10k
-meas ac psrr_p find rej_p at=10k
-meas ac psrr_n find rej_n at=10k
-meas ac psrr_open find rej_open at=10k
+meas ac psrr_10k find rej at=$&fpsrr
+meas ac psrr_p find rej_p at=$&fpsrr
+meas ac psrr_n find rej_n at=$&fpsrr
+meas ac psrr_open find rej_open at=$&fpsrr
 echo "psrr_10k_db = $&psrr_10k"
 echo "psrr_leg_p_db = $&psrr_p"
 echo "psrr_leg_n_db = $&psrr_n"

@@ -32,6 +32,8 @@ from pathlib import Path
 SWITCHING_STEPS = ("2n", "1.5n", "1.25n", "1n")
 # Battery rise between frames A and B (V), as the switching deck's .param vup
 BATTERY_STEP = 0.05
+# Frequency of the supply rejection figures (Hz)
+PSRR_HZ = 10e3
 
 SWITCHING_NAMES = [f"{name}_{tag}" for tag in ("a", "b") for name in (
     "vtri", "vmid", "factor_pr", "factor_pf", "factor_nr", "factor_nf",
@@ -153,30 +155,43 @@ def ngspice(path, log):
     return Path(log).read_text(errors="replace"), done.returncode
 
 
+def deck_body(root, name):
+    return (Path(root) / "benches" / name).read_text().replace("$ROOT", str(root))
+
+
+def run_switching(root, here, header, netlist):
+    """The switching run's values in folder here, and the number of runs that it took."""
+    def switching_run(attempt, step):
+        path = here / f"switching_{attempt}.sp"
+        path.write_text(deck(f"ac_loop switching run, attempt {attempt}", header, netlist, {
+            "vsw": "{vdd}", "vup": f"{{vdd + {BATTERY_STEP}}}", "tprint": "0.5n", "tmax": step},
+            deck_body(root, "ac_loop_switching.sp")))
+        return ngspice(path, here / f"switching_{attempt}.log")
+
+    return switching(switching_run)
+
+
+def run_averaged(root, here, header, netlist, params, psrr_hz=PSRR_HZ):
+    """The averaged loop's values (names as AVERAGED_NAMES), the rejection figures taken at psrr_hz."""
+    path = here / "averaged.sp"
+    path.write_text(deck("ac_loop averaged loop", header, netlist, params | {"fpsrr": psrr_hz},
+                         deck_body(root, "ac_loop_averaged.sp")))
+    text, code = ngspice(path, here / "averaged.log")
+    if run_state(text, code) != "ok":
+        raise BenchFault("the averaged loop's run failed; see averaged.log")
+    return read_values(text, AVERAGED_NAMES)
+
+
 def main():
     root = Path.cwd()
     here = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    def body(name):
-        return (root / "benches" / name).read_text().replace("$ROOT", str(root))
-
-    def switching_run(attempt, step):
-        path = here / f"switching_{attempt}.sp"
-        path.write_text(deck(f"ac_loop switching run, attempt {attempt}", header, netlist, {
-            "vsw": "{vdd}", "vup": f"{{vdd + {BATTERY_STEP}}}", "tprint": "0.5n", "tmax": step}, body("ac_loop_switching.sp")))
-        return ngspice(path, here / f"switching_{attempt}.log")
-
-    sw, attempts = switching(switching_run)
+    sw, attempts = run_switching(root, here, header, netlist)
     print(f"switching_attempts = {attempts}")
 
     figures, params = derive(sw)
-    path = here / "averaged.sp"
-    path.write_text(deck("ac_loop averaged loop", header, netlist, params, body("ac_loop_averaged.sp")))
-    text, code = ngspice(path, here / "averaged.log")
-    if run_state(text, code) != "ok":
-        raise BenchFault("the averaged loop's run failed; see averaged.log")
-    figures |= read_values(text, AVERAGED_NAMES)
+    figures |= run_averaged(root, here, header, netlist, params)
     for name, value in params.items():
         print(f"element_{name} = {value:.9g}")
     for name, value in figures.items():
