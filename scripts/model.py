@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""model: THD and supply rejection of the loop model at one corner, as signoff's command bench.
+
+The model's parameters come from four block decks (benches/model_*.sp) simulated at the same
+corner in $SIGNOFF_DIR. The model then runs for THD and for supply rejection, and ac_loop's two
+decks run once more at the same corner, their rejection taken at the model's ripple frequency.
+"""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ac_loop  # noqa: E402
+from ac_loop import BenchFault  # noqa: E402
+
+# BLOCK DECKS
+# Every name that each deck prints, each exactly once
+OTA_NAMES = ("a0", "gbw", "ps_mag", "ps_re", "ps_deg", "iout_source", "iout_sink", "vout_max", "vout_min", "vout_op")
+BLOCKS = {
+    "model_integ1": ("rin", "rfb", "c1") + tuple(f"int1_{name}" for name in OTA_NAMES),
+    "model_integ2": ("r2", "cz", "c2", "int2_ref_ratio") + tuple(f"int2_{name}" for name in OTA_NAMES),
+    "model_carrier": ("rtri", "ctri", "rdc", "car_ref_ratio") + tuple(f"car_{name}" for name in OTA_NAMES),
+    "model_pwm_stage": ("comp_vup", "comp_vdown", "comp_offset", "comp_hyst", "dead_rise", "dead_fall",
+                        "delay_rise", "delay_fall", "ron_p", "ron_n", "ifs"),
+}
+
+# Parameters taken as a deck printed them: name, deck, analysis
+DIRECT = [
+    ("rin", "model_integ1", ".op"),
+    ("rfb", "model_integ1", ".op"),
+    ("c1", "model_integ1", ".ac"),
+    ("r2", "model_integ2", ".op in reset"),
+    ("cz", "model_integ2", ".ac"),
+    ("c2", "model_integ2", ".ac"),
+    ("int2_ref_ratio", "model_integ2", ".op"),
+    ("rtri", "model_carrier", ".op in reset"),
+    ("ctri", "model_carrier", ".ac"),
+    ("rdc", "model_carrier", ".op"),
+    ("car_ref_ratio", "model_carrier", ".op"),
+    ("comp_offset", "model_pwm_stage", ".dc"),
+    ("comp_hyst", "model_pwm_stage", ".dc"),
+    ("delay_rise", "model_pwm_stage", ".tran"),
+    ("delay_fall", "model_pwm_stage", ".tran"),
+    ("dead_rise", "model_pwm_stage", ".tran"),
+    ("dead_fall", "model_pwm_stage", ".tran"),
+    ("ron_p", "model_pwm_stage", ".op"),
+    ("ron_n", "model_pwm_stage", ".op"),
+]
+OTAS = {"int1": "model_integ1", "int2": "model_integ2", "car": "model_carrier"}
+
+# Bench elements that the model shares with ac_loop and tran: parameter, element, unit
+BENCH_DECK = "benches/ac_loop_switching.sp"
+BENCH_ELEMENTS = [("vcm_r", "rsvcm1"), ("vcm_c", "csvcm"), ("r_load", "rsrec"), ("l_load", "lsrec")]
+# Elements that must equal another one, since the model takes one value for both
+BENCH_PAIRS = [("rsvcm1", "rsvcm2")]
+
+UNITS = {"vbat": "V", "vlogic": "V", "vcm_r": "ohm", "vcm_c": "F", "rin": "ohm", "rfb": "ohm", "c1": "F",
+         "r2": "ohm", "cz": "F", "c2": "F", "int2_ref_ratio": "V/V", "rtri": "ohm", "ctri": "F", "rdc": "ohm",
+         "car_ref_ratio": "V/V", "comp_offset": "V", "comp_hyst": "V", "delay_rise": "s", "delay_fall": "s",
+         "dead_rise": "s", "dead_fall": "s", "ron_p": "ohm", "ron_n": "ohm", "r_load": "ohm", "l_load": "H"}
+UNITS |= {f"{ota}_{name}": text for ota in ("int1", "int2", "car") for name, text in (
+    ("a0", "V/V"), ("gbw", "Hz"), ("iout_max", "A"), ("vout_min", "V"), ("vout_max", "V"), ("ps", "V/V"))}
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value such as 20k, 10p, 100u or 32, as a float."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchFault(f"{text} is not a SPICE value")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def bench_elements(text, deck=BENCH_DECK):
+    """{element: value} of the bench elements that the model shares, each defined exactly once."""
+    found = {}
+    for _, element in BENCH_ELEMENTS + [(None, second) for _, second in BENCH_PAIRS]:
+        lines = re.findall(rf"(?im)^{re.escape(element)}\s+\S+\s+\S+\s+(\S+)\s*$", text)
+        if len(lines) != 1:
+            raise BenchFault(f"{deck} defines {element} {len(lines)} times, not once")
+        found[element] = spice_number(lines[0])
+    for first, second in BENCH_PAIRS:
+        if found[first] != found[second]:
+            raise BenchFault(f"{deck}: {first} and {second} differ, and the model takes one value")
+    return found
+
+
+def parameters(values, vbat, vlogic, corner, elements):
+    """{name: (value, source)} of every model parameter, from the decks' values ({deck: {name: value}}),
+    the corner's rails and the shared bench elements."""
+    params = {"vbat": (vbat, f"corner {corner}"), "vlogic": (vlogic, f"corner {corner}")}
+    for name, element in BENCH_ELEMENTS:
+        params[name] = (elements[element], f"{BENCH_DECK} {element}")
+    for name, deck, analysis in DIRECT:
+        params[name] = (values[deck][name], f"{deck} {analysis}")
+    for ota, deck in OTAS.items():
+        found = values[deck]
+        params[f"{ota}_a0"] = (found[f"{ota}_a0"], f"{deck} .ac at 10 Hz")
+        params[f"{ota}_gbw"] = (found[f"{ota}_gbw"], f"{deck} .ac, gain times frequency at the frame rate")
+        params[f"{ota}_iout_max"] = (min(found[f"{ota}_iout_source"], found[f"{ota}_iout_sink"]),
+                                     f"{deck} .op, the lesser of source and sink")
+        params[f"{ota}_vout_min"] = (found[f"{ota}_vout_min"], f"{deck} .op")
+        params[f"{ota}_vout_max"] = (found[f"{ota}_vout_max"], f"{deck} .op")
+        params[f"{ota}_ps"] = (found[f"{ota}_ps_re"], f"{deck} .ac at the ripple frequency, part in phase with the battery")
+    for name, (value, _) in params.items():
+        if not math.isfinite(value):
+            raise BenchFault(f"parameter {name} = {value} is not finite")
+    for name in ("rin", "rfb", "c1", "r2", "cz", "c2", "rtri", "ctri", "rdc", "ron_p", "ron_n",
+                 "int1_a0", "int2_a0", "car_a0", "int1_gbw", "int2_gbw", "car_gbw",
+                 "int1_iout_max", "int2_iout_max", "car_iout_max", "comp_hyst"):
+        if not params[name][0] > 0:
+            raise BenchFault(f"parameter {name} = {params[name][0]} is not positive")
+    return params
+
+
+def write_params(params, path):
+    lines = [f"{name} {value!r}  # {UNITS[name]}, {source}" for name, (value, source) in params.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def rejection_error(model_db, ac_loop_db):
+    return abs(model_db - ac_loop_db)
+
+
+def run_block(root, here, header, netlist, name):
+    path = here / f"{name}.sp"
+    path.write_text(ac_loop.deck(name, header, netlist, {}, ac_loop.deck_body(root, f"{name}.sp")))
+    text, code = ac_loop.ngspice(path, here / f"{name}.log")
+    if ac_loop.run_state(text, code) != "ok":
+        raise BenchFault(f"block deck {name} failed; see {name}.log")
+    return ac_loop.read_values(text, BLOCKS[name])
+
+
+def main():
+    root = Path.cwd()
+    here = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    times = {}
+
+    # BLOCK DECKS
+    start = time.monotonic()
+    values = {name: run_block(root, here, header, netlist, name) for name in BLOCKS}
+    elements = bench_elements((root / BENCH_DECK).read_text())
+    params = parameters(values, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"]),
+                        corner, elements)
+    params_path = here / "model.params"
+    write_params(params, params_path)
+    times["time_blocks_s"] = time.monotonic() - start
+
+    # MODEL
+    import model_run
+    import spectrum
+    folder = here / "model"
+    try:
+        start = time.monotonic()
+        model = model_run.measure(str(params_path), str(folder), modes=("thd",))
+        times["time_model_thd_s"] = time.monotonic() - start
+        start = time.monotonic()
+        model |= model_run.measure(str(params_path), str(folder), modes=("psrr",))
+        times["time_model_psrr_s"] = time.monotonic() - start
+    except (model_run.ModelError, spectrum.SpectrumError) as error:
+        raise BenchFault(f"the model failed: {error}") from None
+
+    # AC_LOOP AT THE MODEL'S RIPPLE FREQUENCY
+    start = time.monotonic()
+    loop_dir = here / "ac_loop"
+    loop_dir.mkdir(exist_ok=True)
+    switching, attempts = ac_loop.run_switching(root, loop_dir, header, netlist)
+    _, element = ac_loop.derive(switching)
+    averaged = ac_loop.run_averaged(root, loop_dir, header, netlist, element, psrr_hz=model_run.RIPPLE_HZ)
+    times["time_ac_loop_s"] = time.monotonic() - start
+
+    figures = {"thd_db": model["thd_db"]}
+    figures |= {f"h{order}_db": model[f"h{order}_db"] for order in range(2, 11)}
+    figures |= {
+        "psrr_hz": model_run.RIPPLE_HZ,
+        "model_psrr_db": model["psrr_db"],
+        "model_psrr_leg_p_db": model["psrr_leg_p_db"],
+        "model_psrr_leg_n_db": model["psrr_leg_n_db"],
+        "ac_loop_psrr_db": averaged["psrr_10k_db"],
+        "ac_loop_psrr_leg_p_db": averaged["psrr_leg_p_db"],
+        "ac_loop_psrr_leg_n_db": averaged["psrr_leg_n_db"],
+        "psrr_error_db": rejection_error(model["psrr_db"], averaged["psrr_10k_db"]),
+        "model_duty_p": model["psrr_duty_p"],
+        "model_duty_n": model["psrr_duty_n"],
+        "ac_loop_duty_p": averaged["duty_p_avg"],
+        "ac_loop_duty_n": averaged["duty_n_avg"],
+        "thd_duty_step_p": model["thd_duty_step_p"],
+        "thd_duty_step_n": model["thd_duty_step_n"],
+        "psrr_duty_step_p": model["psrr_duty_step_p"],
+        "psrr_duty_step_n": model["psrr_duty_step_n"],
+        "ac_loop_switching_attempts": attempts,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    for deck, found in values.items():
+        for name, value in found.items():
+            if name not in params:
+                print(f"{name} = {value:.9g}")
+    for name, (value, source) in params.items():
+        print(f"param {name} = {value:.9g} {UNITS[name]} from {source}")
+    for name, value in times.items():
+        print(f"{name} = {value:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchFault, KeyError, OSError, ValueError, ImportError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
