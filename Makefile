@@ -17,13 +17,14 @@ SCHEMATIC_CELLS := $(filter-out integ1,$(CELLS))
 
 .PHONY: all netlists layout tran sim unit test clean switching switching-runs crossings crossings-runs
 
-all: netlists rtl cosim layout
+all: netlists rtl cosim model layout
 
 netlists: $(NETLISTS) build/lvs/integ1.spice build/lvs/schematic_cells.spice
 
 layout: build/gds/integ1.gds
 
 include rtl/rtl.mk
+include model/model.mk
 
 # SCHEMATIC NETLISTS
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)

@@ -1,0 +1,201 @@
+// Testbench of the loop model around the modulator RTL, stepped 1 ns at a time.
+module model_tb (
+    input logic clk  // 125 MHz, one rising edge a clock period of the model
+);
+
+  import loop_model::*;
+
+  import "DPI-C" function int record_open(string path);
+  import "DPI-C" function void record_write(real outp, real outn);
+  import "DPI-C" function int record_close();
+
+  localparam real STEP = 1.0e-9;
+  localparam longint STEPS_A_CLOCK = 8;
+  localparam longint CLOCKS_A_FRAME = 256;
+  localparam real FRAME = STEP * STEPS_A_CLOCK * CLOCKS_A_FRAME;
+  localparam longint RESET_FRAMES = 4;
+  localparam real PI = 3.141592653589793;
+
+  // MODULATOR
+  logic       rst_n = 1'b0;
+  logic [6:0] sample = 7'd0;
+  logic       pwm_p;
+  logic       pwm_n;
+  logic       dir;
+  logic       frame;
+
+  pwm_mod modulator (.*);
+
+  // SETTINGS
+  loop_params params;
+  driver      loop;
+  string      params_path;
+  string      prefix;
+  string      mode;
+  real        vbat;
+  real        vlogic;
+  real        amplitude_dbfs = -6.0;
+  real        tone_hz = 1000.0;
+  int         static_sample = 32;
+  real        ripple_v = 0.05;
+  real        ripple_hz = 1.0 / (48.0 * FRAME);
+  int         settle_frames;
+  int         record_frames;
+
+  real        tone_codes;
+  real        ripple;
+  int         duty_file;
+
+  // RUN STATE
+  longint     steps = 0;
+  bit         last_frame = 1'b0;
+  bit         last_dir = 1'b0;
+  int         frames_since_release = 0;
+  bit         recording = 1'b0;
+  int         recorded_frames = 0;
+  longint     record_start_step = 0;
+  real        area_p_clock = 0.0;
+  real        area_n_clock = 0.0;
+  real        high_p_window = 0.0;
+  real        high_n_window = 0.0;
+  longint     window_start_step = -1;
+  real        error_1 = 0.0;
+  real        error_2 = 0.0;
+
+  // SETUP
+  initial begin
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "model: +params=FILE is required");
+    if (!$value$plusargs("out=%s", prefix)) $fatal(1, "model: +out=PREFIX is required");
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model: +mode=thd|psrr|static is required");
+
+    params = new();
+    params.read(params_path);
+    vbat   = params.positive("vbat");
+    vlogic = params.positive("vlogic");
+
+    case (mode)
+      "thd": begin
+        settle_frames = 250;
+        record_frames = 15625;
+      end
+      "psrr": begin
+        settle_frames = 240;
+        record_frames = 480;
+      end
+      "static": begin
+        settle_frames = 200;
+        record_frames = 48;
+      end
+      default: $fatal(1, "model: unknown mode %s", mode);
+    endcase
+
+    void'($value$plusargs("amplitude_dbfs=%f", amplitude_dbfs));
+    void'($value$plusargs("tone_hz=%f", tone_hz));
+    void'($value$plusargs("sample=%d", static_sample));
+    void'($value$plusargs("ripple_v=%f", ripple_v));
+    void'($value$plusargs("ripple_hz=%f", ripple_hz));
+    void'($value$plusargs("settle_frames=%d", settle_frames));
+    void'($value$plusargs("record_frames=%d", record_frames));
+    void'($value$plusargs("vbat=%f", vbat));
+    void'($value$plusargs("vlogic=%f", vlogic));
+
+    if (static_sample < -64 || static_sample > 63) $fatal(1, "model: +sample must be -64 to 63");
+    if (settle_frames < 1 || record_frames < 1) $fatal(1, "model: frame counts must be positive");
+    if (tone_hz <= 0.0 || ripple_hz <= 0.0) $fatal(1, "model: frequencies must be positive");
+
+    tone_codes = 64.0 * 10.0 ** (amplitude_dbfs / 20.0);
+    ripple     = mode == "psrr" ? ripple_v : 0.0;
+    if (mode != "thd") sample = 7'(static_sample);
+
+    loop = new(params, STEP, vbat);
+
+    if (record_open({prefix, ".out.bin"}) != 0) $fatal(1, "model: cannot write %s.out.bin", prefix);
+    duty_file = $fopen({prefix, ".duty.txt"}, "w");
+    if (duty_file == 0) $fatal(1, "model: cannot write %s.duty.txt", prefix);
+    $fwrite(duty_file, "# frame duty_p duty_n, top turning point to top turning point\n");
+  end
+
+  // STIMULUS
+  // Second-order error feedback to 7 bits, one sample a frame for the next bottom turning point
+  function automatic logic [6:0] shaped_sample(real t);
+    real wanted;
+    real shaped;
+    real level;
+
+    wanted = tone_codes * $sin(2.0 * PI * tone_hz * t);
+    shaped = wanted - 2.0 * error_1 + error_2;
+    level  = real'($rtoi(shaped + (shaped >= 0.0 ? 0.5 : -0.5)));
+    if (level > 63.0) level = 63.0;
+    if (level < -64.0) level = -64.0;
+    error_2 = error_1;
+    error_1 = level - shaped;
+    return 7'($rtoi(level));
+  endfunction
+
+  // MODEL STEPS
+  // Each rising clock edge runs the loop over the clock period that it ends, with the
+  // modulator's outputs of that period; the RTL updates them at the same edge.
+  always @(posedge clk) begin
+    real t;
+    real battery;
+
+    t = real'(steps) * STEP;
+
+    // Clock average
+    if (recording && steps > record_start_step)
+      record_write(area_p_clock / (STEPS_A_CLOCK * STEP), area_n_clock / (STEPS_A_CLOCK * STEP));
+    area_p_clock = 0.0;
+    area_n_clock = 0.0;
+
+    // Bottom turning point at t
+    if (frame && !last_frame && rst_n) begin
+      frames_since_release++;
+      if (recording) begin
+        recorded_frames++;
+        if (recorded_frames == record_frames) finish_run();
+      end else if (frames_since_release == settle_frames) begin
+        recording         = 1'b1;
+        record_start_step = steps;
+      end
+      if (mode == "thd") sample <= shaped_sample(t + FRAME);
+    end
+
+    // Top turning point at t
+    if (!dir && last_dir) begin
+      if (recording && window_start_step >= 0
+          && window_start_step + STEPS_A_CLOCK * CLOCKS_A_FRAME / 2 >= record_start_step)
+        $fwrite(duty_file, "%0d %.9f %.9f\n", recorded_frames, high_p_window / FRAME,
+                high_n_window / FRAME);
+      high_p_window     = 0.0;
+      high_n_window     = 0.0;
+      window_start_step = steps;
+    end
+    last_frame = frame;
+    last_dir   = dir;
+
+    // Loop over the clock period from t
+    for (longint i = 0; i < STEPS_A_CLOCK; i++) begin
+      battery = ripple == 0.0 ? vbat : vbat + ripple * $sin(2.0 * PI * ripple_hz * (t + 0.5 * STEP));
+      loop.step(t, STEP, battery, battery - vbat, vlogic, pwm_p, pwm_n, dir, rst_n);
+      area_p_clock  += loop.area_p;
+      area_n_clock  += loop.area_n;
+      high_p_window += loop.high_p;
+      high_n_window += loop.high_n;
+      t += STEP;
+    end
+    steps += STEPS_A_CLOCK;
+    if (!loop.finite()) $fatal(1, "model: loop state is not finite at %g s", t);
+
+    // Reset is taken at the next edge
+    if (steps >= RESET_FRAMES * CLOCKS_A_FRAME * STEPS_A_CLOCK) rst_n <= 1'b1;
+  end
+
+  task automatic finish_run();
+    $fclose(duty_file);
+    if (record_close() != 0) $fatal(1, "model: writing %s.out.bin failed", prefix);
+    $display("model: %s, %0d frames recorded after %0d, vbat %.4f V, vlogic %.4f V", mode,
+             recorded_frames, settle_frames, vbat, vlogic);
+    $finish;
+  endtask
+
+endmodule
