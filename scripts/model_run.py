@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spectrum  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BINARY = os.path.join(ROOT, "build", "model", "model_tb")
+
+CLOCK_HZ = 125e6
+FRAME_CLOCKS = 256
+
+# THD: 1 kHz at -6 dBFS, 32 periods in 15625 frames
+TONE_HZ = 1000.0
+AMPLITUDE_DBFS = -6.0
+THD_SETTLE_FRAMES = 250
+THD_RECORD_FRAMES = 15625
+
+# Supply rejection: 75% code, 50 mV of ripple with a period of 48 frames, ten periods
+PSRR_SAMPLE = 32
+RIPPLE_V = 0.05
+RIPPLE_FRAMES = 48
+RIPPLE_HZ = CLOCK_HZ / (RIPPLE_FRAMES * FRAME_CLOCKS)
+PSRR_SETTLE_FRAMES = 240
+PSRR_RECORD_FRAMES = 10 * RIPPLE_FRAMES
+
+PARAMETERS = (
+    "vbat", "vlogic", "vcm_r", "vcm_c",
+    "rin", "rfb", "c1", "r2", "cz", "c2", "int2_ref_ratio",
+    "rtri", "ctri", "rdc", "car_ref_ratio",
+    "int1_a0", "int1_gbw", "int1_iout_max", "int1_vout_min", "int1_vout_max", "int1_ps",
+    "int2_a0", "int2_gbw", "int2_iout_max", "int2_vout_min", "int2_vout_max", "int2_ps",
+    "car_a0", "car_gbw", "car_iout_max", "car_vout_min", "car_vout_max", "car_ps",
+    "comp_offset", "comp_hyst", "delay_rise", "delay_fall", "dead_rise", "dead_fall",
+    "ron_p", "ron_n", "r_load", "l_load",
+)
+
+# The model's own grammar for a value, so both refuse the same files
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class ModelError(Exception):
+    pass
+
+
+# PARAMETER FILE
+def read_params(path):
+    """Every parameter of the model from a 'name value' file, as floats."""
+    if not os.path.isfile(path):
+        raise ModelError(f"no parameter file {path}")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split("#")[0].split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise ModelError(f"{path}:{number}: expected 'name value'")
+            name, text = fields
+            if name not in PARAMETERS:
+                raise ModelError(f"{path}:{number}: unknown parameter {name}")
+            if name in values:
+                raise ModelError(f"{path}:{number}: {name} given twice")
+            if not NUMBER.fullmatch(text):
+                raise ModelError(f"{path}:{number}: value of {name} is not a number: {text}")
+            values[name] = float(text)
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ModelError(f"{path} has no value for {', '.join(missing)}")
+    return values
+
+
+def write_params(values, path):
+    with open(path, "w") as handle:
+        for name in PARAMETERS:
+            handle.write(f"{name} {values[name]!r}\n")
+
+
+# MODEL RUNS
+def run_model(params_path, prefix, mode, options, binary=BINARY):
+    """Runs the model once and returns its record and frame duties."""
+    if not os.access(binary, os.X_OK):
+        raise ModelError(f"no model binary {binary}; run make model")
+    command = [binary, f"+params={params_path}", f"+out={prefix}", f"+mode={mode}"]
+    command += [f"+{name}={value}" for name, value in options.items()]
+    with open(prefix + ".log", "w") as log:
+        status = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise ModelError(f"the model exited with {status} in mode {mode}; see {prefix}.log")
+    outp, outn = spectrum.read_record(prefix + ".out.bin")
+    duty_p, duty_n = spectrum.read_duty(prefix + ".duty.txt")
+    return outp, outn, duty_p, duty_n
+
+
+def thd_figures(outp, outn, duty_p, duty_n):
+    levels = spectrum.harmonics(outp - outn, CLOCK_HZ, TONE_HZ)
+    figures = {"thd_db": levels["thd_db"]}
+    figures.update({f"h{order}_db": levels[f"h{order}_db"] for order in range(2, 11)})
+    figures["thd_fundamental_v"] = levels["fundamental_v"]
+    figures["thd_duty_step_p"] = spectrum.largest_step(duty_p)
+    figures["thd_duty_step_n"] = spectrum.largest_step(duty_n)
+    return figures
+
+
+def psrr_figures(outp, outn, duty_p, duty_n, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
+    def rejection(samples):
+        return 20 * math.log10(ripple_v / abs(spectrum.component(samples, CLOCK_HZ, ripple_hz)))
+
+    return {
+        "psrr_db": rejection(outp - outn),
+        "psrr_leg_p_db": rejection(outp),
+        "psrr_leg_n_db": rejection(outn),
+        "psrr_duty_p": float(duty_p.mean()),
+        "psrr_duty_n": float(duty_n.mean()),
+        "psrr_duty_step_p": spectrum.largest_step(duty_p),
+        "psrr_duty_step_n": spectrum.largest_step(duty_n),
+    }
+
+
+def measure(params_path, folder, binary=BINARY, modes=("thd", "psrr"), overrides=None):
+    """THD and supply rejection of the model for one parameter file."""
+    read_params(params_path)
+    os.makedirs(folder, exist_ok=True)
+    corner = dict(overrides or {})
+    figures = {}
+    if "thd" in modes:
+        options = {"amplitude_dbfs": AMPLITUDE_DBFS, "tone_hz": TONE_HZ,
+                   "settle_frames": THD_SETTLE_FRAMES, "record_frames": THD_RECORD_FRAMES}
+        options.update(corner)
+        run = run_model(params_path, os.path.join(folder, "model_thd"), "thd", options, binary)
+        figures.update(thd_figures(*run))
+    if "psrr" in modes:
+        options = {"sample": PSRR_SAMPLE, "ripple_v": RIPPLE_V, "ripple_hz": repr(RIPPLE_HZ),
+                   "settle_frames": PSRR_SETTLE_FRAMES, "record_frames": PSRR_RECORD_FRAMES}
+        options.update(corner)
+        run = run_model(params_path, os.path.join(folder, "model_psrr"), "psrr", options, binary)
+        figures.update(psrr_figures(*run))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="THD and supply rejection of the loop model")
+    parser.add_argument("params", help="parameter file, one 'name value' a line")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "model", "run"),
+                        help="folder for the records")
+    parser.add_argument("--binary", default=BINARY)
+    parser.add_argument("--only", choices=("thd", "psrr"))
+    args = parser.parse_args()
+
+    modes = (args.only,) if args.only else ("thd", "psrr")
+    try:
+        figures = measure(args.params, args.out, args.binary, modes)
+    except (ModelError, spectrum.SpectrumError) as error:
+        print(f"model_run: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
