@@ -1,13 +1,19 @@
 // Inverting integrator around a one-pole OTA, solved on the charge of its summing node.
 //
-// The summing node holds q = cf (vs - vo) + cz (vs - vz), where vo is the OTA output and vz the
-// far side of an input capacitor (Cz in integ2, none elsewhere). Resistors bring the current
-// dq/dt = i_ext - g_ext vs + g_out (vo - vs), g_out being a resistor from the output (Rdc).
+// The summing node holds q = cf (vs - vo) + cz (vs - vz) + cp vs, where vo is the OTA output and
+// vz the far side of an input capacitor (Cz in integ2, none elsewhere). Resistors bring the
+// current dq/dt = i_ext - g_ext vs + g_out (vo - vs), g_out being a resistor from the output (Rdc).
 class integrator;
+
+  // The interface carries no input capacitance, so the input pair's gate capacitance and the
+  // wiring are taken as 1 pF. Without it a current-limited OTA would let the summing node jump
+  // within a step, and integ1's output with it, so Cz would feed a step current into integ2.
+  localparam real SUM_CAP = 1.0e-12;
 
   // CELL
   real cf;      // feedback capacitor
   real cz;      // input capacitor, 0 if none
+  real cp;      // summing node to ground
   real g_out;   // conductance from output to summing node
 
   // OTA
@@ -33,6 +39,7 @@ class integrator;
     cf            = feedback;
     cz            = input_cap;
     g_out         = output_g;
+    cp            = SUM_CAP;
     a0            = params.positive({ota, "_a0"});
     wp            = 2.0 * 3.141592653589793 * params.positive({ota, "_gbw"}) / a0;
     iout_max      = params.positive({ota, "_iout_max"});
@@ -77,7 +84,7 @@ class integrator;
     if (reset) begin
       vo      = clamp(vp * a0 / (1.0 + a0));
       vs      = vo;
-      q       = cz * (vs - vz);
+      q       = cz * (vs - vz) + cp * vs;
       i_ota   = 0.0;
       limited = 0;
       return;
@@ -88,8 +95,8 @@ class integrator;
 
     // OTA
     // With vs = a + b vo the one-pole OTA is a first-order lag, solved exactly over the step.
-    a       = (q_new + cz * vz) / (cf + cz);
-    b       = cf / (cf + cz);
+    a       = (q_new + cz * vz) / (cf + cz + cp);
+    b       = cf / (cf + cz + cp);
     k       = wp * (1.0 + a0 * b);
     v_final = wp * a0 * (vp - a) / k;
     if (h != decay_step) begin
@@ -101,16 +108,16 @@ class integrator;
     current = cf * ((vo_new - vs_new) - (vo - vs)) / h + g_out * (vo - vs) + i_load;
 
     // CURRENT LIMIT
-    // The OTA delivers iout_max into cf and the load, and the summing node leaves virtual
-    // ground until the resistors carry the rest: solved implicitly, as nothing else loads it.
+    // The OTA delivers iout_max into cf and the load, and the rest charges the summing node
+    // away from virtual ground; solved implicitly in vs.
     limited = 0;
     if (current > iout_max || current < -iout_max) begin
       current = current > 0.0 ? iout_max : -iout_max;
       d       = (vo - vs) + (current - i_load - g_out * (vo - vs)) * h / cf;
-      vs_new  = (q + h * (i_ext + g_out * d) + cf * d + cz * vz) / (cz + h * g_ext);
+      vs_new  = (q + h * (i_ext + g_out * d) + cf * d + cz * vz) / (cz + cp + h * g_ext);
       vo_new  = vs_new + d;
       if (vo_new == clamp(vo_new)) begin
-        q_new   = -cf * d + cz * (vs_new - vz);
+        q_new   = -cf * d + cz * (vs_new - vz) + cp * vs_new;
         limited = 1;
       end else begin
         vo_new = clamp(vo_new);
