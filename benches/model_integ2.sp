@@ -84,8 +84,7 @@ alter vrst dc = $&logic
 alter rforce1 = 1e12
 
 * OTA GAIN AND CAPACITORS
-* At the sum node, R2 and Cz carry what C2 takes: C2 (sum - out) - Cz (in - sum) = (in - sum)/(j w R2),
-* solved for C2 and Cz near the zero, where both terms are of a size.
+* The ratio (sum - out)/(in - sum) near the zero gives C2 and Cz (scripts/model.py)
 alter vfb acmag = 1
 ac dec 10 1 100meg
 let a_ota = v(v2)/(v(xi2.vref) - v(xi2.sum))
@@ -94,10 +93,11 @@ meas ac a0 find a_mag at=10
 echo "int2_a0 = $&a0"
 ac lin 1 $&fcap $&fcap
 let ratio = (v(xi2.sum) - v(v2))/(v(in2) - v(xi2.sum))
-let c2 = -1/(2*pi*fcap*$r2*imag(ratio))
-let cz = c2*real(ratio)
-echo "c2 = $&c2"
-echo "cz = $&cz"
+let ratio_re = real(ratio)
+let ratio_im = imag(ratio)
+echo "int2_cap_hz = $&fcap"
+echo "int2_cap_re = $&ratio_re"
+echo "int2_cap_im = $&ratio_im"
 ac lin 1 $&fframe $&fframe
 let gbw = fframe*mag(v(v2)/(v(xi2.vref) - v(xi2.sum)))
 echo "int2_gbw = $&gbw"

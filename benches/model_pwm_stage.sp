@@ -58,12 +58,8 @@ let vdiff = v(inp) - v(inm)
 let half = v(pvdd)/2
 meas dc vdown find vdiff when v(out)=half fall=1
 set vdown = "$&vdown"
-let offset = ($vup + $vdown)/2
-let hyst = $vup - $vdown
 echo "comp_vup = $vup"
 echo "comp_vdown = $vdown"
-echo "comp_offset = $&offset"
-echo "comp_hyst = $&hyst"
 
 * DELAYS AND DEAD TIMES AT 75 % DUTY
 * A switch counts as on once its gate drive exceeds 0.3 V. Each delay runs from the crossing of

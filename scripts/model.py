@@ -22,9 +22,9 @@ from ac_loop import BenchFault  # noqa: E402
 OTA_NAMES = ("a0", "gbw", "ps_mag", "ps_re", "ps_deg", "iout_source", "iout_sink", "vout_max", "vout_min", "vout_op")
 BLOCKS = {
     "model_integ1": ("rin", "rfb", "c1") + tuple(f"int1_{name}" for name in OTA_NAMES),
-    "model_integ2": ("r2", "cz", "c2", "int2_ref_ratio") + tuple(f"int2_{name}" for name in OTA_NAMES),
+    "model_integ2": ("r2", "int2_cap_hz", "int2_cap_re", "int2_cap_im", "int2_ref_ratio") + tuple(f"int2_{name}" for name in OTA_NAMES),
     "model_carrier": ("rtri", "ctri", "rdc", "car_ref_ratio") + tuple(f"car_{name}" for name in OTA_NAMES),
-    "model_pwm_stage": ("comp_vup", "comp_vdown", "comp_offset", "comp_hyst", "dead_rise", "dead_fall",
+    "model_pwm_stage": ("comp_vup", "comp_vdown", "dead_rise", "dead_fall",
                         "delay_rise", "delay_fall", "ron_p", "ron_n", "ifs"),
 }
 
@@ -34,15 +34,11 @@ DIRECT = [
     ("rfb", "model_integ1", ".op"),
     ("c1", "model_integ1", ".ac"),
     ("r2", "model_integ2", ".op in reset"),
-    ("cz", "model_integ2", ".ac"),
-    ("c2", "model_integ2", ".ac"),
     ("int2_ref_ratio", "model_integ2", ".op"),
     ("rtri", "model_carrier", ".op in reset"),
     ("ctri", "model_carrier", ".ac"),
     ("rdc", "model_carrier", ".op"),
     ("car_ref_ratio", "model_carrier", ".op"),
-    ("comp_offset", "model_pwm_stage", ".dc"),
-    ("comp_hyst", "model_pwm_stage", ".dc"),
     ("delay_rise", "model_pwm_stage", ".tran"),
     ("delay_fall", "model_pwm_stage", ".tran"),
     ("dead_rise", "model_pwm_stage", ".tran"),
@@ -90,6 +86,23 @@ def bench_elements(text, deck=BENCH_DECK):
     return found
 
 
+def integ2_capacitors(r2, frequency, ratio):
+    """C2 and Cz from r2 and the ratio (sum - out)/(in - sum) at frequency. At the summing node
+    (in - sum)(1/R2 + j w Cz) = j w C2 (sum - out), so C2 ratio - Cz = -j/(w R2)."""
+    omega = 2 * math.pi * frequency
+    if not (r2 > 0 and omega > 0 and ratio.imag < 0):
+        raise BenchFault(f"no capacitors from R2 = {r2}, {frequency} Hz and ratio {ratio}")
+    c2 = -1 / (omega * r2 * ratio.imag)
+    return c2, c2 * ratio.real
+
+
+def comparator(vup, vdown):
+    """Offset (the thresholds' midpoint) and hysteresis (their distance) of tri - v2."""
+    if not vup > vdown:
+        raise BenchFault(f"the rising threshold {vup} is not above the falling one {vdown}")
+    return (vup + vdown) / 2, vup - vdown
+
+
 def parameters(values, vbat, vlogic, corner, elements):
     """{name: (value, source)} of every model parameter, from the decks' values ({deck: {name: value}}),
     the corner's rails and the shared bench elements."""
@@ -98,6 +111,14 @@ def parameters(values, vbat, vlogic, corner, elements):
         params[name] = (elements[element], f"{BENCH_DECK} {element}")
     for name, deck, analysis in DIRECT:
         params[name] = (values[deck][name], f"{deck} {analysis}")
+    found = values["model_integ2"]
+    c2, cz = integ2_capacitors(found["r2"], found["int2_cap_hz"], complex(found["int2_cap_re"], found["int2_cap_im"]))
+    params["cz"] = (cz, "model_integ2 .ac near the zero")
+    params["c2"] = (c2, "model_integ2 .ac near the zero")
+    found = values["model_pwm_stage"]
+    offset, hyst = comparator(found["comp_vup"], found["comp_vdown"])
+    params["comp_offset"] = (offset, "model_pwm_stage .dc, the thresholds' midpoint")
+    params["comp_hyst"] = (hyst, "model_pwm_stage .dc, the thresholds' distance")
     for ota, deck in OTAS.items():
         found = values[deck]
         params[f"{ota}_a0"] = (found[f"{ota}_a0"], f"{deck} .ac at 10 Hz")
