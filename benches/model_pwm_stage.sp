@@ -46,14 +46,14 @@ set num_threads=1
 * THRESHOLDS
 * The triangle's low value is 75 mV under the threshold, so a sweep of vramp around 75 mV takes
 * the comparator's input through both thresholds, up and then down.
-let lo = 0.075 - sweep
-let hi = 0.075 + sweep
-dc vramp $&lo $&hi 0.1m
+let sweep_lo = 0.075 - sweep
+let sweep_hi = 0.075 + sweep
+dc vramp $&sweep_lo $&sweep_hi 0.1m
 let vdiff = v(inp) - v(inm)
 let half = v(pvdd)/2
 meas dc vup find vdiff when v(out)=half rise=1
 set vup = "$&vup"
-dc vramp $&hi $&lo -0.1m
+dc vramp $&sweep_hi $&sweep_lo -0.1m
 let vdiff = v(inp) - v(inm)
 let half = v(pvdd)/2
 meas dc vdown find vdiff when v(out)=half fall=1

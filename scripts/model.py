@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""model: THD and supply rejection of the loop model at one corner, as signoff's command bench.
-
-The model's parameters come from four block decks (benches/model_*.sp) simulated at the same
-corner in $SIGNOFF_DIR. The model then runs for THD and for supply rejection, and ac_loop's two
-decks run once more at the same corner, their rejection taken at the model's ripple frequency.
-"""
+"""model: the loop model parameterised from block decks at one corner, beside ac_loop, as signoff's command bench."""
 
 import math
 import os
@@ -48,7 +43,7 @@ DIRECT = [
 ]
 OTAS = {"int1": "model_integ1", "int2": "model_integ2", "car": "model_carrier"}
 
-# Bench elements that the model shares with ac_loop and tran: parameter, element, unit
+# Bench elements that the model shares with ac_loop and tran: parameter, element
 BENCH_DECK = "benches/ac_loop_switching.sp"
 BENCH_ELEMENTS = [("vcm_r", "rsvcm1"), ("vcm_c", "csvcm"), ("r_load", "rsrec"), ("l_load", "lsrec")]
 # Elements that must equal another one, since the model takes one value for both
