@@ -1,6 +1,6 @@
 * model_carrier: the carrier integrator with both comparators as its load, for the loop model's parameters
 
-.param fps=10172.5
+.param fps={125e6/(48*256)}
 .param fcap=10k
 .param fframe=488.28125k
 .param step=0.02

@@ -1,7 +1,7 @@
 * model_integ1: integ1 of one half-loop at the 75% code, for the loop model's parameters
 
 .param dinp=0.75
-.param fps=10172.5
+.param fps={125e6/(48*256)}
 .param fcap=10k
 .param fframe=488.28125k
 .param step=0.1
