@@ -13,12 +13,22 @@ module pwm_mod (
 
   logic [6:0] count;
   logic [6:0] sample_reg;
+  logic       core_rst_n;
 
   logic [6:0] count_next;
   logic       dir_next;
   logic [6:0] sample_next;
   logic [7:0] code_next;
   logic       bottom;
+
+  // RESET RELEASE
+  // rst_n comes from outside the clock domain, so its release is retimed here
+  // and the registers below see recovery and removal checks on one clock only.
+  reset_sync reset_synchroniser (
+      .clk(clk),
+      .rst_n(rst_n),
+      .core_rst_n(core_rst_n)
+  );
 
   // NEXT STATE
   // The count dwells two clocks on 0 and on 127, so each half frame is 128
@@ -42,9 +52,13 @@ module pwm_mod (
   // REGISTERS
   // The outputs are computed from the next state, so pulses, dir and frame
   // all refer to the count held in the same clock.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      count      <= 7'd64;
+  // The carrier starts its ramp as soon as rst_n rises, while the synchroniser
+  // holds the count for two more clocks. Holding 66 instead of 64 keeps the
+  // count where a start from 64 at rst_n would have put it, so the triangle
+  // stays centred and in phase with the frame.
+  always_ff @(posedge clk or negedge core_rst_n) begin
+    if (!core_rst_n) begin
+      count      <= 7'd66;
       dir        <= 1'b1;
       sample_reg <= 7'd0;
       frame      <= 1'b0;

@@ -5,7 +5,7 @@ module pwm_mod_tb;
 
   localparam int FRAME = 256;
   localparam int HALF = 128;
-  localparam int RELEASE_TO_FRAME = 192;  // count 64 up to the bottom turning point
+  localparam int RELEASE_TO_FRAME = 192;  // rst_n to the bottom turning point, synchroniser included
   localparam int MAX_REPORTS = 20;
 
   logic       clk = 1'b0;
@@ -84,20 +84,24 @@ module pwm_mod_tb;
       fail($sformatf("code %0d: %s spans clocks %0d to %0d, off the top turning point", code, name, first, last));
   endtask
 
-  initial begin
-    int since_release;
-    int dir_high;
-
-    // reset phase: first frame strobe 192 clocks after release
-    @(posedge rst_n);
-    since_release = 0;
+  // Rising clock edges from the release of rst_n to the first frame strobe
+  task automatic check_release(string which);
+    int since_release = 0;
     do begin
       @(posedge clk);
       #1;
       since_release++;
     end while (!frame && since_release <= FRAME);
     if (since_release != RELEASE_TO_FRAME)
-      fail($sformatf("first frame %0d clocks after release, expected %0d", since_release, RELEASE_TO_FRAME));
+      fail($sformatf("%s: first frame %0d clocks after release, expected %0d", which, since_release,
+                     RELEASE_TO_FRAME));
+  endtask
+
+  initial begin
+    int dir_high;
+
+    @(posedge rst_n);
+    check_release("first release");
 
     for (int code = 0; code < 128; code++) begin
       for (int i = 0; i < FRAME; i++) begin
@@ -126,6 +130,19 @@ module pwm_mod_tb;
       @(posedge clk);
       #1;
     end
+
+    // SECOND RESET
+    // Asserted between clock edges, reset must reach the outputs without a clock. Released
+    // just after a rising edge this time, it must give the same first frame as above.
+    @(posedge clk);
+    #2 rst_n = 1'b0;
+    #1;
+    if ({frame, dir, pwm_n, pwm_p} !== 4'b0100)
+      fail($sformatf("frame, dir, pwm_n, pwm_p are %b 1 ns after reset, expected 0100",
+                     {frame, dir, pwm_n, pwm_p}));
+    repeat (3) @(posedge clk);
+    #1 rst_n = 1'b1;
+    check_release("second release");
 
     if (reports > MAX_REPORTS) $display("%0d more failures not shown", reports - MAX_REPORTS);
     $display("failures = %0d", failures);
