@@ -15,7 +15,7 @@ SCHEMATIC_CELLS := $(filter-out integ1,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout tran sim unit test clean switching switching-runs crossings crossings-runs
+.PHONY: all netlists layout tran sim flow unit test clean switching switching-runs crossings crossings-runs
 
 all: netlists rtl cosim layout
 
@@ -65,6 +65,10 @@ doc/integ1_layout.png: build/gds/integ1.gds layout/integ1_png.py
 # Whole driver at the typical corner, printing its figures
 tran: all
 	signoff sim signoff/fosdriveloop.toml tran --corner typ
+
+# Modulator through the stock OpenROAD flow, work in build/flow
+flow:
+	python3 scripts/flow.py
 
 # One bench at one corner while designing: make sim BENCH=ac_loop CORNER=slow_cold
 sim: all
