@@ -6,6 +6,7 @@ module pwm_mod_tb;
   localparam int FRAME = 256;
   localparam int HALF = 128;
   localparam int RELEASE_TO_FRAME = 192;  // rst_n to the bottom turning point, synchroniser included
+  localparam int RELEASE_TO_DIR_FALL = 64;  // half a ramp, which the carrier climbs from its centre
   localparam int MAX_REPORTS = 20;
 
   logic       clk = 1'b0;
@@ -84,14 +85,19 @@ module pwm_mod_tb;
       fail($sformatf("code %0d: %s spans clocks %0d to %0d, off the top turning point", code, name, first, last));
   endtask
 
-  // Rising clock edges from the release of rst_n to the first frame strobe
+  // Rising clock edges from the release of rst_n to the fall of dir and to the first frame strobe
   task automatic check_release(string which);
     int since_release = 0;
+    int dir_fall = -1;
     do begin
       @(posedge clk);
       #1;
       since_release++;
+      if (!dir && dir_fall < 0) dir_fall = since_release;
     end while (!frame && since_release <= FRAME);
+    if (dir_fall != RELEASE_TO_DIR_FALL)
+      fail($sformatf("%s: dir falls %0d clocks after release, expected %0d", which, dir_fall,
+                     RELEASE_TO_DIR_FALL));
     if (since_release != RELEASE_TO_FRAME)
       fail($sformatf("%s: first frame %0d clocks after release, expected %0d", which, since_release,
                      RELEASE_TO_FRAME));
