@@ -53,9 +53,10 @@ module pwm_mod (
   // The outputs are computed from the next state, so pulses, dir and frame
   // all refer to the count held in the same clock.
   // The carrier starts its ramp as soon as rst_n rises, while the synchroniser
-  // holds the count for two more clocks. Holding 66 instead of 64 keeps the
-  // count where a start from 64 at rst_n would have put it, so the triangle
-  // stays centred and in phase with the frame.
+  // holds the count for two more clocks. Held at 64, the count would lag the
+  // triangle by two clocks, an offset of about 5 mV at typical that decays
+  // with Rdc Ctri. Holding 66 puts the count where a start from 64 at rst_n
+  // would have, so dir and the triangle keep their timing from rst_n.
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       count      <= 7'd66;
