@@ -9,7 +9,7 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/pwm_mod.sv $(PROJECT_ROOT)/rtl/reset_
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DESIGN_DIR)/pwm_mod.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs
-export PWM_MOD_SDC = $(SDC_FILE)
+export PWM_MOD_SDC := $(SDC_FILE)
 
 # CORNERS
 export CORNERS = slow fast

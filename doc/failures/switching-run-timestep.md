@@ -32,3 +32,5 @@ The averaged loop had no part in the stop but cost 28% of the run time. The stop
 `ac_loop` is now a command bench, `scripts/ac_loop.py`. Its switching run (`benches/ac_loop_switching.sp`) holds the two half-loops alone, and measures both battery levels in one transient, 50 mV apart with a step between them. A run that stops in a comparator transition is made again with a largest step of 1.5 ns, 1.25 ns, then 1 ns, and the bench prints `switching_attempts`; a fourth stop, or any other fault of a run, fails the bench. The averaged loop is a deck of its own (`benches/ac_loop_averaged.sp`) that takes the switching run's figures as parameters.
 
 The first CI run of the command bench had the switching deck without KLU and with a print step of 2 ns: 5 of its first 14 switching runs stopped (slow_cold, typ, and typ samples 4, 7 and 8), and each that was made again went through. The same five decks with KLU and a print step of 0.5 ns: four went through, and typ sample 8 stopped at 12.14 us. A 1 nF capacitor straight on the battery node moved that stop to 30.9 us, so it is no cure either, and the deck does not have it. The switching deck now solves with KLU and a print step of 0.5 ns, as the earlier `ac_loop` did, with about one run in ten stopping, and the four largest steps make a lost figure unlikely as long as the stops of one deck at different steps are independent.
+
+`tran_reset` stopped for the first time once the modulator released its reset through a synchroniser, which starts both input pulses two clocks (16 ns) later in the first frame and changes nothing else. At typ with the schematic netlists the deck stopped at 18.34 us, "trouble with node pvdd", 13 us after the release, while the same deck with the earlier RTL went through. With a largest step of 1.5 ns or 1 ns the new RTL went through at typ, and both runs printed the figures of the earlier RTL at 2 ns (reset_start 0.512 us, no held edges, leg duty 0.504, dead time 3.83 ns) in about the same run time. `tran_reset` now runs with a largest step of 1.5 ns, and `tran`, which went through, keeps 2 ns.
