@@ -154,12 +154,6 @@ while k < 2
   let factor_pf = 1 - (v2_pf1 - v2_pf0)/(tri_pf1 - tri_pf0)
   let factor_nr = 1 - (v2_nr1 - v2_nr0)/(tri_nr1 - tri_nr0)
   let factor_nf = 1 - (v2_nf1 - v2_nf0)/(tri_nf1 - tri_nf0)
-  * The triangle's own slope at each crossing sets that edge's timing gain. Its peak-to-peak
-  * height overstates the ramp, because the carrier overshoots at each turning point.
-  let slope_pr = (tri_pr1 - tri_pr0)/dt
-  let slope_pf = (tri_pf1 - tri_pf0)/dt
-  let slope_nr = (tri_nr1 - tri_nr0)/dt
-  let slope_nf = (tri_nf1 - tri_nf0)/dt
 
   * Duty of each leg in the three frames between top turning points around the measured one
   let ta = tfh - 2*frame
@@ -189,10 +183,6 @@ while k < 2
   echo "factor_pf_$tag = $&factor_pf"
   echo "factor_nr_$tag = $&factor_nr"
   echo "factor_nf_$tag = $&factor_nf"
-  echo "slope_pr_$tag = $&slope_pr"
-  echo "slope_pf_$tag = $&slope_pf"
-  echo "slope_nr_$tag = $&slope_nr"
-  echo "slope_nf_$tag = $&slope_nf"
   echo "settle_p_$tag = $&settle_p"
   echo "settle_n_$tag = $&settle_n"
   echo "duty_p_$tag = $&duty_p"

@@ -30,8 +30,6 @@ from pathlib import Path
 
 # Largest time step of each attempt of the switching run
 SWITCHING_STEPS = ("2n", "1.5n", "1.25n", "1n")
-# Modulator frame (s): 256 clocks of 125 MHz
-FRAME = 2.048e-6
 # Battery rise between frames A and B (V), as the switching deck's .param vup
 BATTERY_STEP = 0.05
 # Frequency of the supply rejection figures (Hz)
@@ -39,7 +37,6 @@ PSRR_HZ = 10e3
 
 SWITCHING_NAMES = [f"{name}_{tag}" for tag in ("a", "b") for name in (
     "vtri", "vmid", "factor_pr", "factor_pf", "factor_nr", "factor_nf",
-    "slope_pr", "slope_pf", "slope_nr", "slope_nf",
     "settle_p", "settle_n", "duty_p", "duty_n")] + ["ron_leg_p_ohm", "ron_leg_n_ohm"]
 
 AVERAGED_NAMES = [
@@ -82,27 +79,22 @@ def run_state(text, code):
     return "ok"
 
 
-def vtri_eff(slope_rise, slope_fall, factor_rise, factor_fall, frame=FRAME):
-    """Effective triangle of a leg: the triangle that an ideal comparator on an ideal ramp would need
-    for the leg's duty gain. Each edge moves the duty by 1/(frame * |triangle slope| * factor) per
-    volt, and the leg's gain is the sum over its two edges."""
-    gain = (1 / abs(slope_rise * factor_rise) + 1 / abs(slope_fall * factor_fall)) / frame
-    return 1 / gain
+def vtri_eff(vtri, factor_rise, factor_fall):
+    """Effective triangle of a leg: each edge moves the duty by its own timing gain 1/factor, so the
+    leg's gain is the mean of the two, and the triangle that an ideal comparator would need for it."""
+    return vtri / ((1 / factor_rise + 1 / factor_fall) / 2)
 
 
 def derive(sw, battery_step=BATTERY_STEP):
     """Figures and element parameters from the switching run's values (names as SWITCHING_NAMES)."""
     if battery_step <= 0:
         raise BenchFault("the battery step must be positive")
-    eff = {f"{leg}_{tag}": vtri_eff(sw[f"slope_{leg}r_{tag}"], sw[f"slope_{leg}f_{tag}"],
-                                    sw[f"factor_{leg}r_{tag}"], sw[f"factor_{leg}f_{tag}"])
+    eff = {f"{leg}_{tag}": vtri_eff(sw[f"vtri_{tag}"], sw[f"factor_{leg[-1]}r_{tag}"], sw[f"factor_{leg[-1]}f_{tag}"])
            for leg in ("p", "n") for tag in ("a", "b")}
-    ramp = FRAME / 2 * sum(abs(sw[f"slope_{edge}_a"]) for edge in ("pr", "pf", "nr", "nf")) / 4
     factors = [sw[f"factor_{edge}_a"] for edge in ("pr", "pf", "nr", "nf")]
     settles = [sw[f"settle_{leg}_{tag}"] for leg in ("p", "n") for tag in ("a", "b")]
     figures = {
         "vtri_mv": 1000 * sw["vtri_a"],
-        "vtri_ramp_mv": 1000 * ramp,
         "tri_centre_mv": 1000 * sw["vmid_a"],
         "tri_centre_up_mv": 1000 * sw["vmid_b"],
         "vtri_eff_p_mv": 1000 * eff["p_a"],

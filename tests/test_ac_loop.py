@@ -9,19 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import ac_loop  # noqa: E402
 
 
-# Slope of a 0.4 V triangle over half a frame (V/s)
-SLOPE = 0.4 / (ac_loop.FRAME / 2)
-
-
 def switching_values(**changes):
-    """A switching run's values: triangle 0.4 V centred at 0.6 V, every edge factor 1. The
-    triangle falls at each leg's first crossing and rises at the second."""
+    """A switching run's values: triangle 0.4 V centred at 0.6 V, every edge factor 1."""
     values = {}
     for tag in ("a", "b"):
         values |= {f"vtri_{tag}": 0.4, f"vmid_{tag}": 0.6, f"settle_p_{tag}": 0.001, f"settle_n_{tag}": 0.001,
                    f"duty_p_{tag}": 0.3, f"duty_n_{tag}": 0.65}
         values |= {f"factor_{edge}_{tag}": 1.0 for edge in ("pr", "pf", "nr", "nf")}
-        values |= {f"slope_{leg}r_{tag}": SLOPE for leg in "pn"} | {f"slope_{leg}f_{tag}": -SLOPE for leg in "pn"}
     values |= {"ron_leg_p_ohm": 1.5, "ron_leg_n_ohm": 1.6}
     return values | changes
 
@@ -54,28 +48,15 @@ def test_run_state():
 
 
 def test_vtri_eff_known_answers():
-    assert ac_loop.vtri_eff(SLOPE, -SLOPE, 1.0, 1.0) == pytest.approx(0.4)
+    assert ac_loop.vtri_eff(0.4, 1.0, 1.0) == pytest.approx(0.4)
     # A factor of 2 on one edge halves that edge's gain: mean gain 0.75, triangle 0.4/0.75
-    assert ac_loop.vtri_eff(SLOPE, -SLOPE, 2.0, 1.0) == pytest.approx(0.4 / 0.75)
-    assert ac_loop.vtri_eff(SLOPE, -SLOPE, 1.0, 2.0) == pytest.approx(0.4 / 0.75)
-    # Half the slope on one edge doubles that edge's gain: 1.5 times the gain, triangle 0.4/1.5.
-    # The sign of a slope does not matter.
-    assert ac_loop.vtri_eff(SLOPE / 2, SLOPE, 1.0, 1.0) == pytest.approx(0.4 / 1.5)
-    assert ac_loop.vtri_eff(-SLOPE, SLOPE / 2, 1.0, 1.0) == pytest.approx(0.4 / 1.5)
-
-
-def test_vtri_eff_ignores_the_peak_to_peak_height():
-    # Turning-point overshoot raises vtri but not the ramp's slope
-    base, _ = ac_loop.derive(switching_values(), 0.05)
-    spiky, _ = ac_loop.derive(switching_values(vtri_a=0.5, vtri_b=0.5), 0.05)
-    assert spiky["vtri_eff_p_mv"] == pytest.approx(base["vtri_eff_p_mv"]) == pytest.approx(400)
-    assert spiky["vtri_mv"] == pytest.approx(500) and spiky["vtri_ramp_mv"] == pytest.approx(400)
+    assert ac_loop.vtri_eff(0.4, 2.0, 1.0) == pytest.approx(0.4 / 0.75)
+    assert ac_loop.vtri_eff(0.4, 1.0, 2.0) == pytest.approx(0.4 / 0.75)
 
 
 def test_derive_signs_and_scale():
-    # Both legs' ramps 10% steeper at the higher battery, centre 5 mV higher
-    sw = switching_values(vmid_b=0.605, **{f"slope_{edge}_b": 1.1 * sign * SLOPE
-                                            for edge, sign in (("pr", 1), ("pf", -1), ("nr", 1), ("nf", -1))})
+    # Leg P's triangle 10% larger at the higher battery, centre 5 mV higher
+    sw = switching_values(vtri_b=0.44, vmid_b=0.605)
     figures, params = ac_loop.derive(sw, 0.05)
     assert params["vtrip"] == pytest.approx(0.4)
     assert params["dvtrip"] == pytest.approx(0.04 / 0.05)
@@ -83,10 +64,9 @@ def test_derive_signs_and_scale():
     assert params["dvtc"] == pytest.approx(0.005 / 0.05)
     assert figures["vtri_eff_p_up_mv"] == pytest.approx(440)
     assert figures["tri_centre_mv"] == pytest.approx(600)
-    # Shallower instead of steeper gives the opposite sign, and only on the leg that changed
-    _, params = ac_loop.derive(switching_values(slope_pr_b=0.9 * SLOPE, slope_pf_b=-0.9 * SLOPE), 0.05)
+    # Falling instead of rising gives the opposite sign
+    _, params = ac_loop.derive(switching_values(vtri_b=0.36), 0.05)
     assert params["dvtrip"] == pytest.approx(-0.8)
-    assert params["dvtrin"] == pytest.approx(0)
     assert params["ronp"] == 1.5 and params["ronn"] == 1.6
 
 
