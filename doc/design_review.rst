@@ -7,7 +7,10 @@ hand and reported only faults it could show. Findings 1 to 14 come from that rev
 was met later, in the first switching run of the transistor loop, and changed the bench's mid-rail
 network. It is recorded with its failing run and has not been through an independent review.
 Findings 16 to 29 come from a second reading of the plan and from the runs of the first landing,
-and are recorded in the same way.
+and are recorded in the same way. Finding 30 comes from taking the modulator through the flow, finding 36 from the runs
+of the loop model, and findings 31 to 35 from one independent review of the changed plan
+(the modulator's reset synchroniser, the model's measurements and the effective triangle), given
+only the specification and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +269,59 @@ and are recorded in the same way.
      - serious
      - integ2 takes its reference from a divider of its own on the logic rail.
      - Row reset_start of ``tran_reset`` at every corner.
+   * - 30
+     - ``rst_n`` reached the modulator's registers straight from outside the clock domain. A release
+       near a clock edge could break recovery or removal and let some registers leave reset a
+       clock later than others, putting count, ``dir`` and the pulses out of step with the carrier.
+     - serious
+     - A two-register synchroniser (``rtl/reset_sync.sv``), asserted at once and released on the
+       clock. The core holds count 66 in reset, so ``dir`` and ``frame`` keep their timing from
+       ``rst_n`` while the analog blocks still take ``rst_n`` directly.
+     - ``tb/pwm_mod_tb.sv`` (asynchronous assertion; ``dir`` falls 64 and ``frame`` comes 192
+       clocks after releases at two clock phases), rows rtl_bench and rtl_reset, and rows
+       flow_setup and flow_hold, which time recovery and removal at both library corners.
+   * - 31
+     - (Independent review of the changed plan.) A bench that releases ``rst_n`` on a clock edge
+       (1.000 us is exactly 125 periods) races the synchroniser's first register, and every timed
+       figure after it moves by a clock.
+     - minor
+     - None needed: ``benches/whole_circuit.inc`` releases reset 4 ns before a rising edge.
+     - Rows start, settled_start, step_settle of ``tran`` and reset_start of ``tran_reset``.
+   * - 32
+     - (Independent review.) With ``vcm`` taken through 2 x 100 kohm and 100 pF, as the plan still
+       says, ``vcm`` is 56 mV at reset release and 0.42 V at the step, so the loop cannot start on
+       time.
+     - serious
+     - Already fixed by finding 15: 2 x 20 kohm with 10 pF (0.1 us).
+     - Rows start and settled_start of ``tran`` at every corner.
+   * - 33
+     - (Independent review.) At the slow corners leg P's crossing comes within 50 ns of its own input
+       edge, so the 50 ns window of that edge's ripple factor spans integ1's two currents and biases
+       how the effective triangle follows the battery.
+     - serious
+     - Tried: windows ending 10 ns after the input edge (attempt 3 of
+       ``doc/failures/model-psrr-agreement.md``). ``ac_loop`` then read 11.0 dB below the model at
+       typ, and stopped at slow_cold with a window under 10 ns, so the 50 ns windows were kept. The
+       averaged element cannot follow a crossing that close to an input edge.
+     - Row model_psrr (pending) and the whole-driver ripple runs of ``make switching``.
+   * - 34
+     - (Independent review.) The carrier's turning-point overshoot makes its peak-to-peak height
+       overstate the ramp, so an effective triangle built from it understates the PWM gain.
+     - serious
+     - Tried: the triangle's slope at each crossing (attempt 2). It read 65.6 dB at fast_cold against
+       52.8 dB from the whole driver switching with ripple, and was taken out again. The model takes
+       no triangle height, so its own carrier is not affected.
+     - Row model_psrr (pending), ``doc/failures/model-psrr-agreement.md``.
+   * - 35
+     - (Independent review.) ``ac_loop`` runs its switching transient again inside the ``model``
+       bench, so each corner costs two such runs, and CI exceeds its 30 minutes.
+     - minor
+     - None: benches share no results. The CI time is recorded in the README.
+     - The CI run times in the README.
+   * - 36
+     - The averaged element's supply term disagrees with the loop model by 2.2 to 4.2 dB at three
+       corners, and the whole driver switching with ripple reads 46.6 dB at typ against 53.7 dB
+       from ``ac_loop``.
+     - serious
+     - None yet. Row model_psrr stays pending with three recorded attempts.
+     - Row model_psrr of the ``model`` bench at every corner, and ``make switching``.

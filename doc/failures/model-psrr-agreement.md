@@ -1,0 +1,28 @@
+# Loop model against ac_loop on supply rejection
+
+Row model_psrr holds the loop model's 10 kHz supply rejection within 2 dB of `ac_loop`'s, at every corner. The `model` bench compares the two at 10172.5 Hz (48 frames a period), the model from the continuous output of its switching run and `ac_loop` from its averaged elements. With `ac_loop` as it stands, the first runs of the bench gave:
+
+| corner | model | ac_loop | error |
+|---|---|---|---|
+| typ | 54.8 dB | 53.4 dB | 1.42 dB |
+| slow_cold | 43.9 dB | 39.7 dB | 4.18 dB |
+| slow_hot | 45.3 dB | 42.6 dB | 2.75 dB |
+| fast_cold | 53.9 dB | 56.1 dB | 2.18 dB |
+
+The differential figure is the residue of two common-mode responses of about -1.9 dB each, and in `ac_loop` it rests on how each leg's effective triangle follows the battery, a difference of two switching frames 50 mV apart. A few percent of error in that term moves the figure by several dB (design review finding 27).
+
+## Attempts
+
+All three changed how `ac_loop` measures the effective triangle, because the model takes no triangle height and integrates `dir` through the measured Rtri and Ctri.
+
+1. Peak-to-peak triangle times the ripple factors, each over 50 ns ahead of its crossing. This is the bench as kept, and the table above.
+2. The triangle's own slope at each crossing in place of the peak-to-peak height, because the carrier overshoots at each turning point (a carrier-only transient at typ gave 0.268 V peak-to-peak against 0.21 to 0.22 V from its mid-ramp slope). The errors fell to 1.46, 1.49 and 1.11 dB at typ, slow_cold and slow_hot, but `ac_loop` read 65.6 dB at fast_cold against the model's 53.9 dB. At fast_cold the triangle is 13% steeper at leg N's rising crossing than at the other three, and 3.8% steeper again in the frame at the higher battery, so leg N's term moved away from leg P's.
+3. Attempt 2 with each slope window ending 10 ns after the leg's last input edge, because at the slow corners leg P's rising crossing comes 31 ns after its input edge and a 50 ns window spans integ1's two currents. The windows fell to 21 ns (slow_hot, leg P) and 10.8 ns (typ, leg N). `ac_loop` then read 43.8 dB at typ and 38.7 dB at slow_hot, errors of 11.0 and 6.7 dB, and at slow_cold a window fell below 10 ns and the bench stopped.
+
+## What the whole driver says
+
+To settle which figure to trust we ran the whole driver on transistors with 50 mV of ripple at 10172.5 Hz and the 75% code, taking the tone from the continuous output over a whole ripple period (`make switching`'s ripple bench, `signoff sim crossings/switching.toml switching_ripple --corner C --at ripple=0.05 --at code=96 --at period_frames=48 --at settle_frames=10 --at frames=48 -j 1`, integ1 extracted, other cells schematic). It read 46.6 dB at typ and 52.8 dB at fast_cold. Attempt 2 was therefore 12.9 dB optimistic at fast_cold, and it was taken out again. The model was within 1.2 dB of the whole driver at fast_cold and 8.2 dB above it at typ. The bench as kept was 6.8 dB above it at typ and 3.4 dB at fast_cold.
+
+The linear element cannot follow a crossing that sits within a few tens of nanoseconds of an input edge, where the comparator's timing gain changes along integ1's settling, nor a triangle whose slope varies along the ramp. The whole-driver switching run takes about 20 minutes a corner and is too long for CI.
+
+Row model_psrr stays in `signoff/pending` with the figures of attempt 1.
