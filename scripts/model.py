@@ -152,22 +152,41 @@ def run_block(root, here, header, netlist, name):
     return ac_loop.read_values(text, BLOCKS[name])
 
 
-def main():
+def block_parameters(root, here, header, netlist):
+    """Runs the block decks at the bench's corner and writes model.params; returns the decks' values,
+    the parameters and the file."""
+    values = {name: run_block(root, here, header, netlist, name) for name in BLOCKS}
+    elements = bench_elements((root / BENCH_DECK).read_text())
+    params = parameters(values, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"]),
+                        os.environ["SIGNOFF_CORNER"], elements)
+    params_path = here / "model.params"
+    write_params(params, params_path)
+    return values, params, params_path
+
+
+def print_parameters(values, params):
+    for deck, found in values.items():
+        for name, value in found.items():
+            if name not in params:
+                print(f"{name} = {value:.9g}")
+    for name, (value, source) in params.items():
+        print(f"param {name} = {value:.9g} {UNITS[name]} from {source}")
+
+
+def main(blocks_only=False):
     root = Path.cwd()
     here = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ["SIGNOFF_CORNER"]
     times = {}
 
     # BLOCK DECKS
     start = time.monotonic()
-    values = {name: run_block(root, here, header, netlist, name) for name in BLOCKS}
-    elements = bench_elements((root / BENCH_DECK).read_text())
-    params = parameters(values, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"]),
-                        corner, elements)
-    params_path = here / "model.params"
-    write_params(params, params_path)
+    values, params, params_path = block_parameters(root, here, header, netlist)
     times["time_blocks_s"] = time.monotonic() - start
+    if blocks_only:
+        print_parameters(values, params)
+        print(f"time_blocks_s = {times['time_blocks_s']:.1f}")
+        return
 
     # MODEL
     import model_run
@@ -215,19 +234,17 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
-    for deck, found in values.items():
-        for name, value in found.items():
-            if name not in params:
-                print(f"{name} = {value:.9g}")
-    for name, (value, source) in params.items():
-        print(f"param {name} = {value:.9g} {UNITS[name]} from {source}")
+    print_parameters(values, params)
     for name, value in times.items():
         print(f"{name} = {value:.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] not in ([], ["--blocks-only"]):
+            raise BenchFault(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is --blocks-only")
+        # The block decks alone, for the model's sweeps outside CI
+        main(blocks_only=sys.argv[1:] == ["--blocks-only"])
     except (BenchFault, KeyError, OSError, ValueError, ImportError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
