@@ -15,7 +15,7 @@ SCHEMATIC_CELLS := $(filter-out integ1,$(CELLS))
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout tran sim unit test clean switching switching-runs crossings crossings-runs datasheet
+.PHONY: all netlists layout tran sim unit test clean switching switching-runs crossings crossings-runs model-sweep model-sweep-runs datasheet
 
 all: netlists rtl cosim model layout
 
@@ -151,6 +151,28 @@ build/crossings/tran-%.txt:
 build/crossings/%.txt:
 	@mkdir -p build/crossings
 	$(call record,$@,signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 $(SWEEP_VIEW) -j 1 --out build/crossings/$*)
+
+# Loop model at every corner over amplitude, ripple frequency and static code. Each corner's
+# parameters come from its own run of the block decks, with integ1 extracted as in CI.
+MODEL_SWEEP_CORNERS := typ slow_cold slow_hot fast_cold
+MODEL_SWEEP_JOBS := 3
+MODEL_SWEEP_RECORDS := $(MODEL_SWEEP_CORNERS:%=build/model_sweep/sweep-%.txt)
+
+model-sweep: all
+	rm -rf build/model_sweep
+	$(MAKE) -j$(MODEL_SWEEP_JOBS) model-sweep-runs
+	@mkdir -p doc/runs
+	python3 scripts/model_sweep.py report build/model_sweep --switching doc/runs/switching.txt --out doc/runs/model_sweep.txt
+	sed -n '/^Misses/,/^$$/p' doc/runs/model_sweep.txt
+
+model-sweep-runs: $(MODEL_SWEEP_CORNERS:%=build/model_sweep/blocks-%.txt) $(MODEL_SWEEP_RECORDS)
+
+build/model_sweep/blocks-%.txt:
+	@mkdir -p build/model_sweep
+	$(call record,$@,signoff sim crossings/model_sweep.toml model_blocks --corner $* -j 1 --out build/model_sweep/blocks-$*)
+
+build/model_sweep/sweep-%.txt: build/model_sweep/blocks-%.txt
+	$(call record,$@,python3 scripts/model_sweep.py run build/model_sweep/blocks-$*/spec/model_blocks/$*/model.params --out build/model_sweep/sweep-$*)
 
 # DATASHEET
 # Tables and plots from the folders that one whole `signoff run` of each configuration left in
