@@ -90,3 +90,13 @@ These figures come from the model with `tests/cases/model_typ.params`, not from 
 | psrr_duty_step_p / psrr_duty_step_n | 0.0026 / 0.0009 | 0.0033 / 0.0011 | 0.0020 / 0.0007 |
 
 At typ the static mode (`+mode=static +sample=63`, and `-64`) gives leg P a duty of 18.4% and 82.0% in the last recorded frame. The thd run takes about 16 s on one core and the psrr run under 1 s.
+
+## Sweeps
+
+`make model-sweep` runs the block decks alone at each of the four corners (bench `model_blocks` of `crossings/model_sweep.toml`, which is `scripts/model.py --blocks-only`), and then `scripts/model_sweep.py` runs the model with that corner's parameter file:
+
+- THD at 1 kHz from -40 to 0 dBFS, with harmonics 2 to 10 each;
+- supply rejection at sample +32 for ripple periods of 4800 to 24 frames (101.7 Hz to 20.3 kHz), over at least two whole periods and 480 frames after 240 frames of settling;
+- every static code, 48 frames after 240, with each leg's largest frame-to-frame duty step and its largest change over 2 and over 3 frames.
+
+A leg whose step exceeds 0.001 is marked period 2 or period 3 when its change over that many frames is under a quarter of the step, and moving otherwise. The report `doc/runs/model_sweep.txt` lists as misses every stopped point, THD above -60 dB at any amplitude, rejection under 38 dB at 10172.5 Hz and every pattern other than steady. The sweep is not part of CI.
