@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spectrum  # noqa: E402
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -14,6 +17,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold")
 COLOURS = {"typ": "tab:blue", "slow_cold": "tab:cyan", "slow_hot": "tab:red", "fast_cold": "tab:green"}
 FRAME = 2.048e-6
+CLOCK = 125e6
+TONE = 1000.0
 WIDTH = 6.4
 DPI = 90
 
@@ -151,6 +156,32 @@ def transient(spec, run, out):
     plt.close(figure)
 
 
+def model_spectrum(spec, run, out):
+    outp, outn = spectrum.read_record(spec / "model" / "typ" / "model" / "model_thd.out.bin")
+    differential = np.asarray(outp) - np.asarray(outn)
+    spectrum.whole_periods(len(differential), CLOCK, TONE)
+    levels = np.abs(np.fft.rfft(differential)) * 2 / len(differential)
+    freq = np.fft.rfftfreq(len(differential), 1 / CLOCK)
+    fundamental = levels[int(round(TONE * len(differential) / CLOCK))]
+    band = freq <= 25e3
+    relative = 20 * np.log10(np.maximum(levels[band], 1e-12) / fundamental)
+    figures = spectrum.harmonics(differential, CLOCK, TONE)
+    figure, axis = plt.subplots(figsize=(WIDTH, 3.8))
+    axis.plot(freq[band] / 1e3, relative, linewidth=0.6)
+    for k in range(2, 11):
+        axis.annotate(f"h{k}", (k, figures[f"h{k}_db"]), fontsize=6, ha="center", va="bottom", color="tab:red")
+    axis.set_xlim(0, 25)
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dB relative to the tone")
+    axis.set_title(f"Model output spectrum, 1 kHz at -6 dBFS, typ: THD {figures['thd_db']:.1f} dB")
+    axis.grid(True, linewidth=0.3)
+    footer(figure, f"model bench at typ, {run}; loop model with parameters from the block decks, 32 ms of outp - outn")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "model_spectrum.png", dpi=DPI)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the spec folder of a whole signoff run of the driver")
@@ -158,7 +189,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words that name the run, printed on every plot")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
-    for plot in (loop_gain, supply_rejection, closed_loop_gain, transient):
+    for plot in (loop_gain, supply_rejection, closed_loop_gain, transient, model_spectrum):
         plot(args.spec, args.run, args.out)
     return 0
 
@@ -166,6 +197,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PlotFault, OSError, ValueError) as error:
+    except (PlotFault, spectrum.SpectrumError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

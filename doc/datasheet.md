@@ -63,6 +63,10 @@ integ1 has its own configuration, `signoff/integ1.toml`, which runs `ac_loop` on
 <!-- BEGIN integ1 table, written by scripts/datasheet.py; edit the generator, not the table -->
 <!-- END integ1 table -->
 
+THD and the model's supply rejection come from the loop model (`doc/model.md`), a real-number SystemVerilog model of the whole loop around the modulator's RTL, whose parameters the `model` bench measures on the transistor blocks at the same corner. The flow rows come from the modulator routed by the kit's stock OpenROAD flow, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries and a 5% derate.
+
+Outside CI, the whole driver has also been run on transistors with 50 mV of battery ripple at 10172.5 Hz and the 75% code, the tone taken from the continuous output (`switching_ripple` of `crossings/switching.toml`, integ1 extracted, other cells schematic). It read 46.6 dB at typ and 52.8 dB at fast_cold, against 53.7 and 56.4 dB from `ac_loop` and 54.8 and 53.9 dB from the model. `doc/failures/model-psrr-agreement.md` discusses the difference.
+
 ## Typical curves
 
 The plots are drawn by `scripts/plots.py` from the run folders of the same `signoff run`, and each names that run at its foot.
@@ -82,6 +86,10 @@ Closed-loop gain from the differential input average to the differential output.
 ![transient](plots/transient.png)
 
 Whole-circuit transient at typ: battery ramp, reset released at 1.0 us, idle frames and a +8-code step at 6.632 us. The receiver current is drawn as the voltage that it makes across 32 ohm.
+
+![model spectrum](plots/model_spectrum.png)
+
+Spectrum of the loop model's differential output for a 1 kHz tone at -6 dBFS at typ, from the 32 ms record of the `model` bench. The harmonics 2 to 10 are marked. The rising floor is the noise shaper's 7-bit quantisation error, shaped away from the low frequencies.
 
 ![integ1 layout](integ1_layout.png)
 
