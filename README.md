@@ -95,7 +95,7 @@ Two commands, from the project root:
 | `make tran` | builds the netlists, the layout and the modulator image, then runs the whole-circuit transient at typ and prints its figures |
 | `make test` | builds everything, runs the measurement tests, then `signoff run` on each configuration in `signoff/`; `.ci/run` calls it |
 
-`make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing. `make switching` and `make crossings` run the sweeps below, outside CI.
+`make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing, and `make flow` runs the modulator's flow by itself. `make switching`, `make crossings` and `make model-sweep` run the sweeps below, outside CI. `make datasheet RUN="..."` writes the datasheet's tables and plots from the folders that `make test` leaves in `build/signoff`.
 
 `.ci/run` on a fresh clone with an empty HOME took 31 min 39 s, 30 min 5 s, 31 min 15 s and 30 min 3 s on this machine's 8 cores in the last four runs (commits fef6539, 1d215bb, 92bd409 and 8bb6f91), so it sits just over the 30 minutes that CI aims at. The 28 `ac_loop` runs take most of it, each a switching transient of 34 us (5 to 6 minutes, about twice that when a stopped run is made again) and the averaged loop (about 40 s). `make test` runs the two configurations side by side. Running integ1's at a lower priority (commits 1d215bb and 92bd409) gave no clear gain and was taken out again.
 
@@ -105,9 +105,10 @@ The project needs:
 
 - `signoff`, the sign-off command of this machine. It runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and its `vlnggen` script, Verilator 5, Icarus Verilog and xschem.
+- Yosys with `read_slang`, OpenROAD and the OpenROAD flow scripts (`FLOW_HOME`, `/opt/orfs/flow` by default), for the modulator's flow bench.
 - KLayout with its Python module (`$PYTHON_EXE`, else `python3`), Magic and Netgen, which signoff drives for DRC, LVS and extraction.
 - The IHP SG13G2 open PDK under `PDK_ROOT`.
-- Python 3 with pytest (`.ci/run` installs pytest).
+- Python 3 with pytest and numpy (`.ci/run` installs both), and matplotlib for `make datasheet`, which installs it where it is missing.
 
 ## Tree
 
@@ -116,20 +117,24 @@ The project needs:
 | `xschem/` | leaf cells: `ota`, `integ1`, `integ2`, `carrier`, `pwm_comp`, `bridge_leg`, `bias` |
 | `spice/` | `half_loop` and `driver`, hand-written |
 | `layout/` | `integ1.py`, the drawing of integ1 from the kit's PCells, and `integ1_png.py` for its picture |
-| `rtl/`, `tb/` | modulator, its d_cosim wrapper, the self-checking bench and the reset test |
+| `rtl/`, `tb/` | modulator with its reset synchroniser, its d_cosim wrapper, the self-checking bench and the reset test |
+| `model/` | the real-number loop model, a class a block, its testbench and Verilator build |
+| `flow/pwm_mod/` | the modulator's configuration, constraints and hooks for the stock OpenROAD flow |
 | `benches/` | ngspice decks: `ac_loop_switching` and `ac_loop_averaged` (run by `scripts/ac_loop.py`), `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_ref`, `dead_time`, `tran`, `tran_reset`, and `switching` for the sweeps |
-| `scripts/` | `ac_loop.py` (the `ac_loop` bench), `tran_measure.py` (figures of `tran` and `tran_reset`), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching_measure.py` and `collect_runs.py` (the sweeps), `rtl_check.sh` |
+| `scripts/` | `ac_loop.py` (the `ac_loop` bench), `model.py` with `model_run.py` and `spectrum.py` (the `model` bench), `flow.py` (the `flow` bench), `tran_measure.py` (figures of `tran` and `tran_reset`), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching_measure.py`, `collect_runs.py` and `model_sweep.py` (the sweeps), `datasheet.py` and `plots.py` (the datasheet), `rtl_check.sh` |
 | `signoff/` | the driver's and integ1's configurations, locked limits, pending list |
-| `crossings/` | configurations of the sweeps, which add the crossing corners and the switching benches to the driver's |
+| `crossings/` | configurations of the sweeps, which add the crossing corners, the switching benches and the model's block decks to the driver's |
 | `tests/` | tests of the measurement scripts, their cases, planted faults |
-| `doc/` | `design_review.rst`, `failures/`, `runs/` (sweep reports, generated) and `integ1_layout.png` |
+| `doc/` | `datasheet.md` with `plots/` (generated), `model.md`, `design_review.rst`, `failures/`, `runs/` (sweep reports, generated) and `integ1_layout.png` |
 
 ## Benches
 
 - `ac_loop` is a command bench, `scripts/ac_loop.py`, that runs two decks at each corner and mismatch sample. The switching deck, `benches/ac_loop_switching.sp`, runs both half-loops as transistors at the 75% code. At the nominal battery it measures the frame from 18.92 to 20.968 us, 17.9 us after reset is released. The battery then rises by 50 mV over 1 us, and the frame 12.288 us later is measured. For each frame it takes the triangle and its centre, the slopes of the triangle and of each integ2 output 50 ns ahead of each comparator crossing (the ripple factor of each edge), and how far each leg's duty moves over the three frames around it (row duty_settled). The switch resistance comes from the first frame. The averaged deck, `benches/ac_loop_averaged.sp`, closes the transistor integrators through one element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`, both terms following the battery linearly between the two frames). It gives the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. The open-loop bridge is the same elements with their duties fixed. A switching run that stops in a comparator transition is made again with a smaller largest time step (`switching_attempts` says how many runs it took), and a third stop fails the bench.
 - `noise` is `.noise` of the same averaged loop at idle code, with the nominal triangle. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. An earlier `.noise` run of one 15 kohm rppd resistor at 27 C, a one-off deck that is not kept in the tree, gave 15.77 nV/rtHz, the thermal noise of its resistance (schematic).
 - `ota_pm` breaks each OTA's output inside loop-broken copies of the integ1, integ2 and carrier netlists, which the build derives from the cells.
-- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release. `scripts/tran_measure.py` reads their waveforms.
+- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release, with a largest time step of 1.5 ns (at 2 ns it stopped at typ after the modulator gained its reset synchroniser). `scripts/tran_measure.py` reads their waveforms.
+- `model` is a command bench, `scripts/model.py`. Four short block decks (`benches/model_integ1.sp`, `model_integ2.sp`, `model_carrier.sp`, `model_pwm_stage.sp`) measure the loop model's parameters at the corner: resistors and capacitors, each OTA's gain, bandwidth, output current, swing and battery sensitivity in its own cell, the comparator's offset and hysteresis, delays, dead times and switch resistances. The model (`doc/model.md`) then runs 32 ms of a 1 kHz tone at -6 dBFS for THD, and the 75% code with 50 mV of ripple at 10172.5 Hz for supply rejection, both taken from the continuous output over whole periods. Last, `ac_loop`'s two decks run at the same corner, and `psrr_error_db` is the difference of the two rejections at that frequency. Every parameter is printed with its source.
+- `flow` is a command bench, `scripts/flow.py`, that takes `pwm_mod` through the stock OpenROAD flow on sg13g2_stdcell at 125 MHz with the slow and fast libraries and a 5% derate, and reads the route violations and the worst setup and hold slack over both corners from the flow's own reports.
 - `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
 - `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets.
 
@@ -137,9 +142,10 @@ Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR,
 
 ## Sweeps outside CI
 
-Two make targets run longer records than CI holds, and write reports that are committed with their generator (`scripts/collect_runs.py`). Both simulate every cell from its schematic, integ1 included, and record each stopped run as a miss with its log line.
+Three make targets run longer records than CI holds, and write reports that are committed with their generators (`scripts/collect_runs.py`, `scripts/model_sweep.py`). Each records a stopped run as a miss with its log line. `make switching` and `make crossings` simulate every cell from its schematic, integ1 included, and `make model-sweep` takes the netlists of `signoff/fosdriveloop.toml`, with integ1 extracted.
 
 - `make switching` runs the whole driver (`benches/switching.sp`, pulses through kit gates, no d_cosim) at the 75% code with 50 mV of battery ripple at 10172.5 Hz, 48 frames a period, and takes the output's component over exactly one ripple period after 10 frames of settling. It also runs the codes 13, 32, 64, 96 and 115 without ripple and prints the largest frame-to-frame duty step of each leg over 12 frames. Report: `doc/runs/switching.txt`.
+- `make model-sweep` measures the model's parameters at each corner with the `model` bench's block decks, then runs the model over amplitude (THD from -40 to 0 dBFS), over ripple frequency (101.7 Hz to 20.3 kHz) and over all 128 static codes. Report: `doc/runs/model_sweep.txt`, whose figures come from the model.
 - `make crossings` runs `ota_pm`, `bias_start`, `dead_time`, `carrier_reset` and `ac_loop` at the crossings of the specification's ranges (slow and cold; ff, 70 C and 1.1 V with bcs passives; ss with bcs passives at 70 C and 1.1 V; ff with wcs passives at 0 C and 1.32 V), and `tran` at ff, 70 C and 1.1 V. Report: `doc/runs/crossings.txt`.
 
 What the last reports show:
