@@ -61,8 +61,12 @@ def frame_average(time, value):
     return uniform[window - 1:], np.convolve(resampled, kernel, mode="valid")
 
 
-def footer(figure, text):
-    figure.text(0.01, 0.005, text, fontsize=7, color="0.35", ha="left", va="bottom")
+def save(figure, out, name, note):
+    """Names the run at the foot of the figure and writes it."""
+    figure.text(0.01, 0.005, note, fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / name, dpi=DPI)
+    plt.close(figure)
 
 
 # PLOTS
@@ -83,10 +87,7 @@ def loop_gain(spec, run, out):
     gain.set_title("Loop gain of each leg, broken at the PWM element's input")
     for axis in (gain, phase):
         axis.grid(True, which="both", linewidth=0.3)
-    footer(figure, f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "loop_gain.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "loop_gain.png", f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
 
 
 def supply_rejection(spec, run, out):
@@ -102,10 +103,7 @@ def supply_rejection(spec, run, out):
     axis.set_title("Battery ripple to differential output, 75% code")
     axis.legend(fontsize=6.5, ncol=2)
     axis.grid(True, which="both", linewidth=0.3)
-    footer(figure, f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "supply_rejection.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "supply_rejection.png", f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
 
 
 def closed_loop_gain(spec, run, out):
@@ -118,10 +116,7 @@ def closed_loop_gain(spec, run, out):
     axis.set_title("Differential input average to differential output")
     axis.legend(fontsize=7)
     axis.grid(True, which="both", linewidth=0.3)
-    footer(figure, f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "closed_loop_gain.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "closed_loop_gain.png", f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
 
 
 def transient(spec, run, out):
@@ -150,10 +145,7 @@ def transient(spec, run, out):
     supply.set_title("Start-up from the battery ramp, then a +8-code step")
     for axis in (supply, legs, output):
         axis.grid(True, linewidth=0.3)
-    footer(figure, f"tran at typ, {run}; modulator RTL through d_cosim, integ1 extracted (C only), other cells schematic")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "transient.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "transient.png", f"tran at typ, {run}; modulator RTL through d_cosim, integ1 extracted (C only), other cells schematic")
 
 
 def model_spectrum(spec, run, out):
@@ -176,10 +168,7 @@ def model_spectrum(spec, run, out):
     axis.set_ylabel("dB relative to the tone")
     axis.set_title(f"Model output spectrum, 1 kHz at -6 dBFS, typ: THD {figures['thd_db']:.1f} dB")
     axis.grid(True, linewidth=0.3)
-    footer(figure, f"model bench at typ, {run}; loop model with parameters from the block decks, 32 ms of outp - outn")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(out / "model_spectrum.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "model_spectrum.png", f"model bench at typ, {run}; loop model with parameters from the block decks, 32 ms of outp - outn")
 
 
 def main(argv=None):
