@@ -9,7 +9,9 @@ tran: whole driver on transistors with the modulator through d_cosim, power-up, 
 
 .control
 set num_threads=1
-tran 0.5n 20u 0 2n
+* The largest step is 1.5 ns, as in tran_reset. With 2 ns the run stopped at 12.1 us at fast_cold
+* ("timestep too small" at pvdd) once the modulator's pulses started two clocks later after reset.
+tran 0.5n 20u 0 1.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ tran_reset: whole driver on transistors with reset held 4 us after the battery r
 .include $ROOT/spice/driver.spice
 .include $ROOT/benches/whole_circuit.inc
 
-* The largest step is 1.5 ns, where tran takes 2 ns. With 2 ns the run stopped at 18.3 us at typ
+* The largest step is 1.5 ns, as in tran. With 2 ns the run stopped at 18.3 us at typ
 * (timestep too small at pvdd) once the logic started two clocks later, as the switching runs of
 * doc/failures/switching-run-timestep.md stop for one sequence of time points.
 .control

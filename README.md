@@ -132,7 +132,7 @@ The project needs:
 - `ac_loop` is a command bench, `scripts/ac_loop.py`, that runs two decks at each corner and mismatch sample. The switching deck, `benches/ac_loop_switching.sp`, runs both half-loops as transistors at the 75% code. At the nominal battery it measures the frame from 18.92 to 20.968 us, 17.9 us after reset is released. The battery then rises by 50 mV over 1 us, and the frame 12.288 us later is measured. For each frame it takes the triangle and its centre, the slopes of the triangle and of each integ2 output 50 ns ahead of each comparator crossing (the ripple factor of each edge), and how far each leg's duty moves over the three frames around it (row duty_settled). The switch resistance comes from the first frame. The averaged deck, `benches/ac_loop_averaged.sp`, closes the transistor integrators through one element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`, both terms following the battery linearly between the two frames). It gives the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. The open-loop bridge is the same elements with their duties fixed. A switching run that stops in a comparator transition is made again with a smaller largest time step (`switching_attempts` says how many runs it took), and a third stop fails the bench.
 - `noise` is `.noise` of the same averaged loop at idle code, with the nominal triangle. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. An earlier `.noise` run of one 15 kohm rppd resistor at 27 C, a one-off deck that is not kept in the tree, gave 15.77 nV/rtHz, the thermal noise of its resistance (schematic).
 - `ota_pm` breaks each OTA's output inside loop-broken copies of the integ1, integ2 and carrier netlists, which the build derives from the cells.
-- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release, with a largest time step of 1.5 ns (at 2 ns it stopped at typ after the modulator gained its reset synchroniser). `scripts/tran_measure.py` reads their waveforms.
+- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release, with a largest time step of 1.5 ns, as `tran` (at 2 ns `tran_reset` stopped at typ and `tran` at fast_cold after the modulator gained its reset synchroniser). `scripts/tran_measure.py` reads their waveforms.
 - `model` is a command bench, `scripts/model.py`. Four short block decks (`benches/model_integ1.sp`, `model_integ2.sp`, `model_carrier.sp`, `model_pwm_stage.sp`) measure the loop model's parameters at the corner: resistors and capacitors, each OTA's gain, bandwidth, output current, swing and battery sensitivity in its own cell, the comparator's offset and hysteresis, delays, dead times and switch resistances. The model (`doc/model.md`) then runs 32 ms of a 1 kHz tone at -6 dBFS for THD, and the 75% code with 50 mV of ripple at 10172.5 Hz for supply rejection, both taken from the continuous output over whole periods. Last, `ac_loop`'s two decks run at the same corner, and `psrr_error_db` is the difference of the two rejections at that frequency. Every parameter is printed with its source.
 - `flow` is a command bench, `scripts/flow.py`, that takes `pwm_mod` through the stock OpenROAD flow on sg13g2_stdcell at 125 MHz with the slow and fast libraries and a 5% derate, and reads the route violations and the worst setup and hold slack over both corners from the flow's own reports.
 - `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
