@@ -7,8 +7,8 @@ hand and reported only faults it could show. Findings 1 to 14 come from that rev
 was met later, in the first switching run of the transistor loop, and changed the bench's mid-rail
 network. It is recorded with its failing run and has not been through an independent review.
 Findings 16 to 29 come from a second reading of the plan and from the runs of the first landing,
-and are recorded in the same way. Finding 30 comes from taking the modulator through the flow, finding 36 from the runs
-of the loop model, and findings 31 to 35 from one independent review of the changed plan
+and are recorded in the same way. Finding 30 comes from taking the modulator through the flow, findings 36 and 37 from the
+runs of the loop model, and findings 31 to 35 from one independent review of the changed plan
 (the modulator's reset synchroniser, the model's measurements and the effective triangle), given
 only the specification and the plan.
 
@@ -325,3 +325,13 @@ only the specification and the plan.
      - serious
      - None yet. Row model_psrr stays pending with three recorded attempts.
      - Row model_psrr of the ``model`` bench at every corner, and ``make switching``.
+   * - 37
+     - In the loop model at slow_cold (codes 0 to 9 and 119 to 127) and slow_hot (codes 0 to 13 and
+       115 to 127), the leg whose duty is about 0.16 skips every other pulse, a period-2 pattern
+       with the right mean. With the comparator's hysteresis at 20 mV instead of the 42 mV that its
+       block deck measures, that leg is steady. The transistor static runs show frame-to-frame
+       steps of 0.0127 and 0.0128 at slow_hot codes 13 and 115 over 12 frames, without skipping.
+     - minor
+     - None yet. No CI row runs these codes.
+     - ``make model-sweep`` (``doc/runs/model_sweep.txt``) and ``make switching``
+       (``doc/runs/switching.txt``), outside CI.
