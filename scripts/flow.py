@@ -145,6 +145,10 @@ def run_flow(work_dir, cores, minutes):
 
     # Yosys keeps a history under the home folder and OpenROAD's image writer a runtime folder under /tmp
     environment = dict(os.environ, FLOW_HOME=flow_home)
+    # Started under `make -j` (make test), the flow's make would inherit its job server and run
+    # steps out of order ("No rule to make target 2_1_floorplan.sdc"), so it starts clean.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
     for name in ("XDG_RUNTIME_DIR", "XDG_STATE_HOME", "XDG_CACHE_HOME", "XDG_CONFIG_HOME"):
         environment[name] = os.path.join(work_dir, "user", name.lower())
     command = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={DESIGN_CONFIG}",
