@@ -2,6 +2,8 @@
 
 fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. While `rst_n` is low both legs are held low and the integrators are shorted, so nothing switches until the carrier runs.
 
+The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`.
+
 ```
  sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
  clk 125 MHz ─┼─► pwm_mod (logic rail) ───┤                                 ├─ 32 ohm + 100 uH
@@ -16,7 +18,7 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-All figures below come from run R: `.ci/run` on a fresh clone of commit 7340b04 with an empty HOME, which ran `signoff run` on both configurations. The CI runs of the later commits fef6539, 1d215bb, 92bd409 and 8bb6f91, which changed documentation, the order in which the configurations take the cores, the build's job count and control lines that print nothing the rows use, printed the same figures to the last digit, as ngspice repeats a run exactly for the same netlist and options. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked.
+All figures below come from run T: `.ci/run` on a fresh clone of commit 0ca0228 with an empty HOME, which ran `signoff run` on both configurations. The `ac_loop` figures are those of the earlier run R (commit 7340b04) to the last digit, as ngspice repeats a run exactly for the same netlist and options, and the `ac_loop` decks have since changed only in the curves that they write and a parameter for the frequency of the rejection figure. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -33,12 +35,12 @@ All figures below come from run R: `.ci/run` on a fresh clone of commit 7340b04 
 | edge ripple factors, least and largest | 0.8 to 1.6 | 1.26, 1.31 | 0.89, 1.46 | 0.92, 1.26 | 1.37, 1.47 |
 | output noise, 20 Hz to 20 kHz (estimate) | <= 25 uVrms | 15.9 | 16.4 | 18.8 | 13.9 |
 | OTA phase margin, integ1 / integ2 / carrier | >= 60 deg | 79.5 / 71.4 / 80.2 | 84.1 / 75.3 / 85.6 | 81.6 / 72.8 / 82.3 | 76.7 / 69.1 / 77.1 |
-| analog power at idle | <= 250 uW at typ | 228.0 | | | |
+| analog power at idle | <= 250 uW at typ | 227.8 | | | |
 | start-up (two edges a frame) / settled start | <= 6 us | 1.51 / 3.56 | 1.51 / 3.56 | 1.51 / 3.56 | 3.56 / 3.56 |
 | extra edges / duty moves after start-up | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| dead time, whole circuit | >= 1 ns | 3.83 | 4.61 | 5.50 | 2.86 |
+| dead time, whole circuit | >= 1 ns | 3.83 | 4.61 | 5.49 | 2.86 |
 | dead time under mismatch, 8 samples | >= 1 ns | 2.82 to 3.85 over typ and fast_cold | | | |
-| step ratio, 8-code step | 0.9 to 1.1 | 0.999 | 1.013 | 1.011 | 0.992 |
+| step ratio, 8-code step | 0.9 to 1.1 | 0.999 | 1.013 | 1.012 | 0.993 |
 | step settling | <= 12 us at typ | 5.62 | | | |
 | largest voltage across a bridge switch | <= 1.8 V | 1.61 | 1.58 | 1.54 | 1.70 |
 | reset held 4 us: edges / release to settled | 0 / <= 6 us | 0 / 0.51 | 0 / 2.56 | 0 / 2.56 | 0 / 4.61 |
@@ -46,8 +48,14 @@ All figures below come from run R: `.ci/run` on a fresh clone of commit 7340b04 
 | bias start-up, 1 us and 1 ms ramps | <= 2 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | triangle centre after reset release | <= 10 mV | 6.0 | 5.9 | 6.7 | 5.3 |
 | offset at idle, 3 sigma of 10 samples | reported | -2.87 mV | | -2.81 mV | |
+| THD at 1 kHz and -6 dBFS, loop model | <= -60 dB | -84.5 | -74.9 | -78.8 | -81.5 |
+| supply rejection at 10172.5 Hz, model / `ac_loop` | reported | 54.8 / 53.4 dB | 43.9 / 39.7 dB | 45.3 / 42.6 dB | 53.9 / 56.1 dB |
+| model against `ac_loop` | <= 2 dB | 1.42 | **4.18** | **2.75** | **2.18** |
+| routed modulator: route violations, worst setup and hold slack over the slow and fast libraries | 0, >= 0, >= 0 | 0, 3.949 ns, 0.166 ns | | | |
 
-The modulator's bench and its reset test pass (0 errors, 0 unknown outputs), and the planted faults are caught: `pwm_n_short_pulse` by the modulator's bench, `ota_miller_cap_tenth` by row ota_pm_int1 and `integ1_c1_top_plate_on_out` by LVS. `signoff/integ1.toml` ended SIGNOFF PASS. `signoff/fosdriveloop.toml` ended SIGNOFF FAIL in run R, on row psrr_10k_mismatch, which is now listed in `signoff/pending`, and on the rows of the loop model and the modulator's flow, which are not built yet.
+The modulator's bench and its reset test pass (0 errors, 0 unknown outputs), and the planted faults are caught: `pwm_n_short_pulse` by the modulator's bench, `ota_miller_cap_tenth` by row ota_pm_int1, `interlock_delay_long_l` (the first inverter of pwm_comp's interlock delay drawn with L = 18 um, 30 to 54 ns of rising dead time) by the model's row thd at slow_cold, and `integ1_c1_top_plate_on_out` by LVS. `signoff/integ1.toml` ended SIGNOFF PASS. `signoff/fosdriveloop.toml` ended SIGNOFF OPEN: every row that fails is listed in `signoff/pending` (psrr_10k_mismatch and model_psrr).
+
+The whole driver has also been run on transistors with 50 mV of ripple at 10172.5 Hz and the 75% code, outside CI (`switching_ripple` of `crossings/switching.toml`, integ1 extracted), with the tone taken from the continuous output: 46.6 dB at typ and 52.8 dB at fast_cold, against 53.7 and 56.4 dB from `ac_loop` and 54.8 and 53.9 dB from the model. `doc/failures/model-psrr-agreement.md` records these runs and the three ways of taking `ac_loop`'s effective triangle that were tried.
 
 Supply rejection is the figure that the benches resolve least well. The two configurations simulate the same netlists at slow_cold and read 40.0 and 39.2 dB, because the switching run's time points fall differently when the cells' netlists come in another order. The figure rests on one term: how each leg's effective triangle follows the battery (`element_dvtrip`, `element_dvtrin`), which `ac_loop` takes from the slopes of the triangle and of integ2's output 50 ns ahead of each comparator crossing, in two frames 50 mV of battery apart. At slow_cold leg P's effective triangle falls by 5.9% for the 50 mV while leg N's rises by 5.6%, and under mismatch at slow_hot leg P's falls by 14.7% and 10.9% in samples 4 and 8, the two below 38 dB, against 2.7% without mismatch. In those two samples leg P's effective triangle at the nominal battery is also the largest (294 and 275 mV against 251 mV), so its edges carry more ripple there.
 
@@ -172,18 +180,26 @@ Each has a note in `doc/failures/` or a row in `doc/design_review.rst`.
 | C2 | 15.9 pF (12 units) | 11.9 pF (9 units) | with the ripple factors near 1, 2.5 dB more loop gain for supply rejection at the slow corners |
 | integ2 reference | `vcm`, half the battery | half the logic rail, from a divider of its own (4 x 125 kohm a side) | integ2 was released 90 mV away from its idle level, and the legs settled late |
 | modulator in `tran` | d_cosim through Icarus | d_cosim through Verilator (`vlnggen`) | the Icarus shim reports an error whenever ngspice rejects a time step |
+| modulator reset | `rst_n` straight to the registers, count held at 64 | released through a two-register synchroniser, count held at 66 | `rst_n` comes from outside the clock domain; 66 keeps `dir` and `frame` on their timing from `rst_n` |
+| model stimulus and THD | fifth-order shaper, harmonics of 8 ms of frame-averaged output | second-order error-feedback shaper, harmonics of 32 ms of the output averaged over each clock | frame averages fold the PWM sidebands onto the harmonics; 32 ms holds whole periods of exactly 1 kHz and whole frames |
 
 ## Status
 
-The switching runs of `ac_loop` still stop now and then with "timestep too small" in a comparator transition; `ac_loop` makes such a run again with a smaller largest time step. In run R, 4 of the 28 `ac_loop` runs needed a second switching run and none a third (`switching_attempts`). `doc/failures/switching-run-timestep.md` has the record.
+The switching runs of `ac_loop` still stop now and then with "timestep too small" in a comparator transition; `ac_loop` makes such a run again with a smaller largest time step. In run T, 4 of the 28 `ac_loop` runs and one of the four that the `model` bench makes needed a second switching run, and none a third (`switching_attempts`). `tran` and `tran_reset` run with a largest step of 1.5 ns. `doc/failures/switching-run-timestep.md` has the record.
 
-What is not built yet, or not met, is listed with its reason in `signoff/pending`, which CI prints:
+What is not met, or not built yet, is listed with its reason in `signoff/pending`, which CI prints:
 
 - Supply rejection under mismatch at slow_hot (row psrr_10k_mismatch): 34.3 and 36.7 dB in 2 of the 10 samples, against 38 dB. The three attempts that bear on it, and what sets it, are in `doc/failures/psrr-slow-margin.md`.
-- The real-number loop model (rows thd and model_psrr) and its planted circuit fault.
-- The modulator's OpenROAD flow (rows flow_drc, flow_setup and flow_hold).
+- The model's agreement with `ac_loop` on supply rejection (row model_psrr): 4.18, 2.75 and 2.18 dB at slow_cold, slow_hot and fast_cold against 2 dB, 1.42 dB at typ. The three attempts are in `doc/failures/model-psrr-agreement.md`.
 - The pop-free soft-start sequencer, later work of the specification.
 
-The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. `.ci/run` takes 30 to 32 minutes, just over the 30 minutes aimed at.
+The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. The THD goal of -70 dB is met at every corner by the model (-74.9 dB at worst).
 
-Open findings that no CI row holds yet are listed in the sweep reports: the frame-to-frame duty steps of about 1.3% at the codes 13 and 115 at slow_hot, the analog power of 268.5 uW at ff, 70 C and 1.1 V, where the bias runs 41% high, and `tran`'s stop at that crossing in the last report.
+`.ci/run` took 52 min in run T, against the 30 minutes aimed at. The 28 `ac_loop` runs take about 30 minutes of it, the `model` bench runs `ac_loop`'s switching transient again at each corner (about 7 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows, which added 13 minutes.
+
+Open findings that no CI row holds:
+
+- In the model sweep (`doc/runs/model_sweep.txt`), the leg whose duty is about 0.16 skips every other pulse at the extreme codes at slow_cold and slow_hot (design review finding 37), and THD misses -60 dB at -40 dBFS at typ, slow_cold and slow_hot (-54.8, -42.8 and -48.7 dB) and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips.
+- The whole driver switching with ripple reads 46.6 dB at typ, 7.1 dB under `ac_loop`'s figure.
+- A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
+- The frame-to-frame duty steps of about 1.3% at the codes 13 and 115 at slow_hot, the analog power of 268.5 uW at ff, 70 C and 1.1 V, where the bias runs 41% high, and `tran`'s stop at that crossing in the last crossings report, which was made with a largest step of 2 ns.
