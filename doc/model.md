@@ -78,6 +78,9 @@ A period-2 or period-3 pattern in the frame duty would be a subharmonic limit cy
 
 ## Results with the hand-typed parameters
 
+The figures of the `model` bench, with parameters measured at each corner, are in the README's results and in `doc/datasheet.md`.
+
+
 These figures come from the model with `tests/cases/model_typ.params`, not from measured parameters or transistors. The slow and fast columns change only vbat and vlogic in that file. Each column was made by `python3 scripts/model_run.py FILE` on the model of the commit that added this table.
 
 | figure | typ (1.2 V, vlogic 1.2) | vbat 1.1, vlogic 1.26 | vbat 1.32, vlogic 1.14 |
