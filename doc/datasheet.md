@@ -17,7 +17,7 @@ fosdriveloop drives a 32 ohm hearing-aid receiver in bridge-tied form from a 1.1
 | pin | direction | domain | function |
 |---|---|---|---|
 | `clk` | input | logic rail | modulator clock, 125 MHz; a frame is 256 clocks (2.048 us) |
-| `rst_n` | input | logic rail, asynchronous | low holds the modulator (count 64 counting up, no pulses, sample 0), shorts C1 and C2, holds the triangle at its centre and both legs low |
+| `rst_n` | input | logic rail, asynchronous | low holds the modulator (no pulses, sample 0), shorts C1 and C2, holds the triangle at its centre and both legs low; the release passes a two-register synchroniser, and the count then runs on as if it had left 64 counting up at the release |
 | `sample[6:0]` | input | logic rail | two's complement sample, taken at each bottom turning point |
 | `frame` | output | logic rail | one-clock strobe at the bottom turning point where a sample is taken |
 | `outp`, `outn` | output | battery | bridge outputs to the receiver |
