@@ -2,8 +2,6 @@
 
 fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. While `rst_n` is low both legs are held low and the integrators are shorted, so nothing switches until the carrier runs.
 
-The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`.
-
 ```
  sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
  clk 125 MHz ─┼─► pwm_mod (logic rail) ───┤                                 ├─ 32 ohm + 100 uH
@@ -15,10 +13,11 @@ The datasheet, with pins, operating conditions, the characteristics over the cor
                         ┴
  integ2 reference: half the logic rail, from its own divider
  bias: beta-multiplier with start-up, or 1 uA into iref with bias_ext high; seven 1 uA outputs
+```
 
 ## Results
 
-All figures below come from run T: `.ci/run` on a fresh clone of commit 0ca0228 with an empty HOME, which ran `signoff run` on both configurations. The `ac_loop` figures are those of the earlier run R (commit 7340b04) to the last digit, as ngspice repeats a run exactly for the same netlist and options, and the `ac_loop` decks have since changed only in the curves that they write and a parameter for the frequency of the rejection figure. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
+All figures below come from run T: `.ci/run` on a fresh clone of commit 0ca0228 with an empty HOME, which ran `signoff run` on both configurations. The `ac_loop` figures are those of the earlier run R (commit 7340b04) to the last digit, as ngspice repeats a run exactly for the same netlist and options, and the `ac_loop` decks have since changed only in the curves that they write and a parameter for the frequency of the rejection figure. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
