@@ -320,8 +320,8 @@ only the specification and the plan.
      - The CI run times in the README.
    * - 36
      - The averaged element's supply term disagrees with the loop model by 2.2 to 4.2 dB at three
-       corners, and the whole driver switching with ripple reads 46.6 dB at typ against 53.7 dB
-       from ``ac_loop``.
+       corners in the CI run, and the whole driver switching with ripple (``switching_ripple``,
+       outside CI, integ1 extracted) reads 46.6 dB at typ against 53.7 dB from ``ac_loop``.
      - serious
      - None yet. Row model_psrr stays pending with three recorded attempts.
      - Row model_psrr of the ``model`` bench at every corner, and ``make switching``.

@@ -199,6 +199,6 @@ The aim of at least 41 dB of supply rejection at every corner is not reached at 
 Open findings that no CI row holds:
 
 - In the model sweep (`doc/runs/model_sweep.txt`), the leg whose duty is about 0.16 skips every other pulse at the extreme codes at slow_cold and slow_hot (design review finding 37), and THD misses -60 dB at -40 dBFS at typ, slow_cold and slow_hot (-54.8, -42.8 and -48.7 dB) and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips.
-- The whole driver switching with ripple reads 46.6 dB at typ, 7.1 dB under `ac_loop`'s figure.
+- The whole driver switching with ripple (`switching_ripple`, outside CI, integ1 extracted, other cells schematic) reads 46.6 dB at typ, 7.1 dB under `ac_loop`'s figure in run T.
 - A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
 - The frame-to-frame duty steps of about 1.3% at the codes 13 and 115 at slow_hot, the analog power of 268.5 uW at ff, 70 C and 1.1 V, where the bias runs 41% high, and `tran`'s stop at that crossing in the last crossings report, which was made with a largest step of 2 ns.

@@ -115,7 +115,7 @@ Figures of run T, the CI run of commit 0ca0228 (.ci/run on a fresh clone).
 
 THD and the model's supply rejection come from the loop model (`doc/model.md`), a real-number SystemVerilog model of the whole loop around the modulator's RTL, whose parameters the `model` bench measures on the transistor blocks at the same corner. The flow rows come from the modulator routed by the kit's stock OpenROAD flow, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries and a 5% derate.
 
-Outside CI, the whole driver has also been run on transistors with 50 mV of battery ripple at 10172.5 Hz and the 75% code, the tone taken from the continuous output (`switching_ripple` of `crossings/switching.toml`, integ1 extracted, other cells schematic). It read 46.6 dB at typ and 52.8 dB at fast_cold, against 53.7 and 56.4 dB from `ac_loop` and 54.8 and 53.9 dB from the model. `doc/failures/model-psrr-agreement.md` discusses the difference.
+Outside CI, the whole driver has also been run on transistors with 50 mV of battery ripple at 10172.5 Hz and the 75% code, the tone taken from the continuous output (`switching_ripple` of `crossings/switching.toml`, integ1 extracted, other cells schematic). It read 46.6 dB at typ and 52.8 dB at fast_cold, against 53.7 and 56.4 dB from `ac_loop` (schematic, integ1 extracted) and 54.8 and 53.9 dB from the model in the CI run named in the tables below. `doc/failures/model-psrr-agreement.md` discusses the difference.
 
 ## Typical curves
 

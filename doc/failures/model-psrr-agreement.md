@@ -1,6 +1,6 @@
 # Loop model against ac_loop on supply rejection
 
-Row model_psrr holds the loop model's 10 kHz supply rejection within 2 dB of `ac_loop`'s, at every corner. The `model` bench compares the two at 10172.5 Hz (48 frames a period), the model from the continuous output of its switching run and `ac_loop` from its averaged elements. With `ac_loop` as it stands, the first runs of the bench gave:
+Row model_psrr holds the loop model's 10 kHz supply rejection within 2 dB of `ac_loop`'s, at every corner. The `model` bench compares the two at 10172.5 Hz (48 frames a period), the model from the continuous output of its switching run and `ac_loop` from its averaged elements. With `ac_loop` as it stands, the CI run of commit 0ca0228 gave (model figures from the loop model, `ac_loop` figures from its schematic netlists with integ1 extracted):
 
 | corner | model | ac_loop | error |
 |---|---|---|---|
@@ -13,7 +13,7 @@ The differential figure is the residue of two common-mode responses of about -1.
 
 ## Attempts
 
-All three changed how `ac_loop` measures the effective triangle, because the model takes no triangle height and integrates `dir` through the measured Rtri and Ctri.
+All three changed how `ac_loop` measures the effective triangle, because the model takes no triangle height and integrates `dir` through the measured Rtri and Ctri. Attempts 2 and 3 were run with `signoff sim signoff/fosdriveloop.toml model --corner C` on the tree of each attempt, integ1 extracted and the other cells schematic.
 
 1. Peak-to-peak triangle times the ripple factors, each over 50 ns ahead of its crossing. This is the bench as kept, and the table above.
 2. The triangle's own slope at each crossing in place of the peak-to-peak height, because the carrier overshoots at each turning point (a carrier-only transient at typ gave 0.268 V peak-to-peak against 0.21 to 0.22 V from its mid-ramp slope). The errors fell to 1.46, 1.49 and 1.11 dB at typ, slow_cold and slow_hot, but `ac_loop` read 65.6 dB at fast_cold against the model's 53.9 dB. At fast_cold the triangle is 13% steeper at leg N's rising crossing than at the other three, and 3.8% steeper again in the frame at the higher battery, so leg N's term moved away from leg P's.
