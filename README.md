@@ -194,7 +194,7 @@ What is not met, or not built yet, is listed with its reason in `signoff/pending
 
 The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. The THD goal of -70 dB is met at every corner by the model (-74.9 dB at worst).
 
-`.ci/run` took 52 min 6 s in run T, against the 30 minutes aimed at. The 28 `ac_loop` runs take about 30 minutes of it, the `model` bench runs `ac_loop`'s switching transient again at each corner (about 7 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows, which added 19 minutes (the faults check took 1114 s).
+`.ci/run` took 52 min 6 s in run T and 50 min 30 s in the CI run of commit 2f4ee59 (documentation changes only), which printed the same figures and verdicts; both are over the 30 minutes aimed at. The 28 `ac_loop` runs take about 30 minutes of it, the `model` bench runs `ac_loop`'s switching transient again at each corner (about 7 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows, which added 19 minutes (the faults check took 1114 s).
 
 Open findings that no CI row holds:
 
