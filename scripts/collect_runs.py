@@ -59,18 +59,34 @@ def describe_corner(corner):
 
 
 # RECORDS
+def read_record_file(path):
+    """Command, tree, exit status and printed lines of a record that the Makefile wrote: the first
+    line is "command: ...", an optional "tree: ..." follows, and "exit: N" ends a call that ended."""
+    if not os.path.isfile(path):
+        raise CollectError(f"no record {path}")
+    with open(path, errors="replace") as handle:
+        lines = [line.rstrip("\n") for line in handle]
+    if not lines or not lines[0].startswith("command: "):
+        raise CollectError(f"{path} does not begin with the command")
+    record = {"command": lines[0][len("command: "):], "tree": None, "exit": None}
+    body = lines[1:]
+    if body and body[0].startswith("tree: "):
+        record["tree"] = body.pop(0)[len("tree: "):].strip() or None
+    while body and not body[-1].strip():
+        body.pop()
+    if body and re.fullmatch(r"exit: \d+", body[-1]):
+        record["exit"] = int(body.pop()[len("exit: "):])
+    record["lines"] = body
+    return record
+
+
 class Record:
     """One signoff sim call: its command, what it printed and its exit status."""
 
     def __init__(self, path):
         self.path = path
-        if not os.path.isfile(path):
-            raise CollectError(f"no record {path}")
-        with open(path, errors="replace") as handle:
-            lines = [line.rstrip("\n") for line in handle]
-        if not lines or not lines[0].startswith("command: "):
-            raise CollectError(f"{path} does not begin with the command")
-        self.command = lines[0][len("command: "):]
+        record = read_record_file(path)
+        self.command = record["command"]
         self.argv = shlex.split(self.command)
         if self.argv[:2] != ["signoff", "sim"] or len(self.argv) < 4:
             raise CollectError(f"{path}: not a signoff sim command: {self.command}")
@@ -93,16 +109,7 @@ class Record:
                 self.at[name] = setting
             else:
                 self.options[option] = value
-        self.tree = None
-        body = lines[1:]
-        if body and body[0].startswith("tree: "):
-            self.tree = body.pop(0)[len("tree: "):].strip() or None
-        while body and not body[-1].strip():
-            body.pop()
-        self.exit = None
-        if body and re.fullmatch(r"exit: \d+", body[-1]):
-            self.exit = int(body.pop()[len("exit: "):])
-        self.lines = body
+        self.tree, self.exit, self.lines = record["tree"], record["exit"], record["lines"]
 
     @property
     def corner(self):

@@ -154,22 +154,10 @@ def switching_static(text):
 # RECORDS
 def read_record(path):
     """Command, tree, exit status and printed lines of a record written by the Makefile."""
-    if not os.path.isfile(path):
-        raise SweepError(f"no record {path}")
-    with open(path, errors="replace") as handle:
-        lines = [line.rstrip("\n") for line in handle]
-    if not lines or not lines[0].startswith("command: "):
-        raise SweepError(f"{path} does not begin with the command")
-    record = {"command": lines[0][len("command: "):], "tree": None, "exit": None}
-    body = lines[1:]
-    if body and body[0].startswith("tree: "):
-        record["tree"] = body.pop(0)[len("tree: "):].strip() or None
-    while body and not body[-1].strip():
-        body.pop()
-    if body and re.fullmatch(r"exit: \d+", body[-1]):
-        record["exit"] = int(body.pop()[len("exit: "):])
-    record["lines"] = body
-    return record
+    try:
+        return collect_runs.read_record_file(path)
+    except collect_runs.CollectError as error:
+        raise SweepError(str(error)) from None
 
 
 def option(command, name):

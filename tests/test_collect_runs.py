@@ -182,3 +182,29 @@ def test_figures_of_a_command_bench(tmp_path):
 def test_run_with_neither_log_fails(tmp_path):
     with pytest.raises(cr.CollectError):
         cr.log_figures(str(tmp_path))
+
+
+# RECORD FILES
+def test_record_file_parts(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("command: python3 scripts/model.py --corner typ\ntree: abc123\nthd_db = -84.5\n\nexit: 3\n\n")
+    record = cr.read_record_file(str(path))
+    assert record == {"command": "python3 scripts/model.py --corner typ", "tree": "abc123", "exit": 3,
+                      "lines": ["thd_db = -84.5", ""]}
+
+
+def test_record_file_cut_short_has_no_exit(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("command: signoff sim x.toml tran --corner typ\npower_uw = 227.8\nexit: three\n")
+    record = cr.read_record_file(str(path))
+    assert record["exit"] is None and record["tree"] is None
+    assert record["lines"] == ["power_uw = 227.8", "exit: three"]
+
+
+def test_record_file_missing_or_headless_fails(tmp_path):
+    with pytest.raises(cr.CollectError):
+        cr.read_record_file(str(tmp_path / "absent.txt"))
+    path = tmp_path / "run.txt"
+    path.write_text("thd_db = -84.5\nexit: 0\n")
+    with pytest.raises(cr.CollectError):
+        cr.read_record_file(str(path))
