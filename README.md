@@ -194,7 +194,9 @@ What is not met, or not built yet, is listed with its reason in `signoff/pending
 
 The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. The THD goal of -70 dB is met at every corner by the model (-74.9 dB at worst).
 
-`.ci/run` took 52 min 6 s in run T and 50 min 30 s in the CI run of commit 2f4ee59 (documentation changes only), which printed the same figures and verdicts; both are over the 30 minutes aimed at. The 28 `ac_loop` runs take about 30 minutes of it, the `model` bench runs `ac_loop`'s switching transient again at each corner (about 7 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows, which added 19 minutes (the faults check took 1114 s).
+`.ci/run` took 52 min 6 s in run T and 50 min 30 s in the CI run of commit 2f4ee59 (documentation changes only), which printed the same figures and verdicts; both are over the 30 minutes aimed at. The 28 `ac_loop` runs take about 30 minutes of it, the `model` bench runs `ac_loop`'s switching transient again at each corner (about 7 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows, which added 19 minutes (the faults check took 1114 s). Run alone, one `ac_loop` run took 254 to 381 s at the four corners on commit 71c01e4; with `reltol=1e-3` in the switching deck (a scratch copy, not kept) the same runs took 196 to 375 s, needed up to 4 switching attempts against 2, and moved leg P's supply term of the effective triangle (element_dvtrip) at slow_cold from -0.342 to -0.156 V/V, so the tolerance stays at 1e-4.
+
+The CI run of commit 6210b75 failed its faults check after 1867 s: two fault copies drew integ1 at once, and the kit's KLayout cell library, which writes its preprocessed modules under fixed names in the temporary folder, lost one of them. A run of `.ci/run` on a fresh clone of 6210b75 with a bare environment failed the same way; integ1 is now drawn with a temporary folder of its own (`doc/failures/layout-temp-file-race.md`).
 
 Open findings that no CI row holds:
 
