@@ -15,7 +15,8 @@ switching: whole driver on transistors at a static code, with or without battery
 .param dinp={code/128}
 .param fripple={1/(period_frames*frame)}
 .param tstop={1.512u+(settle_frames+frames)*frame+20n}
-.param maxstep=2n
+* 1.5 ns, as tran: at 2 ns five of the 20 static runs stopped at pvdd (doc/failures/switching-run-timestep.md)
+.param maxstep=1.5n
 .csparam tstop={tstop}
 .csparam maxstep={maxstep}
 
