@@ -159,10 +159,10 @@ What the last reports show:
 
 - `make crossings` was run again on commit 7a469d1 (`doc/runs/crossings.txt`). `ac_loop` gives figures at all four crossings: supply rejection 57.1 dB at slow_cold, 63.8 dB at ff, 70 C and 1.1 V, 54.2 dB at ss with bcs passives and 57.5 dB at ff with wcs passives, all with integ1 from its schematic, the same as in the report before it. The slow_cold figure on the schematic, 57.1 dB, against 40.0 dB with integ1 extracted in CI, shows again how strongly the supply term of the elements moves the figure.
 - `tran` at ff, 70 C and 1.1 V, which had stopped at 7.17 us with a largest step of 2 ns, now runs through with 1.5 ns and meets every row there but power: the analog power is 270.2 uW there, over the 250 uW that the specification sets at typ (227.8 uW at typ in CI). The report before it had no figure at that crossing; the one of commit 16fcb3c, before the solver options and the comparator's wire loads, gave 268.5 uW with the bias 41% high.
-- `make switching` was not run again after `ac_loop` became a command bench, so its report sets the switching run beside the earlier `ac_loop` deck (two separate transients of 17.9 us). The switching run's rejection is 48.9 dB at slow_cold and 46.6 dB at slow_hot, against 47.7 and 41.3 dB from that deck on the schematic. At slow_hot the two differ by 5.3 dB, more than the 2 dB we aim at. Leg P's effective triangle there fell by 5% when the battery rose by 50 mV, and that term of its element alone lowered the deck's figure by about 4.7 dB (a trial run of the averaged loop with the term set to zero).
-- In that report the ripple runs at typ and fast_cold, and three of the 20 static runs, stopped with "timestep too small" and gave no figure.
-- At the 75% code with ripple, the largest frame-to-frame duty step is 0.0036 (leg P) and 0.0012 (leg N) at both slow corners: leg N's period-2 limit cycle of the first landing is gone.
-- At slow_hot the static codes 13 and 115 show frame-to-frame duty steps of 0.0127 and 0.0128 on the leg whose duty is 0.16, more than the 0.01 that `tran`'s row duty_moves allows. No CI row runs these codes. This is open.
+- `make switching` was run again on commit 819d1e2 (`doc/runs/switching.txt`, every cell from its schematic). The whole driver switching with 50 mV of ripple at 10172.5 Hz rejects it by 46.8, 49.2, 46.6 and 53.6 dB at typ, slow_cold, slow_hot and fast_cold, against 53.3, 57.1, 41.6 and 56.3 dB from `ac_loop` on the same netlists. The two differ by 2.7 to 7.9 dB, with the whole driver lower at three corners and 5.0 dB higher at slow_hot, more than the 2 dB aimed at; the model sides with neither everywhere (`doc/failures/model-psrr-agreement.md`).
+- At the 75% code with ripple, the largest frame-to-frame duty step is at most 0.0036 (leg P) and 0.0013 (leg N).
+- Of the 20 static runs, codes 13 and 32 at fast_cold stopped with "timestep too small" at a largest step of 1.5 ns, where at 2 ns they had gone through and five others had stopped (`doc/failures/switching-run-timestep.md`).
+- At slow_hot the static codes 13 and 115 show frame-to-frame duty steps of 0.0122 and 0.0120 on the leg whose duty is 0.16, more than the 0.01 that `tran`'s row duty_moves allows. No CI row runs these codes. This is open.
 
 ## Departures from the plan
 
@@ -203,4 +203,4 @@ Open findings that no CI row holds:
 - In the model sweep (`doc/runs/model_sweep.txt`), the leg whose duty is about 0.16 skips every other pulse at the extreme codes at slow_cold and slow_hot (design review finding 37), and THD misses -60 dB at -40 dBFS at typ, slow_cold and slow_hot (-54.8, -42.8 and -48.7 dB) and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips.
 - The whole driver switching with ripple (`switching_ripple`, outside CI, integ1 extracted, other cells schematic) reads 46.6 dB at typ, 7.1 dB under `ac_loop`'s figure in run T.
 - A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
-- The frame-to-frame duty steps of about 1.3% at the codes 13 and 115 at slow_hot, and the analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1).
+- The frame-to-frame duty steps of about 1.2% at the codes 13 and 115 at slow_hot (`make switching` on commit 819d1e2), and the analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1).
