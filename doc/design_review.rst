@@ -330,7 +330,8 @@ only the specification and the plan.
        115 to 127), the leg whose duty is about 0.16 skips every other pulse, a period-2 pattern
        with the right mean. With the comparator's hysteresis at 20 mV instead of the 42 mV that its
        block deck measures, that leg is steady. The transistor static runs show frame-to-frame
-       steps of 0.0127 and 0.0128 at slow_hot codes 13 and 115 over 12 frames, without skipping.
+       steps of 0.0122 and 0.0120 at slow_hot codes 13 and 115 over 12 frames, without skipping
+       (``make switching`` on commit 819d1e2; 0.0127 and 0.0128 in the run before it).
      - minor
      - None yet. No CI row runs these codes.
      - ``make model-sweep`` (``doc/runs/model_sweep.txt``) and ``make switching``

@@ -200,7 +200,7 @@ The CI run of commit 6210b75 failed its faults check after 1867 s: two fault cop
 
 Open findings that no CI row holds:
 
-- In the model sweep (`doc/runs/model_sweep.txt`), the leg whose duty is about 0.16 skips every other pulse at the extreme codes at slow_cold and slow_hot (design review finding 37), and THD misses -60 dB at -40 dBFS at typ, slow_cold and slow_hot (-54.8, -42.8 and -48.7 dB) and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips.
+- In the model sweep (`doc/runs/model_sweep.txt`, made again on commit d299984 with the same 11 misses), the leg whose duty is about 0.16 skips every other pulse at the extreme codes at slow_cold and slow_hot (design review finding 37), and THD misses -60 dB at -40 dBFS at typ, slow_cold and slow_hot (-54.8, -42.8 and -48.7 dB) and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips.
 - The whole driver switching with ripple (`switching_ripple`, outside CI, integ1 extracted, other cells schematic) reads 46.6 dB at typ, 7.1 dB under `ac_loop`'s figure in run T.
 - A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
 - The frame-to-frame duty steps of about 1.2% at the codes 13 and 115 at slow_hot (`make switching` on commit 819d1e2), and the analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1).
