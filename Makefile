@@ -54,12 +54,9 @@ build/lvs/schematic_cells.spice: $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
 	@mkdir -p build/lvs
 	awk '/^\.subckt/ { skip = seen[$$2]++ } !skip { print } /^\.ends/ { skip = 0 }' $^ >$@
 
-# The kit's cell library writes each preprocessed cell module under one fixed name in the temporary
-# folder and removes it, so two builds that draw at once (signoff's fault copies) take each other's
-# file: each build draws with a temporary folder of its own.
 build/gds/integ1.gds: layout/integ1.py build/lvs/integ1.spice
-	@mkdir -p build/gds/tmp
-	TMPDIR=build/gds/tmp $(PYTHON_EXE) layout/integ1.py build/lvs/integ1.spice $@
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/integ1.py build/lvs/integ1.spice $@
 
 # Picture for the README, committed: make doc/integ1_layout.png
 doc/integ1_layout.png: build/gds/integ1.gds layout/integ1_png.py

@@ -331,7 +331,7 @@ only the specification and the plan.
        with the right mean. With the comparator's hysteresis at 20 mV instead of the 42 mV that its
        block deck measures, that leg is steady. The transistor static runs show frame-to-frame
        steps of 0.0122 and 0.0120 at slow_hot codes 13 and 115 over 12 frames, without skipping
-       (``make switching`` on commit 819d1e2; 0.0127 and 0.0128 in the run before it).
+       (``make switching`` on commit 819d1e2, schematic; 0.0127 and 0.0128 in the run before it).
      - minor
      - None yet. No CI row runs these codes.
      - ``make model-sweep`` (``doc/runs/model_sweep.txt``) and ``make switching``

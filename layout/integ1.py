@@ -1,12 +1,24 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path[:0] = [os.path.join(KLAYOUT_TECH, "python"), os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
 
 import pya  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# The kit's cell library writes each module that it preprocesses under one fixed name in the
+# temporary folder and removes it after loading, so drawings that run at once (signoff's fault
+# copies) take each other's file. Its import gets a temporary folder of its own.
+_PYCELL_TMP = tempfile.mkdtemp(prefix="integ1-pycells-")
+tempfile.tempdir = _PYCELL_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_PYCELL_TMP, ignore_errors=True)
 
 C1_UNITS = 16
 C1_UNIT_SIDE = 30.22  # um, square cap_cmim unit

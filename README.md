@@ -158,7 +158,7 @@ Three make targets run longer records than CI holds, and write reports that are 
 What the last reports show:
 
 - `make crossings` was run again on commit 7a469d1 (`doc/runs/crossings.txt`). `ac_loop` gives figures at all four crossings: supply rejection 57.1 dB at slow_cold, 63.8 dB at ff, 70 C and 1.1 V, 54.2 dB at ss with bcs passives and 57.5 dB at ff with wcs passives, all with integ1 from its schematic, the same as in the report before it. The slow_cold figure on the schematic, 57.1 dB, against 40.0 dB with integ1 extracted in CI, shows again how strongly the supply term of the elements moves the figure.
-- `tran` at ff, 70 C and 1.1 V, which had stopped at 7.17 us with a largest step of 2 ns, now runs through with 1.5 ns and meets every row there but power: the analog power is 270.2 uW there, over the 250 uW that the specification sets at typ (227.8 uW at typ in CI). The report before it had no figure at that crossing; the one of commit 16fcb3c, before the solver options and the comparator's wire loads, gave 268.5 uW with the bias 41% high.
+- `tran` at ff, 70 C and 1.1 V, which had stopped at 7.17 us with a largest step of 2 ns, now runs through with 1.5 ns and meets every row there but power: the analog power is 270.2 uW there (schematic), over the 250 uW that the specification sets at typ (227.8 uW at typ in run V, integ1 extracted). The report before it had no figure at that crossing; the one of commit 16fcb3c, before the solver options and the comparator's wire loads, gave 268.5 uW with the bias 41% high.
 - `make switching` was run again on commit 819d1e2 (`doc/runs/switching.txt`, every cell from its schematic). The whole driver switching with 50 mV of ripple at 10172.5 Hz rejects it by 46.8, 49.2, 46.6 and 53.6 dB at typ, slow_cold, slow_hot and fast_cold, against 53.3, 57.1, 41.6 and 56.3 dB from `ac_loop` on the same netlists. The two differ by 2.7 to 7.9 dB, with the whole driver lower at three corners and 5.0 dB higher at slow_hot, more than the 2 dB aimed at; the model sides with neither everywhere (`doc/failures/model-psrr-agreement.md`).
 - At the 75% code with ripple, the largest frame-to-frame duty step is at most 0.0036 (leg P) and 0.0013 (leg N).
 - Of the 20 static runs, codes 13 and 32 at fast_cold stopped with "timestep too small" at a largest step of 1.5 ns, where at 2 ns they had gone through and five others had stopped (`doc/failures/switching-run-timestep.md`).
@@ -194,13 +194,13 @@ What is not met, or not built yet, is listed with its reason in `signoff/pending
 
 The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. The THD goal of -70 dB is met at every corner by the model (-74.9 dB at worst).
 
-`.ci/run` took 41 min 35 s in run U, the CI run of commit 7a469d1, and 44 min 35 s in run V, that of commit 531e16d: each a fresh clone beside a read-only copy of the shared folder, started with a bare environment (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, LANG and CI=true), an empty HOME and standard input from /dev/null. Each exited 0 with the verdicts above; the spec check took 1614 s and 1787 s and the faults check 868 s and 876 s, and every table of the datasheet made from run U or run V equals the one made from run T. Earlier runs took 52 min 6 s (run T) and 50 min 30 s (commit 2f4ee59). All are over the 30 minutes aimed at. The 28 `ac_loop` runs take most of the spec check, the `model` bench runs `ac_loop`'s switching transient again at each corner (5 to 8 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows (the faults check took 868 s in run U, 876 s in run V and 1114 s in run T). Eight at a time on the eight cores, the four `ac_loop` runs at the corners took 254 to 381 s on commit 71c01e4; beside them, with `reltol=1e-3` in the switching deck (a scratch copy, not kept), the same runs took 196 to 375 s, needed up to 4 switching attempts against 2, and moved leg P's supply term of the effective triangle (element_dvtrip) at slow_cold from -0.342 to -0.156 V/V, so the tolerance stays at 1e-4.
+`.ci/run` took 41 min 35 s in run U, the CI run of commit 7a469d1, and 44 min 35 s in run V, that of commit 531e16d: each a fresh clone beside a read-only copy of the shared folder, started with a bare environment (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, LANG and CI=true), an empty HOME and standard input from /dev/null. Each exited 0 with the verdicts above; the spec check took 1614 s and 1787 s and the faults check 868 s and 876 s, and every table of the datasheet made from run U or run V equals the one made from run T. Earlier runs took 52 min 6 s (run T) and 50 min 30 s (commit 2f4ee59). All are over the 30 minutes aimed at. The 28 `ac_loop` runs take most of the spec check, the `model` bench runs `ac_loop`'s switching transient again at each corner (5 to 8 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows (the faults check took 868 s in run U, 876 s in run V and 1114 s in run T). Eight at a time on the eight cores, the four `ac_loop` runs at the corners (integ1 extracted, other cells schematic) took 254 to 381 s on commit 71c01e4; beside them, with `reltol=1e-3` in the switching deck (a scratch copy, not kept), the same runs took 196 to 375 s, needed up to 4 switching attempts against 2, and moved leg P's supply term of the effective triangle (element_dvtrip) at slow_cold from -0.342 to -0.156 V/V, so the tolerance stays at 1e-4.
 
-The CI run of commit 6210b75 failed its faults check after 1867 s: two fault copies drew integ1 at once, and the kit's KLayout cell library, which writes its preprocessed modules under fixed names in the temporary folder, lost one of them. A run of `.ci/run` on a fresh clone of 6210b75 with a bare environment failed the same way; integ1 is now drawn with a temporary folder of its own (`doc/failures/layout-temp-file-race.md`).
+The CI run of commit 6210b75 failed its faults check after 1867 s: two fault copies drew integ1 at once, and the kit's KLayout cell library, which writes its preprocessed modules under fixed names in the temporary folder, lost one of them. A run of `.ci/run` on a fresh clone of 6210b75 with a bare environment failed the same way; `layout/integ1.py` now imports the kit's library with a temporary folder of its own (`doc/failures/layout-temp-file-race.md`).
 
 Open findings that no CI row holds:
 
 - In the model sweep (`doc/runs/model_sweep.txt`, made again on commit d299984 with the same 11 misses), the leg whose duty is about 0.16 skips every other pulse at the extreme codes at slow_cold and slow_hot (design review finding 37), and THD misses -60 dB at -40 dBFS at typ, slow_cold and slow_hot (-54.8, -42.8 and -48.7 dB) and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips.
 - The whole driver switching with ripple (`switching_ripple`, outside CI, integ1 extracted, other cells schematic) reads 46.6 dB at typ, 7.1 dB under `ac_loop`'s figure in run T.
 - A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
-- The frame-to-frame duty steps of about 1.2% at the codes 13 and 115 at slow_hot (`make switching` on commit 819d1e2), and the analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1).
+- The frame-to-frame duty steps of about 1.2% at the codes 13 and 115 at slow_hot (`make switching` on commit 819d1e2), and the analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1), both on the schematic.

@@ -15,10 +15,13 @@ writes each cell module that it preprocesses to one fixed name in the temporary 
 (`<module>_pre.py`), loads it and removes it. Two drawings that start together remove each other's
 file. Whether they meet depends on timing alone, which is why one CI run passed and the next failed.
 
-With the earlier Makefile, eight clean copies drawing integ1 at once, three times over, lost 8 of
-the 24 drawings this way (`via_stack_code_pre.py` or `bondpad_code_pre.py`). The Makefile now draws
-with `TMPDIR` set to the build's own `build/gds/tmp`, and the same 24 drawings all went through. The
-GDS drawn this way equals the earlier one (KLayout's LayoutDiff; only the file's date differs).
+With the earlier build, eight clean copies drawing integ1 at once, three times over, lost 8 of the
+24 drawings this way (`via_stack_code_pre.py` or `bondpad_code_pre.py`). A first mend set `TMPDIR`
+in the Makefile's rule; the mend kept is in `layout/integ1.py` itself, which imports the library with
+`tempfile.tempdir` pointing at a folder of its own (made by `mkdtemp`, removed after the import), so
+that every way of running the script is covered. With it the same 24 drawings all went through
+(the commit after 79808b9), and the GDS equals the earlier one (KLayout's LayoutDiff; only the file's
+date differs).
 
 A run of `.ci/run` with standard input closed (not at /dev/null) stopped in the same import: the
 library reads `sys.stdin.encoding`. `.ci/run` now takes its standard input from /dev/null.
