@@ -17,7 +17,7 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-All figures below come from run T: `.ci/run` on a fresh clone of commit 0ca0228 with an empty HOME, which ran `signoff run` on both configurations. Run U and run V, the CI runs of commits 7a469d1 and 531e16d, gave the same figure for every row in the datasheet's tables. The `ac_loop` figures are those of the earlier run R (commit 7340b04) to the last digit, as ngspice repeats a run exactly for the same netlist and options, and the `ac_loop` decks have since changed only in the curves that they write and a parameter for the frequency of the rejection figure. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
+All figures below come from run T: `.ci/run` on a fresh clone of commit 0ca0228 with an empty HOME, which ran `signoff run` on both configurations. Runs U, V and W, the CI runs of commits 7a469d1, 531e16d and e5b00ed, gave the same figure for every row in the datasheet's tables. The `ac_loop` figures are those of the earlier run R (commit 7340b04) to the last digit, as ngspice repeats a run exactly for the same netlist and options, and the `ac_loop` decks have since changed only in the curves that they write and a parameter for the frequency of the rejection figure. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -194,7 +194,7 @@ What is not met, or not built yet, is listed with its reason in `signoff/pending
 
 The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. The THD goal of -70 dB is met at every corner by the model (-74.9 dB at worst).
 
-`.ci/run` took 41 min 35 s in run U, the CI run of commit 7a469d1, and 44 min 35 s in run V, that of commit 531e16d: each a fresh clone beside a read-only copy of the shared folder, started with a bare environment (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, LANG and CI=true), an empty HOME and standard input from /dev/null. Each exited 0 with the verdicts above; the spec check took 1614 s and 1787 s and the faults check 868 s and 876 s, and every table of the datasheet made from run U or run V equals the one made from run T. Earlier runs took 52 min 6 s (run T) and 50 min 30 s (commit 2f4ee59). All are over the 30 minutes aimed at. The 28 `ac_loop` runs take most of the spec check, the `model` bench runs `ac_loop`'s switching transient again at each corner (5 to 8 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows (the faults check took 868 s in run U, 876 s in run V and 1114 s in run T). Eight at a time on the eight cores, the four `ac_loop` runs at the corners (integ1 extracted, other cells schematic) took 254 to 381 s on commit 71c01e4; beside them, with `reltol=1e-3` in the switching deck (a scratch copy, not kept), the same runs took 196 to 375 s, needed up to 4 switching attempts against 2, and moved leg P's supply term of the effective triangle (element_dvtrip) at slow_cold from -0.342 to -0.156 V/V, so the tolerance stays at 1e-4.
+`.ci/run` took 41 min 35 s in run U, the CI run of commit 7a469d1, 44 min 35 s in run V, that of commit 531e16d, and 52 min 8 s in run W, that of commit e5b00ed: each a fresh clone beside a read-only copy of the shared folder, started with a bare environment (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, LANG and CI=true), an empty HOME and standard input from /dev/null. Each exited 0 with the verdicts above; the spec check took 1614, 1787 and 2072 s and the faults check 868, 876 and 1042 s, and every table of the datasheet made from run U, V or W equals the one made from run T. Earlier runs took 52 min 6 s (run T) and 50 min 30 s (commit 2f4ee59). All are over the 30 minutes aimed at. The 28 `ac_loop` runs take most of the spec check, the `model` bench runs `ac_loop`'s switching transient again at each corner (5 to 8 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows (the faults check took 868 to 1042 s in runs U to W and 1114 s in run T). Eight at a time on the eight cores, the four `ac_loop` runs at the corners (integ1 extracted, other cells schematic) took 254 to 381 s on commit 71c01e4; beside them, with `reltol=1e-3` in the switching deck (a scratch copy, not kept), the same runs took 196 to 375 s, needed up to 4 switching attempts against 2, and moved leg P's supply term of the effective triangle (element_dvtrip) at slow_cold from -0.342 to -0.156 V/V, so the tolerance stays at 1e-4.
 
 The CI run of commit 6210b75 failed its faults check after 1867 s: two fault copies drew integ1 at once, and the kit's KLayout cell library, which writes its preprocessed modules under fixed names in the temporary folder, lost one of them. A run of `.ci/run` on a fresh clone of 6210b75 with a bare environment failed the same way; `layout/integ1.py` now imports the kit's library with a temporary folder of its own (`doc/failures/layout-temp-file-race.md`).
 

@@ -20,7 +20,7 @@ With the earlier build, eight clean copies drawing integ1 at once, three times o
 in the Makefile's rule; the mend kept is in `layout/integ1.py` itself, which imports the library with
 `tempfile.tempdir` pointing at a folder of its own (made by `mkdtemp`, removed after the import), so
 that every way of running the script is covered. With it the same 24 drawings all went through
-(the commit after 79808b9), and the GDS equals the earlier one (KLayout's LayoutDiff; only the file's
+(commit e5b00ed, and CI run W of that commit), and the GDS equals the earlier one (KLayout's LayoutDiff; only the file's
 date differs).
 
 A run of `.ci/run` with standard input closed (not at /dev/null) stopped in the same import: the
