@@ -1,15 +1,14 @@
-* ac_loop, averaged half: the transistor loop filters closed through per-leg PWM elements
+* ac_loop, averaged loop: the transistor loop filters closed through per-leg PWM elements
 *
 * scripts/ac_loop.py puts this body behind the corner's models, the cells' netlists and the
-* elements' parameters that benches/ac_loop_switching.sp measured at the same corner and sample:
-*   vtc, dvtc       triangle centre (V) and its change per volt of battery
-*   vtrip, dvtrip   leg P's effective triangle (V) and its change per volt of battery
-*   vtrin, dvtrin   the same for leg N
+* elements' parameters that benches/ac_loop_stage.sp measured at the same corner and sample:
+*   vtri, dvtri     the triangle's height (V) and its change per volt of battery
 *   ronp, ronn      each leg's switch resistance (ohm)
 *   fpsrr           frequency of the supply rejection figures (Hz), 10 kHz in ac_loop
-* It prints the loop gain's crossover and phase margin of each leg, the closed-loop gain, the supply
-* rejection, the full-scale duty margin and the idle offset, and writes the curves behind the first
-* four for the datasheet's plots.
+* The triangle's centre is the carrier's own output, so its supply path keeps its frequency
+* response. The deck prints the loop gain's crossover and phase margin of each leg, the closed-loop
+* gain, the supply rejection of each leg and of the pair, path by path, the full-scale duty margin
+* and the idle offset, and writes the curves behind the first four for the datasheet's plots.
 
 .options klu
 .param dinp=0.75
@@ -17,14 +16,24 @@
 .param doln=0.5
 .csparam fpsrr={fpsrr}
 
-* AVERAGED LOOP
-* Linear analysis, so the 50 mV of battery ripple scales out of the rejection figure
-vabat abat 0 dc {vdd} ac 0
-ravcm1 abat avcm 20k
-ravcm2 avcm 0 20k
+* BATTERY, ONE SOURCE A PATH
+* The four sources are the same battery. Each carries the ripple alone in turn, so that the
+* rejection is split into the PWM stages, the loop filters' OTAs, the carrier and the bias.
+vapbat apbat 0 dc {vdd} ac 0
+vafbat afbat 0 dc {vdd} ac 0
+vacbat acbat 0 dc {vdd} ac 0
+vabbat abbat 0 dc {vdd} ac 0
+
+* Mid-rail from the chip's reference, clean of the battery
+vavcm avcm_src 0 0.55
+ravcm avcm_src avcm 10k
 cavcm avcm 0 10p
 vahi ahi 0 dc {vlogic}
-xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
+iaref abbat airef 1u
+xabias airef 0 aib_p1 aib_p2 aib_pc aib_n1 aib_n2 aib_nc aib_car abbat 0 bias
+* The comparators' bias outputs, each into a diode as a comparator's input stage takes it
+xacd_p aib_pc aib_pc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
+xacd_n aib_nc aib_nc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 * Input averages behind the buffer's output resistance
 vainp ainp_src 0 dc {vlogic*dinp} ac 0
@@ -32,27 +41,33 @@ vainn ainn_src 0 dc {vlogic*(1-dinp)} ac 0
 rainp ainp_src ainp 300
 rainn ainn_src ainn 300
 
-xa1p ainp aoutp avcm ahi av1p aib_p1 abat 0 integ1
-xa2p av1p ahi ahi av2p aib_p2 abat 0 integ2
-xa1n ainn aoutn avcm ahi av1n aib_n1 abat 0 integ1
-xa2n av1n ahi ahi av2n aib_n2 abat 0 integ2
+xa1p ainp aoutp avcm ahi av1p aib_p1 afbat 0 integ1
+xa2p av1p ahi ahi av2p aib_p2 afbat 0 integ2
+xa1n ainn aoutn avcm ahi av1n aib_n1 afbat 0 integ1
+xa2n av1n ahi ahi av2n aib_n2 afbat 0 integ2
 xacw_v2p av2p 0 cparasitic C=65f
 xacw_v2n av2n 0 cparasitic C=65f
+
+* CARRIER
+* dir at its average, the logic rail's half
+vadir adir_src 0 dc {vlogic/2}
+radir adir_src adir 300
+xacar adir ahi ahi atri aib_car acbat 0 carrier
+xacw_tri atri 0 cparasitic C=40f
 
 * Loop-break injection, exact here because the element input draws no current
 vinjp av2pf av2p dc 0 ac 0
 vinjn av2nf av2n dc 0 ac 0
 
-* Per-leg element: VBAT * D - I * Ron, with the triangle's centre and effective height following
-* the battery as the switching run measured them. The duty is held within 0 to 1, which also keeps
-* the operating point's source stepping from driving the outputs far beyond the rails.
-* The battery's excursion is limited to 0.1 V in these terms, because source stepping starts the
-* operating point from a battery near zero.
-bdv adv 0 v = min(max(v(abat) - vdd, -0.1), 0.1)
-bdp adp 0 v = min(max(0.5 + (vtc + dvtc*v(adv) - v(av2pf))/(vtrip + dvtrip*v(adv)), 0), 1)
-bdn adn 0 v = min(max(0.5 + (vtc + dvtc*v(adv) - v(av2nf))/(vtrin + dvtrin*v(adv)), 0), 1)
-bep aep 0 v = v(abat)*v(adp)
-ben aen 0 v = v(abat)*v(adn)
+* Per-leg element: VBAT * D - I * Ron, D = 1/2 + (tri centre - v2)/Vtri. The duty is held within
+* 0 to 1, which also keeps the operating point's source stepping from driving the outputs far
+* beyond the rails. The battery's excursion in the triangle's height is limited to 0.1 V, because
+* source stepping starts the operating point from a battery near zero.
+bdv adv 0 v = min(max(v(acbat) - vdd, -0.1), 0.1)
+bdp adp 0 v = min(max(0.5 + (v(atri) - v(av2pf))/(vtri + dvtri*v(adv)), 0), 1)
+bdn adn 0 v = min(max(0.5 + (v(atri) - v(av2nf))/(vtri + dvtri*v(adv)), 0), 1)
+bep aep 0 v = v(apbat)*v(adp)
+ben aen 0 v = v(apbat)*v(adn)
 raronp aep aoutp {ronp}
 raronn aen aoutn {ronn}
 rarec aoutp arec_l 32
@@ -60,14 +75,14 @@ larec arec_l aoutn 100u
 
 * OPEN-LOOP BRIDGE
 * The same elements with the duties fixed at the closed loop's operating point
-bop aop_src 0 v = v(abat)*dolp
-bon aon_src 0 v = v(abat)*doln
+bop aop_src 0 v = v(apbat)*dolp
+bon aon_src 0 v = v(apbat)*doln
 raronpo aop_src aop {ronp}
 raronno aon_src aon {ronn}
 rareco aop areco_l 32
 lareco areco_l aon 100u
 
-.save v(av2p) v(av2pf) v(av2n) v(av2nf) v(aoutp) v(aoutn) v(adp) v(adn) v(aop) v(aon)
+.save v(av2p) v(av2pf) v(av2n) v(av2nf) v(aoutp) v(aoutn) v(adp) v(adn) v(aop) v(aon) v(atri)
 
 .control
 set num_threads=1
@@ -129,8 +144,53 @@ wrdata gain.dat gain
 alter @vainp[acmag] = 0
 alter @vainn[acmag] = 0
 
-* Supply rejection, ripple on the whole battery, closed loop and the open-loop bridge
-alter @vabat[acmag] = 1
+* Supply rejection, the ripple on each path alone and then on the whole battery, closed loop and
+* the open-loop bridge
+foreach k 0 1 2 3
+  if $k = 0
+    alter @vapbat[acmag] = 1
+    set both = psrr_pwm_db
+    set leg_p = psrr_leg_p_pwm_db
+    set leg_n = psrr_leg_n_pwm_db
+  end
+  if $k = 1
+    alter @vafbat[acmag] = 1
+    set both = psrr_filters_db
+    set leg_p = psrr_leg_p_filters_db
+    set leg_n = psrr_leg_n_filters_db
+  end
+  if $k = 2
+    alter @vacbat[acmag] = 1
+    set both = psrr_carrier_db
+    set leg_p = psrr_leg_p_carrier_db
+    set leg_n = psrr_leg_n_carrier_db
+  end
+  if $k = 3
+    alter @vabbat[acmag] = 1
+    set both = psrr_bias_db
+    set leg_p = psrr_leg_p_bias_db
+    set leg_n = psrr_leg_n_bias_db
+  end
+  ac dec 40 100 100k
+  let rej = -db(v(aoutp) - v(aoutn))
+  let rej_p = -db(v(aoutp))
+  let rej_n = -db(v(aoutn))
+  meas ac psrr_path find rej at=$&fpsrr
+  meas ac psrr_path_p find rej_p at=$&fpsrr
+  meas ac psrr_path_n find rej_n at=$&fpsrr
+  echo "$both = $&psrr_path"
+  echo "$leg_p = $&psrr_path_p"
+  echo "$leg_n = $&psrr_path_n"
+  alter @vapbat[acmag] = 0
+  alter @vafbat[acmag] = 0
+  alter @vacbat[acmag] = 0
+  alter @vabbat[acmag] = 0
+end
+
+alter @vapbat[acmag] = 1
+alter @vafbat[acmag] = 1
+alter @vacbat[acmag] = 1
+alter @vabbat[acmag] = 1
 ac dec 40 100 100k
 let rej = -db(v(aoutp) - v(aoutn))
 let rej_p = -db(v(aoutp))
@@ -145,7 +205,10 @@ echo "psrr_leg_p_db = $&psrr_p"
 echo "psrr_leg_n_db = $&psrr_n"
 echo "open_loop_psrr_db = $&psrr_open"
 wrdata psrr.dat rej rej_open
-alter @vabat[acmag] = 0
+alter @vapbat[acmag] = 0
+alter @vafbat[acmag] = 0
+alter @vacbat[acmag] = 0
+alter @vabbat[acmag] = 0
 
 * FULL SCALE
 alterparam dinp = 0

@@ -10,8 +10,9 @@ noise: differential output noise of the loop at idle code, 20 Hz to 20 kHz, esti
 
 * SUPPLIES
 vabat abat 0 {vdd}
-ravcm1 abat avcm 20k
-ravcm2 avcm 0 20k
+* Mid-rail from the chip's reference, clean of the battery
+vavcm avcm_src 0 0.55
+ravcm avcm_src avcm 10k
 cavcm avcm 0 10p
 vahi ahi 0 {vlogic}
 xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias

@@ -14,9 +14,10 @@ Vbat vbat 0 {vdd}
 Vlogic vlogic 0 {vlogic}
 
 * INTEGRATOR 1 WITH INTEG2 AS ITS LOAD
-Rcm1a vbat vcm1 100k
-Rcm1b vcm1 0 100k
-Ccm1 vcm1 0 100p
+* Mid-rail from the chip's reference, clean of the battery
+Vcm1 vcm1_src 0 0.55
+Rcm1 vcm1_src vcm1 10k
+Ccm1 vcm1 0 10p
 Iib1 vbat ib1 1u
 Rib1 vbat ib1 10meg
 Rpwm1 vcm1 in1 1k
@@ -39,9 +40,9 @@ Clp1 lp1 0 1u
 Bpwm1 fb1 0 v = min(max(v(vcm1) - 4*(v(lp1) - v(vcm1)), 0), v(vbat))
 
 * INTEGRATOR 2 DRIVEN BY INTEG1
-Rcm2a vbat vcm2 100k
-Rcm2b vcm2 0 100k
-Ccm2 vcm2 0 100p
+Vcm2 vcm2_src 0 0.55
+Rcm2 vcm2_src vcm2 10k
+Ccm2 vcm2 0 10p
 Iib2a vbat ib2a 1u
 Rib2a vbat ib2a 10meg
 Rpwm2 vcm2 in2 1k

@@ -8,9 +8,10 @@ cbattery pvdd_esr 0 100n
 rbattery_esr pvdd pvdd_esr 50m
 vmeas pvdd vbat 0
 
-* Mid-rail from the battery, outside the measured supply
-rvcm1 pvdd vcm 20k
-rvcm2 vcm 0 20k
+* Mid-rail from the chip's reference, clean of the battery. The reference runs from the battery,
+* so it comes up with the ramp.
+vvcm vcm_src 0 pwl(0 0 1u 0.55)
+rvcm vcm_src vcm 10k
 cvcm vcm 0 10p
 
 * LOGIC RAIL AND BENCH BIAS

@@ -9,14 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import ac_loop  # noqa: E402
 
 
-def switching_values(**changes):
-    """A switching run's values: triangle 0.4 V centred at 0.6 V, every edge factor 1."""
+def stage_values(**changes):
+    """A stage run's values: triangle 0.25 V centred at 0.6 V, battery 1.2 V then 1.25 V, switches 0.7 and 0.8 ohm."""
     values = {}
-    for tag in ("a", "b"):
-        values |= {f"vtri_{tag}": 0.4, f"vmid_{tag}": 0.6, f"settle_p_{tag}": 0.001, f"settle_n_{tag}": 0.001,
-                   f"duty_p_{tag}": 0.3, f"duty_n_{tag}": 0.65}
-        values |= {f"factor_{edge}_{tag}": 1.0 for edge in ("pr", "pf", "nr", "nf")}
-    values |= {"ron_leg_p_ohm": 1.5, "ron_leg_n_ohm": 1.6}
+    for tag, supply in (("a4", 1.2), ("a5", 1.2), ("b9", 1.25), ("b10", 1.25)):
+        values |= {f"vtri_{tag}": 0.25, f"vmid_{tag}": 0.6, f"vsup_{tag}": supply}
+    values |= {"ron_high_ohm": 0.7, "ron_low_ohm": 0.8, "ron_leg_ohm": 0.75}
     return values | changes
 
 
@@ -38,64 +36,54 @@ def test_read_values_refuses_missing_or_garbled(text):
 
 
 def test_run_state():
-    assert ac_loop.run_state("vtri_a = 0.4\n", 0) == "ok"
+    assert ac_loop.run_state("vtri_a4 = 0.25\n", 0) == "ok"
     assert ac_loop.run_state("doAnalyses: TRAN:  Timestep too small; time = 1e-05\n", 1) == "stopped"
-    assert ac_loop.run_state("ac_loop: switching run stopped at 1.2e-05 s\n", 1) == "stopped"
-    assert ac_loop.run_state("Error: measure  tpf  when(WHEN) : out of interval\n", 0) == "fault"
-    assert ac_loop.run_state(" meas tran tpf when diff_p=0 fall=1 failed!\n", 0) == "fault"
-    assert ac_loop.run_state("vtri_a = 0.4\n", 1) == "fault"
-    assert ac_loop.run_state("ac_loop: a comparator crossing of measured frame a was not found inside it\n", 1) == "fault"
+    assert ac_loop.run_state("ac_loop: stage run stopped at 1.2e-05 s\n", 1) == "stopped"
+    assert ac_loop.run_state("Error: measure  trimax  max(MAX) : out of interval\n", 0) == "fault"
+    assert ac_loop.run_state(" meas tran trimax max v(stri) failed!\n", 0) == "fault"
+    assert ac_loop.run_state("vtri_a4 = 0.25\n", 1) == "fault"
 
 
-def test_vtri_eff_known_answers():
-    assert ac_loop.vtri_eff(0.4, 1.0, 1.0) == pytest.approx(0.4)
-    # A factor of 2 on one edge halves that edge's gain: mean gain 0.75, triangle 0.4/0.75
-    assert ac_loop.vtri_eff(0.4, 2.0, 1.0) == pytest.approx(0.4 / 0.75)
-    assert ac_loop.vtri_eff(0.4, 1.0, 2.0) == pytest.approx(0.4 / 0.75)
+def test_derive_known_answers():
+    # Triangle 2 mV smaller at 50 mV more battery: -0.04 V/V
+    figures, params = ac_loop.derive(stage_values(vtri_b10=0.248, vmid_b10=0.61))
+    assert params["vtri"] == pytest.approx(0.25)
+    assert params["dvtri"] == pytest.approx(-0.04)
+    assert figures["vtri_up_mv"] == pytest.approx(248)
+    assert figures["tri_centre_up_mv"] == pytest.approx(610)
+    assert params["ronp"] == params["ronn"] == 0.75
+    assert figures["ron_high_ohm"] == 0.7 and figures["ron_low_ohm"] == 0.8
+    # Rising instead of falling gives the opposite sign, over the measured rise of the battery
+    _, params = ac_loop.derive(stage_values(vtri_b10=0.252, vsup_b9=1.24, vsup_b10=1.24))
+    assert params["dvtri"] == pytest.approx(0.05)
 
 
-def test_derive_signs_and_scale():
-    # Leg P's triangle 10% larger at the higher battery, centre 5 mV higher
-    sw = switching_values(vtri_b=0.44, vmid_b=0.605)
-    figures, params = ac_loop.derive(sw, 0.05)
-    assert params["vtrip"] == pytest.approx(0.4)
-    assert params["dvtrip"] == pytest.approx(0.04 / 0.05)
-    assert params["dvtrin"] == pytest.approx(0.04 / 0.05)
-    assert params["dvtc"] == pytest.approx(0.005 / 0.05)
-    assert figures["vtri_eff_p_up_mv"] == pytest.approx(440)
-    assert figures["tri_centre_mv"] == pytest.approx(600)
-    # Falling instead of rising gives the opposite sign
-    _, params = ac_loop.derive(switching_values(vtri_b=0.36), 0.05)
-    assert params["dvtrip"] == pytest.approx(-0.8)
-    assert params["ronp"] == 1.5 and params["ronn"] == 1.6
+@pytest.mark.parametrize("changes", [{"vtri_a4": 0.2512}, {"vtri_b9": 0.2512}, {"vtri_a4": 0.2488}])
+def test_triangle_settling_takes_the_largest_change(changes):
+    figures, _ = ac_loop.derive(stage_values(**changes))
+    assert figures["tri_settle_mv"] == pytest.approx(1.2)
 
 
-@pytest.mark.parametrize("edges", [("pr", "nf"), ("nf", "pr")])
-def test_edge_factor_extremes_in_both_orders(edges):
-    low, high = edges
-    figures, _ = ac_loop.derive(switching_values(**{f"factor_{low}_a": 0.7, f"factor_{high}_a": 1.9,
-                                                     f"factor_{low}_b": 5.0}), 0.05)
-    assert figures["edge_factor_min"] == 0.7
-    assert figures["edge_factor_max"] == 1.9
+def test_triangle_settling_in_both_orders():
+    figures, _ = ac_loop.derive(stage_values(vtri_a4=0.2505, vtri_b9=0.2520))
+    assert figures["tri_settle_mv"] == pytest.approx(2.0)
+    figures, _ = ac_loop.derive(stage_values(vtri_a4=0.2520, vtri_b9=0.2505))
+    assert figures["tri_settle_mv"] == pytest.approx(2.0)
 
 
-@pytest.mark.parametrize("where", ["settle_p_a", "settle_n_b"])
-def test_duty_settle_takes_the_largest(where):
-    figures, _ = ac_loop.derive(switching_values(**{where: 0.004}), 0.05)
-    assert figures["duty_settle_pct"] == pytest.approx(0.4)
-
-
-def test_derive_refuses_a_missing_value_or_no_step():
-    sw = switching_values()
-    del sw["vmid_b"]
+def test_derive_refuses_missing_or_impossible_values():
+    stage = stage_values()
+    del stage["vmid_b10"]
     with pytest.raises(KeyError):
-        ac_loop.derive(sw, 0.05)
-    with pytest.raises(ac_loop.BenchFault):
-        ac_loop.derive(switching_values(), 0)
+        ac_loop.derive(stage)
+    # The battery did not rise, no triangle, a switch with no resistance
+    for changes in ({"vsup_b10": 1.2}, {"vtri_a5": 0.0}, {"ron_low_ohm": -0.1}):
+        with pytest.raises(ac_loop.BenchFault):
+            ac_loop.derive(stage_values(**changes))
 
 
 def switching_log():
-    return "".join(f"{name} = {value}\n" for name, value in switching_values().items())
+    return "".join(f"{name} = {value}\n" for name, value in stage_values().items())
 
 
 def scripted_runs(outcomes):
@@ -111,11 +99,11 @@ def scripted_runs(outcomes):
 def test_switching_takes_a_run_that_went_through():
     run, steps = scripted_runs([(switching_log(), 0)])
     values, attempts = ac_loop.switching(run, ("2n", "1n"))
-    assert attempts == 1 and steps == ["2n"] and values["vtri_a"] == 0.4
+    assert attempts == 1 and steps == ["2n"] and values["vtri_a5"] == 0.25
 
 
 def test_switching_runs_again_after_a_stop_with_the_next_step():
-    stop = ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-05\nac_loop: switching run stopped at 1.2e-05 s\n", 1)
+    stop = ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-05\nac_loop: stage run stopped at 1.2e-05 s\n", 1)
     run, steps = scripted_runs([stop, stop, (switching_log(), 0)])
     values, attempts = ac_loop.switching(run, ("2n", "1.5n", "1n"))
     assert attempts == 3 and steps == ["2n", "1.5n", "1n"]
@@ -127,11 +115,11 @@ def test_switching_fails_after_the_last_stop_or_any_other_fault():
     with pytest.raises(ac_loop.BenchFault):
         ac_loop.switching(run, ("2n", "1n"))
     # A fault that is not a stop ends the bench at once, with no second run
-    run, steps = scripted_runs([("Error: measure  tpf  when(WHEN) : out of interval\n", 0), (switching_log(), 0)])
+    run, steps = scripted_runs([("Error: measure  trimax  max(MAX) : out of interval\n", 0), (switching_log(), 0)])
     with pytest.raises(ac_loop.BenchFault):
         ac_loop.switching(run, ("2n", "1n"))
     assert steps == ["2n"]
     # A run that went through but printed a garbled value fails too
-    run, _ = scripted_runs([(switching_log().replace("vtri_a = 0.4", "vtri_a = x"), 0)])
+    run, _ = scripted_runs([(switching_log().replace("vtri_a5 = 0.25", "vtri_a5 = x"), 0)])
     with pytest.raises(ac_loop.BenchFault):
         ac_loop.switching(run, ("2n",))
