@@ -104,11 +104,19 @@ record = { echo "command: $(2)"; echo "tree: $$(git describe --always --dirty)";
 SWITCHING_CORNERS := typ slow_cold slow_hot fast_cold
 SWITCHING_CODES := 13 32 64 96 115
 RIPPLE_PERIOD_FRAMES := 48
-RIPPLE_PERIODS := 1
+RIPPLE_PERIODS := 2
 SWITCHING_RIPPLE := --at ripple=0.05 --at code=96 --at period_frames=$(RIPPLE_PERIOD_FRAMES) --at settle_frames=10 --at frames=$(shell echo $$(($(RIPPLE_PERIODS) * $(RIPPLE_PERIOD_FRAMES))))
 SWITCHING_STATIC := --at ripple=0 --at settle_frames=6 --at frames=12
+# The ripple runs, ac_loop and the model take integ1 extracted, as CI does; the static runs take SWEEP_VIEW
+# CI's two mismatch samples at slow_hot with the lowest psrr_10k_db from ac_loop, 44.85 and 45.15 dB of
+# the 10 (integ1 extracted, 218736e with the clean vcm). ac_loop's samples are run again beside them.
+SWITCHING_MISMATCH_CORNER := slow_hot
+MISMATCH_SAMPLE_LOWEST := 9
+MISMATCH_SAMPLE_NEXT := 8
+SWITCHING_SAMPLES := $(MISMATCH_SAMPLE_LOWEST) $(MISMATCH_SAMPLE_NEXT)
 # The ripple runs are the longest, so they go first
-SWITCHING_RECORDS := $(SWITCHING_CORNERS:%=build/switching/ripple-%.txt) $(SWITCHING_CORNERS:%=build/switching/ac_loop-%.txt) \
+SWITCHING_RECORDS := $(SWITCHING_CORNERS:%=build/switching/ripple-%.txt) $(SWITCHING_SAMPLES:%=build/switching/sample-%.txt) \
+	$(SWITCHING_CORNERS:%=build/switching/model-%.txt) build/switching/ac_loop_samples.txt $(SWITCHING_CORNERS:%=build/switching/ac_loop-%.txt) \
 	$(foreach corner,$(SWITCHING_CORNERS),$(foreach code,$(SWITCHING_CODES),build/switching/static-$(code)-$(corner).txt))
 
 switching: all
@@ -122,11 +130,25 @@ switching-runs: $(SWITCHING_RECORDS)
 
 build/switching/ripple-%.txt:
 	@mkdir -p build/switching
-	$(call record,$@,signoff sim crossings/switching.toml switching_ripple --corner $* $(SWITCHING_RIPPLE) $(SWEEP_VIEW) -j 1 --out build/switching/ripple-$*)
+	$(call record,$@,signoff sim crossings/switching.toml switching_ripple --corner $* $(SWITCHING_RIPPLE) -j 1 --out build/switching/ripple-$*)
+
+# sample-N: the bench draws CI's mismatch sample N itself, as no row of it has samples
+build/switching/sample-%.txt:
+	@mkdir -p build/switching
+	$(call record,$@,signoff sim crossings/switching.toml switching_ripple --corner $(SWITCHING_MISMATCH_CORNER) $(SWITCHING_RIPPLE) --at sample=$* -j 1 --out build/switching/sample-$*)
+
+build/switching/model-%.txt:
+	@mkdir -p build/switching
+	$(call record,$@,signoff sim signoff/fosdriveloop.toml model --corner $* --samples 0 -j 1 --out build/switching/model-$*)
+
+# Every sample of ac_loop's rows, as CI draws them
+build/switching/ac_loop_samples.txt:
+	@mkdir -p build/switching
+	$(call record,$@,signoff sim signoff/fosdriveloop.toml ac_loop --corner $(SWITCHING_MISMATCH_CORNER) -j 1 --out build/switching/ac_loop_samples)
 
 build/switching/ac_loop-%.txt:
 	@mkdir -p build/switching
-	$(call record,$@,signoff sim signoff/fosdriveloop.toml ac_loop --corner $* --samples 0 $(SWEEP_VIEW) -j 1 --out build/switching/ac_loop-$*)
+	$(call record,$@,signoff sim signoff/fosdriveloop.toml ac_loop --corner $* --samples 0 -j 1 --out build/switching/ac_loop-$*)
 
 # static-CODE-CORNER; corner names hold underscores only, so the code ends at the first dash
 build/switching/static-%.txt:

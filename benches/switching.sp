@@ -15,7 +15,8 @@ switching: whole driver on transistors at a static code, with or without battery
 .param dinp={code/128}
 .param fripple={1/(period_frames*frame)}
 .param tstop={1.512u+(settle_frames+frames)*frame+20n}
-* 1.5 ns, as tran: at 2 ns five of the 20 static runs stopped at pvdd (doc/failures/switching-run-timestep.md)
+* scripts/switching.py sets the largest step of each attempt, 1.5 ns first as tran; a run that
+* stops at pvdd is made again with another step (doc/failures/switching-run-timestep.md)
 .param maxstep=1.5n
 .csparam tstop={tstop}
 .csparam maxstep={maxstep}
@@ -30,9 +31,9 @@ rbattery battery_rippled pvdd 0.5
 cbattery pvdd_esr 0 100n
 rbattery_esr pvdd pvdd_esr 50m
 
-* Mid-rail from the battery
-rvcm1 pvdd vcm 20k
-rvcm2 vcm 0 20k
+* Mid-rail from the chip's reference, clean of the battery, coming up with the battery's ramp
+vvcm vcm_src 0 pwl(0 0 1u 0.55)
+rvcm vcm_src vcm 10k
 cvcm vcm 0 10p
 
 * LOGIC RAIL AND BENCH BIAS
@@ -67,6 +68,10 @@ crecn outn 0 10p
 .control
 set num_threads=1
 tran 0.5n $&tstop 0 $&maxstep
+
+* How far short of its stop time the run ended, so that no figure is taken from a run cut short
+let run_short = tstop - time[length(time) - 1]
+echo "run_short = $&run_short"
 
 set wr_singlescale
 set wr_vecnames

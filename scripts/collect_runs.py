@@ -7,11 +7,13 @@ import os
 import re
 import shlex
 import sys
+import textwrap
 import tomllib
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# A bench that prints a name twice is summed up as a range, first..last
-FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER}|{NUMBER}\.\.{NUMBER}|none)$")
+# A name printed twice, or by several mismatch samples, is summed up as a range, least..largest,
+# and the samples add their spread, (sigma s)
+FIGURE = re.compile(rf"^([A-Za-z_]\w*)=({NUMBER}|{NUMBER}\.\.{NUMBER}(?:\(sigma {NUMBER}\))?|none)$")
 LOG_FIGURE = re.compile(rf"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 MORE = re.compile(r"^(.*) and (\d+) more$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
@@ -181,6 +183,14 @@ def stop_lines(folder, most=3):
     return lines[:most] or ["no log line names the cause"]
 
 
+def names_point(text, point):
+    """Whether a row's text names the point; a point "CORNER mismatch" holds the samples at CORNER."""
+    if point.endswith(" mismatch"):
+        corner = re.escape(point[:-len(" mismatch")])
+        return bool(re.search(rf" at {corner}(?: sample \d+|, [^;]*\bof \d+ samples)", text))
+    return text.endswith(f" at {point}") or f" at {point};" in text
+
+
 def read_runs(record, rows):
     """The runs of one record, with their rows attached, and the record's own faults."""
     runs, faults = [], []
@@ -193,7 +203,7 @@ def read_runs(record, rows):
             bench = rows.get(row[1], {}).get("figure", "").split(".")[0]
             own = [run for run in runs if run.bench == bench]
             # A row that was not measured names no point, so it goes to the bench's stopped runs
-            chosen = [run for run in own if row[3].endswith(f" at {run.point}") or f" at {run.point};" in row[3]]
+            chosen = [run for run in own if names_point(row[3], run.point)]
             chosen = chosen or [run for run in own if run.fault] or own
             for run in chosen:
                 run.rows.append((row[1], row[2], row[3]))
@@ -215,7 +225,8 @@ def read_runs(record, rows):
         folder = os.path.join(record.out, "spec", run.bench, run.folder)
         if run.fault:
             run.log_lines = stop_lines(folder)
-        elif run.truncated:
+        elif run.truncated and not run.point.endswith(" mismatch"):
+            # The samples of a mismatch run each have a folder, and are read from there
             shown = len(run.figures)
             for name, value in log_figures(folder).items():
                 run.figures.setdefault(name, value)
@@ -328,6 +339,19 @@ def crossings_report(records, make_command):
 
 
 # SWITCHING
+AGREEMENT_DB = 2.0               # as the row model_psrr
+DUTY_STEP_LIMIT = 0.01           # as tran's row duty_moves
+OUTPUTS = ("outp - outn", "outp", "outn")
+# Rejection figure of each way, for the differential output and each leg
+REJECTION = {
+    "switching": ("psrr_db", "psrr_leg_p_db", "psrr_leg_n_db"),
+    "ac_loop": ("psrr_10k_db", "psrr_leg_p_db", "psrr_leg_n_db"),
+    "model": ("model_psrr_db", "model_psrr_leg_p_db", "model_psrr_leg_n_db"),
+}
+PERIODS = ("psrr_period", "psrr_leg_p_period", "psrr_leg_n_period")
+STATIC_HEAD = "| corner | code | input duty | duty P | duty N | step P | step N |"   # read by model_sweep.py
+
+
 def number(text):
     try:
         return float(text)
@@ -339,9 +363,63 @@ def cell(value, digits=1):
     return "stopped" if value is None else "none" if math.isnan(value) else f"{value:.{digits}f}"
 
 
+def point_name(corner, sample):
+    return f"{corner} sample {sample}" if sample else corner
+
+
+def numbers(figures):
+    return {name: number(value) for name, value in figures.items()}
+
+
+def sample_figures(record, bench, corner, sample):
+    """Figures of one mismatch sample of a record's run, from its own log, or None where it gave none."""
+    folder = os.path.join(record.out, "spec", bench, f"{corner}_sample_{sample}")
+    try:
+        figures = numbers(log_figures(folder))
+    except CollectError:
+        return None
+    return figures if REJECTION[bench][0] in figures else None
+
+
+def sample_ranking(record, bench, corner):
+    """(sample, figure) of every sample at the corner that gave ac_loop's rejection, lowest first."""
+    folder = os.path.join(record.out, "spec", bench)
+    found = []
+    for name in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+        match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", name)
+        figures = match and sample_figures(record, bench, corner, int(match[1]))
+        if figures:
+            found.append((int(match[1]), figures[REJECTION[bench][0]]))
+    return sorted(found, key=lambda item: item[1])
+
+
+def netlists(records):
+    """How the records' runs simulate integ1."""
+    views = {"schematic" if record.options.get("--schematic") else "extracted" for record in records}
+    if views == {"extracted"}:
+        return "integ1 extracted (C only), the other cells from their schematics with estimated wire loads"
+    if views == {"schematic"}:
+        return "every cell from its schematic with estimated wire loads"
+    return "some with integ1 extracted and some from the schematic"
+
+
+def largest_difference(values):
+    known = [value for value in values if value is not None and not math.isnan(value)]
+    return max(known) - min(known) if len(known) > 1 else None
+
+
+def listed(words):
+    return " and ".join([", ".join(words[:-1]), words[-1]] if len(words) > 2 else words)
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 110) + [""]
+
+
 def switching_report(records, make_command):
     rows, corners = {}, {}
-    ripple, loop, static, missed, commands = {}, {}, {}, [], []
+    ripple, loop, model, static = {}, {}, {}, {}
+    loop_samples, spare, kinds, missed, commands = {}, {}, {}, [], []
     for record in records:
         more_rows, more_corners = load_config(record.config)
         rows.update(more_rows)
@@ -350,66 +428,153 @@ def switching_report(records, make_command):
         commands.append(record.command)
         corner = record.corner
         missed += [f"{corner}: {fault} ({record.command})" for fault in faults]
+        sampled = any(run.point.endswith(" mismatch") for run in runs)
         for run in runs:
+            figures = None if run.fault else numbers(run.figures)
+            # ac_loop's plain run beside its samples stands in only where no record of its own gives it
+            if sampled and run.bench == "ac_loop" and not run.point.endswith(" mismatch"):
+                spare[corner] = (figures, misses(run, rows, corner))
+                continue
             missed += misses(run, rows, corner)
-            figures = None if run.fault else {name: number(value) for name, value in run.figures.items()}
             if run.bench == "switching_ripple":
-                ripple[corner] = (record, figures)
+                sample = int(number(record.at.get("sample", 0)))
+                ripple[(corner, sample)] = (record, figures)
+                kinds.setdefault("ripple", []).append(record)
             elif run.bench == "switching_static":
                 static[(corner, record.at.get("code", "?"))] = figures
+                kinds.setdefault("static", []).append(record)
+            elif run.bench == "ac_loop" and run.point.endswith(" mismatch"):
+                loop_samples[corner] = record
+                kinds.setdefault("ac_loop", []).append(record)
             elif run.bench == "ac_loop":
-                loop[corner] = figures
+                loop[(corner, 0)] = figures
+                kinds.setdefault("ac_loop", []).append(record)
+            elif run.bench == "model":
+                model[(corner, 0)] = figures
+                kinds.setdefault("model", []).append(record)
             else:
                 raise CollectError(f"{record.path}: unexpected bench {run.bench}")
 
-    limit = rows.get("psrr_10k", {}).get("min")
-    order = [name for name in corners if name in ripple or name in loop or any(key[0] == name for key in static)]
-    lines = [
-        "Switching supply rejection",
-        "",
-        f"Written by `{make_command}` (scripts/collect_runs.py) from {tree_names(records)}.",
-        "Every figure comes from the schematic netlists with estimated wire loads.",
-        "",
-        "The whole driver (spice/driver.spice) runs on transistors with the modulator's pulses fed through kit",
-        "gates on the logic rail (benches/switching.sp). The ripple is a sine in series with the battery, behind",
-        "its 0.5 ohm and decoupling. The tone is taken from the continuous outp - outn (and from each leg)",
-        "over whole ripple periods, each a whole number of frames, and set against the battery's own component",
-        "at that frequency. Frame duties are the time each leg spends above half the battery between top",
-        "turning points. ac_loop's psrr_10k_db comes from its averaged elements at 10 kHz.",
-    ]
-    for corner, (record, _) in list(ripple.items())[:1]:
+    for corner, (figures, found) in spare.items():
+        if (corner, 0) not in loop:
+            loop[(corner, 0)] = figures
+            missed += found
+
+    # Each mismatch sample's ac_loop figures come from that sample's own run
+    for (corner, sample) in ripple:
+        if sample and corner in loop_samples:
+            loop[(corner, sample)] = sample_figures(loop_samples[corner], "ac_loop", corner, sample)
+            if loop[(corner, sample)] is None:
+                missed.append(f"{point_name(corner, sample)}: ac_loop gave no figures for this sample "
+                              f"({loop_samples[corner].out}/spec/ac_loop/{corner}_sample_{sample})")
+
+    keys = {*ripple, *loop, *model}
+    named = {corner for corner, _ in keys} | {corner for corner, _ in static}
+    order = [name for name in corners if name in named] + sorted(named - set(corners))
+    points = [key for name in order for key in sorted(key for key in keys if key[0] == name)]
+
+    lines = ["Switching supply rejection", "", f"Written by `{make_command}` (scripts/collect_runs.py) from {tree_names(records)}.", ""]
+    lines += paragraph(
+        "The whole driver (spice/driver.spice) runs on transistors with the modulator's pulses fed through kit gates "
+        "on the logic rail (benches/switching.sp, run by scripts/switching.py). The ripple is a sine in series with the "
+        "battery, behind its 0.5 ohm and decoupling, and vcm is a clean 0.55 V. The tone is taken from the continuous "
+        "outp - outn and from each leg over whole ripple periods, each a whole number of frames, and set against the "
+        "battery's own component at that frequency, over the whole window and over each period alone. Frame duties "
+        "are the time each leg spends above half the battery between top turning points. A run that stopped with "
+        "\"timestep too small\" was made again with another largest time step, and figures come only from a run "
+        "that reached its stop time.")
+    lines += paragraph(
+        "ac_loop's figures come from its averaged elements at 10 kHz, and the model's from the loop model with the "
+        "parameters that its block decks measured at the same corner. The largest difference among the three ways "
+        f"is marked MISS above {AGREEMENT_DB:g} dB, as the row model_psrr holds the model to ac_loop.")
+    views = {}
+    for kind in ("ripple", "ac_loop", "model", "static"):
+        if kind in kinds:
+            views.setdefault(netlists(kinds[kind]), []).append(f"the {kind} runs")
+    lines += paragraph(" ".join(f"{listed(names).capitalize()} simulate {view}." for view, names in views.items()))
+    for (corner, sample), (record, _) in list(ripple.items())[:1]:
         period = int(number(record.at.get("period_frames")))
         frames = int(number(record.at.get("frames")))
         settle = int(number(record.at.get("settle_frames")))
         start = 1.512 + settle * 2.048
-        lines += [
-            "",
-            f"Ripple: {number(record.at.get('ripple')) * 1e3:g} mV peak at {1 / (period * 2.048e-6):.1f} Hz "
-            f"({period} frames a period), static code {record.at.get('code')}, window of {frames} frames "
-            f"({frames // period} periods) from {start:.3f} us.",
-        ]
-    lines += ["", "| corner | switching psrr (dB) | leg P (dB) | leg N (dB) | each period (dB) | "
-                  "ac_loop psrr_10k_db | largest duty step P / N |",
-              "|---|---|---|---|---|---|---|"]
-    for corner in order:
-        _, figures = ripple.get(corner, (None, None))
-        loop_figures = loop.get(corner)
-        if figures is None:
-            periods, step = "stopped", "stopped"
-            main = leg_p = leg_n = None
-        else:
-            main, leg_p, leg_n = (figures.get(name, math.nan) for name in ("psrr_db", "psrr_leg_p_db", "psrr_leg_n_db"))
-            periods = " / ".join(cell(value) for name, value in figures.items() if name.startswith("psrr_period")) or "none"
-            step = f"{cell(figures.get('duty_step_p', math.nan), 4)} / {cell(figures.get('duty_step_n', math.nan), 4)}"
-        psrr = None if loop_figures is None else loop_figures.get("psrr_10k_db", math.nan)
-        lines.append(f"| {corner} | {cell(main)} | {cell(leg_p)} | {cell(leg_n)} | {periods} | {cell(psrr)} | {step} |")
-        if limit is not None and main is not None and not main >= limit:
-            missed.append(f"{corner}: switching psrr {cell(main)} dB is below the psrr_10k limit of {limit} dB")
+        text = (f"Ripple: {number(record.at.get('ripple')) * 1e3:g} mV peak at {1 / (period * 2.048e-6):.1f} Hz "
+                f"({period} frames a period), static code {record.at.get('code')}, window of {frames} frames "
+                f"({frames // period} periods) from {start:.3f} us.")
+        model_hz = sorted({figures.get("psrr_hz") for figures in model.values() if figures} - {None, math.nan})
+        if model_hz:
+            text += " The model's ripple is at " + " and ".join(f"{hz:.1f}" for hz in model_hz) + " Hz."
+        lines += paragraph(text)
+    samples = sorted({sample for _, sample in ripple if sample})
+    if samples:
+        text = (f"Mismatch sample{'s' * (len(samples) > 1)} {' and '.join(map(str, samples))} "
+                f"{'are' if len(samples) > 1 else 'is'} drawn as CI draws them for ac_loop's rows, with "
+                "the kit's mismatch sections and .option seed=N. ngspice hands out the draws in the order of each deck's "
+                "netlist, so the whole driver's devices do not draw what ac_loop's decks drew for the same sample. The "
+                "model is not run at the mismatch samples, so there the largest difference is between the switching run "
+                "and ac_loop alone.")
+        for corner, record in loop_samples.items():
+            ranking = sample_ranking(record, "ac_loop", corner)
+            chosen = sorted(sample for key, sample in ripple if sample and key == corner)
+            if ranking:
+                lowest = " and ".join(f"{sample} ({value:.2f} dB)" for sample, value in ranking[:len(chosen) or 2])
+                text += f" The lowest psrr_10k_db of ac_loop's {len(ranking)} samples at {corner} in these runs: {lowest}."
+                if chosen != sorted(sample for sample, _ in ranking[:len(chosen)]):
+                    text += (f" The switching runs take sample{'s' * (len(chosen) > 1)} {' and '.join(map(str, chosen))}, "
+                             "so they are not the lowest.")
+        lines += paragraph(text)
 
+    # REJECTION BY THE THREE WAYS
+    lines += ["Supply rejection in dB, and the largest difference among the three ways:", "",
+              "| point | output | switching | each period | ac_loop | model | largest difference |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, sample in points:
+        where = point_name(corner, sample)
+        _, switching = ripple.get((corner, sample), (None, {}))
+        ways = {"switching": switching, "ac_loop": loop.get((corner, sample), {}), "model": model.get((corner, sample), {})}
+        for index, output in enumerate(OUTPUTS):
+            values, cells = {}, {}
+            for way, figures in ways.items():
+                if figures is None:
+                    values[way], cells[way] = None, "stopped"
+                elif not figures:
+                    values[way], cells[way] = None, "not run"
+                else:
+                    values[way] = figures.get(REJECTION[way][index], math.nan)
+                    cells[way] = cell(values[way])
+            periods = [cell(value) for name, value in (switching or {}).items() if re.fullmatch(rf"{PERIODS[index]}\d+_db", name)]
+            periods = cells["switching"] if not switching else " / ".join(periods) or "none"
+            difference = largest_difference(values.values())
+            shown = "none" if difference is None else cell(difference) + " MISS" * (difference > AGREEMENT_DB)
+            lines.append(f"| {where} | {output} | {cells['switching']} | {periods} | {cells['ac_loop']} | "
+                         f"{cells['model']} | {shown} |")
+            if difference is not None and difference > AGREEMENT_DB:
+                known = ", ".join(f"{way} {cells[way]}" for way in ways if values[way] is not None and not math.isnan(values[way]))
+                missed.append(f"{where}: the rejection of {output} differs by {difference:.1f} dB among the ways "
+                              f"({known} dB), more than {AGREEMENT_DB:g} dB")
+        row = "psrr_10k_mismatch" if sample and "psrr_10k_mismatch" in rows else "psrr_10k"
+        limit = rows.get(row, {}).get("min")
+        main = (switching or {}).get("psrr_db")
+        if limit is not None and main is not None and not main >= limit:
+            missed.append(f"{where}: switching psrr {cell(main)} dB is below the {row} limit of {limit} dB")
+
+    # RIPPLE RUNS
+    lines += ["", "Switching runs with ripple:", "",
+              "| point | attempts | largest step (ns) | ripple (mV) | duty P | duty N | largest duty step P / N |",
+              "|---|---|---|---|---|---|---|"]
+    for corner, sample in [key for key in points if key in ripple]:
+        _, figures = ripple[(corner, sample)]
+        values = [None] * 5 if figures is None else [figures.get(name, math.nan) for name in
+                                                     ("switching_attempts", "max_step_ns", "ripple_mv", "duty_p", "duty_n")]
+        steps = "stopped" if figures is None else " / ".join(cell(figures.get(name, math.nan), 4) for name in ("duty_step_p", "duty_step_n"))
+        lines.append(f"| {point_name(corner, sample)} | {cell(values[0], 0)} | {cell(values[1], 2)} | {cell(values[2], 2)} | "
+                     f"{cell(values[3], 4)} | {cell(values[4], 4)} | {steps} |")
+
+    # STATIC CODES
     codes = sorted({key[1] for key in static}, key=number)
     if codes:
         lines += ["", "Static codes without ripple, largest frame-to-frame duty step of each leg:", "",
-                  "| corner | code | input duty | duty P | duty N | step P | step N |", "|---|---|---|---|---|---|---|"]
+                  STATIC_HEAD, "|---|---|---|---|---|---|---|"]
+        again = []
         for corner in order:
             for code in codes:
                 if (corner, code) not in static:
@@ -419,6 +584,14 @@ def switching_report(records, make_command):
                                                               ("duty_p", "duty_n", "duty_step_p", "duty_step_n")]
                 lines.append(f"| {corner} | {code} | {number(code) / 128:.3f} | "
                              + " | ".join(cell(value, 4) for value in values) + " |")
+                for leg, value in zip("PN", values[2:]):
+                    if value is not None and value > DUTY_STEP_LIMIT:
+                        missed.append(f"{corner}: at static code {code} leg {leg}'s largest duty step {value:.4f} "
+                                      f"is above {DUTY_STEP_LIMIT:g}")
+                count = (figures or {}).get("switching_attempts", 1)
+                if count > 1:
+                    again.append(f"{corner} code {code} ({count:.0f} attempts)")
+        lines += ["", "Static runs made again after a stop: " + (", ".join(again) if again else "none") + "."]
     lines += ["", f"Misses and stopped runs: {len(missed)}"]
     lines += [f"- {line}" for line in missed] or ["- none"]
     lines += ["", "Commands:"] + [f"- `{command}`" for command in commands]

@@ -150,7 +150,8 @@ def measure_ripple(data, settle_frames, frames, period_frames):
         begin = start + k * period_frames * FRAME
         end = begin + period_frames * FRAME
         supply = abs(tone(time, data["v(pvdd)"], frequency, begin, end))
-        figures[f"psrr_period{k + 1}_db"] = rejection_db(supply, abs(tone(time, difference, frequency, begin, end)))
+        for name, wave in (("psrr", difference), ("psrr_leg_p", data["v(outp)"]), ("psrr_leg_n", data["v(outn)"])):
+            figures[f"{name}_period{k + 1}_db"] = rejection_db(supply, abs(tone(time, wave, frequency, begin, end)))
 
     figures.update(duty_figures(data, settle_frames, frames))
     return figures

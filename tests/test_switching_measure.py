@@ -94,6 +94,24 @@ def test_small_tone_under_the_carrier():
         assert figures[f"psrr_period{period}_db"] == pytest.approx(44.44, abs=0.2)
 
 
+def test_each_period_of_each_leg():
+    # Leg N carries 0.3 mV more in one period: 20 log(50 / 0.2) = 47.96 dB, 20 log(50 / 0.5) = 40.0 dB
+    for extra, quiet in ((2, 1), (1, 2)):
+        data = waveform(tone_p=0.5e-3, tone_n=0.2e-3)
+        begin = sm.FIRST_TOP + (SETTLE + (extra - 1) * PERIOD) * F
+        omega = 2 * math.pi * FREQUENCY
+        data["v(outn)"] = [v + 0.3e-3 * math.sin(omega * t + 0.3) * (begin <= t < begin + PERIOD * F)
+                           for t, v in zip(data["time"], data["v(outn)"])]
+        figures = ripple_figures(data)
+        assert figures[f"psrr_leg_n_period{quiet}_db"] == pytest.approx(47.96, abs=0.2)
+        assert figures[f"psrr_leg_n_period{extra}_db"] == pytest.approx(40.0, abs=0.2)
+        for period in (1, 2):
+            assert figures[f"psrr_leg_p_period{period}_db"] == pytest.approx(40.0, abs=0.2)
+        # The legs are in phase, so the extra on leg N takes from the difference: 0.3 mV to zero
+        assert figures[f"psrr_period{quiet}_db"] == pytest.approx(44.44, abs=0.2)
+        assert figures[f"psrr_period{extra}_db"] > 80
+
+
 def test_tones_in_antiphase_add():
     figures = ripple_figures(waveform(tone_p=0.5e-3, tone_n=-0.2e-3))
     assert figures["out_tone_uv"] == pytest.approx(700, rel=0.02)

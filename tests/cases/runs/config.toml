@@ -45,3 +45,10 @@ name = "bias_start_slow"
 figure = "bias_start.start_us"
 max = 2
 at = {tramp = "1m"}
+
+[[spec]]
+name = "psrr_10k_mismatch"
+figure = "ac_loop.psrr_10k_db"
+min = 38
+samples = 4
+corners = ["hot"]
