@@ -7,11 +7,18 @@ tran: whole driver on transistors with the modulator through d_cosim, power-up, 
 .include $ROOT/spice/driver.spice
 .include $ROOT/benches/whole_circuit.inc
 
+* scripts/tran_run.py sets the largest step of each attempt, 1.5 ns first. A run that stops with
+* "timestep too small" at pvdd is made again with another step (doc/failures/switching-run-timestep.md).
+.param maxstep=1.5n
+.csparam maxstep={maxstep}
+
 .control
 set num_threads=1
-* The largest step is 1.5 ns, as in tran_reset. With 2 ns the run stopped at 12.1 us at fast_cold
-* ("timestep too small" at pvdd) once the modulator's pulses started two clocks later after reset.
-tran 0.5n 20u 0 1.5n
+tran 0.5n 20u 0 $&maxstep
+
+* How far short of its stop time the run ended, so that no figure is taken from a run cut short
+let run_short = 20e-6 - time[length(time) - 1]
+echo "run_short = $&run_short"
 
 set wr_singlescale
 set wr_vecnames

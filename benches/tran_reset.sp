@@ -8,12 +8,18 @@ tran_reset: whole driver on transistors with reset held 4 us after the battery r
 .include $ROOT/spice/driver.spice
 .include $ROOT/benches/whole_circuit.inc
 
-* The largest step is 1.5 ns, as in tran. With 2 ns the run stopped at 18.3 us at typ
-* (timestep too small at pvdd) once the logic started two clocks later, as the switching runs of
-* doc/failures/switching-run-timestep.md stop for one sequence of time points.
+* scripts/tran_run.py sets the largest step of each attempt, 1.5 ns first. A run that stops with
+* "timestep too small" at pvdd is made again with another step (doc/failures/switching-run-timestep.md).
+.param maxstep=1.5n
+.csparam maxstep={maxstep}
+
 .control
 set num_threads=1
-tran 0.5n 20u 0 1.5n
+tran 0.5n 20u 0 $&maxstep
+
+* How far short of its stop time the run ended, so that no figure is taken from a run cut short
+let run_short = 20e-6 - time[length(time) - 1]
+echo "run_short = $&run_short"
 
 set wr_singlescale
 set wr_vecnames
