@@ -105,7 +105,9 @@ SWITCHING_CORNERS := typ slow_cold slow_hot fast_cold
 SWITCHING_CODES := 13 32 64 96 115
 RIPPLE_PERIOD_FRAMES := 48
 RIPPLE_PERIODS := 2
-SWITCHING_RIPPLE := --at ripple=0.05 --at code=96 --at period_frames=$(RIPPLE_PERIOD_FRAMES) --at settle_frames=10 --at frames=$(shell echo $$(($(RIPPLE_PERIODS) * $(RIPPLE_PERIOD_FRAMES))))
+# One ripple period of settling: after 10 frames each leg's figure still moved by 2 to 4.6 dB from the
+# first measured period to the second, with the triangle's centre settling through Rdc Ctri (30 us)
+SWITCHING_RIPPLE := --at ripple=0.05 --at code=96 --at period_frames=$(RIPPLE_PERIOD_FRAMES) --at settle_frames=$(RIPPLE_PERIOD_FRAMES) --at frames=$(shell echo $$(($(RIPPLE_PERIODS) * $(RIPPLE_PERIOD_FRAMES))))
 SWITCHING_STATIC := --at ripple=0 --at settle_frames=6 --at frames=12
 # The ripple runs, ac_loop and the model take integ1 extracted, as CI does; the static runs take SWEEP_VIEW
 # CI's two mismatch samples at slow_hot with the lowest psrr_10k_db from ac_loop, 44.85 and 45.15 dB of

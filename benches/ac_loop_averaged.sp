@@ -15,6 +15,7 @@
 .param dolp=0.5
 .param doln=0.5
 .csparam fpsrr={fpsrr}
+.csparam vlogic={vlogic}
 
 * BATTERY, ONE SOURCE A PATH
 * The four sources are the same battery. Each carries the ripple alone in turn, so that the
@@ -35,9 +36,13 @@ xabias airef 0 aib_p1 aib_p2 aib_pc aib_n1 aib_n2 aib_nc aib_car abbat 0 bias
 xacd_p aib_pc aib_pc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xacd_n aib_nc aib_nc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 
-* Input averages behind the buffer's output resistance
-vainp ainp_src 0 dc {vlogic*dinp} ac 0
-vainn ainn_src 0 dc {vlogic*(1-dinp)} ac 0
+* Input averages behind the buffer's output resistance. vafs moves both away from the 75% code
+* in opposite directions for the full-scale and idle points.
+vainp ainp_code 0 dc {vlogic*dinp} ac 0
+vainn ainn_code 0 dc {vlogic*(1-dinp)} ac 0
+vafs afs 0 dc 0
+eainp ainp_src ainp_code afs 0 1
+eainn ainn_src ainn_code afs 0 -1
 rainp ainp_src ainp 300
 rainn ainn_src ainn 300
 
@@ -204,26 +209,40 @@ echo "psrr_10k_db = $&psrr_10k"
 echo "psrr_leg_p_db = $&psrr_p"
 echo "psrr_leg_n_db = $&psrr_n"
 echo "open_loop_psrr_db = $&psrr_open"
-wrdata psrr.dat rej rej_open
+wrdata psrr.dat rej rej_open rej_p rej_n
 alter @vapbat[acmag] = 0
 alter @vafbat[acmag] = 0
 alter @vacbat[acmag] = 0
 alter @vabbat[acmag] = 0
 
-* FULL SCALE
-alterparam dinp = 0
-reset
-op
-set dp_lo = "$&v(adp)"
-set dn_lo = "$&v(adn)"
-alterparam dinp = 0.9921875
-reset
-op
+* FULL SCALE AND IDLE OFFSET
+* DC sweeps from the 75% code out to each full-scale code, half a code a step, each point starting
+* from the one before. Separate operating points at the full-scale codes could settle with the
+* loop latched and a duty held at 0 or 1.
+let code_step = vlogic/256
+let to_low = -0.75*vlogic
+let to_high = (0.9921875 - 0.75)*vlogic
+let to_idle = -0.25*vlogic
+let step_down = -code_step
+set code_step = "$&code_step"
+set to_high = "$&to_high"
+set to_idle = "$&to_idle"
+dc vafs 0 $&to_low $&step_down
+let last = length(v(adp)) - 1
+let dp_lo = v(adp)[last]
+let dn_lo = v(adn)[last]
+let out_diff = 1000*(v(aoutp) - v(aoutn))
+meas dc offset find out_diff at=$to_idle
+set offset_text = "$&offset"
+set dp_lo = "$&dp_lo"
+set dn_lo = "$&dn_lo"
+dc vafs 0 $to_high $code_step
+let last = length(v(adp)) - 1
 let duties = vector(4)
 let duties[0] = $dp_lo
 let duties[1] = $dn_lo
-let duties[2] = v(adp)
-let duties[3] = v(adn)
+let duties[2] = v(adp)[last]
+let duties[3] = v(adn)[last]
 let margins = vector(8)
 let margins[0] = duties[0]
 let margins[1] = 1 - duties[0]
@@ -235,12 +254,6 @@ let margins[6] = duties[3]
 let margins[7] = 1 - duties[3]
 let fs_margin = 100*vecmin(margins)
 echo "fs_margin_pct = $&fs_margin"
-
-* IDLE OFFSET
-alterparam dinp = 0.5
-reset
-op
-let offset = 1000*(v(aoutp) - v(aoutn))
-echo "offset_mv = $&offset"
+echo "offset_mv = $offset_text"
 .endc
 

@@ -108,9 +108,12 @@ let a_fps = $a_re + j(1)*$a_im
 let ps = (v(tri)/a_fps - (v(xcar.mid) - v(xcar.sum)))/v(bat)
 let ps_mag = mag(ps)
 let ps_re = real(ps)
+let ps_im = imag(ps)
 let ps_deg = 180/pi*cph(ps)
 echo "car_ps_mag = $&ps_mag"
 echo "car_ps_re = $&ps_re"
+echo "car_ps_im = $&ps_im"
+echo "car_ps_hz = $&fps"
 echo "car_ps_deg = $&ps_deg"
 alter vbat acmag = 0
 

@@ -4,10 +4,12 @@
 .param fps={125e6/(48*256)}
 .param fcap=10k
 .param fframe=488.28125k
+.param ffilter=1meg
 .param step=0.1
 .csparam fps={fps}
 .csparam fcap={fcap}
 .csparam fframe={fframe}
+.csparam ffilter={ffilter}
 .csparam step={step}
 .csparam battery={vdd}
 .csparam logic={vlogic}
@@ -15,8 +17,9 @@
 * SUPPLIES
 vbat bat 0 dc {vdd} ac 0
 vhi hi 0 dc {vlogic}
-rvcm1 bat vcm 20k
-rvcm2 vcm 0 20k
+* Mid-rail from the chip's reference, clean of the battery
+vvcm vcm_src 0 0.55
+rvcm vcm_src vcm 10k
 cvcm vcm 0 10p
 xbias 0 0 ib1 ib2 0 0 0 0 0 bat 0 bias
 
@@ -51,8 +54,9 @@ bpwm fbe 0 v = v(sel) > 0.5 ? v(fbset) : v(bat)*min(max(0.5 + ({vlogic/2} - v(lp
 set num_threads=1
 
 * RESISTORS
-* Two operating points 2 x step apart at the input, so that leakage and offset cancel. Each
-* analysis opens a new plot, so values carried over are kept as variables.
+* Two operating points 2 x step apart at the input, so that leakage and offset cancel. Rin is
+* also taken in its two parts on either side of CF (node rin5). Each analysis opens a new plot,
+* so values carried over are kept as variables.
 let vin0 = @vin[dc]
 let vin_lo = vin0 - step
 let vin_hi = vin0 + step
@@ -61,20 +65,26 @@ set vin_hi = "$&vin_hi"
 alter vin dc = $&vin_lo
 op
 let din = v(in) - v(xi1.sum)
+let dtap = v(in) - v(xi1.rin5)
 let dfb = v(fb) - v(xi1.sum)
 let iin = -i(vin)
 let ifb = i(vfb)
 set din_lo = "$&din"
+set dtap_lo = "$&dtap"
 set dfb_lo = "$&dfb"
 set iin_lo = "$&iin"
 set ifb_lo = "$&ifb"
 alter vin dc = $vin_hi
 op
 let rin = (v(in) - v(xi1.sum) - $din_lo)/(-i(vin) - $iin_lo)
+let rin_tap = (v(in) - v(xi1.rin5) - $dtap_lo)/(-i(vin) - $iin_lo)
 let rfb = (v(fb) - v(xi1.sum) - $dfb_lo)/(i(vfb) - $ifb_lo)
+let rin_sum = rin - rin_tap
 echo "rin = $&rin"
+echo "rin_tap = $&rin_tap"
 echo "rfb = $&rfb"
-set rin = "$&rin"
+set rin_tap = "$&rin_tap"
+set rin_sum = "$&rin_sum"
 alter vin dc = $vin0
 op
 let vout_op = v(out1)
@@ -91,7 +101,7 @@ ac dec 10 1 100meg
 let a_ota = v(out1)/(v(vcm) - v(xi1.sum))
 let a_mag = mag(a_ota)
 meas ac a0 find a_mag at=10
-let ic1 = i(vfb) + (v(xi1.rin5) - v(xi1.sum))/($rin/2)
+let ic1 = i(vfb) + (v(xi1.rin5) - v(xi1.sum))/$rin_sum
 let c1_vec = real(ic1/(2*pi*frequency*j(1)*(v(xi1.sum) - v(out1))))
 meas ac c1 find c1_vec at=$&fcap
 echo "int1_a0 = $&a0"
@@ -115,11 +125,25 @@ let a_fps = $a_re_text + j(1)*$a_im_text
 let ps = (v(out1)/a_fps - (v(vcm) - v(xi1.sum)))/v(bat)
 let ps_mag = mag(ps)
 let ps_re = real(ps)
+let ps_im = imag(ps)
 let ps_deg = 180/pi*cph(ps)
 echo "int1_ps_mag = $&ps_mag"
 echo "int1_ps_re = $&ps_re"
+echo "int1_ps_im = $&ps_im"
+echo "int1_ps_hz = $&fps"
 echo "int1_ps_deg = $&ps_deg"
 alter vbat acmag = 0
+
+* INPUT FILTER
+* CF is what the current at rin5 leaves over after the two parts of Rin, at a frequency near the
+* filter's pole so that neither term swamps the other
+alter vin acmag = 1
+ac lin 1 $&ffilter $&ffilter
+let i_tap = (v(in) - v(xi1.rin5))/$rin_tap
+let i_sum = (v(xi1.rin5) - v(xi1.sum))/$rin_sum
+let cf = real((i_tap - i_sum)/(2*pi*ffilter*j(1)*v(xi1.rin5)))
+echo "cf = $&cf"
+alter vin acmag = 0
 
 * OUTPUT CURRENT
 * The output is held at its operating point and the inputs are driven apart both ways

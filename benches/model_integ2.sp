@@ -15,8 +15,9 @@
 * SUPPLIES
 vbat bat 0 dc {vdd} ac 0
 vhi hi 0 dc {vlogic}
-rvcm1 bat vcm 20k
-rvcm2 vcm 0 20k
+* Mid-rail from the chip's reference, clean of the battery
+vvcm vcm_src 0 0.55
+rvcm vcm_src vcm 10k
 cvcm vcm 0 10p
 xbias 0 0 ib1 ib2 0 0 0 0 0 bat 0 bias
 
@@ -117,9 +118,12 @@ let a_fps = $a_re + j(1)*$a_im
 let ps = (v(v2)/a_fps - (v(xi2.vref) - v(xi2.sum)))/v(bat)
 let ps_mag = mag(ps)
 let ps_re = real(ps)
+let ps_im = imag(ps)
 let ps_deg = 180/pi*cph(ps)
 echo "int2_ps_mag = $&ps_mag"
 echo "int2_ps_re = $&ps_re"
+echo "int2_ps_im = $&ps_im"
+echo "int2_ps_hz = $&fps"
 echo "int2_ps_deg = $&ps_deg"
 alter vbat acmag = 0
 

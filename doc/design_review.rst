@@ -10,7 +10,9 @@ Findings 16 to 29 come from a second reading of the plan and from the runs of th
 and are recorded in the same way. Finding 30 comes from taking the modulator through the flow, findings 36 and 37 from the
 runs of the loop model, and findings 31 to 35 from one independent review of the changed plan
 (the modulator's reset synchroniser, the model's measurements and the effective triangle), given
-only the specification and the plan.
+only the specification and the plan. Findings 38 to 41 come from the review of the revised plan
+(a clean mid-rail, supply rejection taken three ways), and findings 42 and 43 from the runs of
+that revision.
 
 .. list-table::
    :header-rows: 1
@@ -46,10 +48,12 @@ only the specification and the plan.
      - An averaged PWM element without the ripple factor overstated the PWM gain by 1.5 to 3.3 dB
        at the 75% code and the phase margin by 5 to 7 degrees.
      - serious
-     - Each leg's element uses Vtri_eff, the triangle times the ripple factor of its two edges,
-       measured in the same deck at its own code and corner.
-     - ``ac_loop`` prints ``vtri_eff_p_mv`` and ``vtri_eff_n_mv``. The row model_psrr compares with
-       the switching model once the model is built (pending).
+     - First each leg's element used Vtri_eff, the triangle times the ripple factor of its two
+       edges, from a switching run. With the clean mid-rail (finding 38) the element is the
+       specification's again, the gain taken from the triangle's measured height, because it
+       agrees with the whole driver switching with ripple within 2 dB (finding 43 says why).
+     - ``make switching`` sets the whole driver's rejection, each leg's and the pair's, beside
+       ``ac_loop``'s and the model's (``doc/runs/switching.txt``). Row model_psrr.
    * - 4
      - At slow_hot and code -64 a leg needed 95.9% duty with 2 ohm switches, a margin of 4.1%
        against the 5% row, while an element without Ron printed 8.4%.
@@ -71,7 +75,8 @@ only the specification and the plan.
      - serious
      - ``vcm`` is half the battery, which brings Dp + Dn to 0.91 to 1.08. Each leg has its own
        element with supply term D.
-     - ``ac_loop`` prints ``psrr_leg_p_db``, ``psrr_leg_n_db``, ``duty_p_avg`` and ``duty_n_avg``
+     - Superseded by finding 38: half the battery made each leg follow the ripple.
+       ``ac_loop`` prints ``psrr_leg_p_db``, ``psrr_leg_n_db``, ``duty_p_avg`` and ``duty_n_avg``
        beside ``psrr_10k_db``.
    * - 7
      - The plan allowed 40 minutes of CI against the 30 minutes aimed at.
@@ -198,9 +203,10 @@ only the specification and the plan.
        which spread each input edge over about 100 ns. The filter sits outside the loop, so it
        costs no phase margin. The factors then lie between 0.90 and 1.48 at every corner. A
        larger C1 with C2 rescaled was tried first and left the factors as they were.
-     - Row duty_settled of ``ac_loop`` (the switching run's duty over three frames, at most 0.5%),
-       ``edge_factor_min`` and ``edge_factor_max`` printed at every corner, and the largest
-       frame-to-frame duty step of ``make switching``.
+     - The largest frame-to-frame duty step of each leg in the ripple runs of ``make switching``
+       (two ripple periods, 96 frames, at every corner), and row duty_moves of ``tran`` at idle.
+       Rows duty_settled, edge_factor_low and edge_factor_high judged the switching run of
+       ``ac_loop``, which is gone (finding 38).
    * - 23
      - ``ac_loop`` took its triangle, ripple factors and switch resistance from a frame 10.7 us
        into its switching run. At slow_hot leg P was still starting up there (frame duties 0.25,
@@ -213,7 +219,9 @@ only the specification and the plan.
        frame at 50 mV above it starts 10 us after the battery step. At slow_hot the frame duties
        around the first measured frame moved by 0.20% (leg P) and 0.11% (leg N) on the schematic.
        A switching run that ends early gives no figure.
-     - Row duty_settled at every corner.
+     - Row duty_settled at every corner while ``ac_loop`` had its switching run. Its element now
+       takes no frame of a half-loop run (finding 38), and row tri_settled holds the carrier's
+       short run to 1 mV between consecutive frames.
    * - 24
      - The averaged elements held the effective triangle and its centre fixed, while the ripple
        inside them moves with the battery. Two runs 50 mV apart gave leg P's effective triangle
@@ -222,9 +230,9 @@ only the specification and the plan.
      - ``ac_loop``'s switching run measures a frame at the nominal battery and, after a 50 mV
        battery step in the same transient, a frame at 50 mV above it; each element's centre and
        effective triangle follow the battery linearly between the two.
-     - ``ac_loop`` prints ``vtri_eff_p_up_mv``, ``vtri_eff_n_up_mv`` and ``tri_centre_up_mv``
-       beside the nominal figures. ``make switching`` sets the switching run's rejection beside
-       ``psrr_10k_db``.
+     - Now the triangle's centre is the carrier's own output in the ``.ac`` deck, and its height
+       follows the battery by ``element_dvtri`` from the carrier's short run (``vtri_up_mv``).
+       ``make switching`` sets the switching run's rejection beside ``psrr_10k_db``.
    * - 25
      - The mismatch run of ``ac_loop`` lost 2 of its 10 samples at typ to "timestep too small", and
        the two printed offsets below 0.1 uV and a rejection of 9.5 dB from values that ngspice keeps
@@ -235,7 +243,9 @@ only the specification and the plan.
        (``scripts/ac_loop.py``) that makes a stopped switching run again with a smaller largest
        time step (2, 1.5, then 1 ns), and fails after a third stop or any other fault.
      - Rows offset and offset_slow_hot (10 samples each), psrr_10k_mismatch at slow_hot,
-       ``tests/test_ac_loop.py`` and ``doc/failures/switching-run-timestep.md``.
+       ``tests/test_ac_loop.py`` and ``doc/failures/switching-run-timestep.md``. The retry now
+       serves the carrier's short run of ``ac_loop``, ``tran``, ``tran_reset`` (``scripts/tran_run.py``)
+       and every run of ``make switching`` (``scripts/spice_retry.py``, ``tests/test_spice_retry.py``).
    * - 26
      - ``noise`` reached its operating point only through the transient fallback, so its figure
        rested on a point that no converged analysis had found.
@@ -336,3 +346,65 @@ only the specification and the plan.
      - None yet. No CI row runs these codes.
      - ``make model-sweep`` (``doc/runs/model_sweep.txt``) and ``make switching``
        (``doc/runs/switching.txt``), outside CI.
+   * - 38
+     - (Review of the revised plan, correcting finding 6.) With ``vcm`` at half the battery each
+       leg's loop holds its output at 1.6 ``vcm`` minus the input term, so each leg followed 0.8
+       of the battery ripple (1.85 to 1.98 dB of rejection a leg) and the differential figure was
+       the residue of two nearly equal responses. It read 57.1 dB on the schematic and 40.0 dB with
+       integ1 extracted at slow_cold, moved by 0.8 dB with the order of the cells in the netlist,
+       and fell to 34.3 dB in one mismatch sample at slow_hot.
+     - serious
+     - ``vcm`` is a clean 0.55 V from the chip's reference, a source behind 10 kohm with 10 pF in
+       every bench and in the model. Each leg now rejects the ripple by its own loop gain.
+       ``ac_loop``'s element is the specification's (gain VBAT over the triangle's height, supply
+       term D) with the carrier on transistors in the ``.ac`` deck, and it splits the rejection by
+       supply path (``psrr_leg_p_pwm_db``, ``_filters_``, ``_carrier_``, ``_bias_``).
+     - Rows psrr_leg_p and psrr_leg_n (at least 30 dB) and psrr_10k at every corner,
+       psrr_10k_mismatch (10 samples at slow_hot), model_psrr, and the ripple runs of
+       ``make switching`` at every corner and at two mismatch samples.
+       ``doc/failures/mid-rail-from-battery.md``.
+   * - 39
+     - (Review of the revised plan, R5.) CI took 41 to 52 minutes, 28 switching runs of
+       ``ac_loop`` of about 6 minutes making up most of it.
+     - minor
+     - ``ac_loop`` has no switching run of the half-loops. A short run of the carrier alone gives
+       the triangle's height and a bridge leg's switch resistance (about 40 s), then the ``.ac``
+       deck.
+     - The CI run time, recorded in the README with its run.
+   * - 40
+     - (Review of the revised plan, R6.) The dividers to half the logic rail in integ2 and the
+       carrier load the logic rail, which the power budget left out.
+     - minor
+     - ``tran`` measures the driver's logic-rail current (``vmeas_logic``) beside the battery's
+       and counts both as analog power.
+     - Row power of ``tran`` at typ.
+   * - 41
+     - (Review of the revised plan, R7.) The duty table left out I Ron. At slow with 11.8 mA
+       through 1.2 ohm, Dp = 0.27 and Dn = 0.64, and the differential rejection of the PWM stages
+       is 42.3 dB, not 42.8 dB.
+     - minor
+     - The plan was corrected. ``ac_loop``'s elements carry each leg's switch resistance from the
+       carrier's short run, at the receiver current of the 75% code.
+     - ``ac_loop`` prints ``duty_p_avg``, ``duty_n_avg``, ``ron_high_ohm``, ``ron_low_ohm`` and the
+       PWM stages' own rejection ``psrr_pwm_db`` at every corner.
+   * - 42
+     - With the 0.55 V source present from t = 0 in ``tran``, before the battery had come up,
+       each leg gave three edges in the first frame after reset release at fast_cold (a pulse
+       from 1.26 to 1.98 us ahead of the regular one), so row limit_cycles read 2.
+     - serious
+     - The reference runs from the battery, so the whole-circuit benches ramp it with the battery
+       (0 to 0.55 V over the 1 us ramp). The same run then gave no extra edge, start 3.56 us.
+     - Rows start and limit_cycles of ``tran`` and reset_edges of ``tran_reset`` at every corner.
+   * - 43
+     - The carrier steps by about 30 mV at each turning point, so the triangle's peak-to-peak
+       height (0.257 V at typ) overstates the ramp that the comparators cross (0.2045 V/us, an
+       equivalent height of 0.210 V), and the element's gain reads about 1.8 dB low. The ripple
+       at the comparator lowers the switching driver's own PWM gain by a similar amount (edge
+       factors of 1.26 to 1.31 at typ in the earlier switching runs).
+     - minor
+     - None. The element stays the specification's, because with the measured height it agrees
+       with the whole driver switching with ripple within 2 dB at every corner, and the ramp's
+       slope would put it about 4 dB above that run at typ. The README says that the agreement
+       rests on these two effects being of one size.
+     - The ripple runs of ``make switching`` (``doc/runs/switching.txt``), and row model_psrr, whose
+       model integrates ``dir`` through Rtri and Ctri and takes no height.

@@ -1,7 +1,8 @@
-// Whole driver: mid-rail divider, carrier, two half-loops and the receiver.
+// Whole driver: mid-rail reference, carrier, two half-loops and the receiver.
 class driver;
 
-  real vcm_tau;   // time constant of the divider to vcm
+  real vcm_ref;
+  real vcm_tau;   // time constant of the reference's output network
   real vcm;
   real vcm_decay;
   real vcm_step;
@@ -17,9 +18,10 @@ class driver;
   real high_p;
   real high_n;
 
-  function new(loop_params params, real step_time, real vbat);
-    vcm_tau = 0.5 * params.positive("vcm_r") * params.positive("vcm_c");
-    vcm     = 0.5 * vbat;
+  function new(loop_params params, real step_time);
+    vcm_ref = params.positive("vcm_ref");
+    vcm_tau = params.positive("vcm_r") * params.positive("vcm_c");
+    vcm     = vcm_ref;
     vcm_step  = step_time;
     vcm_decay = $exp(-step_time / vcm_tau);
     car     = new(params);
@@ -28,9 +30,11 @@ class driver;
     load    = new(params);
   endfunction
 
-  // One step from t_start, with the battery and the modulator's outputs held over it
-  function void step(real t_start, real h, real vbat, real dvbat, real vlogic,
-                     bit pwm_p, bit pwm_n, bit dir, bit rst_n);
+  // One step from t_start, with the battery and the modulator's outputs held over it. vbat feeds
+  // the legs, and the OTAs see the battery's deviation from nominal, dvbat_filter in both
+  // half-loops and dvbat_carrier in the carrier.
+  function void step(real t_start, real h, real vbat, real dvbat_filter, real dvbat_carrier,
+                     real vlogic, bit pwm_p, bit pwm_n, bit dir, bit rst_n);
     real tri_start;
     real d_start_p;
     real d_start_n;
@@ -49,12 +53,12 @@ class driver;
       vcm_decay = $exp(-h / vcm_tau);
       vcm_step  = h;
     end
-    vcm = 0.5 * vbat + (vcm - 0.5 * vbat) * vcm_decay;
+    vcm = vcm_ref + (vcm - vcm_ref) * vcm_decay;
 
     // CARRIER AND LOOP FILTERS
-    car.run(h, dir ? vlogic : 0.0, vlogic, dvbat, reset);
-    half_p.filter(h, pwm_p ? vlogic : 0.0, area_p / h, vcm, vlogic, dvbat, reset);
-    half_n.filter(h, pwm_n ? vlogic : 0.0, area_n / h, vcm, vlogic, dvbat, reset);
+    car.run(h, dir ? vlogic : 0.0, vlogic, dvbat_carrier, reset);
+    half_p.filter(h, pwm_p ? vlogic : 0.0, area_p / h, vcm, vlogic, dvbat_filter, reset);
+    half_n.filter(h, pwm_n ? vlogic : 0.0, area_n / h, vcm, vlogic, dvbat_filter, reset);
 
     // COMPARATORS
     half_p.compare(t_start, h, d_start_p, car.vo, reset);

@@ -23,6 +23,7 @@ class integrator;
   real vout_min;
   real vout_max;
   real ps;      // input offset per volt of battery deviation
+  real ps_rate; // input offset per V/s of the battery's rate of change
 
   // STATE
   real q;
@@ -30,6 +31,7 @@ class integrator;
   real vs;
   real i_ota;   // output current over the last step, sourcing positive
   bit  limited;
+  real dvbat_last;
 
   // exp(-k h) of the last step length
   real decay_step;
@@ -46,12 +48,14 @@ class integrator;
     vout_min      = params.get({ota, "_vout_min"});
     vout_max      = params.get({ota, "_vout_max"});
     ps            = params.get({ota, "_ps"});
+    ps_rate       = params.get({ota, "_ps_rate"});
     if (vout_max <= vout_min) $fatal(1, "model: %s_vout_max must exceed %s_vout_min", ota, ota);
     q       = 0.0;
     vo      = 0.5 * (vout_min + vout_max);
     vs      = vo;
     i_ota   = 0.0;
     limited = 0;
+    dvbat_last = 0.0;
     decay_step = 0.0;
     decay      = 1.0;
   endfunction
@@ -77,7 +81,10 @@ class integrator;
     real current;
     real d;
 
-    vp = vref + ps * dvbat;
+    // Above the OTA's dominant pole its output follows the battery, which referred to the input
+    // is an offset in quadrature with the ripple. It is taken from the battery's rate of change.
+    vp = vref + ps * dvbat + ps_rate * (dvbat - dvbat_last) / h;
+    dvbat_last = dvbat;
 
     // RESET
     // The switch shorts cf (and g_out beside it), so the OTA follows its own input.

@@ -39,11 +39,15 @@ module model_tb (
   int         static_sample = 32;
   real        ripple_v = 0.05;
   real        ripple_hz = 1.0 / (48.0 * FRAME);
+  string      ripple_paths = "all";
   int         settle_frames;
   int         record_frames;
 
   real        tone_codes;
   real        ripple;
+  bit         ripple_pwm = 1'b1;
+  bit         ripple_filter = 1'b1;
+  bit         ripple_carrier = 1'b1;
   int         duty_file;
 
   // RUN STATE
@@ -94,6 +98,7 @@ module model_tb (
     void'($value$plusargs("sample=%d", static_sample));
     void'($value$plusargs("ripple_v=%f", ripple_v));
     void'($value$plusargs("ripple_hz=%f", ripple_hz));
+    void'($value$plusargs("ripple_paths=%s", ripple_paths));
     void'($value$plusargs("settle_frames=%d", settle_frames));
     void'($value$plusargs("record_frames=%d", record_frames));
     void'($value$plusargs("vbat=%f", vbat));
@@ -103,17 +108,47 @@ module model_tb (
     if (settle_frames < 1 || record_frames < 1) $fatal(1, "model: frame counts must be positive");
     if (tone_hz <= 0.0 || ripple_hz <= 0.0) $fatal(1, "model: frequencies must be positive");
 
+    read_paths(ripple_paths);
+
     tone_codes = 64.0 * 10.0 ** (amplitude_dbfs / 20.0);
     ripple     = mode == "psrr" ? ripple_v : 0.0;
     if (mode != "thd") sample = 7'(static_sample);
 
-    loop = new(params, STEP, vbat);
+    loop = new(params, STEP);
 
     if (record_open({prefix, ".out.bin"}) != 0) $fatal(1, "model: cannot write %s.out.bin", prefix);
     duty_file = $fopen({prefix, ".duty.txt"}, "w");
     if (duty_file == 0) $fatal(1, "model: cannot write %s.duty.txt", prefix);
     $fwrite(duty_file, "# frame duty_p duty_n, top turning point to top turning point\n");
   end
+
+  // RIPPLE PATHS
+  // Commas between pwm (the legs' supply), filters (the loop filters' OTAs) and carrier (its OTA)
+  function automatic void read_paths(string list);
+    string token = "";
+
+    ripple_pwm     = 1'b0;
+    ripple_filter  = 1'b0;
+    ripple_carrier = 1'b0;
+    for (int i = 0; i <= list.len(); i++) begin
+      if (i < list.len() && list[i] != ",") begin
+        token = {token, string'(list[i])};
+        continue;
+      end
+      case (token)
+        "all": begin
+          ripple_pwm     = 1'b1;
+          ripple_filter  = 1'b1;
+          ripple_carrier = 1'b1;
+        end
+        "pwm":     ripple_pwm = 1'b1;
+        "filters": ripple_filter = 1'b1;
+        "carrier": ripple_carrier = 1'b1;
+        default:   $fatal(1, "model: unknown ripple path '%s' in +ripple_paths", token);
+      endcase
+      token = "";
+    end
+  endfunction
 
   // STIMULUS
   // Second-order error feedback to 7 bits, one sample a frame for the next bottom turning point
@@ -137,7 +172,7 @@ module model_tb (
   // modulator's outputs of that period; the RTL updates them at the same edge.
   always @(posedge clk) begin
     real t;
-    real battery;
+    real deviation;
 
     t = real'(steps) * STEP;
 
@@ -175,8 +210,9 @@ module model_tb (
 
     // Loop over the clock period from t
     for (longint i = 0; i < STEPS_A_CLOCK; i++) begin
-      battery = ripple == 0.0 ? vbat : vbat + ripple * $sin(2.0 * PI * ripple_hz * (t + 0.5 * STEP));
-      loop.step(t, STEP, battery, battery - vbat, vlogic, pwm_p, pwm_n, dir, rst_n);
+      deviation = ripple == 0.0 ? 0.0 : ripple * $sin(2.0 * PI * ripple_hz * (t + 0.5 * STEP));
+      loop.step(t, STEP, ripple_pwm ? vbat + deviation : vbat, ripple_filter ? deviation : 0.0,
+                ripple_carrier ? deviation : 0.0, vlogic, pwm_p, pwm_n, dir, rst_n);
       area_p_clock  += loop.area_p;
       area_n_clock  += loop.area_n;
       high_p_window += loop.high_p;

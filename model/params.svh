@@ -5,12 +5,15 @@ class loop_params;
 
   static function void names(ref string list[$]);
     list = '{
-        "vbat", "vlogic", "vcm_r", "vcm_c",
-        "rin", "rfb", "c1", "r2", "cz", "c2", "int2_ref_ratio",
+        "vbat", "vlogic", "vcm_ref", "vcm_r", "vcm_c",
+        "rin", "rin_tap", "cf", "rfb", "c1", "r2", "cz", "c2", "int2_ref_ratio",
         "rtri", "ctri", "rdc", "car_ref_ratio",
-        "int1_a0", "int1_gbw", "int1_iout_max", "int1_vout_min", "int1_vout_max", "int1_ps",
-        "int2_a0", "int2_gbw", "int2_iout_max", "int2_vout_min", "int2_vout_max", "int2_ps",
-        "car_a0", "car_gbw", "car_iout_max", "car_vout_min", "car_vout_max", "car_ps",
+        "int1_a0", "int1_gbw", "int1_iout_max", "int1_vout_min", "int1_vout_max",
+        "int1_ps", "int1_ps_rate",
+        "int2_a0", "int2_gbw", "int2_iout_max", "int2_vout_min", "int2_vout_max",
+        "int2_ps", "int2_ps_rate",
+        "car_a0", "car_gbw", "car_iout_max", "car_vout_min", "car_vout_max",
+        "car_ps", "car_ps_rate",
         "comp_offset", "comp_hyst", "delay_rise", "delay_fall", "dead_rise", "dead_fall",
         "ron_p", "ron_n", "r_load", "l_load"};
   endfunction

@@ -14,9 +14,10 @@ from ac_loop import BenchFault  # noqa: E402
 
 # BLOCK DECKS
 # Every name that each deck prints, each exactly once
-OTA_NAMES = ("a0", "gbw", "ps_mag", "ps_re", "ps_deg", "iout_source", "iout_sink", "vout_max", "vout_min", "vout_op")
+OTA_NAMES = ("a0", "gbw", "ps_mag", "ps_re", "ps_im", "ps_hz", "ps_deg", "iout_source", "iout_sink", "vout_max",
+             "vout_min", "vout_op")
 BLOCKS = {
-    "model_integ1": ("rin", "rfb", "c1") + tuple(f"int1_{name}" for name in OTA_NAMES),
+    "model_integ1": ("rin", "rin_tap", "cf", "rfb", "c1") + tuple(f"int1_{name}" for name in OTA_NAMES),
     "model_integ2": ("r2", "int2_cap_hz", "int2_cap_re", "int2_cap_im", "int2_ref_ratio") + tuple(f"int2_{name}" for name in OTA_NAMES),
     "model_carrier": ("rtri", "ctri", "rdc", "car_ref_ratio") + tuple(f"car_{name}" for name in OTA_NAMES),
     "model_pwm_stage": ("comp_vup", "comp_vdown", "dead_rise", "dead_fall",
@@ -26,6 +27,8 @@ BLOCKS = {
 # Parameters taken as a deck printed them: name, deck, analysis
 DIRECT = [
     ("rin", "model_integ1", ".op"),
+    ("rin_tap", "model_integ1", ".op, from the input to rin5"),
+    ("cf", "model_integ1", ".ac at rin5 near the filter's pole"),
     ("rfb", "model_integ1", ".op"),
     ("c1", "model_integ1", ".ac"),
     ("r2", "model_integ2", ".op in reset"),
@@ -43,18 +46,23 @@ DIRECT = [
 ]
 OTAS = {"int1": "model_integ1", "int2": "model_integ2", "car": "model_carrier"}
 
-# Bench elements that the model shares with ac_loop and tran: parameter, element
-BENCH_DECK = "benches/ac_loop_switching.sp"
-BENCH_ELEMENTS = [("vcm_r", "rsvcm1"), ("vcm_c", "csvcm"), ("r_load", "rsrec"), ("l_load", "lsrec")]
-# Elements that must equal another one, since the model takes one value for both
-BENCH_PAIRS = [("rsvcm1", "rsvcm2")]
+# Bench elements that the model shares with ac_loop: parameter, element
+BENCH_DECK = "benches/ac_loop_averaged.sp"
+BENCH_ELEMENTS = [("vcm_ref", "vavcm"), ("vcm_r", "ravcm"), ("vcm_c", "cavcm"), ("r_load", "rarec"),
+                  ("l_load", "larec")]
+# Elements of the block decks that must equal the bench's, so that the OTAs are measured at the
+# model's mid-rail: bench element, block deck, its element
+BENCH_PAIRS = [(bench, deck, block) for deck in ("model_integ1", "model_integ2")
+               for bench, block in (("vavcm", "vvcm"), ("ravcm", "rvcm"), ("cavcm", "cvcm"))]
 
-UNITS = {"vbat": "V", "vlogic": "V", "vcm_r": "ohm", "vcm_c": "F", "rin": "ohm", "rfb": "ohm", "c1": "F",
-         "r2": "ohm", "cz": "F", "c2": "F", "int2_ref_ratio": "V/V", "rtri": "ohm", "ctri": "F", "rdc": "ohm",
-         "car_ref_ratio": "V/V", "comp_offset": "V", "comp_hyst": "V", "delay_rise": "s", "delay_fall": "s",
-         "dead_rise": "s", "dead_fall": "s", "ron_p": "ohm", "ron_n": "ohm", "r_load": "ohm", "l_load": "H"}
+UNITS = {"vbat": "V", "vlogic": "V", "vcm_ref": "V", "vcm_r": "ohm", "vcm_c": "F", "rin": "ohm", "rin_tap": "ohm",
+         "cf": "F", "rfb": "ohm", "c1": "F", "r2": "ohm", "cz": "F", "c2": "F", "int2_ref_ratio": "V/V", "rtri": "ohm",
+         "ctri": "F", "rdc": "ohm", "car_ref_ratio": "V/V", "comp_offset": "V", "comp_hyst": "V", "delay_rise": "s",
+         "delay_fall": "s", "dead_rise": "s", "dead_fall": "s", "ron_p": "ohm", "ron_n": "ohm", "r_load": "ohm",
+         "l_load": "H"}
 UNITS |= {f"{ota}_{name}": text for ota in ("int1", "int2", "car") for name, text in (
-    ("a0", "V/V"), ("gbw", "Hz"), ("iout_max", "A"), ("vout_min", "V"), ("vout_max", "V"), ("ps", "V/V"))}
+    ("a0", "V/V"), ("gbw", "Hz"), ("iout_max", "A"), ("vout_min", "V"), ("vout_max", "V"), ("ps", "V/V"),
+    ("ps_rate", "s"))}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -67,17 +75,25 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def bench_elements(text, deck=BENCH_DECK):
-    """{element: value} of the bench elements that the model shares, each defined exactly once."""
+def element_values(text, elements, deck):
+    """{element: value} of two-node elements, each defined exactly once in text."""
     found = {}
-    for _, element in BENCH_ELEMENTS + [(None, second) for _, second in BENCH_PAIRS]:
+    for element in elements:
         lines = re.findall(rf"(?im)^{re.escape(element)}\s+\S+\s+\S+\s+(\S+)\s*$", text)
         if len(lines) != 1:
             raise BenchFault(f"{deck} defines {element} {len(lines)} times, not once")
         found[element] = spice_number(lines[0])
-    for first, second in BENCH_PAIRS:
-        if found[first] != found[second]:
-            raise BenchFault(f"{deck}: {first} and {second} differ, and the model takes one value")
+    return found
+
+
+def bench_elements(text, block_texts):
+    """{element: value} of the bench elements that the model shares, from the text of BENCH_DECK,
+    after checking that each block deck ({deck: text}) holds the same mid-rail."""
+    found = element_values(text, [element for _, element in BENCH_ELEMENTS], BENCH_DECK)
+    for bench, deck, block in BENCH_PAIRS:
+        value = element_values(block_texts[deck], [block], f"benches/{deck}.sp")[block]
+        if value != found[bench]:
+            raise BenchFault(f"benches/{deck}.sp: {block} is {value:g}, but {BENCH_DECK} has {bench} {found[bench]:g}")
     return found
 
 
@@ -89,6 +105,14 @@ def integ2_capacitors(r2, frequency, ratio):
         raise BenchFault(f"no capacitors from R2 = {r2}, {frequency} Hz and ratio {ratio}")
     c2 = -1 / (omega * r2 * ratio.imag)
     return c2, c2 * ratio.real
+
+
+def supply_rate(quadrature, frequency):
+    """Input offset per V/s of the battery's rate of change that gives the quadrature part of the
+    battery sensitivity at frequency."""
+    if not frequency > 0:
+        raise BenchFault(f"no supply rate from a sensitivity taken at {frequency} Hz")
+    return quadrature / (2 * math.pi * frequency)
 
 
 def comparator(vup, vdown):
@@ -123,14 +147,18 @@ def parameters(values, vbat, vlogic, corner, elements):
         params[f"{ota}_vout_min"] = (found[f"{ota}_vout_min"], f"{deck} .op")
         params[f"{ota}_vout_max"] = (found[f"{ota}_vout_max"], f"{deck} .op")
         params[f"{ota}_ps"] = (found[f"{ota}_ps_re"], f"{deck} .ac at the ripple frequency, part in phase with the battery")
+        params[f"{ota}_ps_rate"] = (supply_rate(found[f"{ota}_ps_im"], found[f"{ota}_ps_hz"]),
+                                    f"{deck} .ac at the ripple frequency, part in quadrature over 2 pi f")
     for name, (value, _) in params.items():
         if not math.isfinite(value):
             raise BenchFault(f"parameter {name} = {value} is not finite")
-    for name in ("rin", "rfb", "c1", "r2", "cz", "c2", "rtri", "ctri", "rdc", "ron_p", "ron_n",
+    for name in ("rin", "rin_tap", "cf", "rfb", "c1", "r2", "cz", "c2", "rtri", "ctri", "rdc", "ron_p", "ron_n",
                  "int1_a0", "int2_a0", "car_a0", "int1_gbw", "int2_gbw", "car_gbw",
                  "int1_iout_max", "int2_iout_max", "car_iout_max", "comp_hyst"):
         if not params[name][0] > 0:
             raise BenchFault(f"parameter {name} = {params[name][0]} is not positive")
+    if not params["rin_tap"][0] < params["rin"][0]:
+        raise BenchFault(f"rin_tap = {params['rin_tap'][0]} is not less than rin = {params['rin'][0]}")
     return params
 
 
@@ -141,6 +169,36 @@ def write_params(params, path):
 
 def rejection_error(model_db, ac_loop_db):
     return abs(model_db - ac_loop_db)
+
+
+def comparison(model, loop, paths):
+    """The bench's figures from the model's and ac_loop's: THD, the rejection of the pair and of
+    each leg side by side with their errors, the same path by path, and the duties."""
+    figures = {"thd_db": model["thd_db"]}
+    figures |= {f"h{order}_db": model[f"h{order}_db"] for order in range(2, 11)}
+    for name, error in (("psrr_db", "psrr_error_db"), ("psrr_leg_p_db", "psrr_error_leg_p_db"),
+                        ("psrr_leg_n_db", "psrr_error_leg_n_db")):
+        loop_name = "psrr_10k_db" if name == "psrr_db" else name
+        figures[f"model_{name}"] = model[name]
+        figures[f"ac_loop_{name}"] = loop[loop_name]
+        figures[error] = rejection_error(model[name], loop[loop_name])
+    for path in ac_loop.PATHS:
+        for leg in ("", "leg_p_", "leg_n_"):
+            name = f"psrr_{leg}{path}_db"
+            if path in paths:
+                figures[f"model_{name}"] = model[name]
+            figures[f"ac_loop_{name}"] = loop[name]
+    figures |= {
+        "model_duty_p": model["psrr_duty_p"],
+        "model_duty_n": model["psrr_duty_n"],
+        "ac_loop_duty_p": loop["duty_p_avg"],
+        "ac_loop_duty_n": loop["duty_n_avg"],
+        "thd_duty_step_p": model["thd_duty_step_p"],
+        "thd_duty_step_n": model["thd_duty_step_n"],
+        "psrr_duty_step_p": model["psrr_duty_step_p"],
+        "psrr_duty_step_n": model["psrr_duty_step_n"],
+    }
+    return figures
 
 
 def run_block(root, here, header, netlist, name):
@@ -156,7 +214,8 @@ def block_parameters(root, here, header, netlist):
     """Runs the block decks at the bench's corner and writes model.params; returns the decks' values,
     the parameters and the file."""
     values = {name: run_block(root, here, header, netlist, name) for name in BLOCKS}
-    elements = bench_elements((root / BENCH_DECK).read_text())
+    blocks = {deck: (root / "benches" / f"{deck}.sp").read_text() for _, deck, _ in BENCH_PAIRS}
+    elements = bench_elements((root / BENCH_DECK).read_text(), blocks)
     params = parameters(values, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"]),
                         os.environ["SIGNOFF_CORNER"], elements)
     params_path = here / "model.params"
@@ -197,7 +256,7 @@ def main(blocks_only=False):
         model = model_run.measure(str(params_path), str(folder), modes=("thd",))
         times["time_model_thd_s"] = time.monotonic() - start
         start = time.monotonic()
-        model |= model_run.measure(str(params_path), str(folder), modes=("psrr",))
+        model |= model_run.measure(str(params_path), str(folder), modes=("psrr", "paths"))
         times["time_model_psrr_s"] = time.monotonic() - start
     except (model_run.ModelError, spectrum.SpectrumError) as error:
         raise BenchFault(f"the model failed: {error}") from None
@@ -206,32 +265,13 @@ def main(blocks_only=False):
     start = time.monotonic()
     loop_dir = here / "ac_loop"
     loop_dir.mkdir(exist_ok=True)
-    switching, attempts = ac_loop.run_switching(root, loop_dir, header, netlist)
-    _, element = ac_loop.derive(switching)
-    averaged = ac_loop.run_averaged(root, loop_dir, header, netlist, element, psrr_hz=model_run.RIPPLE_HZ)
+    loop, elements, attempts = ac_loop.measure(root, loop_dir, header, netlist, psrr_hz=model_run.RIPPLE_HZ)
     times["time_ac_loop_s"] = time.monotonic() - start
 
-    figures = {"thd_db": model["thd_db"]}
-    figures |= {f"h{order}_db": model[f"h{order}_db"] for order in range(2, 11)}
-    figures |= {
-        "psrr_hz": model_run.RIPPLE_HZ,
-        "model_psrr_db": model["psrr_db"],
-        "model_psrr_leg_p_db": model["psrr_leg_p_db"],
-        "model_psrr_leg_n_db": model["psrr_leg_n_db"],
-        "ac_loop_psrr_db": averaged["psrr_10k_db"],
-        "ac_loop_psrr_leg_p_db": averaged["psrr_leg_p_db"],
-        "ac_loop_psrr_leg_n_db": averaged["psrr_leg_n_db"],
-        "psrr_error_db": rejection_error(model["psrr_db"], averaged["psrr_10k_db"]),
-        "model_duty_p": model["psrr_duty_p"],
-        "model_duty_n": model["psrr_duty_n"],
-        "ac_loop_duty_p": averaged["duty_p_avg"],
-        "ac_loop_duty_n": averaged["duty_n_avg"],
-        "thd_duty_step_p": model["thd_duty_step_p"],
-        "thd_duty_step_n": model["thd_duty_step_n"],
-        "psrr_duty_step_p": model["psrr_duty_step_p"],
-        "psrr_duty_step_n": model["psrr_duty_step_n"],
-        "ac_loop_switching_attempts": attempts,
-    }
+    figures = comparison(model, loop, model_run.RIPPLE_PATHS)
+    figures |= {f"ac_loop_element_{name}": value for name, value in elements.items()}
+    figures["psrr_hz"] = model_run.RIPPLE_HZ
+    figures["ac_loop_switching_attempts"] = attempts
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
     print_parameters(values, params)

@@ -28,14 +28,16 @@ RIPPLE_FRAMES = 48
 RIPPLE_HZ = CLOCK_HZ / (RIPPLE_FRAMES * FRAME_CLOCKS)
 PSRR_SETTLE_FRAMES = 240
 PSRR_RECORD_FRAMES = 10 * RIPPLE_FRAMES
+# Supply paths that carry the ripple one at a time, named as ac_loop names them
+RIPPLE_PATHS = ("pwm", "filters", "carrier")
 
 PARAMETERS = (
-    "vbat", "vlogic", "vcm_r", "vcm_c",
-    "rin", "rfb", "c1", "r2", "cz", "c2", "int2_ref_ratio",
+    "vbat", "vlogic", "vcm_ref", "vcm_r", "vcm_c",
+    "rin", "rin_tap", "cf", "rfb", "c1", "r2", "cz", "c2", "int2_ref_ratio",
     "rtri", "ctri", "rdc", "car_ref_ratio",
-    "int1_a0", "int1_gbw", "int1_iout_max", "int1_vout_min", "int1_vout_max", "int1_ps",
-    "int2_a0", "int2_gbw", "int2_iout_max", "int2_vout_min", "int2_vout_max", "int2_ps",
-    "car_a0", "car_gbw", "car_iout_max", "car_vout_min", "car_vout_max", "car_ps",
+    "int1_a0", "int1_gbw", "int1_iout_max", "int1_vout_min", "int1_vout_max", "int1_ps", "int1_ps_rate",
+    "int2_a0", "int2_gbw", "int2_iout_max", "int2_vout_min", "int2_vout_max", "int2_ps", "int2_ps_rate",
+    "car_a0", "car_gbw", "car_iout_max", "car_vout_min", "car_vout_max", "car_ps", "car_ps_rate",
     "comp_offset", "comp_hyst", "delay_rise", "delay_fall", "dead_rise", "dead_fall",
     "ron_p", "ron_n", "r_load", "l_load",
 )
@@ -107,14 +109,25 @@ def thd_figures(outp, outn, duty_p, duty_n):
     return figures
 
 
-def psrr_figures(outp, outn, duty_p, duty_n, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
-    def rejection(samples):
-        return 20 * math.log10(ripple_v / abs(spectrum.component(samples, CLOCK_HZ, ripple_hz)))
+def rejection(samples, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
+    """Ripple amplitude over the record's component at the ripple frequency (dB)."""
+    return 20 * math.log10(ripple_v / abs(spectrum.component(samples, CLOCK_HZ, ripple_hz)))
 
+
+def path_figures(path, outp, outn, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
+    """Rejection of the pair and of each leg with the ripple on one supply path alone."""
     return {
-        "psrr_db": rejection(outp - outn),
-        "psrr_leg_p_db": rejection(outp),
-        "psrr_leg_n_db": rejection(outn),
+        f"psrr_{path}_db": rejection(outp - outn, ripple_v, ripple_hz),
+        f"psrr_leg_p_{path}_db": rejection(outp, ripple_v, ripple_hz),
+        f"psrr_leg_n_{path}_db": rejection(outn, ripple_v, ripple_hz),
+    }
+
+
+def psrr_figures(outp, outn, duty_p, duty_n, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
+    return {
+        "psrr_db": rejection(outp - outn, ripple_v, ripple_hz),
+        "psrr_leg_p_db": rejection(outp, ripple_v, ripple_hz),
+        "psrr_leg_n_db": rejection(outn, ripple_v, ripple_hz),
         "psrr_duty_p": float(duty_p.mean()),
         "psrr_duty_n": float(duty_n.mean()),
         "psrr_duty_step_p": spectrum.largest_step(duty_p),
@@ -123,7 +136,8 @@ def psrr_figures(outp, outn, duty_p, duty_n, ripple_v=RIPPLE_V, ripple_hz=RIPPLE
 
 
 def measure(params_path, folder, binary=BINARY, modes=("thd", "psrr"), overrides=None):
-    """THD and supply rejection of the model for one parameter file."""
+    """THD and supply rejection of the model for one parameter file. Mode paths repeats the
+    rejection run with the ripple on each of RIPPLE_PATHS alone."""
     read_params(params_path)
     os.makedirs(folder, exist_ok=True)
     corner = dict(overrides or {})
@@ -140,6 +154,15 @@ def measure(params_path, folder, binary=BINARY, modes=("thd", "psrr"), overrides
         options.update(corner)
         run = run_model(params_path, os.path.join(folder, "model_psrr"), "psrr", options, binary)
         figures.update(psrr_figures(*run))
+    if "paths" in modes:
+        for path in RIPPLE_PATHS:
+            options = {"sample": PSRR_SAMPLE, "ripple_v": RIPPLE_V, "ripple_hz": repr(RIPPLE_HZ),
+                       "ripple_paths": path, "settle_frames": PSRR_SETTLE_FRAMES,
+                       "record_frames": PSRR_RECORD_FRAMES}
+            options.update(corner)
+            outp, outn, _, _ = run_model(params_path, os.path.join(folder, f"model_psrr_{path}"), "psrr",
+                                         options, binary)
+            figures.update(path_figures(path, outp, outn))
     return figures
 
 
@@ -149,10 +172,10 @@ def main():
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "model", "run"),
                         help="folder for the records")
     parser.add_argument("--binary", default=BINARY)
-    parser.add_argument("--only", choices=("thd", "psrr"))
+    parser.add_argument("--only", choices=("thd", "psrr", "paths"))
     args = parser.parse_args()
 
-    modes = (args.only,) if args.only else ("thd", "psrr")
+    modes = (args.only,) if args.only else ("thd", "psrr", "paths")
     try:
         figures = measure(args.params, args.out, args.binary, modes)
     except (ModelError, spectrum.SpectrumError) as error:

@@ -91,18 +91,23 @@ def loop_gain(spec, run, out):
 
 
 def supply_rejection(spec, run, out):
-    figure, axis = plt.subplots(figsize=(WIDTH, 4))
+    figure, (pair, legs) = plt.subplots(2, 1, figsize=(WIDTH, 6.4), sharex=True)
     for corner in CORNERS:
-        freq, (closed, open_loop) = read_columns(spec / "ac_loop" / corner / "psrr.dat", 2)
-        axis.semilogx(freq, closed, color=COLOURS[corner], label=f"driver, {corner}", linewidth=1)
-        axis.semilogx(freq, open_loop, ":", color=COLOURS[corner], label=f"open-loop bridge, {corner}", linewidth=1)
-    axis.axhline(38, color="0.4", linewidth=0.6, linestyle="--")
-    axis.axvline(10e3, color="0.6", linewidth=0.5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("supply rejection (dB)")
-    axis.set_title("Battery ripple to differential output, 75% code")
-    axis.legend(fontsize=6.5, ncol=2)
-    axis.grid(True, which="both", linewidth=0.3)
+        freq, (closed, open_loop, leg_p, leg_n) = read_columns(spec / "ac_loop" / corner / "psrr.dat", 4)
+        pair.semilogx(freq, closed, color=COLOURS[corner], label=f"driver, {corner}", linewidth=1)
+        pair.semilogx(freq, open_loop, ":", color=COLOURS[corner], label=f"open-loop bridge, {corner}", linewidth=1)
+        legs.semilogx(freq, leg_p, color=COLOURS[corner], label=f"outp, {corner}", linewidth=1)
+        legs.semilogx(freq, leg_n, "--", color=COLOURS[corner], label=f"outn, {corner}", linewidth=1)
+    pair.axhline(38, color="0.4", linewidth=0.6, linestyle="--")
+    legs.axhline(30, color="0.4", linewidth=0.6, linestyle="--")
+    for axis in (pair, legs):
+        axis.axvline(10e3, color="0.6", linewidth=0.5)
+        axis.set_ylabel("supply rejection (dB)")
+        axis.legend(fontsize=6.5, ncol=2)
+        axis.grid(True, which="both", linewidth=0.3)
+    pair.set_title("Battery ripple to the differential output, 75% code")
+    legs.set_title("Battery ripple to each leg's output")
+    legs.set_xlabel("frequency (Hz)")
     save(figure, out, "supply_rejection.png", f"ac_loop averaged deck, {run}; integ1 extracted (C only), other cells schematic")
 
 

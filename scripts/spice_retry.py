@@ -7,7 +7,7 @@ from pathlib import Path
 
 # Largest time step of each attempt, the first as in the decks. Where a run stops at pvdd moves
 # with the step, so a stopped run is made again with the next (doc/failures/switching-run-timestep.md).
-STEPS = ("1.5n", "1.25n", "1n", "1.75n")
+STEPS = ("1.5n", "1.25n", "1n", "1.75n", "0.75n", "2n")
 
 # A run that ngspice could not carry through a transition
 STOPPED = re.compile(r"(?i)timestep too small")

@@ -105,3 +105,84 @@ def test_failed_or_silent_model_run_fails(tmp_path):
         model_run.measure(TYPICAL, str(tmp_path), binary="/bin/false", modes=("psrr",))
     with pytest.raises(model_run.spectrum.SpectrumError, match="no record"):
         model_run.measure(TYPICAL, str(tmp_path), binary="/bin/true", modes=("thd",))
+
+
+# SUPPLY PATHS
+def test_path_rejection_of_a_known_record():
+    outp, outn = ripple_record(0.004, -0.001)
+    figures = model_run.path_figures("filters", outp, outn)
+    assert set(figures) == {"psrr_filters_db", "psrr_leg_p_filters_db", "psrr_leg_n_filters_db"}
+    # Legs in opposite phase add in the difference
+    assert figures["psrr_filters_db"] == pytest.approx(20 * math.log10(0.05 / 0.005), abs=0.01)
+    assert figures["psrr_leg_p_filters_db"] == pytest.approx(20 * math.log10(0.05 / 0.004), abs=0.01)
+    assert figures["psrr_leg_n_filters_db"] == pytest.approx(20 * math.log10(0.05 / 0.001), abs=0.01)
+    swapped = model_run.path_figures("filters", outn, outp)
+    assert swapped["psrr_leg_p_filters_db"] == pytest.approx(figures["psrr_leg_n_filters_db"], abs=1e-9)
+
+
+def test_path_rejection_refuses_a_garbled_record():
+    outp, outn = ripple_record(0.004, 0.001)
+    outp[100] = np.nan
+    with pytest.raises(model_run.spectrum.SpectrumError, match="not finite"):
+        model_run.path_figures("pwm", outp, outn)
+
+
+MODEL_BUILT = os.access(model_run.BINARY, os.X_OK)
+
+
+@pytest.mark.skipif(not MODEL_BUILT, reason="no model binary; run make model")
+def test_supply_paths_add_up_to_the_whole_battery(tmp_path):
+    # The loop is linear enough at 50 mV that the paths' components add up to the whole battery's
+    options = {"sample": model_run.PSRR_SAMPLE, "ripple_v": model_run.RIPPLE_V, "ripple_hz": repr(model_run.RIPPLE_HZ),
+               "settle_frames": model_run.PSRR_SETTLE_FRAMES, "record_frames": model_run.PSRR_RECORD_FRAMES}
+
+    def components(paths):
+        outp, outn, _, _ = model_run.run_model(TYPICAL, str(tmp_path / paths.replace(",", "_")), "psrr",
+                                               options | {"ripple_paths": paths})
+        return np.array([model_run.spectrum.component(leg, model_run.CLOCK_HZ, model_run.RIPPLE_HZ)
+                         for leg in (outp, outn)])
+
+    whole = components("all")
+    parts = {path: components(path) for path in model_run.RIPPLE_PATHS}
+    assert np.all(abs(sum(parts.values()) - whole) < 0.02 * abs(whole))
+    assert np.all(abs(components(",".join(model_run.RIPPLE_PATHS)) - whole) < 1e-9 + 1e-6 * abs(whole))
+    # Each path is there, and none is the whole
+    for part in parts.values():
+        assert np.all(abs(part) > 0.05 * abs(whole)) and np.all(abs(part - whole) > 0.05 * abs(whole))
+
+
+@pytest.mark.skipif(not MODEL_BUILT, reason="no model binary; run make model")
+def test_an_unknown_supply_path_fails(tmp_path):
+    options = {"ripple_paths": "pwm,bias", "settle_frames": 2, "record_frames": 6}
+    with pytest.raises(model_run.ModelError, match="exited with"):
+        model_run.run_model(TYPICAL, str(tmp_path / "bad"), "psrr", options)
+    assert "unknown ripple path 'bias'" in (tmp_path / "bad.log").read_text()
+
+
+# INPUT FILTER
+def static_duty(tmp_path, name, changes):
+    lines = [f"{key} {changes[key]}" if key in changes else line
+             for line in typical_lines() for key in [line.split(" ")[0]]]
+    params = write(tmp_path, lines)
+    options = {"sample": model_run.PSRR_SAMPLE, "settle_frames": 200, "record_frames": 48}
+    _, _, duty_p, duty_n = model_run.run_model(params, str(tmp_path / name), "static", options)
+    return duty_p[-1], duty_n[-1]
+
+
+@pytest.mark.skipif(not MODEL_BUILT, reason="no model binary; run make model")
+def test_input_filter_leaves_the_static_duty(tmp_path):
+    # CF carries no current at DC, so neither its value nor where it sits on Rin moves the duty
+    base = static_duty(tmp_path, "base", {})
+    assert base[0] == pytest.approx(0.272, abs=0.01) and base[1] == pytest.approx(0.594, abs=0.01)
+    for name, changes in (("small", {"cf": "1e-15"}), ("large", {"cf": "27.5e-12"}), ("tap", {"rin_tap": "30e3"})):
+        assert static_duty(tmp_path, name, changes) == pytest.approx(base, abs=1e-4)
+
+
+@pytest.mark.skipif(not MODEL_BUILT, reason="no model binary; run make model")
+@pytest.mark.parametrize("rin_tap", ["150e3", "160e3"])
+def test_a_tap_outside_rin_stops_the_model(tmp_path, rin_tap):
+    lines = [f"rin_tap {rin_tap}" if line.startswith("rin_tap ") else line for line in typical_lines()]
+    options = {"sample": model_run.PSRR_SAMPLE, "settle_frames": 2, "record_frames": 6}
+    with pytest.raises(model_run.ModelError, match="exited with"):
+        model_run.run_model(write(tmp_path, lines), str(tmp_path / "tap"), "static", options)
+    assert "rin_tap must be less than rin" in (tmp_path / "tap.log").read_text()

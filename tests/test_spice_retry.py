@@ -104,10 +104,10 @@ def test_tran_reset_measures_its_own_figures(bench, monkeypatch, capsys):
 
 def test_tran_fails_after_a_stop_at_every_step(bench, monkeypatch):
     steps = []
-    monkeypatch.setattr(spice_retry, "ngspice", scripted(bench, "tran", [STOP] * 4, steps))
+    monkeypatch.setattr(spice_retry, "ngspice", scripted(bench, "tran", [STOP] * 6, steps))
     with pytest.raises(spice_retry.BenchFault):
         tran_run.main(["tran"])
-    assert len(steps) == 4
+    assert len(steps) == 6
 
 
 def test_tran_never_measures_a_stopped_or_short_run(bench, monkeypatch):

@@ -142,10 +142,10 @@ def test_stopped_run_is_made_again_with_the_next_step():
 
 
 def test_stop_at_every_step_fails():
-    run, asked = runs(*[(STOP, 1)] * 4)
+    run, asked = runs(*[(STOP, 1)] * 6)
     with pytest.raises(switching.BenchFault, match="each largest step"):
         switching.attempts(run)
-    assert [step for _, step in asked] == ["1.5n", "1.25n", "1n", "1.75n"]
+    assert [step for _, step in asked] == ["1.5n", "1.25n", "1n", "1.75n", "0.75n", "2n"]
 
 
 def test_other_fault_is_not_retried():

@@ -1,6 +1,6 @@
 # fosdriveloop
 
-fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. While `rst_n` is low both legs are held low and the integrators are shorted, so nothing switches until the carrier runs.
+fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. The mid-rail `vcm` of the first integrators is a clean 0.55 V from the chip's reference, so each leg rejects the battery's ripple by its own loop gain. While `rst_n` is low both legs are held low and the integrators are shorted, so nothing switches until the carrier runs.
 
 ```
  sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
@@ -11,6 +11,7 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
  half_loop:  pwm ─Rin/2─┬─Rin/2─┬─► integ1 ─► R2 ∥ Cz ─► integ2 ─► pwm_comp (against tri) ─gp,gn─► bridge_leg ─► out
                         CF      └──────────── Rfb ◄──────────────────────────────────────────────────────────┘
                         ┴
+ integ1 reference: vcm, 0.55 V from the chip's reference (10 kohm, 10 pF in the benches)
  integ2 reference: half the logic rail, from its own divider
  bias: beta-multiplier with start-up, or 1 uA into iref with bias_ext high; seven 1 uA outputs
 ```
@@ -127,8 +128,8 @@ The project needs:
 | `rtl/`, `tb/` | modulator with its reset synchroniser, its d_cosim wrapper, the self-checking bench and the reset test |
 | `model/` | the real-number loop model, a class a block, its testbench and Verilator build |
 | `flow/pwm_mod/` | the modulator's configuration, constraints and hooks for the stock OpenROAD flow |
-| `benches/` | ngspice decks: `ac_loop_switching` and `ac_loop_averaged` (run by `scripts/ac_loop.py`), `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_ref`, `dead_time`, `tran`, `tran_reset`, and `switching` for the sweeps |
-| `scripts/` | `ac_loop.py` (the `ac_loop` bench), `model.py` with `model_run.py` and `spectrum.py` (the `model` bench), `flow.py` (the `flow` bench), `tran_measure.py` (figures of `tran` and `tran_reset`), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching_measure.py`, `collect_runs.py` and `model_sweep.py` (the sweeps), `datasheet.py` and `plots.py` (the datasheet), `rtl_check.sh` |
+| `benches/` | ngspice decks: `ac_loop_stage` and `ac_loop_averaged` (run by `scripts/ac_loop.py`), `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_ref`, `dead_time`, `tran` and `tran_reset` (run by `scripts/tran_run.py`) with `whole_circuit.inc`, the model's block decks, and `switching` for the sweeps |
+| `scripts/` | `ac_loop.py` (the `ac_loop` bench), `model.py` with `model_run.py` and `spectrum.py` (the `model` bench), `flow.py` (the `flow` bench), `tran_run.py` with `tran_measure.py` (`tran` and `tran_reset`), `spice_retry.py` (a switching run made again after a stop), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching.py` with `switching_measure.py`, `collect_runs.py` and `model_sweep.py` (the sweeps), `datasheet.py` and `plots.py` (the datasheet), `rtl_check.sh` |
 | `signoff/` | the driver's and integ1's configurations, locked limits, pending list |
 | `crossings/` | configurations of the sweeps, which add the crossing corners, the switching benches and the model's block decks to the driver's |
 | `tests/` | tests of the measurement scripts, their cases, planted faults |
@@ -136,16 +137,16 @@ The project needs:
 
 ## Benches
 
-- `ac_loop` is a command bench, `scripts/ac_loop.py`, that runs two decks at each corner and mismatch sample. The switching deck, `benches/ac_loop_switching.sp`, runs both half-loops as transistors at the 75% code. At the nominal battery it measures the frame from 18.92 to 20.968 us, 17.9 us after reset is released. The battery then rises by 50 mV over 1 us, and the frame 12.288 us later is measured. For each frame it takes the triangle and its centre, the slopes of the triangle and of each integ2 output 50 ns ahead of each comparator crossing (the ripple factor of each edge), and how far each leg's duty moves over the three frames around it (row duty_settled). The switch resistance comes from the first frame. The averaged deck, `benches/ac_loop_averaged.sp`, closes the transistor integrators through one element per leg (`VBAT * D - I * Ron`, with `D = 1/2 + (vtri_centre - v2)/Vtri_eff`, both terms following the battery linearly between the two frames). It gives the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. The open-loop bridge is the same elements with their duties fixed. A switching run that stops in a comparator transition is made again with a smaller largest time step (`switching_attempts` says how many runs it took), and a third stop fails the bench.
+- `ac_loop` is a command bench, `scripts/ac_loop.py`, that runs two decks at each corner and mismatch sample. The stage deck, `benches/ac_loop_stage.sp`, runs the carrier from reset with both comparators as its load and reads the triangle's peak-to-peak height and centre in frames 4 and 5 after the release, then in frames 9 and 10 after the battery has risen by 50 mV (row tri_settled holds the change between the two frames of each pair), and one bridge leg's switch resistance at the receiver current of the 75% code. The averaged deck, `benches/ac_loop_averaged.sp`, closes the transistor loop filters through one element per leg, `VBAT * D - I * Ron` with `D = 1/2 + (tri - v2)/Vtri`. Its `tri` is the transistor carrier itself, with `dir` at its average, so the carrier's own supply path keeps the pole of Rdc and Ctri. The deck gives the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. It feeds the PWM stages, the loop filters, the carrier and the bias from four battery sources, and prints each path's rejection for each leg and for the pair (`psrr_leg_p_pwm_db`, `psrr_leg_p_filters_db`, ...) beside the total. The open-loop bridge is the same elements with their duties fixed. A stage run that stops in a comparator transition is made again with another largest time step (`stage_attempts`).
 - `noise` is `.noise` of the same averaged loop at idle code, with the nominal triangle. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. An earlier `.noise` run of one 15 kohm rppd resistor at 27 C, a one-off deck that is not kept in the tree, gave 15.77 nV/rtHz, the thermal noise of its resistance (schematic).
 - `ota_pm` breaks each OTA's output inside loop-broken copies of the integ1, integ2 and carrier netlists, which the build derives from the cells.
-- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release, with a largest time step of 1.5 ns, as `tran` (at 2 ns `tran_reset` stopped at typ and `tran` at fast_cold after the modulator gained its reset synchroniser). `scripts/tran_measure.py` reads their waveforms.
-- `model` is a command bench, `scripts/model.py`. Four short block decks (`benches/model_integ1.sp`, `model_integ2.sp`, `model_carrier.sp`, `model_pwm_stage.sp`) measure the loop model's parameters at the corner: resistors and capacitors, each OTA's gain, bandwidth, output current, swing and battery sensitivity in its own cell, the comparator's offset and hysteresis, delays, dead times and switch resistances. The model (`doc/model.md`) then runs 32 ms of a 1 kHz tone at -6 dBFS for THD, and the 75% code with 50 mV of ripple at 10172.5 Hz for supply rejection, both taken from the continuous output over whole periods. Last, `ac_loop`'s two decks run at the same corner, and `psrr_error_db` is the difference of the two rejections at that frequency. Every parameter is printed with its source.
+- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us with `vcm` coming up beside it, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release. Both are command benches (`scripts/tran_run.py`) that run their deck with a largest time step of 1.5 ns and make a run that stops with "timestep too small" again at 1.25, 1, 1.75, 0.75 and 2 ns (`tran_attempts`, `tran_reset_attempts`). `scripts/tran_measure.py` reads their waveforms.
+- `model` is a command bench, `scripts/model.py`. Four short block decks (`benches/model_integ1.sp`, `model_integ2.sp`, `model_carrier.sp`, `model_pwm_stage.sp`) measure the loop model's parameters at the corner: resistors and capacitors (integ1's input filter CF and where it taps Rin among them), each OTA's gain, bandwidth, output current, swing and battery sensitivity in its own cell (in phase and in quadrature), the comparator's offset and hysteresis, delays, dead times and switch resistances. The model (`doc/model.md`) then runs 32 ms of a 1 kHz tone at -6 dBFS for THD, and the 75% code with 50 mV of ripple at 10172.5 Hz for supply rejection, for the pair and each leg and path by path, all taken from the continuous outputs over whole periods. Last, `ac_loop`'s two decks run at the same corner, and `psrr_error_db` is the difference of the two rejections of the pair at that frequency (`psrr_error_leg_p_db` and `psrr_error_leg_n_db` for the legs). Every parameter is printed with its source.
 - `flow` is a command bench, `scripts/flow.py`, that takes `pwm_mod` through the stock OpenROAD flow on sg13g2_stdcell at 125 MHz with the slow and fast libraries and a 5% derate, and reads the route violations and the worst setup and hold slack over both corners from the flow's own reports.
 - `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
 - `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets.
 
-Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `switching` solves with KLU. `ac_loop`'s switching deck feeds its analog blocks through a battery branch of their own, with a logic rail behind its decoupling and 1 uA into `iref`, as `tran` has them. `doc/failures/switching-run-timestep.md` says why.
+Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `switching` and `ac_loop`'s stage deck solve with KLU. The stage deck feeds its analog blocks through a battery branch of their own, with a logic rail behind its decoupling and 1 uA into `iref`, as `tran` has them. `doc/failures/switching-run-timestep.md` says why.
 
 ## Sweeps outside CI
 

@@ -4,20 +4,30 @@ The loop model is real-number SystemVerilog that runs the whole driver for recor
 
 | file | block | equations |
 |---|---|---|
-| `model/integrator.svh` | OTA in an inverting integrator | summing-node charge `dq/dt` = resistor currents, one-pole OTA `dvo/dt = wp (A0 (vp - vs) - vo)`, output current limit, output clamps, reset switch across the feedback capacitor |
-| `model/integ1.svh` | integ1 | Rin from the pulse, Rfb from the leg, C1, reference `vcm` |
+| `model/integrator.svh` | OTA in an inverting integrator | summing-node charge `dq/dt` = resistor currents, one-pole OTA `dvo/dt = wp (A0 (vp - vs) - vo)`, battery sensitivity `vp = vref + ps dvbat + ps_rate d(dvbat)/dt`, output current limit, output clamps, reset switch across the feedback capacitor |
+| `model/integ1.svh` | integ1 | Rin from the pulse in two parts with CF from the node between them to ground, Rfb from the leg, C1, reference `vcm` |
 | `model/integ2.svh` | integ2 | R2 with Cz across it, C2, reference `int2_ref_ratio` times vlogic |
 | `model/carrier.svh` | carrier | `dir` through Rtri into Ctri, Rdc across Ctri, reference `car_ref_ratio` times vlogic, reset switch across Ctri |
 | `model/pwm_comp.svh` | pwm_comp | leg high while `tri - v2` is above the offset, with hysteresis |
 | `model/bridge_leg.svh` | bridge_leg | delay, dead time, on-resistance, body diodes |
 | `model/receiver.svh` | receiver | `L di/dt = v(outp) - v(outn) - R i` |
-| `model/half_loop.svh`, `model/driver.svh` | half_loop, driver | the connections, and `vcm` from the battery through `vcm_r` with `vcm_c` |
+| `model/half_loop.svh`, `model/driver.svh` | half_loop, driver | the connections, and `vcm` relaxing to `vcm_ref` with the time constant `vcm_r vcm_c` |
 
 ## Operation
 
 The model takes 1 ns steps, eight a clock. Every step runs the receiver and both legs first, then `vcm`, the carrier and each half-loop's integrators, and then the comparators. A comparator crossing is placed within its step by linear interpolation of `tri - v2`, and the leg's switch edges follow it in continuous time. Between two edges the receiver current is an exact exponential, so each leg's output is integrated exactly over the step and integ1 sees that average through Rfb. The edges are therefore not tied to the 1 ns grid.
 
-The battery feeds both legs, `vcm` and each OTA's input offset (`*_ps` times the battery's deviation from its nominal value). integ2 and the carrier are referenced to the logic rail, which carries no ripple. The differential supply rejection is the small difference of the two legs' common-mode responses, so every one of these paths is kept in both half-loops.
+integ1's input filter is solved exactly over each step, because the pulse's level holds over a step. CF's node relaxes toward the divided pulse with a time constant of 106 ns at typ (CF of 2.84 pF with the two halves of Rin in parallel), with the summing node held at its value at the start of the step, and the summing node is fed the average current of the step. Each input edge therefore reaches integ1's summing node spread over about 100 ns, as on the chip.
+
+The battery reaches the output by three paths, and each is kept in both half-loops:
+
+- the legs, whose output is the battery while the PMOS conducts (VBAT D, the PWM stage);
+- the input offset of integ1's and integ2's OTAs (the loop filters);
+- the input offset of the carrier's OTA, which moves the triangle's centre by 1 + Rdc/Rtri at low frequency and falls off above the Rdc Ctri pole.
+
+Each OTA's offset is `ps` times the battery's deviation from its nominal value plus `ps_rate` times its rate of change. The block decks find the input-referred sensitivity at the ripple frequency 92 to 151 degrees from the battery over the OTAs and corners, because above the OTA's dominant pole its output follows the battery. The part in quadrature is therefore taken as a rate, which holds its frequency dependence over the model's sweeps. `vcm` comes from the chip's reference and integ2 and the carrier are referenced to the logic rail, so none of them carries ripple.
+
+Each leg rejects the ripple by its own loop gain, and the differential figure is what is left of the two legs' responses. `+ripple_paths` puts the ripple on the legs (`pwm`), the loop filters' OTAs (`filters`) or the carrier's OTA (`carrier`) alone, so that each path can be set beside `ac_loop`'s split. The bias cell has no path of its own, because every block deck runs its bias from the battery and each OTA's `ps` contains it.
 
 While `rst_n` is low the switches across C1, C2 and Ctri are closed, each OTA follows its own reference, the comparators are held low and both legs conduct to ground.
 
@@ -27,7 +37,7 @@ Some quantities have no parameter in the interface, and the model fixes them:
 - 1 pF from each summing node to ground (see `doc/failures/model-summing-node-jump.md`);
 - logic levels of exactly 0 V and vlogic at Rin and Rtri, and ideal reset switches.
 
-integ1's input filter CF, the receiver pins' capacitance and the comparator's battery sensitivity are not modelled.
+The receiver pins' capacitance, the comparator's battery sensitivity and that of the bridge's switches (on-resistance and delays) are not modelled. At typ the comparator's thresholds move by about 6 mV (midpoint) and 12 mV (distance) per volt of battery. A trial copy of the model with these terms at every corner raised each leg's rejection by 0.2 to 0.6 dB and moved the differential one by at most 0.2 dB. At typ the switches' on-resistance falls by 0.72 ohm/V (PMOS) and 0.81 ohm/V (NMOS) of battery, and the rising and falling delays move by -3.4 and +6.8 ns/V. In a trial copy the on-resistance terms lowered the differential rejection by 0.5 dB at typ and 0.9 dB at slow_cold (1.4 and 1.5 ohm/V there), and the delay terms moved it by less than 0.1 dB.
 
 ## Parameters
 
@@ -36,41 +46,43 @@ The parameter file holds one `name value` pair a line in SI units, and `#` start
 | name | meaning |
 |---|---|
 | vbat, vlogic | battery and logic rail (V) |
-| vcm_r, vcm_c | each resistor of the mid-rail divider and its capacitor |
-| rin, rfb, c1 | integ1 |
+| vcm_ref, vcm_r, vcm_c | mid-rail reference, its series resistor and the capacitor on `vcm` |
+| rin, rin_tap, cf, rfb, c1 | integ1: Rin, the part of Rin from the pulse to CF's node (`rin5`), CF, Rfb and C1 |
 | r2, cz, c2, int2_ref_ratio | integ2 |
 | rtri, ctri, rdc, car_ref_ratio | carrier |
-| int1_*, int2_*, car_* | each OTA: `a0` DC gain (V/V), `gbw` unity-gain frequency (Hz), `iout_max` output current either way, `vout_min` and `vout_max` output swing, `ps` input offset per volt of battery deviation |
+| int1_*, int2_*, car_* | each OTA: `a0` DC gain (V/V), `gbw` unity-gain frequency (Hz), `iout_max` output current either way, `vout_min` and `vout_max` output swing, `ps` input offset per volt of battery deviation, `ps_rate` input offset per V/s of the battery's rate of change (s) |
 | comp_offset, comp_hyst | `tri - v2` midway between the two switching points, and the distance between them (V) |
 | delay_rise, delay_fall | comparator crossing to the switch that ends the transition turning on (output rising or falling) |
 | dead_rise, dead_fall | both switches off before that switch turns on |
 | ron_p, ron_n | bridge PMOS and NMOS on-resistance |
 | r_load, l_load | receiver |
 
-A delay must exceed its dead time by at least one step. `tests/cases/model_typ.params` is a hand-typed test case with values from the schematics and the plan's budgets, not a measured set.
+A delay must exceed its dead time by at least one step, and `rin_tap` must be less than `rin`. `tests/cases/model_typ.params` is a hand-typed test case with values from the schematics and the plan's budgets, not a measured set.
 
 ## Running
 
 `make model` builds `build/model/model_tb` with Verilator. It runs as
 
     build/model/model_tb +params=FILE +out=PREFIX +mode=thd|psrr|static [+amplitude_dbfs=-6] [+tone_hz=1000]
-        [+sample=32] [+ripple_v=0.05] [+ripple_hz=F] [+settle_frames=N] [+record_frames=N] [+vbat=V] [+vlogic=V]
+        [+sample=32] [+ripple_v=0.05] [+ripple_hz=F] [+ripple_paths=all] [+settle_frames=N] [+record_frames=N]
+        [+vbat=V] [+vlogic=V]
 
 Reset is held for four frames. The record starts at a bottom turning point `settle_frames` frames after the release and holds `record_frames` frames. `PREFIX.out.bin` holds the average of v(outp) and v(outn) over every 8 ns clock as little-endian float64 pairs. The clock average is the exact integral of the output, and its nulls fall on 125 MHz and its multiples, so no PWM sideband folds onto an audio frequency. `PREFIX.duty.txt` holds each leg's duty in every frame of the record, counted between top turning points so that each window holds one whole output pulse.
 
 | mode | stimulus | defaults |
 |---|---|---|
 | thd | sine at `tone_hz` and `amplitude_dbfs` (full scale is 64 codes), shaped to 7 bits by second-order error feedback, one sample a frame for the next bottom turning point | 250 frames settling, 15625 recorded (32 periods of 1 kHz) |
-| psrr | static `sample`, battery ripple of `ripple_v` peak at `ripple_hz` (48 frames, 10172.5 Hz) | 240 and 480 (ten ripple periods) |
+| psrr | static `sample`, battery ripple of `ripple_v` peak at `ripple_hz` (48 frames, 10172.5 Hz) on `ripple_paths` (`all`, or any of `pwm`, `filters` and `carrier` with commas between them) | 240 and 480 (ten ripple periods) |
 | static | static `sample`, no ripple | 200 and 48 |
 
-`scripts/model_run.py PARAMS` runs the thd and psrr modes and prints the figures, and its function `measure()` serves the `model` bench. `scripts/spectrum.py` takes each component from the whole record by a single-frequency DFT, and refuses a record that is not a whole number of periods, holds fewer than two periods or 64 samples, or holds a value that is not finite.
+`scripts/model_run.py PARAMS` runs the thd mode, the psrr mode and the psrr mode once for each path alone, and prints the figures, and its function `measure()` serves the `model` bench. `scripts/spectrum.py` takes each component from the whole record by a single-frequency DFT, and refuses a record that is not a whole number of periods, holds fewer than two periods or 64 samples, or holds a value that is not finite.
 
 | figure | meaning |
 |---|---|
 | thd_db, h2_db to h10_db | harmonics 2 to 10 of the differential output, relative to the fundamental |
 | psrr_db | ripple amplitude over the differential output's component at the ripple frequency, at sample +32 (75% code) |
 | psrr_leg_p_db, psrr_leg_n_db | the same for each leg's own output |
+| psrr_PATH_db, psrr_leg_p_PATH_db, psrr_leg_n_PATH_db | the same three with the ripple on one path alone (`pwm`, `filters`, `carrier`) |
 | psrr_duty_p, psrr_duty_n | mean duty of each leg |
 | thd_duty_step_p/n, psrr_duty_step_p/n | largest frame-to-frame duty change of each leg in that record |
 
@@ -78,21 +90,60 @@ A period-2 or period-3 pattern in the frame duty would be a subharmonic limit cy
 
 ## Results with the hand-typed parameters
 
-The figures of the `model` bench, with parameters measured at each corner, are in the README's results and in `doc/datasheet.md`.
-
+The figures of the `model` bench, with parameters measured at each corner, are in the README's results, in `doc/datasheet.md` and below.
 
 These figures come from the model with `tests/cases/model_typ.params`, not from measured parameters or transistors. The slow and fast columns change only vbat and vlogic in that file. Each column was made by `python3 scripts/model_run.py FILE` on the model of the commit that added this table.
 
 | figure | typ (1.2 V, vlogic 1.2) | vbat 1.1, vlogic 1.26 | vbat 1.32, vlogic 1.14 |
 |---|---|---|---|
-| thd_db | -83.8 | -83.8 | -82.7 |
-| h3_db | -92.8 | -94.6 | -87.6 |
-| psrr_db | 46.85 | 44.96 | 47.75 |
-| psrr_leg_p_db / psrr_leg_n_db | 1.81 / 1.86 | 1.80 / 1.85 | 1.83 / 1.87 |
-| psrr_duty_p / psrr_duty_n | 0.338 / 0.660 | 0.271 / 0.640 | 0.401 / 0.680 |
-| psrr_duty_step_p / psrr_duty_step_n | 0.0026 / 0.0009 | 0.0033 / 0.0011 | 0.0020 / 0.0007 |
+| thd_db | -84.3 | -84.3 | -84.2 |
+| h3_db | -96.0 | -96.3 | -95.5 |
+| psrr_db | 46.05 | 44.16 | 48.10 |
+| psrr_leg_p_db / psrr_leg_n_db | 43.02 / 39.05 | 42.56 / 37.90 | 43.50 / 40.21 |
+| psrr_leg_p_pwm_db / psrr_leg_n_pwm_db | 46.92 / 40.45 | 45.97 / 39.00 | 48.02 / 42.04 |
+| psrr_leg_p_filters_db / psrr_leg_n_filters_db | 44.92 / 44.92 | 44.91 / 44.90 | 44.94 / 44.93 |
+| psrr_leg_p_carrier_db / psrr_leg_n_carrier_db | 56.52 / 56.51 | 56.50 / 56.49 | 56.53 / 56.52 |
+| psrr_duty_p / psrr_duty_n | 0.272 / 0.594 | 0.272 / 0.641 | 0.268 / 0.547 |
+| psrr_duty_step_p / psrr_duty_step_n | 0.0015 / 0.0033 | 0.0016 / 0.0039 | 0.0013 / 0.0028 |
 
-At typ the static mode (`+mode=static +sample=63`, and `-64`) gives leg P a duty of 18.4% and 82.0% in the last recorded frame. The thd run takes about 16 s on one core and the psrr run under 1 s.
+At typ the static mode (`+mode=static +sample=63`, and `-64`) gives leg P a duty of 11.8% and 75.3% in the last recorded frame. The thd run takes about 16 s on one core and each psrr run under 1 s.
+
+## Agreement with `ac_loop`
+
+The `model` bench runs `ac_loop`'s two decks at 10172.5 Hz and prints both sets of figures side by side, path by path, with `psrr_error_db` (row model_psrr, at most 2 dB) and the same difference for each leg (`psrr_error_leg_p_db`, `psrr_error_leg_n_db`). We ran it with `signoff sim signoff/fosdriveloop.toml model --corner C --samples 0 -j 1`, integ1 extracted and the other cells from their schematics:
+
+| corner | model, pair / P / N (dB) | `ac_loop`, pair / P / N (dB) | error, pair / P / N (dB) | thd_db |
+|---|---|---|---|---|
+| typ | 51.48 / 44.33 / 41.51 | 49.07 / 43.71 / 40.20 | 2.41 / 0.62 / 1.31 | -85.7 |
+| slow_cold | 48.49 / 42.24 / 39.24 | 44.66 / 41.69 / 37.36 | 3.83 / 0.55 / 1.88 | -82.7 |
+| slow_hot | 48.67 / 42.59 / 39.38 | 44.82 / 42.00 / 37.48 | 3.85 / 0.59 / 1.90 | -80.7 |
+| fast_cold | 54.73 / 47.24 / 44.62 | 53.82 / 46.70 / 43.82 | 0.91 / 0.54 / 0.80 | -89.8 |
+
+Each leg agrees within 1.9 dB, and so do the loop filters' and the carrier's paths (at typ 46.6 against 46.9 dB and 62.8 against 63.0 to 63.6 dB). Before the part of `ps` in quadrature was carried, the filters' path read 55.9 dB against 47.1 dB at typ.
+
+Before CF was modelled, the pair read 51.66, 47.25, 49.51 and 53.42 dB and THD -83.4, -74.9, -78.8 and -81.7 dB. Without CF each input edge steps integ1's current at once, and integ1's OTA then reached its current limit (the lesser of its 20 uA sink and 0.58 mA source, taken both ways) for up to 1800 steps of a 480-frame ripple run at typ, slow_cold and fast_cold, and for 36 000 steps of each leg's THD run at slow_cold. With CF it is not reached in these runs. CF raised each leg's rejection by up to 1.1 dB, and the pair moved by -0.8 to +1.3 dB.
+
+The pair differs through the PWM stage alone, because the two other paths are nearly equal in both legs and cancel in the difference. We tried these terms in diagnostic copies of the model and its parameter files (not kept):
+
+| copy | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|
+| as the table above | 51.48 | 48.49 | 48.67 | 54.73 |
+| Ctri scaled to `ac_loop`'s triangle height | 49.86 | 46.40 | 46.37 | 53.53 |
+| no hysteresis | 51.83 | latched | 48.40 | 55.01 |
+| Ctri scaled, no hysteresis | 50.48 | latched | 46.54 | 54.44 |
+| switches' on-resistance following the battery | 51.02 | 47.62 | | |
+| switches' delays following the battery | 51.50 | 48.47 | | |
+| 2.5 pF on every summing node in place of 1 pF | 51.58 | 48.55 | 48.70 | 54.75 |
+
+The largest term left is the triangle's height. The gain of `ac_loop`'s element is the battery over the triangle's peak-to-peak height. The transistor carrier answers each `dir` edge with a step of about 30 mV, so its height (0.257 V at typ) exceeds the height of its ramps (0.210 V at typ, slope 0.2045 V/us against the model's 0.2051 V/us). The model's comparators see the ramp, as the transistor comparators do, so its loop gain is 1.4 dB (fast_cold) to 1.9 dB (slow corners) above `ac_loop`'s. With Ctri scaled by the ratio of the model's ramp height to `ac_loop`'s (0.81 to 0.85), the pair's error fell to 0.79, 1.74, 1.55 and 0.29 dB. With CF in the model the comparator's hysteresis (33 to 42 mV) moves the pair by 0.4 dB at most, where it moved it by up to 1.1 dB at slow_hot before. At slow_cold the copy without hysteresis latched with both legs high. The on-resistance is the next term after the height, and the delays and the summing node's capacitance are negligible.
+
+The whole driver on transistors with 50 mV of ripple at 10172.5 Hz read 47.4 / 42.3 / 38.9 dB at typ, 44.3 / 40.5 / 36.8 at slow_cold, 47.0 / 43.3 / 39.2 at slow_hot and 54.0 / 45.5 / 43.1 at fast_cold. Its legs are also closer than their duties (2.4 to 4.1 dB apart), which the model reproduces and `ac_loop` does not. The model's pair lies 4.1, 4.2, 1.7 and 0.7 dB above it, and its legs 1.5 to 2.6 dB above it except at slow_hot (within 0.7 dB). With Ctri scaled and the on-resistance following the battery, the pair read 49.40 dB at typ and 45.55 dB at slow_cold, still 2.0 and 1.3 dB above the whole driver.
+
+## Planted faults
+
+`interlock_delay_long_l` lengthens the rising dead time to 39 ns (typ), 47 ns (slow_cold), 54 ns (slow_hot) and 30 ns (fast_cold), with rising delays of 57, 68, 72 and 48 ns. These are `model_pwm_stage`'s figures with the fault's pwm_comp netlist. With them in a copy of each corner's parameter file, the model's THD reads -72.2, -68.9, -67.3 and -69.5 dB. Without CF it read -71.7, -56.1, -65.1 and -78.4 dB, and the -56.1 dB at slow_cold came with integ1 in its current limit for 200 000 steps in each half-loop. With CF the fault is no longer caught by row thd (at most -60 dB) at any corner, and `signoff/pending` lists it. The same slip in all three inverters of the delay gave a rising dead time of 378 ns at slow_hot, where `model_pwm_stage` read a negative falling delay and the model refused its parameters, which is no catch.
+
+`ota_sink_half` draws the OTA's output sink with 8 units instead of 16. Every OTA then has half of its sink current, and the model's THD at -6 dBFS read -52.2 dB at typ and -58.8 dB at slow_hot in trial runs of the `model` bench on a patched copy of the tree (`signoff sim signoff/fosdriveloop.toml model --corner C --samples 0 -j 1`), so it fails row thd.
 
 ## Sweeps
 

@@ -23,3 +23,7 @@ Row psrr_10k_mismatch holds supply rejection to 38 dB in 10 mismatch samples at 
 The two samples below 38 dB are the two in which leg P's effective triangle moves most with the battery: it falls by 14.7% (sample 4, 34.3 dB) and 10.9% (sample 8, 36.7 dB) for the 50 mV, `element_dvtrip` of -0.86 and -0.60 V/V, against -0.06 to -0.14 V/V in six of the other eight and -0.14 V/V (2.7%) without mismatch. In those two samples leg P's effective triangle at the nominal battery is also the largest (294 and 275 mV against 251 mV without mismatch). Leg P's own rejection there drops to 1.77 and 1.83 dB while leg N's stays at 1.97 dB. The offsets of the same samples (-1.96 and -0.85 mV) are the two largest negative ones of the ten; which device's mismatch moves both figures was not looked into.
 
 The three attempts above are the ones that bear on this term: each changed the triangle or the ripple against it at the comparator, which set how the effective triangle follows the battery. None of them was made for the mismatch row, and no fourth attempt has been made. The design choice that sets the sensitivity is the mid-rail at half the battery, which centres both legs for full scale at 1.1 V; a mid-rail from the regulated logic rail would take the common-mode ripple out of each leg, at the cost of full-scale range at the lowest battery.
+
+## With the clean mid-rail
+
+With `vcm` a clean 0.55 V (`mid-rail-from-battery.md`) each leg rejects the ripple by its own loop gain, and the 10 samples at slow_hot read 44.9 to 45.9 dB (`signoff sim signoff/fosdriveloop.toml ac_loop --corner slow_hot`, integ1 extracted, the other cells schematic), against 45.3 dB without mismatch. Row psrr_10k_mismatch is met, and the slow corners read 45.2 and 45.3 dB.

@@ -35,4 +35,10 @@ The first CI run of the command bench had the switching deck without KLU and wit
 
 `tran_reset` stopped for the first time once the modulator released its reset through a synchroniser, which starts both input pulses two clocks (16 ns) later in the first frame and changes nothing else. At typ with the schematic netlists the deck stopped at 18.34 us, "trouble with node pvdd", 13 us after the release, while the same deck with the earlier RTL went through. With a largest step of 1.5 ns or 1 ns the new RTL went through at typ, and both runs printed the figures of the earlier RTL at 2 ns (reset_start 0.512 us, no held edges, leg duty 0.504, dead time 3.83 ns) in about the same run time. `tran_reset` now runs with a largest step of 1.5 ns. `tran` went through at typ with 2 ns, but at fast_cold it stopped at 12.1 us, again at pvdd, so it runs with 1.5 ns too. At 1.5 ns `tran` went through at all four corners (`signoff sim signoff/fosdriveloop.toml tran --corner C`, integ1 extracted, other cells schematic) and printed the figures of the earlier RTL within the last digit or two (power 227.8 uW at typ against 228.0 uW, settled start 3.56 us, step ratio 0.992 to 1.013). `tran_reset` at 1.5 ns went through at all four corners, with reset_start 0.512 us at typ, 2.56 us at slow_cold and slow_hot and 4.608 us at fast_cold, and no held edges.
 
-`make switching` on commit b836fbe, with the whole-driver deck (`benches/switching.sp`) still at a largest step of 2 ns: the four ripple runs and the four `ac_loop` runs went through, and 5 of the 20 static runs stopped with "timestep too small", trouble with node pvdd (codes 13, 32, 64 and 115 at typ, code 13 at slow_hot, at 1.6 to 36.1 us). The deck now runs with 1.5 ns as `tran` does, and the sweep was made again on commit 819d1e2 (`doc/runs/switching.txt`): the five runs that had stopped went through, and two others that had gone through at 2 ns stopped, codes 13 and 32 at fast_cold at 25.8 and 15.2 us, again at pvdd. Every static run went through at one of the two steps, but no single step carried all 20. A retry with a smaller step, as `ac_loop` makes, would be the mend for this deck; the sweep's make rules do not have one yet, and the two runs stand as misses in the report.
+`make switching` on commit b836fbe, with the whole-driver deck (`benches/switching.sp`) still at a largest step of 2 ns: the four ripple runs and the four `ac_loop` runs went through, and 5 of the 20 static runs stopped with "timestep too small", trouble with node pvdd (codes 13, 32, 64 and 115 at typ, code 13 at slow_hot, at 1.6 to 36.1 us). The deck now runs with 1.5 ns as `tran` does, and the sweep was made again on commit 819d1e2 (`doc/runs/switching.txt`): the five runs that had stopped went through, and two others that had gone through at 2 ns stopped, codes 13 and 32 at fast_cold at 25.8 and 15.2 us, again at pvdd. Every static run went through at one of the two steps, but no single step carried all 20, so the sweep's runs now retry (below).
+
+## After the clean mid-rail
+
+`ac_loop` no longer runs the half-loops switching. Its short run of the carrier with both comparators as load stopped in 4 of 11 runs at slow_hot (the nominal run and its 10 mismatch samples), at the analog battery branch, when a comparator switched. With KLU, as the other switching decks have it, the run of sample 4 that had stopped twice went through at 2 ns; the retry stays on this run.
+
+The whole-circuit runs met the same stops once `vcm` came from a source of its own: `tran` at typ stopped at 1.63 us with the source present from t = 0, and with the source ramped with the battery `tran` stopped at slow_cold at 17.5 us, all at pvdd with a largest step of 1.5 ns. KLU carried slow_cold and stopped slow_hot at 10.4 us instead, so it was not kept. `tran` and `tran_reset` are now command benches (`scripts/tran_run.py`) that make a stopped run again at 1.25, 1, 1.75, 0.75 and 2 ns and print `tran_attempts` or `tran_reset_attempts`, and every run of `make switching` does the same (`scripts/switching.py`); both take the retry from `scripts/spice_retry.py`. A run that ends before its stop time, or any other fault, still fails the bench, and its waveform file is deleted before each attempt so that no figure can come from a stopped run.
