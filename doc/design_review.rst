@@ -313,7 +313,8 @@ that revision.
        ``doc/failures/model-psrr-agreement.md``). ``ac_loop`` then read 11.0 dB below the model at
        typ, and stopped at slow_cold with a window under 10 ns, so the 50 ns windows were kept. The
        averaged element cannot follow a crossing that close to an input edge.
-     - Row model_psrr (pending) and the whole-driver ripple runs of ``make switching``.
+     - Row model_psrr (pending) and the whole-driver ripple runs of ``make switching``. With the
+       clean mid-rail (finding 38) no element term is read from such a window any more.
    * - 34
      - (Independent review.) The carrier's turning-point overshoot makes its peak-to-peak height
        overstate the ramp, so an effective triangle built from it understates the PWM gain.
@@ -321,20 +322,26 @@ that revision.
      - Tried: the triangle's slope at each crossing (attempt 2). It read 65.6 dB at fast_cold against
        52.8 dB from the whole driver switching with ripple, and was taken out again. The model takes
        no triangle height, so its own carrier is not affected.
-     - Row model_psrr (pending), ``doc/failures/model-psrr-agreement.md``.
+     - Row model_psrr (pending), ``doc/failures/model-psrr-agreement.md``, and finding 43, which
+       weighs the same step against the specification's element.
    * - 35
      - (Independent review.) ``ac_loop`` runs its switching transient again inside the ``model``
        bench, so each corner costs two such runs, and CI exceeds its 30 minutes.
      - minor
-     - None: benches share no results. The CI time is recorded in the README.
+     - None: benches share no results. Since finding 39 the run that the ``model`` bench repeats is
+       ``ac_loop``'s short one. The CI time is recorded in the README.
      - The CI run times in the README.
    * - 36
      - The averaged element's supply term disagrees with the loop model by 2.2 to 4.2 dB at three
        corners in the CI run, and the whole driver switching with ripple (``switching_ripple``,
        outside CI, integ1 extracted) reads 46.6 dB at typ against 53.7 dB from ``ac_loop``.
      - serious
-     - None yet. Row model_psrr stays pending with three recorded attempts.
-     - Row model_psrr of the ``model`` bench at every corner, and ``make switching``.
+     - Superseded by finding 38. With the clean mid-rail the model is 2.4 to 3.9 dB above
+       ``ac_loop`` at typ and the slow corners after three more attempts (the mid-rail, the OTAs'
+       battery sensitivity in quadrature, integ1's input filter CF), and row model_psrr stays
+       pending.
+     - Row model_psrr of the ``model`` bench at every corner, ``make switching``, and
+       ``doc/failures/model-psrr-agreement.md``.
    * - 37
      - In the loop model at slow_cold (codes 0 to 9 and 119 to 127) and slow_hot (codes 0 to 13 and
        115 to 127), the leg whose duty is about 0.16 skips every other pulse, a period-2 pattern
@@ -343,9 +350,16 @@ that revision.
        steps of 0.0122 and 0.0120 at slow_hot codes 13 and 115 over 12 frames, without skipping
        (``make switching`` on commit 819d1e2, schematic; 0.0127 and 0.0128 in the run before it).
      - minor
-     - None yet. No CI row runs these codes.
-     - ``make model-sweep`` (``doc/runs/model_sweep.txt``) and ``make switching``
-       (``doc/runs/switching.txt``), outside CI.
+     - The whole driver at slow_hot with the clean mid-rail (schematic, 24 frames after 6) is
+       steady at code 13, where the step was the tail of the start-up, and falls into period 3 at
+       code 0 and period 4 at code 4: the least pulse is the hysteresis (42 mV) over the slope
+       of ``tri - v2``, about 0.09 of a frame, against 0.097 that code 0 asks of leg N. The model's
+       carrier has no step at its turning points, so it skips from code 13. A comparator with
+       1 uA of static hysteresis and 1 uA more for about 40 ns after each edge removed the
+       pattern on the short benches and is not in the design yet
+       (``doc/failures/extreme-code-skipping.md``).
+     - Row extreme_code (leg N at code 0 at slow_hot, at most 0.01 of frame-to-frame duty step),
+       pending; ``make model-sweep`` and ``make switching``, outside CI.
    * - 38
      - (Review of the revised plan, correcting finding 6.) With ``vcm`` at half the battery each
        leg's loop holds its output at 1.6 ``vcm`` minus the input term, so each leg followed 0.8

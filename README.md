@@ -18,48 +18,33 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-All figures below come from run T: `.ci/run` on a fresh clone of commit 0ca0228 with an empty HOME, which ran `signoff run` on both configurations. Runs U, V and W, the CI runs of commits 7a469d1, 531e16d and e5b00ed, gave the same figure for every row in the datasheet's tables. The `ac_loop` figures are those of the earlier run R (commit 7340b04) to the last digit, as ngspice repeats a run exactly for the same netlist and options, and the `ac_loop` decks have since changed only in the curves that they write and a parameter for the frequency of the rejection figure. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
+All figures below come from RUN_NAME: `.ci/run` on a fresh clone of commit RUN_COMMIT with an empty HOME, which ran `signoff run` on both configurations. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
 
-| row | limit | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| supply rejection, 10 kHz, 75% code (`ac_loop`) | >= 38 dB | 53.7 | 40.0 | 42.9 | 56.4 |
-| the same, `signoff/integ1.toml` | >= 38 dB | 53.9 | 39.2 | 42.9 | 56.3 |
-| supply rejection under mismatch, 10 samples | >= 38 dB | | | **34.3** to 64.1 | |
-| each leg's own rejection, P / N | reported | 1.93 / 1.95 dB | 1.85 / 1.95 dB | 1.91 / 1.98 dB | 1.92 / 1.94 dB |
-| open-loop bridge, same elements and duties | reported | 10.5 dB | 9.3 dB | 9.3 dB | 11.7 dB |
-| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.42 | -4.41 | -4.42 | -4.43 |
-| loop phase margin | >= 45 deg | 60.7 | 61.2 | 62.9 | 58.7 |
-| crossover, leg P / leg N | reported | 138 / 134 kHz | 116 / 138 kHz | 131 / 136 kHz | 147 / 153 kHz |
-| full-scale duty margin | >= 5 % | 18.4 | 9.9 | 9.8 | 18.9 |
-| duty change over three frames, switching run | <= 0.5 % | 0.07 | 0.11 | 0.19 | 0.04 |
-| edge ripple factors, least and largest | 0.8 to 1.6 | 1.26, 1.31 | 0.89, 1.46 | 0.92, 1.26 | 1.37, 1.47 |
-| output noise, 20 Hz to 20 kHz (estimate) | <= 25 uVrms | 15.9 | 16.4 | 18.8 | 13.9 |
-| OTA phase margin, integ1 / integ2 / carrier | >= 60 deg | 79.5 / 71.4 / 80.2 | 84.1 / 75.3 / 85.6 | 81.6 / 72.8 / 82.3 | 76.7 / 69.1 / 77.1 |
-| analog power at idle | <= 250 uW at typ | 227.8 | | | |
-| start-up (two edges a frame) / settled start | <= 6 us | 1.51 / 3.56 | 1.51 / 3.56 | 1.51 / 3.56 | 3.56 / 3.56 |
-| extra edges / duty moves after start-up | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| dead time, whole circuit | >= 1 ns | 3.83 | 4.61 | 5.49 | 2.86 |
-| dead time under mismatch, 8 samples | >= 1 ns | 2.82 to 3.85 over typ and fast_cold | | | |
-| step ratio, 8-code step | 0.9 to 1.1 | 0.999 | 1.013 | 1.012 | 0.993 |
-| step settling | <= 12 us at typ | 5.62 | | | |
-| largest voltage across a bridge switch | <= 1.8 V | 1.61 | 1.58 | 1.54 | 1.70 |
-| reset held 4 us: edges / release to settled | 0 / <= 6 us | 0 / 0.51 | 0 / 2.56 | 0 / 2.56 | 0 / 4.61 |
-| bias with `bias_ext` high, worst output error | <= 10 % | 7.5 | 5.2 | 7.8 | 8.3 |
-| bias start-up, 1 us and 1 ms ramps | <= 2 us | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| triangle centre after reset release | <= 10 mV | 6.0 | 5.9 | 6.7 | 5.3 |
-| offset at idle, 3 sigma of 10 samples | reported | -2.87 mV | | -2.81 mV | |
-| THD at 1 kHz and -6 dBFS, loop model | <= -60 dB | -84.5 | -74.9 | -78.8 | -81.5 |
-| supply rejection at 10172.5 Hz, model / `ac_loop` | reported | 54.8 / 53.4 dB | 43.9 / 39.7 dB | 45.3 / 42.6 dB | 53.9 / 56.1 dB |
-| model against `ac_loop` | <= 2 dB | 1.42 | **4.18** | **2.75** | **2.18** |
-| routed modulator: route violations, worst setup and hold slack over the slow and fast libraries | 0, >= 0, >= 0 | 0, 3.949 ns, 0.166 ns | | | |
+RESULTS_TABLE
 
-The modulator's bench and its reset test pass (0 errors, 0 unknown outputs), and the planted faults are caught: `pwm_n_short_pulse` by the modulator's bench, `ota_miller_cap_tenth` by row ota_pm_int1, `interlock_delay_long_l` (the first inverter of pwm_comp's interlock delay drawn with L = 18 um, 30 to 54 ns of rising dead time) by the model's row thd at slow_cold, and `integ1_c1_top_plate_on_out` by LVS. `signoff/integ1.toml` ended SIGNOFF PASS. `signoff/fosdriveloop.toml` ended SIGNOFF OPEN: every row that fails is listed in `signoff/pending` (psrr_10k_mismatch and model_psrr).
+RESULTS_FAULTS
 
-The whole driver has also been run on transistors with 50 mV of ripple at 10172.5 Hz and the 75% code, outside CI (`switching_ripple` of `crossings/switching.toml`, integ1 extracted), with the tone taken from the continuous output: 46.6 dB at typ and 52.8 dB at fast_cold, against 53.7 and 56.4 dB from `ac_loop` and 54.8 and 53.9 dB from the model. `doc/failures/model-psrr-agreement.md` records these runs and the three ways of taking `ac_loop`'s effective triangle that were tried.
+## Supply rejection
 
-Supply rejection is the figure that the benches resolve least well. The two configurations simulate the same netlists at slow_cold and read 40.0 and 39.2 dB, because the switching run's time points fall differently when the cells' netlists come in another order. The figure rests on one term: how each leg's effective triangle follows the battery (`element_dvtrip`, `element_dvtrin`), which `ac_loop` takes from the slopes of the triangle and of integ2's output 50 ns ahead of each comparator crossing, in two frames 50 mV of battery apart. At slow_cold leg P's effective triangle falls by 5.9% for the 50 mV while leg N's rises by 5.6%, and under mismatch at slow_hot leg P's falls by 14.7% and 10.9% in samples 4 and 8, the two below 38 dB, against 2.7% without mismatch. In those two samples leg P's effective triangle at the nominal battery is also the largest (294 and 275 mV against 251 mV), so its edges carry more ripple there.
+The figure is the ratio of 50 mV of battery ripple at 10 kHz to what reaches the receiver, at the static 75% code. `vcm` is a clean 0.55 V, so each leg's loop holds its output near 0.52 V whatever the battery, and each leg rejects the ripple by its own loop gain: its PWM stage puts the battery on its output in proportion to its duty (0.28 for leg P, 0.54 to 0.64 for leg N), and the loop takes that down by 36 to 40 dB at 10 kHz. The pair's figure is the difference of the two legs' small residues, so it is higher than either leg's.
 
-The differential rejection is the residue of two common-mode responses, each leg passing about -1.9 dB of the ripple, because the mid-rail `vcm` is half the battery. Half the battery is what centres both legs for full scale at 1.1 V. So any difference between the legs, a mismatch or a second-order path, shows in the differential figure at full weight.
+`ac_loop` feeds four parts of the driver from separate battery sources and prints each path's rejection, for each leg and for the pair (`psrr_leg_p_pwm_db` and the like). In the same run, in dB, leg P / leg N / pair:
+
+PATHS_TABLE
+
+The PWM stages set the pair's figure. The loop filters' OTAs put about as much of the ripple on each leg as leg P's own PWM stage, but their path is the same in both legs and cancels in the pair to 86 dB and more (63 dB at least in the 10 mismatch samples at slow_hot). The carrier's path, its OTA's battery sensitivity times 1 + Rdc/Rtri with the pole of Rdc and Ctri, lies 5 to 15 dB under each leg's own PWM term, and the bias's 30 dB under.
+
+The figure is taken three ways:
+
+1. `ac_loop`, the binding row: the transistor loop filters and carrier closed through the specification's averaged element, gain VBAT over the triangle's peak-to-peak height and supply term D.
+2. The loop model, which switches, with its parameters from its block decks at the same corner (row model_psrr).
+3. The whole driver on transistors with 50 mV of ripple at 10172.5 Hz (48 frames a period), the tone taken by DFT from the continuous outputs over two whole ripple periods after one period of settling (`make switching`, outside CI, integ1 extracted). Each period's figure is printed, and the two agree within 0.1 dB for the pair.
+
+At 10172.5 Hz, in dB, pair / leg P / leg N (`ac_loop` as the model bench runs it, at that frequency):
+
+THREE_WAYS_TABLE
+
+`ac_loop` and the whole driver agree within 2 dB on the pair at typ and fast_cold and differ by 2.6 dB at slow_hot; the model sits above both at typ and the slow corners, by up to 3.9 dB against `ac_loop` (row model_psrr, pending) and 3.9 dB against the whole driver. Two effects of similar size meet in the element. The transistor carrier steps by about 30 mV at each turning point, so its peak-to-peak height (0.257 V at typ) exceeds its ramp (0.210 V), which is what the comparators cross and what the model reproduces; this alone puts the model about 1.8 dB above `ac_loop` (design review finding 43). The ripple of integ2's output at each crossing lowers the switching driver's own PWM gain by a similar amount, which neither linear element carries. The legs of the whole driver reject more than both `ac_loop` and the model predict at slow_hot (48.1 and 41.8 dB against 42.0 and 37.5 dB from `ac_loop`), and no run here has shown why; the loop filters' path, which both take from small-signal runs of the OTAs at their operating points, is the largest term that differs between the two kinds of run. `doc/failures/model-psrr-agreement.md` has the attempts.
 
 ## Drawn integ1
 
@@ -150,20 +135,13 @@ Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR,
 
 ## Sweeps outside CI
 
-Three make targets run longer records than CI holds, and write reports that are committed with their generators (`scripts/collect_runs.py`, `scripts/model_sweep.py`). Each records a stopped run as a miss with its log line. `make switching` and `make crossings` simulate every cell from its schematic, integ1 included, and `make model-sweep` takes the netlists of `signoff/fosdriveloop.toml`, with integ1 extracted.
+Three make targets run longer records than CI holds, and write reports that are committed with their generators (`scripts/collect_runs.py`, `scripts/model_sweep.py`). Each records a stopped run as a miss with its log line.
 
-- `make switching` runs the whole driver (`benches/switching.sp`, pulses through kit gates, no d_cosim) at the 75% code with 50 mV of battery ripple at 10172.5 Hz, 48 frames a period, and takes the output's component over exactly one ripple period after 10 frames of settling. It also runs the codes 13, 32, 64, 96 and 115 without ripple and prints the largest frame-to-frame duty step of each leg over 12 frames. Report: `doc/runs/switching.txt`.
+- `make switching` runs the whole driver (`benches/switching.sp` through `scripts/switching.py`, pulses through kit gates, no d_cosim) at the 75% code with 50 mV of battery ripple at 10172.5 Hz, 48 frames a period, at the four corners and at CI's mismatch samples 9 and 8 at slow_hot (the two that `ac_loop` reads lowest), with integ1 extracted. It takes the output's component over two ripple periods after one period of settling, and prints each period's figure and each leg's largest frame-to-frame duty step. Beside them it runs `ac_loop` and the `model` bench at each corner and `ac_loop`'s 10 samples at slow_hot. It also runs the codes 13, 32, 64, 96 and 115 without ripple on the schematics and prints each leg's largest frame-to-frame duty step over 12 frames. A run that stops with "timestep too small" is made again with another largest step, up to six times. Report: `doc/runs/switching.txt`.
 - `make model-sweep` measures the model's parameters at each corner with the `model` bench's block decks, then runs the model over amplitude (THD from -40 to 0 dBFS), over ripple frequency (101.7 Hz to 20.3 kHz) and over all 128 static codes. Report: `doc/runs/model_sweep.txt`, whose figures come from the model.
-- `make crossings` runs `ota_pm`, `bias_start`, `dead_time`, `carrier_reset` and `ac_loop` at the crossings of the specification's ranges (slow and cold; ff, 70 C and 1.1 V with bcs passives; ss with bcs passives at 70 C and 1.1 V; ff with wcs passives at 0 C and 1.32 V), and `tran` at ff, 70 C and 1.1 V. Report: `doc/runs/crossings.txt`.
+- `make crossings` runs `ota_pm`, `bias_start`, `dead_time`, `carrier_reset` and `ac_loop` at the crossings of the specification's ranges (slow and cold; ff, 70 C and 1.1 V with bcs passives; ss with bcs passives at 70 C and 1.1 V; ff with wcs passives at 0 C and 1.32 V), and `tran` at ff, 70 C and 1.1 V, all on the schematics. Report: `doc/runs/crossings.txt`.
 
-What the last reports show:
-
-- `make crossings` was run again on commit 7a469d1 (`doc/runs/crossings.txt`). `ac_loop` gives figures at all four crossings: supply rejection 57.1 dB at slow_cold, 63.8 dB at ff, 70 C and 1.1 V, 54.2 dB at ss with bcs passives and 57.5 dB at ff with wcs passives, all with integ1 from its schematic, the same as in the report before it. The slow_cold figure on the schematic, 57.1 dB, against 40.0 dB with integ1 extracted in CI, shows again how strongly the supply term of the elements moves the figure.
-- `tran` at ff, 70 C and 1.1 V, which had stopped at 7.17 us with a largest step of 2 ns, now runs through with 1.5 ns and meets every row there but power: the analog power is 270.2 uW there (schematic), over the 250 uW that the specification sets at typ (227.8 uW at typ in run V, integ1 extracted). The report before it had no figure at that crossing; the one of commit 16fcb3c, before the solver options and the comparator's wire loads, gave 268.5 uW with the bias 41% high.
-- `make switching` was run again on commit 819d1e2 (`doc/runs/switching.txt`, every cell from its schematic). The whole driver switching with 50 mV of ripple at 10172.5 Hz rejects it by 46.8, 49.2, 46.6 and 53.6 dB at typ, slow_cold, slow_hot and fast_cold, against 53.3, 57.1, 41.6 and 56.3 dB from `ac_loop` on the same netlists. The two differ by 2.7 to 7.9 dB, with the whole driver lower at three corners and 5.0 dB higher at slow_hot, more than the 2 dB aimed at; the model sides with neither everywhere (`doc/failures/model-psrr-agreement.md`).
-- At the 75% code with ripple, the largest frame-to-frame duty step is at most 0.0036 (leg P) and 0.0013 (leg N).
-- Of the 20 static runs, codes 13 and 32 at fast_cold stopped with "timestep too small" at a largest step of 1.5 ns, where at 2 ns they had gone through and five others had stopped (`doc/failures/switching-run-timestep.md`).
-- At slow_hot the static codes 13 and 115 show frame-to-frame duty steps of 0.0122 and 0.0120 on the leg whose duty is 0.16, more than the 0.01 that `tran`'s row duty_moves allows. No CI row runs these codes. This is open.
+SWEEP_RESULTS
 
 ## Departures from the plan
 
@@ -171,7 +149,8 @@ Each has a note in `doc/failures/` or a row in `doc/design_review.rst`.
 
 | item | plan | now | reason |
 |---|---|---|---|
-| bench mid-rail `vcm` | 2 x 100 kohm, 100 pF | 2 x 20 kohm, 10 pF | the 5 us time constant left the input pairs off at reset release |
+| bench mid-rail `vcm` | 0.55 V behind 10 kohm with 10 pF | the same, ramped with the battery in `tran`, `tran_reset` and `switching` | present before the battery, it gave each leg an extra pulse in the first frame at fast_cold |
+| `ac_loop`'s element | terms from a short switching run of both half-loops | the specification's element, with the triangle's height and a switch resistance from a short run of the carrier and one leg | it agrees with the whole driver switching with ripple within 2 dB at three corners |
 | Ctri | 13.7 pF | 19.2 pF (14 units) | a smaller triangle raises the PWM gain at the slow corners |
 | carrier reference divider | high-ohmic | 4 x 37.5 kohm a side | the input pair's gate capacitance dragged the reference during the battery ramp |
 | PWM comparator | no hysteresis, no reset | about 20 mV each way; holds its leg low while `rst_n` is low | the bridge edge kicks integ2's output back across the triangle; the bridge oscillated by itself in reset |
