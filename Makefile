@@ -76,7 +76,8 @@ sim: all
 	signoff sim signoff/fosdriveloop.toml $(BENCH) --corner $(CORNER)
 
 # TESTS
-unit:
+# The model's tests run its image
+unit: model
 	python3 -m pytest -q tests
 
 # The configurations run side by side, since integ1's has only four simulations; each log is

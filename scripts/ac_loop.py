@@ -20,9 +20,12 @@ Every figure is printed as "name = value" from the runs that went through.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spice_retry  # noqa: E402
+from spice_retry import ngspice  # noqa: E402,F401
 
 # Largest time step of each attempt of the stage run
 SWITCHING_STEPS = ("2n", "1.5n", "1.25n", "1n")
@@ -69,11 +72,7 @@ def read_values(text, names):
 
 def run_state(text, code):
     """'ok', 'stopped' (the solver gave up in a transition) or 'fault', from a run's log and exit code."""
-    if STOPPED.search(text):
-        return "stopped"
-    if code != 0 or FAULT.search(text):
-        return "fault"
-    return "ok"
+    return spice_retry.run_state(text, code, STOPPED, FAULT)
 
 
 def derive(stage):
@@ -124,12 +123,6 @@ def deck(title, header, netlist, params, body):
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n" + body + "\n.end\n"
-
-
-def ngspice(path, log):
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=path.parent)
-    return Path(log).read_text(errors="replace"), done.returncode
 
 
 def deck_body(root, name):

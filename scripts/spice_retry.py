@@ -59,11 +59,11 @@ def deck(title, header, netlist, body, step):
 
 
 # RUNS
-def run_state(text, code):
+def run_state(text, code, stopped=STOPPED, fault=FAULT):
     """'ok', 'stopped' (the solver gave up in a transition) or 'fault', from a run's log and exit code."""
-    if STOPPED.search(text):
+    if stopped.search(text):
         return "stopped"
-    if code != 0 or FAULT.search(text):
+    if code != 0 or fault.search(text):
         return "fault"
     return "ok"
 
@@ -101,9 +101,12 @@ def attempts(run, steps=STEPS, name="switching"):
 
 
 def ngspice(path, log):
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(path)], stdout=out, stderr=subprocess.STDOUT, cwd=path.parent)
-    return Path(log).read_text(errors="replace"), done.returncode
+    """A batch run's log and exit code. Its standard error is kept apart and put after the output,
+    because ngspice's notes there split the lines that the deck echoes when both share one file."""
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, cwd=path.parent)
+    text = done.stdout.decode(errors="replace") + done.stderr.decode(errors="replace")
+    Path(log).write_text(text)
+    return text, done.returncode
 
 
 def step_ns(step):

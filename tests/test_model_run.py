@@ -127,10 +127,13 @@ def test_path_rejection_refuses_a_garbled_record():
         model_run.path_figures("pwm", outp, outn)
 
 
-MODEL_BUILT = os.access(model_run.BINARY, os.X_OK)
+@pytest.fixture
+def model_binary():
+    # The model's runs below need its image, which `make unit` builds first; a missing one fails
+    assert os.access(model_run.BINARY, os.X_OK), f"no model binary at {model_run.BINARY}; run make model"
 
 
-@pytest.mark.skipif(not MODEL_BUILT, reason="no model binary; run make model")
+@pytest.mark.usefixtures("model_binary")
 def test_supply_paths_add_up_to_the_whole_battery(tmp_path):
     # The loop is linear enough at 50 mV that the paths' components add up to the whole battery's
     options = {"sample": model_run.PSRR_SAMPLE, "ripple_v": model_run.RIPPLE_V, "ripple_hz": repr(model_run.RIPPLE_HZ),
@@ -151,7 +154,7 @@ def test_supply_paths_add_up_to_the_whole_battery(tmp_path):
         assert np.all(abs(part) > 0.05 * abs(whole)) and np.all(abs(part - whole) > 0.05 * abs(whole))
 
 
-@pytest.mark.skipif(not MODEL_BUILT, reason="no model binary; run make model")
+@pytest.mark.usefixtures("model_binary")
 def test_an_unknown_supply_path_fails(tmp_path):
     options = {"ripple_paths": "pwm,bias", "settle_frames": 2, "record_frames": 6}
     with pytest.raises(model_run.ModelError, match="exited with"):
@@ -169,7 +172,7 @@ def static_duty(tmp_path, name, changes):
     return duty_p[-1], duty_n[-1]
 
 
-@pytest.mark.skipif(not MODEL_BUILT, reason="no model binary; run make model")
+@pytest.mark.usefixtures("model_binary")
 def test_input_filter_leaves_the_static_duty(tmp_path):
     # CF carries no current at DC, so neither its value nor where it sits on Rin moves the duty
     base = static_duty(tmp_path, "base", {})
@@ -178,7 +181,7 @@ def test_input_filter_leaves_the_static_duty(tmp_path):
         assert static_duty(tmp_path, name, changes) == pytest.approx(base, abs=1e-4)
 
 
-@pytest.mark.skipif(not MODEL_BUILT, reason="no model binary; run make model")
+@pytest.mark.usefixtures("model_binary")
 @pytest.mark.parametrize("rin_tap", ["150e3", "160e3"])
 def test_a_tap_outside_rin_stops_the_model(tmp_path, rin_tap):
     lines = [f"rin_tap {rin_tap}" if line.startswith("rin_tap ") else line for line in typical_lines()]

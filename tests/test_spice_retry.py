@@ -125,3 +125,20 @@ def test_tran_run_refuses_an_unknown_bench(bench):
         tran_run.main(["switching"])
     with pytest.raises(spice_retry.BenchFault):
         tran_run.main([])
+
+
+def test_ngspice_keeps_echoed_lines_whole(tmp_path, monkeypatch):
+    # A stand-in ngspice that writes a note to standard error in the middle of an echoed line
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\nprintf 'psrr_le'\nprintf 'Note: Starting dynamic gmin stepping\\n' >&2\n"
+                    "printf 'g_n_carrier_db = 63.3\\n'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* deck\n.end\n")
+    text, code = spice_retry.ngspice(deck, tmp_path / "run.log")
+    assert code == 0
+    assert "psrr_leg_n_carrier_db = 63.3\n" in text
+    assert text.endswith("Note: Starting dynamic gmin stepping\n")
+    assert (tmp_path / "run.log").read_text() == text

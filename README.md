@@ -30,7 +30,12 @@ The figure is the ratio of 50 mV of battery ripple at 10 kHz to what reaches the
 
 `ac_loop` feeds four parts of the driver from separate battery sources and prints each path's rejection, for each leg and for the pair (`psrr_leg_p_pwm_db` and the like). In the same run, in dB, leg P / leg N / pair:
 
-PATHS_TABLE
+| corner | PWM stages | loop filters' OTAs | carrier | bias | all paths |
+|---|---|---|---|---|---|
+| typ | 50.6 / 44.1 / 49.7 | 47.1 / 47.0 / 93.4 | 63.9 / 63.3 / 78.8 | 85.4 / 85.4 / 136 | 43.9 / 40.4 / 49.4 |
+| slow_cold | 47.6 / 40.4 / 45.4 | 45.4 / 45.3 / 91.1 | 61.4 / 59.7 / 71.9 | 85.2 / 85.1 / 131 | 41.9 / 37.6 / 45.0 |
+| slow_hot | 47.5 / 40.3 / 45.2 | 43.8 / 43.8 / 85.7 | 52.9 / 53.0 / 87.5 | 81.3 / 81.3 / 129 | 42.2 / 37.7 / 45.1 |
+| fast_cold | 54.1 / 48.3 / 54.4 | 49.6 / 49.6 / 100 | 68.7 / 68.2 / 83.3 | 89.5 / 89.5 / 143 | 46.9 / 44.0 / 54.1 |
 
 The PWM stages set the pair's figure. The loop filters' OTAs put about as much of the ripple on each leg as leg P's own PWM stage, but their path is the same in both legs and cancels in the pair to 86 dB and more (63 dB at least in the 10 mismatch samples at slow_hot). The carrier's path, its OTA's battery sensitivity times 1 + Rdc/Rtri with the pole of Rdc and Ctri, lies 5 to 15 dB under each leg's own PWM term, and the bias's 30 dB under.
 
@@ -40,11 +45,18 @@ The figure is taken three ways:
 2. The loop model, which switches, with its parameters from its block decks at the same corner (row model_psrr).
 3. The whole driver on transistors with 50 mV of ripple at 10172.5 Hz (48 frames a period), the tone taken by DFT from the continuous outputs over two whole ripple periods after one period of settling (`make switching`, outside CI, integ1 extracted). Each period's figure is printed, and the two agree within 0.1 dB for the pair.
 
-At 10172.5 Hz, in dB, pair / leg P / leg N (`ac_loop` as the model bench runs it, at that frequency):
+At 10172.5 Hz, in dB, pair / leg P / leg N (`ac_loop` as the model bench runs it, at that frequency, and at 10 kHz for the two mismatch samples; the whole driver's samples draw CI's seeds for those samples, but ngspice hands the draws out in netlist order, so its devices do not carry the mismatch of `ac_loop`'s):
 
-THREE_WAYS_TABLE
+| corner | `ac_loop` | loop model | whole driver switching | largest difference, pair |
+|---|---|---|---|---|
+| typ | 49.1 / 43.7 / 40.2 | 51.5 / 44.3 / 41.5 | 47.6 / 46.0 / 41.3 | 3.9 dB |
+| slow_cold | 44.7 / 41.7 / 37.4 | 48.5 / 42.2 / 39.2 | 44.4 / 43.5 / 38.6 | 4.1 dB |
+| slow_hot | 44.8 / 42.0 / 37.5 | 48.7 / 42.6 / 39.4 | 47.5 / 48.1 / 41.8 | 3.9 dB |
+| fast_cold | 53.8 / 46.7 / 43.8 | 54.7 / 47.2 / 44.6 | FASTCOLD_SW | FASTCOLD_DIFF |
+| slow_hot, sample 9 | 44.9 / 41.9 / 37.4 | not run | 48.1 / 45.7 / 41.2 | 3.1 dB |
+| slow_hot, sample 8 | 45.2 / 42.0 / 37.7 | not run | 46.8 / 47.9 / 41.6 | 1.6 dB |
 
-`ac_loop` and the whole driver agree within 2 dB on the pair at typ and fast_cold and differ by 2.6 dB at slow_hot; the model sits above both at typ and the slow corners, by up to 3.9 dB against `ac_loop` (row model_psrr, pending) and 3.9 dB against the whole driver. Two effects of similar size meet in the element. The transistor carrier steps by about 30 mV at each turning point, so its peak-to-peak height (0.257 V at typ) exceeds its ramp (0.210 V), which is what the comparators cross and what the model reproduces; this alone puts the model about 1.8 dB above `ac_loop` (design review finding 43). The ripple of integ2's output at each crossing lowers the switching driver's own PWM gain by a similar amount, which neither linear element carries. The legs of the whole driver reject more than both `ac_loop` and the model predict at slow_hot (48.1 and 41.8 dB against 42.0 and 37.5 dB from `ac_loop`), and no run here has shown why; the loop filters' path, which both take from small-signal runs of the OTAs at their operating points, is the largest term that differs between the two kinds of run. `doc/failures/model-psrr-agreement.md` has the attempts.
+`ac_loop` and the whole driver agree within 2 dB on the pair at typ, slow_cold and fast_cold (1.5, 0.2 and FASTCOLD_ACSW dB), and `ac_loop` reads 2.6 dB lower at slow_hot and 1.6 and 3.1 dB lower in the two mismatch samples there, so the binding figure errs on the safe side where they part. The model sits above `ac_loop` by 2.4 to 3.8 dB at typ and the slow corners (row model_psrr, pending) and above the whole driver by up to 4.1 dB. Two effects of similar size meet in the element. The transistor carrier steps by about 30 mV at each turning point, so its peak-to-peak height (0.257 V at typ) exceeds its ramp (0.210 V), which is what the comparators cross and what the model reproduces; this alone puts the model about 1.8 dB above `ac_loop` (design review finding 43). The ripple of integ2's output at each crossing lowers the switching driver's own PWM gain by a similar amount, which neither linear element carries closely. Each leg of the whole driver rejects more than `ac_loop` and the model predict at slow_hot (48.1 and 41.8 dB against 42.0 and 37.5 dB from `ac_loop`), and no run here has shown why; the loop filters' path, which both take from small-signal runs of the OTAs at their operating points, is the largest term that could differ between the two kinds of run. `doc/failures/model-psrr-agreement.md` has the attempts.
 
 ## Drawn integ1
 
@@ -90,7 +102,7 @@ Two commands, from the project root:
 
 `make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing, and `make flow` runs the modulator's flow by itself. `make switching`, `make crossings` and `make model-sweep` run the sweeps below, outside CI. `make datasheet RUN="..."` writes the datasheet's tables and plots from the folders that `make test` leaves in `build/signoff`.
 
-`.ci/run` on a fresh clone with an empty HOME took 31 min 39 s, 30 min 5 s, 31 min 15 s and 30 min 3 s on this machine's 8 cores in the last four runs (commits fef6539, 1d215bb, 92bd409 and 8bb6f91), so it sits just over the 30 minutes that CI aims at. The 28 `ac_loop` runs take most of it, each a switching transient of 34 us (5 to 6 minutes, about twice that when a stopped run is made again) and the averaged loop (about 40 s). `make test` runs the two configurations side by side. Running integ1's at a lower priority (commits 1d215bb and 92bd409) gave no clear gain and was taken out again.
+CI_SETUP_TIME
 
 ## Tools
 
@@ -141,7 +153,12 @@ Three make targets run longer records than CI holds, and write reports that are 
 - `make model-sweep` measures the model's parameters at each corner with the `model` bench's block decks, then runs the model over amplitude (THD from -40 to 0 dBFS), over ripple frequency (101.7 Hz to 20.3 kHz) and over all 128 static codes. Report: `doc/runs/model_sweep.txt`, whose figures come from the model.
 - `make crossings` runs `ota_pm`, `bias_start`, `dead_time`, `carrier_reset` and `ac_loop` at the crossings of the specification's ranges (slow and cold; ff, 70 C and 1.1 V with bcs passives; ss with bcs passives at 70 C and 1.1 V; ff with wcs passives at 0 C and 1.32 V), and `tran` at ff, 70 C and 1.1 V, all on the schematics. Report: `doc/runs/crossings.txt`.
 
-SWEEP_RESULTS
+What the last reports show:
+
+- `make switching` was run on commit 847c5c3 with the ripple runs, `ac_loop` and the model on integ1 extracted (`doc/runs/switching.txt`). The three ways of taking the supply rejection are in the table of "Supply rejection" above. Each ripple run's two periods agree within 0.4 dB for the pair and within 0.3 dB for each leg at typ, slow_cold and slow_hot; with 10 frames of settling in place of a period, each leg's figure had moved by 2 to 4.6 dB from the first period to the second, while the triangle's centre settled through Rdc Ctri. At the 75% code with ripple the largest frame-to-frame duty step is 0.0029 (leg P) and 0.0083 (leg N).
+- FASTCOLD_SWEEP
+- All 20 static runs went through on their first attempt, codes 13 and 32 at fast_cold among them, which had stopped at 1.5 ns before the runs retried. The largest frame-to-frame duty step over 12 frames after 6 is 0.0076 (leg N at code 13 at slow_hot), against the 0.012 of the report before, which was the tail of the start-up (`doc/failures/extreme-code-skipping.md`). Code 0 falls into a period-3 pattern at slow_hot; row extreme_code holds it, pending.
+- `make crossings` (`doc/runs/crossings.txt`, commit 7a469d1) and `make model-sweep` (`doc/runs/model_sweep.txt`, commit d299984) were made with the mid-rail at half the battery and before the model carried CF, and have not been run again on this design. At 1.1 V half the battery was 0.55 V, as `vcm` is now, so the slow crossings saw the same mid-rail.
 
 ## Departures from the plan
 
@@ -150,7 +167,7 @@ Each has a note in `doc/failures/` or a row in `doc/design_review.rst`.
 | item | plan | now | reason |
 |---|---|---|---|
 | bench mid-rail `vcm` | 0.55 V behind 10 kohm with 10 pF | the same, ramped with the battery in `tran`, `tran_reset` and `switching` | present before the battery, it gave each leg an extra pulse in the first frame at fast_cold |
-| `ac_loop`'s element | terms from a short switching run of both half-loops | the specification's element, with the triangle's height and a switch resistance from a short run of the carrier and one leg | it agrees with the whole driver switching with ripple within 2 dB at three corners |
+| `ac_loop`'s element | terms from a short switching run of both half-loops | the specification's element, with the triangle's height and a switch resistance from a short run of the carrier and one leg | it agrees with the whole driver switching with ripple within 2 dB at three corners and reads 2.6 dB lower at slow_hot |
 | Ctri | 13.7 pF | 19.2 pF (14 units) | a smaller triangle raises the PWM gain at the slow corners |
 | carrier reference divider | high-ohmic | 4 x 37.5 kohm a side | the input pair's gate capacitance dragged the reference during the battery ramp |
 | PWM comparator | no hysteresis, no reset | about 20 mV each way; holds its leg low while `rst_n` is low | the bridge edge kicks integ2's output back across the triangle; the bridge oscillated by itself in reset |
@@ -164,23 +181,20 @@ Each has a note in `doc/failures/` or a row in `doc/design_review.rst`.
 
 ## Status
 
-The switching runs of `ac_loop` still stop now and then with "timestep too small" in a comparator transition; `ac_loop` makes such a run again with a smaller largest time step. In run T, 4 of the 28 `ac_loop` runs and one of the four that the `model` bench makes needed a second switching run, and none a third (`switching_attempts`). `tran` and `tran_reset` run with a largest step of 1.5 ns. `doc/failures/switching-run-timestep.md` has the record.
-
 What is not met, or not built yet, is listed with its reason in `signoff/pending`, which CI prints:
 
-- Supply rejection under mismatch at slow_hot (row psrr_10k_mismatch): 34.3 and 36.7 dB in 2 of the 10 samples, against 38 dB. The three attempts that bear on it, and what sets it, are in `doc/failures/psrr-slow-margin.md`.
-- The model's agreement with `ac_loop` on supply rejection (row model_psrr): 4.18, 2.75 and 2.18 dB at slow_cold, slow_hot and fast_cold against 2 dB, 1.42 dB at typ. The three attempts are in `doc/failures/model-psrr-agreement.md`.
+- The model's agreement with `ac_loop` on supply rejection (row model_psrr): 2.4, 3.8 and 3.8 dB at typ, slow_cold and slow_hot against 2 dB, 0.9 dB at fast_cold. The three attempts on this design are in `doc/failures/model-psrr-agreement.md`.
+- The extreme codes (row extreme_code): leg N at code 0 at slow_hot falls into a period-3 pattern, a duty step of 0.177 against 0.01. The attempts are in `doc/failures/extreme-code-skipping.md`.
+- The planted fault `interlock_delay_long_l`, which the model's THD no longer catches now that the model carries integ1's input filter (-67 to -72 dB against the -60 dB of row thd). `ota_sink_half` is the circuit fault that moves the model's THD past the row.
 - The pop-free soft-start sequencer, later work of the specification.
 
-The aim of at least 41 dB of supply rejection at every corner is not reached at slow_cold (40.0 and 39.2 dB in the two configurations), and the stretch aim of 46 dB is missed at both slow corners. The THD goal of -70 dB is met at every corner by the model (-74.9 dB at worst).
+The stretch aim of 46 dB of supply rejection is missed at both slow corners (45.0 and 45.1 dB with integ1 extracted, and 44.9 dB in the lowest mismatch sample). The THD goal of -70 dB is met at every corner by the model (-80.7 dB at worst).
 
-`.ci/run` took 41 min 35 s in run U, the CI run of commit 7a469d1, 44 min 35 s in run V, that of commit 531e16d, and 52 min 8 s in run W, that of commit e5b00ed: each a fresh clone beside a read-only copy of the shared folder, started with a bare environment (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, LANG and CI=true), an empty HOME and standard input from /dev/null. Each exited 0 with the verdicts above; the spec check took 1614, 1787 and 2072 s and the faults check 868, 876 and 1042 s, and every table of the datasheet made from run U, V or W equals the one made from run T. Earlier runs took 52 min 6 s (run T) and 50 min 30 s (commit 2f4ee59). All are over the 30 minutes aimed at. The 28 `ac_loop` runs take most of the spec check, the `model` bench runs `ac_loop`'s switching transient again at each corner (5 to 8 minutes a corner), and the planted fault of the model runs the `model` bench once more at every corner after the rows (the faults check took 868 to 1042 s in runs U to W and 1114 s in run T). Eight at a time on the eight cores, the four `ac_loop` runs at the corners (integ1 extracted, other cells schematic) took 254 to 381 s on commit 71c01e4; beside them, with `reltol=1e-3` in the switching deck (a scratch copy, not kept), the same runs took 196 to 375 s, needed up to 4 switching attempts against 2, and moved leg P's supply term of the effective triangle (element_dvtrip) at slow_cold from -0.342 to -0.156 V/V, so the tolerance stays at 1e-4.
-
-The CI run of commit 6210b75 failed its faults check after 1867 s: two fault copies drew integ1 at once, and the kit's KLayout cell library, which writes its preprocessed modules under fixed names in the temporary folder, lost one of them. A run of `.ci/run` on a fresh clone of 6210b75 with a bare environment failed the same way; `layout/integ1.py` now imports the kit's library with a temporary folder of its own (`doc/failures/layout-temp-file-race.md`).
+CI_TIME
 
 Open findings that no CI row holds:
 
-- In the model sweep (`doc/runs/model_sweep.txt`, made again on commit d299984 with the same 11 misses), the leg whose duty is about 0.16 skips every other pulse at the extreme codes at slow_cold and slow_hot (design review finding 37), and THD misses -60 dB at -40 dBFS at typ, slow_cold and slow_hot (-54.8, -42.8 and -48.7 dB) and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips.
-- The whole driver switching with ripple (`switching_ripple`, outside CI, integ1 extracted, other cells schematic) reads 46.6 dB at typ, 7.1 dB under `ac_loop`'s figure in run T.
+- In the model sweep of commit d299984, made before the clean mid-rail, THD missed -60 dB at -40 dBFS at typ and the slow corners and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips. The sweep has not been run on this design.
 - A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
-- The frame-to-frame duty steps of about 1.2% at the codes 13 and 115 at slow_hot (`make switching` on commit 819d1e2), and the analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1), both on the schematic.
+- The analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1, schematic), over the 250 uW that the specification sets at typ.
+- At fast_cold and typ the legs' idle duty lies below half (0.41 and 0.44) because `vcm` is fixed at 0.55 V, so the extreme codes at those corners have the short pulse on one leg too; only slow_hot runs code 0 in CI.

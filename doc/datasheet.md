@@ -21,7 +21,7 @@ fosdriveloop drives a 32 ohm hearing-aid receiver in bridge-tied form from a 1.1
 | `sample[6:0]` | input | logic rail | two's complement sample, taken at each bottom turning point |
 | `frame` | output | logic rail | one-clock strobe at the bottom turning point where a sample is taken |
 | `outp`, `outn` | output | battery | bridge outputs to the receiver |
-| `vcm` | input | battery | mid-rail, half the battery through 2 x 20 kohm with 10 pF |
+| `vcm` | input | reference | mid-rail of the first integrators, 0.55 V from the chip's reference, independent of the battery |
 | `bias_ext` | input | battery | low selects the internal beta-multiplier bias, high the current into `iref` |
 | `iref` | input | battery | 1 uA flowing into the pin when `bias_ext` is high |
 | `vlogic` | supply | | logic rail, also the reference of integ2 and the carrier |
@@ -30,6 +30,8 @@ fosdriveloop drives a 32 ohm hearing-aid receiver in bridge-tied form from a 1.1
 | `vss`, `pvss` | ground | | analog and bridge grounds |
 
 Inside the IP, `pwm_p`, `pwm_n` and `dir` pass from the modulator to the analog blocks through sg13g2_buf_2 cells on the logic rail.
+
+`vcm` must not follow the battery. Each leg holds its output average at 1.6 `vcm` less 0.6 times its input average, so a mid-rail taken from the battery would put 0.8 of the battery's ripple on each leg, and the pair's rejection would rest on the two legs matching. The benches drive it as 0.55 V behind 10 kohm with 10 pF (0.1 us), and the whole-circuit benches ramp the source with the battery, as a reference powered from it comes up.
 
 ## Operating conditions
 
@@ -115,7 +117,7 @@ Figures of run T, the CI run of commit 0ca0228 (.ci/run on a fresh clone).
 
 THD and the model's supply rejection come from the loop model (`doc/model.md`), a real-number SystemVerilog model of the whole loop around the modulator's RTL, whose parameters the `model` bench measures on the transistor blocks at the same corner. The flow rows come from the modulator routed by the kit's stock OpenROAD flow, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries and a 5% derate.
 
-Outside CI, the whole driver has also been run on transistors with 50 mV of battery ripple at 10172.5 Hz and the 75% code, the tone taken from the continuous output (`switching_ripple` of `crossings/switching.toml`, integ1 extracted, other cells schematic). It read 46.6 dB at typ and 52.8 dB at fast_cold, against 53.7 and 56.4 dB from `ac_loop` (schematic, integ1 extracted) and 54.8 and 53.9 dB from the model in the CI run named in the tables below. `doc/failures/model-psrr-agreement.md` discusses the difference.
+Outside CI, the whole driver has also been run on transistors with 50 mV of battery ripple at 10172.5 Hz and the 75% code, the tone taken from the continuous outputs over two ripple periods (`make switching`, integ1 extracted, other cells schematic). The README sets its figures beside `ac_loop`'s and the model's, corner by corner, and says where the three ways agree.
 
 ## Typical curves
 
