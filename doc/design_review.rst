@@ -51,7 +51,8 @@ that revision.
      - First each leg's element used Vtri_eff, the triangle times the ripple factor of its two
        edges, from a switching run. With the clean mid-rail (finding 38) the element is the
        specification's again, the gain taken from the triangle's measured height, because it
-       agrees with the whole driver switching with ripple within 2 dB (finding 43 says why).
+       agrees with the whole driver switching with ripple within 2 dB at three corners of four
+       and errs low at the fourth (finding 43 says why).
      - ``make switching`` sets the whole driver's rejection, each leg's and the pair's, beside
        ``ac_loop``'s and the model's (``doc/runs/switching.txt``). Row model_psrr.
    * - 4
@@ -417,8 +418,9 @@ that revision.
        factors of 1.26 to 1.31 at typ in the earlier switching runs).
      - minor
      - None. The element stays the specification's, because with the measured height it agrees
-       with the whole driver switching with ripple within 2 dB at every corner, and the ramp's
-       slope would put it about 4 dB above that run at typ. The README says that the agreement
-       rests on these two effects being of one size.
+       with the whole driver switching with ripple within 2 dB at typ, slow_cold and fast_cold
+       and reads 2.6 dB under it at slow_hot, while the ramp's slope would put it about 3 dB
+       above that run at typ. The README says that the agreement rests on these two effects
+       being of one size.
      - The ripple runs of ``make switching`` (``doc/runs/switching.txt``), and row model_psrr, whose
        model integrates ``dir`` through Rtri and Ctri and takes no height.

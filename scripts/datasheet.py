@@ -24,6 +24,7 @@ SOURCES = {
     "dead_time": "schematic",
     "tran": "schematic, integ1 extracted",
     "tran_reset": "schematic, integ1 extracted",
+    "switching_static": "schematic, integ1 extracted",
     "model": "model",
     "rtl": "RTL",
     "flow": "routed layout",

@@ -18,11 +18,43 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-All figures below come from RUN_NAME: `.ci/run` on a fresh clone of commit RUN_COMMIT with an empty HOME, which ran `signoff run` on both configurations. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
+All figures below come from run X: `.ci/run` on a fresh clone of commit 14036c0 with an empty HOME, which ran `signoff run` on both configurations. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
 
-RESULTS_TABLE
+| row | limit | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| supply rejection, 10 kHz, 75% code (`ac_loop`) | >= 38 dB | 49.4 | 45.0 | 45.1 | 54.1 |
+| the same, `signoff/integ1.toml` | >= 38 dB | 49.4 | 44.9 | 45.3 | 54.2 |
+| the same under mismatch, 10 samples | >= 38 dB |  |  | 44.9 to 45.8 |  |
+| leg P's own rejection | >= 30 dB | 43.9 | 41.9 | 42.2 | 46.9 |
+| leg N's own rejection | >= 30 dB | 40.4 | 37.6 | 37.7 | 44.0 |
+| open-loop bridge, same elements and duties | reported | 10.5 dB | 9.3 dB | 9.3 dB | 11.7 dB |
+| closed-loop gain at 5 kHz | -4.94 to -3.94 dB | -4.43 | -4.42 | -4.42 | -4.44 |
+| loop phase margin | >= 45 deg | 63.7 | 63.7 | 63.8 | 63.5 |
+| crossover, leg P / leg N | reported | 169 / 169 kHz | 143 / 143 kHz | 143 / 143 kHz | 203 / 203 kHz |
+| full-scale duty margin | >= 5 % | 12.4 | 10.2 | 10.1 | 14.5 |
+| triangle's height, change between frames (stage run) | <= 1 mV | 0.09 | 0.08 | 0.11 | 0.13 |
+| output noise, 20 Hz to 20 kHz (estimate) | <= 25 uVrms | 15.9 | 16.4 | 18.8 | 13.9 |
+| OTA phase margin, integ1 / integ2 / carrier | >= 60 deg | 79.5 / 71.3 / 80.2 | 84.1 / 75.3 / 85.6 | 81.8 / 72.9 / 82.3 | 76.6 / 68.8 / 77.1 |
+| analog power at idle | <= 250 uW at typ | 232.3 |  |  |  |
+| start-up (two edges a frame) / settled start | <= 6 us | 1.51 / 3.56 | 1.51 / 3.56 | 1.51 / 3.56 | 3.56 / 3.56 |
+| extra edges / duty moves after start-up | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| dead time, whole circuit | >= 1 ns | 3.83 | 4.61 | 5.50 | 2.86 |
+| dead time under mismatch, 8 samples at typ and fast_cold | >= 1 ns | 2.82 to 3.85 |  |  |  |
+| step ratio, 8-code step | 0.9 to 1.1 | 1.001 | 1.013 | 1.011 | 0.996 |
+| step settling | <= 12 us at typ | 6.82 |  |  |  |
+| largest voltage across a bridge switch, `tran` / `tran_reset` | <= 1.8 V | 1.61 / 1.29 | 1.58 / 1.19 | 1.54 / 1.18 | 1.69 / 1.41 |
+| reset held 4 us: edges / release to settled | 0 / <= 6 us | 0 / 2.56 | 0 / 2.56 | 0 / 2.56 | 0 / 2.56 |
+| bias with `bias_ext` high, worst output error | <= 10 % | 7.5 | 5.2 | 7.8 | 8.3 |
+| bias start-up, 1 us and 1 ms ramps | <= 2 us | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 |
+| triangle centre after reset release | <= 10 mV | 6.0 | 5.9 | 6.7 | 5.3 |
+| offset at idle, mean -/+ 3 sigma of 10 samples | reported | -1.73 to 1.73 mV |  | -1.81 to 1.79 mV |  |
+| THD at 1 kHz and -6 dBFS, loop model | <= -60 dB | -85.7 | -82.7 | -80.7 | -89.8 |
+| supply rejection at 10172.5 Hz, model / `ac_loop` | reported | 51.5 / 49.1 dB | 48.5 / 44.7 dB | 48.7 / 44.8 dB | 54.7 / 53.8 dB |
+| model against `ac_loop` | <= 2 dB | **2.41** | **3.83** | **3.85** | 0.91 |
+| leg N's duty step at code 0, whole driver switching | <= 0.01 |  |  | **0.177** |  |
+| routed modulator: route violations, worst setup and hold slack over the slow and fast libraries | 0, >= 0, >= 0 | 0, 3.949 ns, 0.166 ns |  |  |  |
 
-RESULTS_FAULTS
+The modulator's bench and its reset test pass (0 errors, 0 unknown outputs), and three of the four planted faults of the driver are caught: `pwm_n_short_pulse` by the modulator's bench, `ota_miller_cap_tenth` by row ota_pm_int1, and `ota_sink_half` (the OTA's output sink drawn with 8 units instead of 16) by the model's row thd. `interlock_delay_long_l` (the first inverter of pwm_comp's interlock delay drawn with L = 18 um, 30 to 54 ns of rising dead time) is no longer caught: with integ1's input filter in the model its THD stays inside row thd, and `signoff/pending` lists it. integ1's own fault, `integ1_c1_top_plate_on_out`, is caught by LVS. `signoff/integ1.toml` ended SIGNOFF PASS. `signoff/fosdriveloop.toml` ended SIGNOFF OPEN: every row and fault that fails is listed in `signoff/pending` (model_psrr, extreme_code and the fault `interlock_delay_long_l`).
 
 ## Supply rejection
 
@@ -43,7 +75,7 @@ The figure is taken three ways:
 
 1. `ac_loop`, the binding row: the transistor loop filters and carrier closed through the specification's averaged element, gain VBAT over the triangle's peak-to-peak height and supply term D.
 2. The loop model, which switches, with its parameters from its block decks at the same corner (row model_psrr).
-3. The whole driver on transistors with 50 mV of ripple at 10172.5 Hz (48 frames a period), the tone taken by DFT from the continuous outputs over two whole ripple periods after one period of settling (`make switching`, outside CI, integ1 extracted). Each period's figure is printed, and the two agree within 0.1 dB for the pair.
+3. The whole driver on transistors with 50 mV of ripple at 10172.5 Hz (48 frames a period), the tone taken by DFT from the continuous outputs over two whole ripple periods after one period of settling (`make switching`, outside CI, integ1 extracted). Each period's figure is printed, and the two agree within 0.2 dB for the pair.
 
 At 10172.5 Hz, in dB, pair / leg P / leg N (`ac_loop` as the model bench runs it, at that frequency, and at 10 kHz for the two mismatch samples; the whole driver's samples draw CI's seeds for those samples, but ngspice hands the draws out in netlist order, so its devices do not carry the mismatch of `ac_loop`'s):
 
@@ -52,11 +84,11 @@ At 10172.5 Hz, in dB, pair / leg P / leg N (`ac_loop` as the model bench runs it
 | typ | 49.1 / 43.7 / 40.2 | 51.5 / 44.3 / 41.5 | 47.6 / 46.0 / 41.3 | 3.9 dB |
 | slow_cold | 44.7 / 41.7 / 37.4 | 48.5 / 42.2 / 39.2 | 44.4 / 43.5 / 38.6 | 4.1 dB |
 | slow_hot | 44.8 / 42.0 / 37.5 | 48.7 / 42.6 / 39.4 | 47.5 / 48.1 / 41.8 | 3.9 dB |
-| fast_cold | 53.8 / 46.7 / 43.8 | 54.7 / 47.2 / 44.6 | FASTCOLD_SW | FASTCOLD_DIFF |
+| fast_cold | 53.8 / 46.7 / 43.8 | 54.7 / 47.2 / 44.6 | 54.3 / 47.7 / 44.8 | 0.9 dB |
 | slow_hot, sample 9 | 44.9 / 41.9 / 37.4 | not run | 48.1 / 45.7 / 41.2 | 3.1 dB |
 | slow_hot, sample 8 | 45.2 / 42.0 / 37.7 | not run | 46.8 / 47.9 / 41.6 | 1.6 dB |
 
-`ac_loop` and the whole driver agree within 2 dB on the pair at typ, slow_cold and fast_cold (1.5, 0.2 and FASTCOLD_ACSW dB), and `ac_loop` reads 2.6 dB lower at slow_hot and 1.6 and 3.1 dB lower in the two mismatch samples there, so the binding figure errs on the safe side where they part. The model sits above `ac_loop` by 2.4 to 3.8 dB at typ and the slow corners (row model_psrr, pending) and above the whole driver by up to 4.1 dB. Two effects of similar size meet in the element. The transistor carrier steps by about 30 mV at each turning point, so its peak-to-peak height (0.257 V at typ) exceeds its ramp (0.210 V), which is what the comparators cross and what the model reproduces; this alone puts the model about 1.8 dB above `ac_loop` (design review finding 43). The ripple of integ2's output at each crossing lowers the switching driver's own PWM gain by a similar amount, which neither linear element carries closely. Each leg of the whole driver rejects more than `ac_loop` and the model predict at slow_hot (48.1 and 41.8 dB against 42.0 and 37.5 dB from `ac_loop`), and no run here has shown why; the loop filters' path, which both take from small-signal runs of the OTAs at their operating points, is the largest term that could differ between the two kinds of run. `doc/failures/model-psrr-agreement.md` has the attempts.
+`ac_loop` and the whole driver agree within 2 dB on the pair at typ, slow_cold and fast_cold (1.5, 0.2 and 0.5 dB), and `ac_loop` reads 2.6 dB lower at slow_hot and 1.6 and 3.1 dB lower in the two mismatch samples there, so the binding figure errs on the safe side where they part. The model sits above `ac_loop` by 2.4 to 3.9 dB at typ and the slow corners (row model_psrr, pending) and above the whole driver by up to 4.1 dB. Two effects of similar size meet in the element. The transistor carrier steps by about 30 mV at each turning point, so its peak-to-peak height (0.257 V at typ) exceeds its ramp (0.210 V), which is what the comparators cross and what the model reproduces; this alone puts the model about 1.8 dB above `ac_loop` (design review finding 43). The ripple of integ2's output at each crossing lowers the switching driver's own PWM gain by a similar amount, which neither linear element carries closely. Each leg of the whole driver rejects more than `ac_loop` and the model predict at slow_hot (48.1 and 41.8 dB against 42.0 and 37.5 dB from `ac_loop`), and no run here has shown why; the loop filters' path, which both take from small-signal runs of the OTAs at their operating points, is the largest term that could differ between the two kinds of run. `doc/failures/model-psrr-agreement.md` has the attempts.
 
 ## Drawn integ1
 
@@ -76,7 +108,7 @@ The block is 337.4 x 198.6 um (67,012 um2, `integ1.area_um2` of the CI runs; the
 
 CF sits in the corner that the height of the C1 array leaves free, so the block grew only by one trunk pitch (1.2 um). rin5 reaches it on its own trunk beside `in`, away from sum, and the bottom plates face the substrate on vss. We did not use the dummy ring of C1. Every dummy there has both plates joined to vss, so a CF unit would have to be cut out of the ring and rin5 routed across the array, and two units would be needed on opposite sides to keep the ring symmetric. Beside the resistor row the two units would have widened the block by about 65 um.
 
-`signoff run signoff/integ1.toml` gives, in each CI run of this change (run R and the three after it; the figures below were read from the CI run of commit 92bd409, extracted layout):
+`signoff run signoff/integ1.toml` gives, in each CI run since the layout was drawn (run R, the runs after it and run X; the figures below were read from the CI run of commit 92bd409, extracted layout):
 
 | check | result |
 |---|---|
@@ -89,7 +121,7 @@ Summed from the same run's extracted netlist, most of the wiring capacitance is 
 
 ### Loop with integ1 extracted
 
-Every bench of `signoff/fosdriveloop.toml` simulates integ1 extracted, so the results table above comes from the drawn integ1, except `ota_pm`, which breaks each OTA's loop inside copies of the cell schematics. `signoff/integ1.toml` runs `ac_loop` once more for its own row, psrr_10k: 53.9, 39.2, 42.9 and 56.3 dB at typ, slow_cold, slow_hot and fast_cold in run R.
+Every bench of `signoff/fosdriveloop.toml` simulates integ1 extracted, so the results table above comes from the drawn integ1, except `ota_pm`, which breaks each OTA's loop inside copies of the cell schematics. `signoff/integ1.toml` runs `ac_loop` once more for its own row, psrr_10k: 49.4, 44.9, 45.3 and 54.2 dB at typ, slow_cold, slow_hot and fast_cold in run X. The two configurations put the cells' netlists in another order, and their figures now differ by 0.2 dB at most, where they differed by 0.8 dB at slow_cold with the mid-rail at half the battery.
 
 ## Set-up
 
@@ -102,7 +134,7 @@ Two commands, from the project root:
 
 `make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing, and `make flow` runs the modulator's flow by itself. `make switching`, `make crossings` and `make model-sweep` run the sweeps below, outside CI. `make datasheet RUN="..."` writes the datasheet's tables and plots from the folders that `make test` leaves in `build/signoff`.
 
-CI_SETUP_TIME
+`.ci/run` on a fresh clone with an empty HOME took 19 min 37 s in run X (commit 14036c0), with one run of `make switching` on one of the eight cores beside it, and 16 min 38 s on commit e8a30a1 with the machine to itself, against the 30 minutes that CI aims at. Both were started as CI starts it: beside a read-only copy of the shared folder, with a bare environment (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, LANG and CI=true) and standard input from /dev/null. The spec check took 850 s and the faults check 301 s in run X. `ac_loop` no longer runs the half-loops switching, so its 28 runs take about a minute each, and `make test` runs the two configurations side by side.
 
 ## Tools
 
@@ -142,6 +174,7 @@ The project needs:
 - `flow` is a command bench, `scripts/flow.py`, that takes `pwm_mod` through the stock OpenROAD flow on sg13g2_stdcell at 125 MHz with the slow and fast libraries and a 5% derate, and reads the route violations and the worst setup and hold slack over both corners from the flow's own reports.
 - `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
 - `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets.
+- `switching_static` (`scripts/switching.py` with `benches/switching.sp`) runs the whole driver at a static code, with the modulator's pulses through kit gates and no d_cosim, and prints each leg's frame duty and its largest frame-to-frame step. Row extreme_code runs it at code 0 at slow_hot, 12 frames after 10 (about 3 minutes). `make switching` runs the same deck with ripple.
 
 Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `switching` and `ac_loop`'s stage deck solve with KLU. The stage deck feeds its analog blocks through a battery branch of their own, with a logic rail behind its decoupling and 1 uA into `iref`, as `tran` has them. `doc/failures/switching-run-timestep.md` says why.
 
@@ -155,8 +188,8 @@ Three make targets run longer records than CI holds, and write reports that are 
 
 What the last reports show:
 
-- `make switching` was run on commit 847c5c3 with the ripple runs, `ac_loop` and the model on integ1 extracted (`doc/runs/switching.txt`). The three ways of taking the supply rejection are in the table of "Supply rejection" above. Each ripple run's two periods agree within 0.4 dB for the pair and within 0.3 dB for each leg at typ, slow_cold and slow_hot; with 10 frames of settling in place of a period, each leg's figure had moved by 2 to 4.6 dB from the first period to the second, while the triangle's centre settled through Rdc Ctri. At the 75% code with ripple the largest frame-to-frame duty step is 0.0029 (leg P) and 0.0083 (leg N).
-- FASTCOLD_SWEEP
+- `make switching` was run while this design was closed, between commits 46be3dc and 14036c0 (the report's header names the tree of each run), with the ripple runs, `ac_loop` and the model on integ1 extracted (`doc/runs/switching.txt`). The cells and `benches/switching.sp` did not change in that time, and the model runs were made with the model of commit 847c5c3. The three ways of taking the supply rejection are in the table of "Supply rejection" above. Each ripple run's two periods agree within 0.2 dB for the pair and within 0.5 dB for each leg; with 10 frames of settling in place of a period, each leg's figure had moved by 2 to 4.6 dB from the first period to the second, while the triangle's centre settled through Rdc Ctri. At the 75% code with ripple the largest frame-to-frame duty step is 0.0029 (leg P) and 0.0087 (leg N). The report compares with `ac_loop`'s figures at 10 kHz, the table above with those at 10172.5 Hz.
+- The ripple run at fast_cold stopped with "timestep too small" at pvdd at 1.5, 1.25, 1 and 1.75 ns (at 33.5, 27.4, 156.7 and 35.6 us, the same for a given step each time it was tried) and went through at 0.75 ns, the fifth step of the ladder. Every other ripple run went through at its first or second attempt.
 - All 20 static runs went through on their first attempt, codes 13 and 32 at fast_cold among them, which had stopped at 1.5 ns before the runs retried. The largest frame-to-frame duty step over 12 frames after 6 is 0.0076 (leg N at code 13 at slow_hot), against the 0.012 of the report before, which was the tail of the start-up (`doc/failures/extreme-code-skipping.md`). Code 0 falls into a period-3 pattern at slow_hot; row extreme_code holds it, pending.
 - `make crossings` (`doc/runs/crossings.txt`, commit 7a469d1) and `make model-sweep` (`doc/runs/model_sweep.txt`, commit d299984) were made with the mid-rail at half the battery and before the model carried CF, and have not been run again on this design. At 1.1 V half the battery was 0.55 V, as `vcm` is now, so the slow crossings saw the same mid-rail.
 
@@ -190,7 +223,7 @@ What is not met, or not built yet, is listed with its reason in `signoff/pending
 
 The stretch aim of 46 dB of supply rejection is missed at both slow corners (45.0 and 45.1 dB with integ1 extracted, and 44.9 dB in the lowest mismatch sample). The THD goal of -70 dB is met at every corner by the model (-80.7 dB at worst).
 
-CI_TIME
+Run X exited 0 with the verdicts above in 19 min 37 s; the run of commit e8a30a1 before it, which differed only in how ngspice's standard error reaches the logs and in the model tests' wait for the model's image, gave the same verdicts in 16 min 38 s. In that run one mismatch sample of `ac_loop` at typ gave no offset, because a note of ngspice on standard error had split an echoed line of the log; the logs now keep standard error apart. In each of runs U to W of the earlier design `.ci/run` took 41 to 52 minutes.
 
 Open findings that no CI row holds:
 

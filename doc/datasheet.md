@@ -58,61 +58,62 @@ The characteristics below are taken at four corners. The slow corners pair the l
 The table is written by `scripts/datasheet.py` from one `signoff run` of `signoff/fosdriveloop.toml`. Min and max are taken over the corners (or the mismatch samples, where the row has them), and typ is the typ corner. The column "from" says what was simulated. "schematic, integ1 extracted" means that integ1 is its extracted layout (C only) and every other cell its schematic with estimated wire loads. Noise is an estimate from `.noise` of the averaged loop, because ngspice has no periodic noise analysis for this clocked circuit.
 
 <!-- BEGIN driver table, written by scripts/datasheet.py; edit the generator, not the table -->
-Figures of run T, the CI run of commit 0ca0228 (.ci/run on a fresh clone).
+Figures of run X, the CI run of commit 14036c0.
 
 | parameter | conditions | min | typ | max | limit | unit | from | status |
 |---|---|---|---|---|---|---|---|---|
-| supply rejection, 50 mV at 10 kHz, static code at 75% duty, extracted loop filter | every corner | 40.02 | 53.68 | 56.42 | >= 38 | dB | schematic, integ1 extracted | met |
-| supply rejection goal, extracted loop filter | every corner | 40.02 | 53.68 | 56.42 | >= 46 | dB | schematic, integ1 extracted | missed (goal) |
-| closed-loop gain at 5 kHz, within 0.5 dB of the typical -4.437 dB (Rfb/Rin = 3/5) | every corner | -4.434 | -4.424 | -4.414 | -4.937 to -3.937 | dB | schematic, integ1 extracted | met |
-| loop phase margin, transistor loop filter with the averaged PWM stage | every corner | 58.74 | 60.68 | 62.9 | >= 45 | deg | schematic, integ1 extracted | met |
-| differential output offset at idle code, untrimmed, reported | 10 mismatch samples at typ, mean -/+ 3 sigma | -2.865 |  | 2.669 | reported | mV | schematic, integ1 extracted | reported |
-| differential output noise 20 Hz to 20 kHz at idle code, estimate from .noise of the front integrators and resistors | every corner | 13.88 | 15.94 | 18.79 | <= 25 | uVrms | schematic, integ1 extracted (.noise estimate) | met |
-| least duty margin to 0% or 100% of either leg at a full-scale static code | every corner | 9.831 | 18.36 | 18.85 | >= 5 | % | schematic, integ1 extracted | met |
-| OTA phase margin in integrator 1 | every corner | 76.69 | 79.47 | 84.06 | >= 60 | deg | schematic | met |
-| OTA phase margin in integrator 2 | every corner | 69.09 | 71.38 | 75.29 | >= 60 | deg | schematic | met |
+| supply rejection, 50 mV at 10 kHz, static code at 75% duty, extracted loop filter | every corner | 44.95 | 49.36 | 54.11 | >= 38 | dB | schematic, integ1 extracted | met |
+| supply rejection goal, extracted loop filter | every corner | 44.95 | 49.36 | 54.11 | >= 46 | dB | schematic, integ1 extracted | missed (goal) |
+| closed-loop gain at 5 kHz, within 0.5 dB of the typical -4.437 dB (Rfb/Rin = 3/5) | every corner | -4.44 | -4.431 | -4.418 | -4.937 to -3.937 | dB | schematic, integ1 extracted | met |
+| loop phase margin, transistor loop filter with the averaged PWM stage | every corner | 63.49 | 63.71 | 63.81 | >= 45 | deg | schematic, integ1 extracted | met |
+| differential output offset at idle code, untrimmed, reported | 10 mismatch samples at typ, mean -/+ 3 sigma | -1.732 |  | 1.727 | reported | mV | schematic, integ1 extracted | reported |
+| differential output noise 20 Hz to 20 kHz at idle code, estimate from .noise of the front integrators and resistors | every corner | 13.89 | 15.94 | 18.79 | <= 25 | uVrms | schematic, integ1 extracted (.noise estimate) | met |
+| least duty margin to 0% or 100% of either leg at a full-scale static code | every corner | 10.1 | 12.45 | 14.51 | >= 5 | % | schematic, integ1 extracted | met |
+| OTA phase margin in integrator 1 | every corner | 76.58 | 79.51 | 84.12 | >= 60 | deg | schematic | met |
+| OTA phase margin in integrator 2 | every corner | 68.83 | 71.29 | 75.33 | >= 60 | deg | schematic | met |
 | OTA phase margin in the carrier integrator | every corner | 77.08 | 80.15 | 85.59 | >= 60 | deg | schematic | met |
 | battery at 90% to bias current at 90% of final, 1 us battery ramp | every corner | 0 | 0 | 0 | <= 2 | us | schematic | met |
 | the same after a 1 ms battery ramp | every corner; also tramp=1m | 0 | 0 | 0 | <= 2 | us | schematic | met |
-| integrators, carrier, comparators and bias at idle code, bridge and its drivers excluded | typ | 227.8 | 227.8 | 227.8 | <= 250 | uW | schematic, integ1 extracted | met |
+| integrators, carrier, comparators and bias at idle code, bridge and its drivers excluded | typ | 232.3 | 232.3 | 232.3 | <= 250 | uW | schematic, integ1 extracted | met |
 | battery ramp start to the first frame after which every frame has two edges a leg | every corner | 1.512 | 1.512 | 3.56 | <= 6 | us | schematic, integ1 extracted | met |
 | output edges beyond two a frame and leg, after start-up | every corner | 0 | 0 | 0 | <= 0 |  | schematic, integ1 extracted | met |
-| least dead time of either leg, whole circuit | every corner | 2.86 | 3.829 | 5.492 | >= 1 | ns | schematic, integ1 extracted | met |
-| output step over its ideal value, both signed, 8-code input step, last two whole frames | every corner | 0.9926 | 0.9994 | 1.013 | 0.9 to 1.1 |  | schematic, integ1 extracted | met |
-| sample taken to the frame-averaged output within 5% of its final step | typ | 5.624 | 5.624 | 5.624 | <= 12 | us | schematic, integ1 extracted | met |
+| least dead time of either leg, whole circuit | every corner | 2.86 | 3.83 | 5.497 | >= 1 | ns | schematic, integ1 extracted | met |
+| output step over its ideal value, both signed, 8-code input step, last two whole frames | every corner | 0.9964 | 1.001 | 1.013 | 0.9 to 1.1 |  | schematic, integ1 extracted | met |
+| sample taken to the frame-averaged output within 5% of its final step | typ | 6.824 | 6.824 | 6.824 | <= 12 | us | schematic, integ1 extracted | met |
 | least dead time over mismatch, comparator and bridge leg | 8 mismatch samples at fast_cold, typ | 2.816 |  | 3.849 | >= 1 | ns | schematic | met |
-| THD at 1 kHz and -6 dBFS, loop model | every corner | -84.51 | -84.51 | -74.88 | <= -60 | dB | model | met |
-| THD goal, loop model | every corner | -84.51 | -84.51 | -74.88 | <= -70 | dB | model | met (goal) |
-| model against transistors, 10 kHz supply rejection | every corner | 1.416 | 1.416 | 4.182 | <= 2 | dB | model | missed, pending |
+| THD at 1 kHz and -6 dBFS, loop model | every corner | -89.79 | -85.69 | -80.74 | <= -60 | dB | model | met |
+| THD goal, loop model | every corner | -89.79 | -85.69 | -80.74 | <= -70 | dB | model | met (goal) |
+| model against transistors, 10 kHz supply rejection | every corner | 0.909 | 2.409 | 3.847 | <= 2 | dB | model | missed, pending |
 | self-checking modulator bench | typ | 0 | 0 | 0 | <= 0 |  | RTL | met |
 | Icarus reset test, unknown outputs after reset | typ | 0 | 0 | 0 | <= 0 |  | RTL | met |
 | routed modulator, detailed-route violations | typ | 0 | 0 | 0 | <= 0 |  | routed layout | met |
 | worst setup slack at the slow and fast corners with 5% derate | typ | 3.949 | 3.949 | 3.949 | >= 0 | ns | routed layout | met |
 | worst hold slack at the slow and fast corners with 5% derate | typ | 0.166 | 0.166 | 0.166 | >= 0 | ns | routed layout | met |
-| switching run of ac_loop: largest change of either leg's duty over the three frames around each measured frame, at the nominal battery and 50 mV above it | every corner | 0.04348 | 0.06611 | 0.1918 | <= 0.5 | % | schematic, integ1 extracted | met |
-| least ripple factor of the four comparator edges, 1 minus integ2's slope over the triangle's just ahead of each crossing | every corner | 0.8893 | 1.264 | 1.374 | >= 0.8 |  | schematic, integ1 extracted | met |
-| largest ripple factor of the four comparator edges | every corner | 1.257 | 1.311 | 1.472 | <= 1.6 |  | schematic, integ1 extracted | met |
-| supply rejection under mismatch, the same 10 samples as offset_slow_hot | 10 mismatch samples at slow_hot | 34.27 |  | 64.13 | >= 38 | dB | schematic, integ1 extracted | missed, pending |
-| differential output offset at idle code, untrimmed, reported | 10 mismatch samples at slow_hot, mean -/+ 3 sigma | -2.809 |  | 2.587 | reported | mV | schematic, integ1 extracted | reported |
+| leg P's own supply rejection, outp against the battery, 50 mV at 10 kHz, 75% code, extracted loop filter | every corner | 41.92 | 43.91 | 46.89 | >= 30 | dB | schematic, integ1 extracted | met |
+| leg N's own supply rejection, outn against the battery, 50 mV at 10 kHz, 75% code, extracted loop filter | every corner | 37.62 | 40.44 | 44.04 | >= 30 | dB | schematic, integ1 extracted | met |
+| stage run of ac_loop: largest change of the triangle's height between two consecutive frames, at the nominal battery and 50 mV above it | every corner | 0.08 | 0.09 | 0.132 | <= 1 | mV | schematic, integ1 extracted | met |
+| supply rejection under mismatch, the same 10 samples as offset_slow_hot | 10 mismatch samples at slow_hot | 44.94 |  | 45.75 | >= 38 | dB | schematic, integ1 extracted | met |
+| differential output offset at idle code, untrimmed, reported | 10 mismatch samples at slow_hot, mean -/+ 3 sigma | -1.813 |  | 1.791 | reported | mV | schematic, integ1 extracted | reported |
+| largest frame-to-frame duty step of leg N at code 0 over 12 frames after 10, whole driver switching; a limit cycle moves it | slow_hot; also code=0 frames=12 ripple=0 settle_frames=10 | 0.1774 |  | 0.1774 | <= 0.01 |  | schematic, integ1 extracted | missed, pending |
 | triangle centre one frame after each reset release against its steady centre, about 4% of its swing | every corner | 5.316 | 6.023 | 6.729 | <= 10 | mV | schematic | met |
 | battery ramp start to the first frame from which each leg's frame duty stays within 0.01 of its last idle frame before the step | every corner | 3.56 | 3.56 | 3.56 | <= 6 | us | schematic, integ1 extracted | met |
 | frames after the settled start, before the step and among the last four, in which either leg's duty moves by more than 0.01 | every corner | 0 | 0 | 0 | <= 0 |  | schematic, integ1 extracted | met |
-| largest voltage across any bridge switch, overshoot beyond the rails included, against a drain breakdown of at least 2.0 V (NMOS) and 2.2 V (PMOS) in the process specification | every corner | 1.536 | 1.611 | 1.697 | <= 1.8 | V | schematic, integ1 extracted | met |
+| largest voltage across any bridge switch, overshoot beyond the rails included, against a drain breakdown of at least 2.0 V (NMOS) and 2.2 V (PMOS) in the process specification | every corner | 1.536 | 1.609 | 1.693 | <= 1.8 | V | schematic, integ1 extracted | met |
 | output edges of either leg while rst_n is held low for 4 us after the battery ramp, a leg high at the start counting one | every corner | 0 | 0 | 0 | <= 0 |  | schematic, integ1 extracted | met |
-| reset release to the first frame from which each leg's frame duty stays within 0.01 of its last frame, idle code | every corner | 0.512 | 0.512 | 4.608 | <= 6 | us | schematic, integ1 extracted | met |
-| largest voltage across any bridge switch through the held reset and start-up | every corner | 1.181 | 1.288 | 1.414 | <= 1.8 | V | schematic, integ1 extracted | met |
+| reset release to the first frame from which each leg's frame duty stays within 0.01 of its last frame, idle code | every corner | 2.56 | 2.56 | 2.56 | <= 6 | us | schematic, integ1 extracted | met |
+| largest voltage across any bridge switch through the held reset and start-up | every corner | 1.181 | 1.289 | 1.413 | <= 1.8 | V | schematic, integ1 extracted | met |
 | worst of the seven bias outputs against 1 uA into iref with bias_ext high; every OTA and comparator current scales with it | every corner | 5.188 | 7.529 | 8.318 | <= 10 | % | schematic | met |
 <!-- END driver table -->
 
 integ1 has its own configuration, `signoff/integ1.toml`, which runs `ac_loop` once more with integ1 extracted for its one binding row.
 
 <!-- BEGIN integ1 table, written by scripts/datasheet.py; edit the generator, not the table -->
-Figures of run T, the CI run of commit 0ca0228 (.ci/run on a fresh clone).
+Figures of run X, the CI run of commit 14036c0.
 
 | parameter | conditions | min | typ | max | limit | unit | from | status |
 |---|---|---|---|---|---|---|---|---|
-| supply rejection, 50 mV at 10 kHz, static code at 75% duty, with the drawn integ1 extracted | every corner | 39.15 | 53.94 | 56.3 | >= 38 | dB | schematic, integ1 extracted | met |
-| supply rejection goal, with the drawn integ1 extracted | every corner | 39.15 | 53.94 | 56.3 | >= 46 | dB | schematic, integ1 extracted | missed (goal) |
+| supply rejection, 50 mV at 10 kHz, static code at 75% duty, with the drawn integ1 extracted | every corner | 44.92 | 49.36 | 54.17 | >= 38 | dB | schematic, integ1 extracted | met |
+| supply rejection goal, with the drawn integ1 extracted | every corner | 44.92 | 49.36 | 54.17 | >= 46 | dB | schematic, integ1 extracted | missed (goal) |
 <!-- END integ1 table -->
 
 THD and the model's supply rejection come from the loop model (`doc/model.md`), a real-number SystemVerilog model of the whole loop around the modulator's RTL, whose parameters the `model` bench measures on the transistor blocks at the same corner. The flow rows come from the modulator routed by the kit's stock OpenROAD flow, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell libraries and a 5% derate.

@@ -137,7 +137,7 @@ The pair differs through the PWM stage alone, because the two other paths are ne
 
 The largest term left is the triangle's height. The gain of `ac_loop`'s element is the battery over the triangle's peak-to-peak height. The transistor carrier answers each `dir` edge with a step of about 30 mV, so its height (0.257 V at typ) exceeds the height of its ramps (0.210 V at typ, slope 0.2045 V/us against the model's 0.2051 V/us). The model's comparators see the ramp, as the transistor comparators do, so its loop gain is 1.4 dB (fast_cold) to 1.9 dB (slow corners) above `ac_loop`'s. With Ctri scaled by the ratio of the model's ramp height to `ac_loop`'s (0.81 to 0.85), the pair's error fell to 0.79, 1.74, 1.55 and 0.29 dB. With CF in the model the comparator's hysteresis (33 to 42 mV) moves the pair by 0.4 dB at most, where it moved it by up to 1.1 dB at slow_hot before. At slow_cold the copy without hysteresis latched with both legs high. The on-resistance is the next term after the height, and the delays and the summing node's capacitance are negligible.
 
-The whole driver on transistors with 50 mV of ripple at 10172.5 Hz read 47.4 / 42.3 / 38.9 dB at typ, 44.3 / 40.5 / 36.8 at slow_cold, 47.0 / 43.3 / 39.2 at slow_hot and 54.0 / 45.5 / 43.1 at fast_cold. Its legs are also closer than their duties (2.4 to 4.1 dB apart), which the model reproduces and `ac_loop` does not. The model's pair lies 4.1, 4.2, 1.7 and 0.7 dB above it, and its legs 1.5 to 2.6 dB above it except at slow_hot (within 0.7 dB). With Ctri scaled and the on-resistance following the battery, the pair read 49.40 dB at typ and 45.55 dB at slow_cold, still 2.0 and 1.3 dB above the whole driver.
+The whole driver on transistors with 50 mV of ripple at 10172.5 Hz (`make switching`, two ripple periods after one of settling, `doc/runs/switching.txt`) read 47.6 / 46.0 / 41.3 dB at typ, 44.4 / 43.5 / 38.6 at slow_cold, 47.5 / 48.1 / 41.8 at slow_hot and 54.3 / 47.7 / 44.8 at fast_cold. The model's pair lies 3.9, 4.1, 1.2 and 0.4 dB above it. Leg P of the whole driver rejects 1.7 and 5.5 dB more than the model's at typ and slow_hot, leg N 2.4 dB more at slow_hot, and the legs agree within 1.3 dB elsewhere. An earlier run of one ripple period after 10 frames of settling read the legs 2 to 4.6 dB lower, because they had not settled, and the comparisons made with it here before are void. With Ctri scaled and the on-resistance following the battery, the pair read 49.40 dB at typ and 45.55 dB at slow_cold, still 1.8 and 1.2 dB above the whole driver.
 
 ## Planted faults
 

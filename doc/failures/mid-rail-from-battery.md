@@ -15,7 +15,7 @@ Until this change `vcm` was half the battery, from 2 x 20 kohm with 10 pF. Each 
 
 With the legs no longer following the battery, `ac_loop`'s element is the averaged stage of the specification: gain VBAT over the triangle's measured height, supply term D, and the triangle's centre from the carrier on transistors inside the `.ac` deck, so that the carrier's supply path keeps the pole of Rdc and Ctri. Its long switching run of both half-loops is gone, and with it rows duty_settled, edge_factor_low and edge_factor_high, which judged that run's frames. A short run of the carrier gives the triangle's height (row tri_settled).
 
-The supply rejection at slow_hot under mismatch, 10 samples, now reads 44.9 to 45.9 dB (`signoff sim signoff/fosdriveloop.toml ac_loop --corner slow_hot`, integ1 extracted, the other cells schematic).
+The supply rejection at slow_hot under mismatch, 10 samples, now reads 44.9 to 45.8 dB (run X, the CI run of commit 14036c0, integ1 extracted, the other cells schematic).
 
 ## Start-up with the clean mid-rail
 

@@ -31,15 +31,15 @@ Row model_psrr stays in `signoff/pending` with the figures of attempt 1.
 
 With `vcm` a clean 0.55 V each leg rejects the ripple by its own loop gain, and `ac_loop`'s element is the specification's: gain VBAT over the triangle's peak-to-peak height from a short run of the carrier, supply term D, and the carrier on transistors in the `.ac` deck (`mid-rail-from-battery.md`). Three attempts on the model followed, each run with `signoff sim signoff/fosdriveloop.toml model --corner C --samples 0 -j 1`, integ1 extracted, the other cells schematic (dB, pair / leg P / leg N):
 
-| corner | whole driver switching | `ac_loop` | attempt 2 | attempt 3, kept |
+| corner | whole driver switching, two periods after one | `ac_loop` | attempt 2 | attempt 3, kept |
 |---|---|---|---|---|
-| typ | 47.4 / 42.3 / 38.9 | 49.07 / 43.71 / 40.20 | 51.66 / 43.97 / 41.37 | 51.48 / 44.33 / 41.51 |
-| slow_cold | 44.3 / 40.5 / 36.8 | 44.66 / 41.69 / 37.36 | 47.25 / 42.02 / 38.87 | 48.49 / 42.24 / 39.24 |
-| slow_hot | 47.0 / 43.3 / 39.2 | 44.82 / 42.00 / 37.48 | 49.51 / 41.51 / 38.81 | 48.67 / 42.59 / 39.38 |
-| fast_cold | 54.0 / 45.5 / 43.1 | 53.82 / 46.70 / 43.82 | 53.42 / 47.20 / 44.50 | 54.73 / 47.24 / 44.62 |
+| typ | 47.6 / 46.0 / 41.3 | 49.07 / 43.71 / 40.20 | 51.66 / 43.97 / 41.37 | 51.48 / 44.33 / 41.51 |
+| slow_cold | 44.4 / 43.5 / 38.6 | 44.66 / 41.69 / 37.36 | 47.25 / 42.02 / 38.87 | 48.49 / 42.24 / 39.24 |
+| slow_hot | 47.5 / 48.1 / 41.8 | 44.82 / 42.00 / 37.48 | 49.51 / 41.51 / 38.81 | 48.67 / 42.59 / 39.38 |
+| fast_cold | 54.3 / 47.7 / 44.8 | 53.82 / 46.70 / 43.82 | 53.42 / 47.20 / 44.50 | 54.73 / 47.24 / 44.62 |
 
 1. The clean mid-rail in the model (`vcm` relaxing to 0.55 V through the bench's 10 kohm and 10 pF), and the OTAs' battery sensitivity measured with that source in their block decks. At typ the pair read 51.79 dB against 49.36 dB, and the loop filters' path 55.9 dB a leg against `ac_loop`'s 47.1 dB: the block decks showed the OTAs' battery sensitivity 92 to 151 degrees from the battery at 10 kHz, and the model took only its part in phase.
 2. The part in quadrature as well, as an offset in proportion to the battery's rate of change (`*_ps_rate`). The filters' path then agreed within 0.5 dB, and psrr_error_db read 2.59, 2.59, 4.68 and 0.40 dB.
 3. integ1's input filter CF (Rin in two parts with CF from their node to ground, both measured by `model_integ1`). Without it integ1's OTA ran into its current limit at input edges, up to 1800 steps in a ripple run. psrr_error_db read 2.41, 3.83, 3.85 and 0.91 dB, the best figure at typ and fast_cold; attempt 2's is the best at slow_cold.
 
-The legs agree within 1.9 dB at every corner; the pair does not. In diagnostic copies (`doc/model.md`) the largest term left was the triangle's height: the transistor carrier steps by about 30 mV at each `dir` edge, so its peak-to-peak height (0.257 V at typ) exceeds the height of its ramps (0.210 V), which the comparators cross and the model reproduces. With the model's Ctri scaled to `ac_loop`'s height the error fell to 0.79, 1.74, 1.55 and 0.29 dB. We kept the specification's element in `ac_loop` all the same, because the whole driver switching with ripple sides with it: its pair lies within 2 dB of `ac_loop`'s at every corner and 2.5 to 4.2 dB under the model's at typ and the slow corners. The ripple at the comparators lowers the switching driver's PWM gain by about as much as the turning-point step lowers the element's, and the model, whose OTAs are one pole each, does not carry that ripple closely enough. Row model_psrr stays pending with the figures of attempt 3.
+The legs agree within 1.9 dB at every corner; the pair does not. In diagnostic copies (`doc/model.md`) the largest term left was the triangle's height: the transistor carrier steps by about 30 mV at each `dir` edge, so its peak-to-peak height (0.257 V at typ) exceeds the height of its ramps (0.210 V), which the comparators cross and the model reproduces. With the model's Ctri scaled to `ac_loop`'s height the error fell to 0.79, 1.74, 1.55 and 0.29 dB. We kept the specification's element in `ac_loop` all the same, because the whole driver switching with ripple sides with it: with two ripple periods after one of settling (`doc/runs/switching.txt`) its pair lies within 2 dB of `ac_loop`'s at typ, slow_cold and fast_cold (1.5, 0.6 and 0.2 dB at 10 kHz), 2.4 dB above it at slow_hot, and 1.2 to 4.1 dB under the model's at typ and the slow corners. The ripple at the comparators lowers the switching driver's PWM gain by about as much as the turning-point step lowers the element's, and the model, whose OTAs are one pole each, does not carry that ripple closely enough. Row model_psrr stays pending with the figures of attempt 3.

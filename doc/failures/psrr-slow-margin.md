@@ -26,4 +26,4 @@ The three attempts above are the ones that bear on this term: each changed the t
 
 ## With the clean mid-rail
 
-With `vcm` a clean 0.55 V (`mid-rail-from-battery.md`) each leg rejects the ripple by its own loop gain, and the 10 samples at slow_hot read 44.9 to 45.9 dB (`signoff sim signoff/fosdriveloop.toml ac_loop --corner slow_hot`, integ1 extracted, the other cells schematic), against 45.3 dB without mismatch. Row psrr_10k_mismatch is met, and the slow corners read 45.2 and 45.3 dB.
+With `vcm` a clean 0.55 V (`mid-rail-from-battery.md`) each leg rejects the ripple by its own loop gain, and the 10 samples at slow_hot read 44.9 to 45.8 dB in run X (`signoff sim signoff/fosdriveloop.toml ac_loop --corner slow_hot`, integ1 extracted, the other cells schematic), against 45.3 dB without mismatch. Row psrr_10k_mismatch is met, and the slow corners read 45.2 and 45.3 dB.
