@@ -1,6 +1,6 @@
 # fosdriveloop
 
-fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. The mid-rail `vcm` of the first integrators is a clean 0.55 V from the chip's reference, so each leg rejects the battery's ripple by its own loop gain. While `rst_n` is low both legs are held low and the integrators are shorted, so nothing switches until the carrier runs.
+fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. The mid-rail `vcm` of the first integrators is a clean 0.55 V from the chip's reference, so each leg rejects the battery's ripple by its own loop gain.
 
 ```
  sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
@@ -18,7 +18,7 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-All figures below come from run X: `.ci/run` on a fresh clone of commit 14036c0 with an empty HOME, which ran `signoff run` on both configurations. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
+Run X, the CI run of commit 14036c0:
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
@@ -53,6 +53,8 @@ All figures below come from run X: `.ci/run` on a fresh clone of commit 14036c0 
 | model against `ac_loop` | <= 2 dB | **2.41** | **3.83** | **3.85** | 0.91 |
 | leg N's duty step at code 0, whole driver switching | <= 0.01 |  |  | **0.177** |  |
 | routed modulator: route violations, worst setup and hold slack over the slow and fast libraries | 0, >= 0, >= 0 | 0, 3.949 ns, 0.166 ns |  |  |  |
+
+The figures come from run X: `.ci/run` on a fresh clone of commit 14036c0 with an empty HOME, which ran `signoff run` on both configurations. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
 
 The modulator's bench and its reset test pass (0 errors, 0 unknown outputs), and three of the four planted faults of the driver are caught: `pwm_n_short_pulse` by the modulator's bench, `ota_miller_cap_tenth` by row ota_pm_int1, and `ota_sink_half` (the OTA's output sink drawn with 8 units instead of 16) by the model's row thd. `interlock_delay_long_l` (the first inverter of pwm_comp's interlock delay drawn with L = 18 um, 30 to 54 ns of rising dead time) is no longer caught: with integ1's input filter in the model its THD stays inside row thd, and `signoff/pending` lists it. integ1's own fault, `integ1_c1_top_plate_on_out`, is caught by LVS. `signoff/integ1.toml` ended SIGNOFF PASS. `signoff/fosdriveloop.toml` ended SIGNOFF OPEN: every row and fault that fails is listed in `signoff/pending` (model_psrr, extreme_code and the fault `interlock_delay_long_l`).
 
