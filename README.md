@@ -136,7 +136,7 @@ Two commands, from the project root:
 
 `make sim BENCH=ac_loop CORNER=slow_cold` runs one bench at one corner while designing, and `make flow` runs the modulator's flow by itself. `make switching`, `make crossings` and `make model-sweep` run the sweeps below, outside CI. `make datasheet RUN="..."` writes the datasheet's tables and plots from the folders that `make test` leaves in `build/signoff`.
 
-`.ci/run` on a fresh clone with an empty HOME took 19 min 37 s in run X (commit 14036c0), with one run of `make switching` on one of the eight cores beside it, and 16 min 38 s on commit e8a30a1 with the machine to itself, against the 30 minutes that CI aims at. Both were started as CI starts it: beside a read-only copy of the shared folder, with a bare environment (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, LANG and CI=true) and standard input from /dev/null. The spec check took 850 s and the faults check 301 s in run X. `ac_loop` no longer runs the half-loops switching, so its 28 runs take about a minute each, and `make test` runs the two configurations side by side.
+`.ci/run` on a fresh clone with an empty HOME took 19 min 37 s in run X (commit 14036c0), with one run of `make switching` on one of the eight cores beside it, and 16 min 38 s on commit e8a30a1 with the machine to itself, against the 30 minutes that CI aims at. Both were started as CI starts it: beside a read-only copy of the shared folder, with a bare environment (`env -i` with PATH, PDK_ROOT, PDK, PYTHON_EXE, FLOW_HOME, LANG and CI=true) and standard input from /dev/null. The spec check took 850 s and the faults check 301 s in run X. A last run on commit e80501c, whose changes after run X are in docs, reports, plots, the datasheet's list of bench sources and the reasons in `signoff/pending`, gave the same verdicts in 18 min 57 s with the machine to itself. `ac_loop` no longer runs the half-loops switching, so its 28 runs take about a minute each, and `make test` runs the two configurations side by side.
 
 ## Tools
 
