@@ -230,6 +230,7 @@ Run X exited 0 with the verdicts above in 19 min 37 s; the run of commit e8a30a1
 Open findings that no CI row holds:
 
 - In the model sweep of commit d299984, made before the clean mid-rail, THD missed -60 dB at -40 dBFS at typ and the slow corners and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips. The sweep has not been run on this design.
+- `ac_loop` takes one bridge leg's switch resistance for both legs' elements, so a mismatch between the legs' switches no longer reaches its mismatch samples; the earlier switching run measured each leg from the receiver current. The whole driver's ripple runs carry both legs' own switches.
 - A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
 - The analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1, schematic), over the 250 uW that the specification sets at typ.
 - At fast_cold and typ the legs' idle duty lies below half (0.41 and 0.44) because `vcm` is fixed at 0.55 V, so the extreme codes at those corners have the short pulse on one leg too; only slow_hot runs code 0 in CI.
