@@ -31,7 +31,7 @@ ravcm avcm_src avcm 10k
 cavcm avcm 0 10p
 vahi ahi 0 dc {vlogic}
 iaref abbat airef 1u
-xabias airef 0 aib_p1 aib_p2 aib_pc aib_n1 aib_n2 aib_nc aib_car abbat 0 bias
+xabias airef 0 abbat aib_p1 aib_p2 aib_pc aib_n1 aib_n2 aib_nc aib_car abbat 0 bias
 * The comparators' bias outputs, each into a diode as a comparator's input stage takes it
 xacd_p aib_pc aib_pc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1
 xacd_n aib_nc aib_nc 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1

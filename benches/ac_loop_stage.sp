@@ -42,7 +42,7 @@ xsbdir sdir sdir_src slog 0 sg13g2_buf_2
 * CARRIER
 * Bias from its own beta multiplier, with the bench's 1 uA at iref as in tran
 isref sana siref 1u
-xsbias siref 0 sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sana 0 bias
+xsbias siref 0 sana sib_p1 sib_p2 sib_pc sib_n1 sib_n2 sib_nc sib_car sana 0 bias
 xscar sdir srst slog stri sib_car sana 0 carrier
 xscw_tri stri 0 cparasitic C=40f
 

@@ -10,7 +10,7 @@ Iref vbat iref 1u
 Rext vbat bias_ext 10k
 
 * DEVICE UNDER TEST
-Xbias iref bias_ext ib0 ib1 ib2 ib3 ib4 ib5 ib6 vbat 0 bias
+Xbias iref bias_ext vbat ib0 ib1 ib2 ib3 ib4 ib5 ib6 vbat 0 bias
 
 * LOADS
 * The bias diodes of the cells that each output feeds in the driver: OTA, OTA, comparator for each

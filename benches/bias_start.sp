@@ -12,7 +12,7 @@ Rbat bat_src vbat 1
 Iref 0 iref 1u
 
 * DEVICE UNDER TEST
-Xbias iref 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 vbat 0 bias
+Xbias iref 0 vbat ib0 ib1 ib2 ib3 ib4 ib5 ib6 vbat 0 bias
 
 * OTA BIAS DIODES
 Vsense ib0 load0 0

@@ -13,7 +13,7 @@
 * SUPPLIES
 vbat bat 0 dc {vdd} ac 0
 vhi hi 0 dc {vlogic}
-xbias 0 0 0 0 0 0 0 0 ibc bat 0 bias
+xbias 0 0 bat 0 0 0 0 0 0 ibc bat 0 bias
 
 * CARRIER
 * dir comes through the modulator buffer's output resistance, held at its average here

@@ -21,7 +21,7 @@ vhi hi 0 dc {vlogic}
 vvcm vcm_src 0 0.55
 rvcm vcm_src vcm 10k
 cvcm vcm 0 10p
-xbias 0 0 ib1 ib2 0 0 0 0 0 bat 0 bias
+xbias 0 0 bat ib1 ib2 0 0 0 0 0 bat 0 bias
 
 * INTEGRATOR 1 WITH INTEG2 AS ITS LOAD
 * The input average comes through the modulator buffer's output resistance

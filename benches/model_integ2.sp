@@ -19,7 +19,7 @@ vhi hi 0 dc {vlogic}
 vvcm vcm_src 0 0.55
 rvcm vcm_src vcm 10k
 cvcm vcm 0 10p
-xbias 0 0 ib1 ib2 0 0 0 0 0 bat 0 bias
+xbias 0 0 bat ib1 ib2 0 0 0 0 0 bat 0 bias
 
 * INTEGRATOR 2 DRIVEN BY INTEGRATOR 1
 vin in_src 0 dc {vlogic*dinp} ac 0

@@ -9,7 +9,7 @@
 vbat bat 0 {vdd}
 vpvdd pvdd 0 {vdd}
 vhi hi 0 {vlogic}
-xbias 0 0 0 0 0 0 0 ibc 0 bat 0 bias
+xbias 0 0 bat 0 0 0 0 0 ibc 0 bat 0 bias
 
 * TRIANGLE AND THRESHOLD
 * 0.30 V peak to peak at 488.28 kHz, low at t = 0, against a threshold for 75 % duty. vramp moves

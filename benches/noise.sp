@@ -15,7 +15,7 @@ vavcm avcm_src 0 0.55
 ravcm avcm_src avcm 10k
 cavcm avcm 0 10p
 vahi ahi 0 {vlogic}
-xabias 0 0 aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
+xabias 0 0 abat aib_p1 aib_p2 aib_n1 aib_n2 0 0 0 abat 0 bias
 
 * IDLE INPUT
 vainp ainp_src 0 dc {vlogic/2} ac 1

@@ -43,21 +43,23 @@ clogic vlog 0 10n
 iref pvdd iref 1u
 
 * MODULATOR PULSES
-* Reset to 1.0 us. The count resumes at 64 counting up, so the top turning points (dir falling)
+* Hold to 1.0 us. The count resumes at 64 counting up, so the top turning points (dir falling)
 * are at 1.512 us and every frame after, and both input pulses are centred on them. The pulse
-* trains are gated by rst_n, because the modulator plays no pulses in reset and its first pulse
-* after release starts with the release.
-vrst rst_src 0 pulse(0 {vlogic} 1u 1n 1n 1 2)
+* trains are gated by hold_n, because the modulator plays no pulses in hold and its first pulse
+* after release starts with the release. bias_en is high from the start, so the bias starts with
+* the battery's ramp.
+vhold hold_src 0 pulse(0 {vlogic} 1u 1n 1n 1 2)
 vdir dir_src 0 pulse({vlogic} 0 1.512u 1n 1n {frame/2-1n} {frame})
 vpp pp_src 0 pulse(0 {vlogic} {1.512u-dinp*frame/2} 1n 1n {dinp*frame-1n} {frame})
 vpn pn_src 0 pulse(0 {vlogic} {1.512u-(1-dinp)*frame/2} 1n 1n {(1-dinp)*frame-1n} {frame})
-xbrst rst_n rst_src vlog 0 sg13g2_buf_2
+xbhold hold_n hold_src vlog 0 sg13g2_buf_2
+xben bias_en vlog vlog 0 sg13g2_buf_2
 xbdir dir dir_src vlog 0 sg13g2_buf_2
-xbpp pwm_p pp_src rst_src vlog 0 sg13g2_and2_2
-xbpn pwm_n pn_src rst_src vlog 0 sg13g2_and2_2
+xbpp pwm_p pp_src hold_src vlog 0 sg13g2_and2_2
+xbpn pwm_n pn_src hold_src vlog 0 sg13g2_and2_2
 
 * DRIVER AND RECEIVER
-xdrv pwm_p pwm_n dir rst_n vlog vcm iref 0 outp outn pvdd pvdd 0 0 driver
+xdrv pwm_p pwm_n dir hold_n bias_en vlog vcm iref 0 outp outn pvdd pvdd 0 0 driver
 rrec outp rec_l 32
 lrec rec_l outn 100u
 crecp outp 0 10p

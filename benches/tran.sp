@@ -1,11 +1,19 @@
-tran: whole driver on transistors with the modulator through d_cosim, power-up, reset release and an 8-code step
+tran: whole driver on transistors with the modulator through d_cosim, power-up with en high, reset release and an 8-code step
 
 .param release=1u
-.param step=6u
+* The sample register takes the step at the bottom turning point that follows. ready rises N_BIAS
+* + 452 clocks after release (5.64 us with N_BIAS at 128) and the next bottom turning point one frame
+* later (7.688 us), so the step lands between the two for N_BIAS from 118 to 372 clocks.
+.param step=7.6u
 
 .include $ROOT/spice/half_loop.spice
 .include $ROOT/spice/driver.spice
 .include $ROOT/benches/whole_circuit.inc
+
+* en is high from power-up, and the chip's reference current comes from the battery beside the
+* analog blocks
+ven en_a 0 {vlogic}
+iref vbat iref 1u
 
 * scripts/tran_run.py sets the largest step of each attempt, 1.5 ns first. A run that stops with
 * "timestep too small" at pvdd is made again with another step (doc/failures/switching-run-timestep.md).
@@ -23,7 +31,7 @@ echo "run_short = $&run_short"
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata tran.dat v(outp) v(outn) v(pvdd) v(vbat) i(vmeas) v(vlog_driver) i(vmeas_logic) i(lrec) v(xdrv.xhp.xleg.pgate) v(xdrv.xhp.xleg.ngate) v(xdrv.xhn.xleg.pgate) v(xdrv.xhn.xleg.ngate) v(xdrv.xhp.v1) v(xdrv.xhn.v1)
+wrdata tran.dat v(outp) v(outn) v(pvdd) v(vbat) i(vmeas) v(vlog_driver) i(vmeas_logic) i(lrec) v(xdrv.xhp.xleg.pgate) v(xdrv.xhp.xleg.ngate) v(xdrv.xhn.xleg.pgate) v(xdrv.xhn.xleg.ngate) v(xdrv.xhp.v1) v(xdrv.xhn.v1) v(en_a) v(s3_a) v(hold_n) v(bias_en) v(ready)
 .endc
 
 .end

@@ -12,7 +12,8 @@ runs of the loop model, and findings 31 to 35 from one independent review of the
 (the modulator's reset synchroniser, the model's measurements and the effective triangle), given
 only the specification and the plan. Findings 38 to 41 come from the review of the revised plan
 (a clean mid-rail, supply rejection taken three ways), and findings 42 and 43 from the runs of
-that revision.
+that revision. Findings 44 to 46 come from the same review's reading of the enable sequencer
+(its R1 to R3).
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +425,33 @@ that revision.
        being of one size.
      - The ripple runs of ``make switching`` (``doc/runs/switching.txt``), and row model_psrr, whose
        model integrates ``dir`` through Rtri and Ctri and takes no height.
+   * - 44
+     - (Review of the revised plan, R1.) A gain ramp applied to the 7-bit sample after the noise
+       shaper steps the output in codes of 11.25 mV (about -39 dBV A-weighted each), adds about
+       0.93 mV of in-band rounding error while an idle pattern spans several codes, and leaves a
+       half-code step when truncated.
+     - serious
+     - The sequencer never scales the sample. Settle and stop play the idle code whatever the
+       sample, and ``ready`` tells the chip when its samples are played, so the chip fades its
+       signal ahead of its noise shaper.
+     - ``tb/pwm_mod_tb.sv`` checks that every settle and stop frame is idle with a non-idle sample
+       held at the input (row rtl_bench; planted fault ``stop_skips_idle_frame``). The ``model``
+       bench runs the enable once more with sample +32 held until ``ready`` and prints the largest
+       difference of either leg from the idle run (row pop_held, 0 V).
+   * - 45
+     - (Review of the revised plan, R2.) Counted in frames, a bias wait long enough for the bias
+       (2 us limit) and the OTAs put the first settled frame at 6.7 to 8.7 us from the battery
+       ramp, beyond the locked 6 us.
+     - serious
+     - N_BIAS is counted in clocks (128, 1.024 us) and sized from the bias and OTA settling after
+       ``bias_en`` that the ``enable`` bench measures (0.64 to 0.67 us at typ and slow_cold on the
+       schematics). ``tran`` keeps ``en`` high from power-up.
+     - Rows start and settled_start of ``tran`` and reset_start of ``tran_reset`` at every corner;
+       the ``enable`` bench's ``bias_settle_us`` with ``bias_wait_margin`` (row bias_wait_margin).
+   * - 46
+     - (Review of the revised plan, R3.) With a millisecond gain ramp the +8-code step of ``tran``
+       at 6.632 us met a gain near 0, so step_gain and step_settle would fail.
+     - serious
+     - No gain ramp (finding 44). ``ready`` rises 579 clocks after ``en`` (4.6 us), and ``tran``
+       takes its step at the first bottom turning point after ``ready``, inside the 20 us run.
+     - Row step_gain at every corner and step_settle at typ, both of ``tran``.

@@ -413,9 +413,9 @@ def main(netlist_path, gds_path):
     # CHANNEL
     # Vertical Metal3 trunks between the transistors and C1. sum, out and zero keep 2.4 um apart, so the
     # Metal5 tabs of C1 and Cc that end on out clear the stacks of the others. The filter node sits
-    # beside in, away from sum.
-    order = ["vbat", "ib", "vcm", "rst_n", "rst", "in", filter_node, "fb", "mir", "first", "tail", "sum", "", "out", "",
-             "zero", "vss"]
+    # beside in, away from sum, and the power-down's weak node pd between quiet nets, away from fb.
+    order = ["vbat", "ib", "pd", "pdb", "vcm", "rst_n", "rst", "in", filter_node, "fb", "mir", "first", "tail", "sum", "",
+             "out", "", "zero", "vss"]
     column_right = 118.0
     trunks = {net: column_right + 2.0 + i * TRUNK for i, net in enumerate(order) if net}
 
@@ -435,7 +435,7 @@ def main(netlist_path, gds_path):
     cc_side = size(ota, "XCC", "w")
     cc_right, _ = miller_cap(drawing, cc_side, res_right + 4.0, 8.0, trunks)
 
-    # NMOS: BIAS MIRROR, TAIL, SECOND-STAGE SINK, RESET SWITCH AND INVERTER
+    # NMOS: BIAS MIRROR, TAIL, SECOND-STAGE SINK, RESET SWITCH AND INVERTER, POWER-DOWN
     def nmos_like(cell, name, drains, gate, sources="vss", kind="nmos"):
         width, length = size(cell, name, "w"), size(cell, name, "l")
         fingers = count(cell, name, "ng") * count(cell, name, "m")
@@ -448,6 +448,8 @@ def main(netlist_path, gds_path):
         nmos_like(ota, "XM6", "out", "ib"),
         nmos_like(top, "XMSN", "sum", "rst", sources="out"),
         nmos_like(top, "XMIN", "rst", "rst_n"),
+        nmos_like(ota, "XMDN", "pd", "ib"),
+        nmos_like(ota, "XMQN", "pdb", "pd"),
     ]
     bias_bottom = max(res_top_track, 12.0 + seg_length) + 3.0
     bias_top, bias_right = transistor_block(drawing, [bias_row], 0.0, bias_bottom, trunks, "ptap1", "vss")
@@ -467,7 +469,7 @@ def main(netlist_path, gds_path):
     lower = [dummy] + [device_b, device_a] * per_row + [dummy]
     pair_top, pair_right = transistor_block(drawing, [lower, upper], 0.0, bias_top + 2.0, trunks, "ptap1", "vss")
 
-    # PMOS: MIRROR, SECOND STAGE, RESET SWITCH AND INVERTER
+    # PMOS: MIRROR, SECOND STAGE, RESET SWITCH AND INVERTER, POWER-DOWN
     mirror_fingers = count(ota, "XM3", "ng")
     mirror_width = size(ota, "XM3", "w") / mirror_fingers
     mirror_length = size(ota, "XM3", "l")
@@ -483,8 +485,15 @@ def main(netlist_path, gds_path):
         nmos_like(top, "XMSP", "out", "rst_n", sources="sum", kind="pmos"),
         nmos_like(top, "XMIP", "rst", "rst_n", sources="vbat", kind="pmos"),
     ]
+    # The power-down's long sense device does not fit beside the mirror, so it gets a row of its own
+    # in the same ring, below CF
+    power_down_row = [
+        nmos_like(ota, "XMDP", "pd", "ib", sources="vbat", kind="pmos"),
+        nmos_like(ota, "XMQP", "pdb", "pd", sources="vbat", kind="pmos"),
+        nmos_like(ota, "XMPD", "first", "pdb", sources="vbat", kind="pmos"),
+    ]
     pmos_bottom = pair_top + 3.0
-    pmos_top, pmos_right = transistor_block(drawing, [pmos_row], 0.0, pmos_bottom, trunks, "ntap1", "vbat")
+    pmos_top, pmos_right = transistor_block(drawing, [pmos_row, power_down_row], 0.0, pmos_bottom, trunks, "ntap1", "vbat")
     drawing.box("NWell", -0.3, pmos_bottom - 0.3, pmos_right + 0.3, pmos_top + 0.3)
 
     # CF

@@ -5,7 +5,7 @@ class carrier extends integrator;
   real ref_ratio;
 
   function new(loop_params params);
-    super.new(params, "car", params.positive("ctri"), 0.0, 1.0 / params.positive("rdc"));
+    super.new(params, "car", params.positive("ctri"), 0.0, 1.0 / params.positive("rdc"), 0.0);
     g_tri     = 1.0 / params.positive("rtri");
     ref_ratio = params.positive("car_ref_ratio");
   endfunction

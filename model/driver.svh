@@ -25,8 +25,8 @@ class driver;
     vcm_step  = step_time;
     vcm_decay = $exp(-step_time / vcm_tau);
     car     = new(params);
-    half_p  = new(params, step_time);
-    half_n  = new(params, step_time);
+    half_p  = new(params, step_time, "p");
+    half_n  = new(params, step_time, "n");
     load    = new(params);
   endfunction
 
@@ -34,13 +34,13 @@ class driver;
   // the legs, and the OTAs see the battery's deviation from nominal, dvbat_filter in both
   // half-loops and dvbat_carrier in the carrier.
   function void step(real t_start, real h, real vbat, real dvbat_filter, real dvbat_carrier,
-                     real vlogic, bit pwm_p, bit pwm_n, bit dir, bit rst_n);
+                     real vlogic, bit pwm_p, bit pwm_n, bit dir, bit hold_n);
     real tri_start;
     real d_start_p;
     real d_start_n;
     bit  reset;
 
-    reset     = !rst_n;
+    reset     = !hold_n;
     tri_start = car.vo;
     d_start_p = tri_start - half_p.int2.vo;
     d_start_n = tri_start - half_n.int2.vo;

@@ -6,10 +6,11 @@ class half_loop;
   pwm_comp   comp;
   bridge_leg leg;
 
-  function new(loop_params params, real step_time);
-    int1 = new(params);
-    int2 = new(params);
-    comp = new(params);
+  // side is "p" or "n", which picks that leg's offsets
+  function new(loop_params params, real step_time, string side);
+    int1 = new(params, side);
+    int2 = new(params, side);
+    comp = new(params, side);
     leg  = new(params, step_time);
   endfunction
 

@@ -11,11 +11,11 @@ class integ1 extends integrator;
   real filter_step;
   real filter_decay;
 
-  function new(loop_params params);
+  function new(loop_params params, string side);
     real rin;
     real rin_tap;
 
-    super.new(params, "int1", params.positive("c1"), 0.0, 0.0);
+    super.new(params, "int1", params.positive("c1"), 0.0, 0.0, params.get({"int1_offset_", side}));
     rin     = params.positive("rin");
     rin_tap = params.positive("rin_tap");
     if (rin_tap >= rin) $fatal(1, "model: rin_tap must be less than rin");

@@ -5,8 +5,9 @@ class integ2 extends integrator;
   real ref_ratio;
   real i_in;      // current drawn from integ1's output over the last step
 
-  function new(loop_params params);
-    super.new(params, "int2", params.positive("c2"), params.positive("cz"), 0.0);
+  function new(loop_params params, string side);
+    super.new(params, "int2", params.positive("c2"), params.positive("cz"), 0.0,
+              params.get({"int2_offset_", side}));
     g2        = 1.0 / params.positive("r2");
     ref_ratio = params.positive("int2_ref_ratio");
     i_in      = 0.0;

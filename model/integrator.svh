@@ -22,6 +22,7 @@ class integrator;
   real iout_max;
   real vout_min;
   real vout_max;
+  real offset;  // input offset, as if added to the reference
   real ps;      // input offset per volt of battery deviation
   real ps_rate; // input offset per V/s of the battery's rate of change
 
@@ -37,7 +38,8 @@ class integrator;
   real decay_step;
   real decay;
 
-  function new(loop_params params, string ota, real feedback, real input_cap, real output_g);
+  function new(loop_params params, string ota, real feedback, real input_cap, real output_g,
+               real input_offset);
     cf            = feedback;
     cz            = input_cap;
     g_out         = output_g;
@@ -47,6 +49,7 @@ class integrator;
     iout_max      = params.positive({ota, "_iout_max"});
     vout_min      = params.get({ota, "_vout_min"});
     vout_max      = params.get({ota, "_vout_max"});
+    offset        = input_offset;
     ps            = params.get({ota, "_ps"});
     ps_rate       = params.get({ota, "_ps_rate"});
     if (vout_max <= vout_min) $fatal(1, "model: %s_vout_max must exceed %s_vout_min", ota, ota);
@@ -83,7 +86,7 @@ class integrator;
 
     // Above the OTA's dominant pole its output follows the battery, which referred to the input
     // is an offset in quadrature with the ripple. It is taken from the battery's rate of change.
-    vp = vref + ps * dvbat + ps_rate * (dvbat - dvbat_last) / h;
+    vp = vref + offset + ps * dvbat + ps_rate * (dvbat - dvbat_last) / h;
     dvbat_last = dvbat;
 
     // RESET

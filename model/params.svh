@@ -14,8 +14,9 @@ class loop_params;
         "int2_ps", "int2_ps_rate",
         "car_a0", "car_gbw", "car_iout_max", "car_vout_min", "car_vout_max",
         "car_ps", "car_ps_rate",
-        "comp_offset", "comp_hyst", "delay_rise", "delay_fall", "dead_rise", "dead_fall",
-        "ron_p", "ron_n", "r_load", "l_load"};
+        "int1_offset_p", "int1_offset_n", "int2_offset_p", "int2_offset_n",
+        "comp_offset_p", "comp_offset_n", "comp_hyst", "delay_rise", "delay_fall", "dead_rise",
+        "dead_fall", "ron_p", "ron_n", "r_load", "l_load"};
   endfunction
 
   static function bit is_space(byte c);

@@ -1,15 +1,15 @@
 // PWM comparator: the leg goes high while tri is above integ2's output.
 //
-// comp_offset is tri - v2 midway between the two switching points, and comp_hyst the distance
-// between them.
+// comp_offset_p and comp_offset_n are each leg's tri - v2 midway between its two switching points,
+// and comp_hyst the distance between them.
 class pwm_comp;
 
   real offset;
   real hyst;
   bit  high;
 
-  function new(loop_params params);
-    offset = params.get("comp_offset");
+  function new(loop_params params, string side);
+    offset = params.get({"comp_offset_", side});
     hyst   = params.get("comp_hyst");
     if (hyst < 0.0) $fatal(1, "model: comp_hyst must not be negative");
     high = 0;

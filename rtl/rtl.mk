@@ -1,6 +1,6 @@
 # MODULATOR RTL
 IVERILOG := iverilog -g2012 -Wall
-RTL_SOURCES := rtl/pwm_mod.sv rtl/reset_sync.sv
+RTL_SOURCES := rtl/pwm_mod.sv rtl/sequencer.sv rtl/reset_sync.sv
 RTL_BENCHES := build/rtl/pwm_mod_tb.vvp build/rtl/pwm_mod_reset_tb.vvp
 
 .PHONY: rtl cosim
@@ -20,7 +20,8 @@ build/cosim/pwm_mod_cosim.so: rtl/pwm_mod_cosim.sv $(RTL_SOURCES)
 	@rm -rf build/cosim/verilator && mkdir -p build/cosim/verilator
 	cp rtl/pwm_mod_cosim.sv build/cosim/verilator/pwm_mod_cosim.v
 	cp rtl/pwm_mod.sv build/cosim/verilator/pwm_mod.v
+	cp rtl/sequencer.sv build/cosim/verilator/sequencer.v
 	cp rtl/reset_sync.sv build/cosim/verilator/reset_sync.v
-	cd build/cosim/verilator && ngspice vlnggen pwm_mod_cosim.v pwm_mod.v reset_sync.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	cd build/cosim/verilator && ngspice vlnggen pwm_mod_cosim.v pwm_mod.v sequencer.v reset_sync.v >vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	@test -f build/cosim/verilator/pwm_mod_cosim.so || (cat build/cosim/verilator/vlnggen.log; exit 1)
 	cp build/cosim/verilator/pwm_mod_cosim.so $@

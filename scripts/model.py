@@ -22,6 +22,8 @@ BLOCKS = {
     "model_carrier": ("rtri", "ctri", "rdc", "car_ref_ratio") + tuple(f"car_{name}" for name in OTA_NAMES),
     "model_pwm_stage": ("comp_vup", "comp_vdown", "dead_rise", "dead_fall",
                         "delay_rise", "delay_fall", "ron_p", "ron_n", "ifs"),
+    "model_offsets": tuple(f"{name}_{side}" for side in ("p", "n") for name in (
+        "int1_sum", "int1_out", "int2_sum", "int2_out", "comp_vup", "comp_vdown")),
 }
 
 # Parameters taken as a deck printed them: name, deck, analysis
@@ -57,12 +59,13 @@ BENCH_PAIRS = [(bench, deck, block) for deck in ("model_integ1", "model_integ2")
 
 UNITS = {"vbat": "V", "vlogic": "V", "vcm_ref": "V", "vcm_r": "ohm", "vcm_c": "F", "rin": "ohm", "rin_tap": "ohm",
          "cf": "F", "rfb": "ohm", "c1": "F", "r2": "ohm", "cz": "F", "c2": "F", "int2_ref_ratio": "V/V", "rtri": "ohm",
-         "ctri": "F", "rdc": "ohm", "car_ref_ratio": "V/V", "comp_offset": "V", "comp_hyst": "V", "delay_rise": "s",
+         "ctri": "F", "rdc": "ohm", "car_ref_ratio": "V/V", "comp_hyst": "V", "delay_rise": "s",
          "delay_fall": "s", "dead_rise": "s", "dead_fall": "s", "ron_p": "ohm", "ron_n": "ohm", "r_load": "ohm",
          "l_load": "H"}
 UNITS |= {f"{ota}_{name}": text for ota in ("int1", "int2", "car") for name, text in (
     ("a0", "V/V"), ("gbw", "Hz"), ("iout_max", "A"), ("vout_min", "V"), ("vout_max", "V"), ("ps", "V/V"),
     ("ps_rate", "s"))}
+UNITS |= {f"{block}_offset_{side}": "V" for block in ("int1", "int2", "comp") for side in ("p", "n")}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -122,6 +125,14 @@ def comparator(vup, vdown):
     return (vup + vdown) / 2, vup - vdown
 
 
+def ota_offset(summing, output, gain):
+    """Input offset of an OTA that follows its reference: the summing node's distance from the
+    reference plus the output over the gain, since output = gain (reference + offset - summing)."""
+    if not gain > 0:
+        raise BenchFault(f"no offset from an OTA gain of {gain}")
+    return summing + output / gain
+
+
 def parameters(values, vbat, vlogic, corner, elements):
     """{name: (value, source)} of every model parameter, from the decks' values ({deck: {name: value}}),
     the corner's rails and the shared bench elements."""
@@ -135,9 +146,16 @@ def parameters(values, vbat, vlogic, corner, elements):
     params["cz"] = (cz, "model_integ2 .ac near the zero")
     params["c2"] = (c2, "model_integ2 .ac near the zero")
     found = values["model_pwm_stage"]
-    offset, hyst = comparator(found["comp_vup"], found["comp_vdown"])
-    params["comp_offset"] = (offset, "model_pwm_stage .dc, the thresholds' midpoint")
+    _, hyst = comparator(found["comp_vup"], found["comp_vdown"])
     params["comp_hyst"] = (hyst, "model_pwm_stage .dc, the thresholds' distance")
+    found = values["model_offsets"]
+    for side in ("p", "n"):
+        for ota in ("int1", "int2"):
+            gain = values[OTAS[ota]][f"{ota}_a0"]
+            params[f"{ota}_offset_{side}"] = (ota_offset(found[f"{ota}_sum_{side}"], found[f"{ota}_out_{side}"], gain),
+                                              f"model_offsets .op in hold, leg {side.upper()}'s own cell")
+        offset, _ = comparator(found[f"comp_vup_{side}"], found[f"comp_vdown_{side}"])
+        params[f"comp_offset_{side}"] = (offset, f"model_offsets .dc, leg {side.upper()}'s thresholds' midpoint")
     for ota, deck in OTAS.items():
         found = values[deck]
         params[f"{ota}_a0"] = (found[f"{ota}_a0"], f"{deck} .ac at 10 Hz")
@@ -232,7 +250,7 @@ def print_parameters(values, params):
         print(f"param {name} = {value:.9g} {UNITS[name]} from {source}")
 
 
-def main(blocks_only=False):
+def main(part="all"):
     root = Path.cwd()
     here = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -242,7 +260,7 @@ def main(blocks_only=False):
     start = time.monotonic()
     values, params, params_path = block_parameters(root, here, header, netlist)
     times["time_blocks_s"] = time.monotonic() - start
-    if blocks_only:
+    if part == "blocks":
         print_parameters(values, params)
         print(f"time_blocks_s = {times['time_blocks_s']:.1f}")
         return
@@ -252,6 +270,16 @@ def main(blocks_only=False):
     import spectrum
     folder = here / "model"
     try:
+        start = time.monotonic()
+        popping = model_run.measure(str(params_path), str(folder), modes=("pop",))
+        times["time_model_pop_s"] = time.monotonic() - start
+        if part == "pop":
+            for name, value in popping.items():
+                print(f"{name} = {value:.9g}")
+            print_parameters(values, params)
+            for name, value in times.items():
+                print(f"{name} = {value:.1f}")
+            return
         start = time.monotonic()
         model = model_run.measure(str(params_path), str(folder), modes=("thd",))
         times["time_model_thd_s"] = time.monotonic() - start
@@ -272,6 +300,7 @@ def main(blocks_only=False):
     figures |= {f"ac_loop_element_{name}": value for name, value in elements.items()}
     figures["psrr_hz"] = model_run.RIPPLE_HZ
     figures["ac_loop_switching_attempts"] = attempts
+    figures |= popping
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
     print_parameters(values, params)
@@ -279,12 +308,15 @@ def main(blocks_only=False):
         print(f"{name} = {value:.1f}")
 
 
+PARTS = {(): "all", ("--blocks-only",): "blocks", ("--pop",): "pop"}
+
 if __name__ == "__main__":
     try:
-        if sys.argv[1:] not in ([], ["--blocks-only"]):
-            raise BenchFault(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is --blocks-only")
-        # The block decks alone, for the model's sweeps outside CI
-        main(blocks_only=sys.argv[1:] == ["--blocks-only"])
+        if tuple(sys.argv[1:]) not in PARTS:
+            raise BenchFault(f"unknown arguments {' '.join(sys.argv[1:])}; the options are --blocks-only and --pop")
+        # --blocks-only: the block decks alone, for the model's sweeps outside CI.
+        # --pop: the block decks and the pop runs alone, for the mismatch samples.
+        main(PARTS[tuple(sys.argv[1:])])
     except (BenchFault, KeyError, OSError, ValueError, ImportError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_run  # noqa: E402
+import pop  # noqa: E402
 import spectrum  # noqa: E402
 
 import matplotlib
@@ -176,6 +178,48 @@ def model_spectrum(spec, run, out):
     save(figure, out, "model_spectrum.png", f"model bench at typ, {run}; loop model with parameters from the block decks, 32 ms of outp - outn")
 
 
+def pop_transient(spec, run, out):
+    samples = sorted((spec / "pop").glob("typ_sample_*"))
+    if not samples:
+        raise PlotFault(f"{spec / 'pop'}: no mismatch samples at typ")
+    worst = None
+    for folder in samples:
+        prefix = folder / "model" / "model_pop"
+        outp, outn = spectrum.read_record(f"{prefix}.out.bin")
+        events = model_run.read_events(f"{prefix}.events.txt", len(outp))
+        figures = model_run.pop_run_figures(outp, outn, events)
+        if worst is None or figures["pop_dbv"] > worst[0]:
+            worst = (figures["pop_dbv"], folder.name, np.asarray(outp) - np.asarray(outn), events, figures)
+    pop_dbv, name, difference, events, figures = worst
+
+    # Each event from rest, as pop.pop_figures weights it
+    rest = model_run.POP_REST_FRAMES * model_run.FRAME_CLOCKS
+    enable = difference[:events["en_fall"]]
+    disable = difference[events["en_fall"] - rest:]
+    weighted_enable = pop.a_weighted(enable, CLOCK, float(np.mean(enable[:events["en_rise"]])))
+    weighted_disable = pop.a_weighted(disable, CLOCK, float(np.mean(disable[:rest])))
+
+    figure, axes = plt.subplots(1, 2, figsize=(WIDTH, 3.6), sharey=True)
+    for axis, record, weighted, start, edge, title, key in (
+            (axes[0], enable, weighted_enable, 0, events["hold_n_rise"], "enable", "pop_enable_dbv"),
+            (axes[1], disable, weighted_disable, events["en_fall"] - rest, events["hold_n_fall"], "disable",
+             "pop_disable_dbv")):
+        time = (np.arange(len(record)) + start - edge) / CLOCK * 1e6
+        frame = model_run.FRAME_CLOCKS
+        mean = np.convolve(record, np.ones(frame) / frame, mode="same")
+        window = (time > -20) & (time < 300)
+        axis.plot(time[window], 1e3 * mean[window], color="0.5", linewidth=0.8, label="outp - outn, one-frame mean")
+        axis.plot(time[window], 1e3 * weighted[window], color="tab:red", linewidth=1, label="A-weighted")
+        axis.set_title(f"{title}: {figures[key]:.1f} dBV", fontsize=9)
+        axis.set_xlabel(f"time from hold_n {'rise' if title == 'enable' else 'fall'} (us)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("mV")
+    axes[0].set_ylim(-3, 3)
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Pop of the worst of {len(samples)} mismatch samples at typ ({name})", fontsize=10)
+    save(figure, out, "pop.png", f"pop bench at typ, {run}; loop model with the sequencer's RTL, each leg's offsets from the sample's devices")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=Path, help="the spec folder of a whole signoff run of the driver")
@@ -183,7 +227,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words that name the run, printed on every plot")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
-    for plot in (loop_gain, supply_rejection, closed_loop_gain, transient, model_spectrum):
+    for plot in (loop_gain, supply_rejection, closed_loop_gain, transient, model_spectrum, pop_transient):
         plot(args.spec, args.run, args.out)
     return 0
 
@@ -191,6 +235,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (PlotFault, spectrum.SpectrumError, OSError, ValueError) as error:
+    except (PlotFault, spectrum.SpectrumError, model_run.ModelError, pop.PopError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

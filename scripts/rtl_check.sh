@@ -15,7 +15,7 @@ run_bench() {
     figure=$2
     log="$OUT/$name.log"
 
-    if ! $IVERILOG -o "$OUT/$name.vvp" rtl/pwm_mod.sv rtl/reset_sync.sv "tb/$name.sv" >"$OUT/$name.compile.log" 2>&1; then
+    if ! $IVERILOG -o "$OUT/$name.vvp" rtl/pwm_mod.sv rtl/sequencer.sv rtl/reset_sync.sv "tb/$name.sv" >"$OUT/$name.compile.log" 2>&1; then
         cat "$OUT/$name.compile.log" >&2
         echo "rtl_check: $name does not compile" >&2
         return 1

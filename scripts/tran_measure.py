@@ -8,18 +8,19 @@ import os
 import sys
 
 # TIMELINE
-FRAME = 2.048e-6                 # 256 clocks of 8 ns
-RELEASE = 1.0e-6                 # rst_n released
-FIRST_BOTTOM = 2.536e-6          # first bottom turning point after release
-STEP_AT = FIRST_BOTTOM + 2 * FRAME   # sample register takes the +8 code
+# The sequencer releases the loop N_BIAS clocks after it turns the bias on, so every event of a run
+# is timed from hold_n's rise in its waveform.
+CLOCK = 8e-9
+FRAME = 2.048e-6                 # 256 clocks
+FIRST_BOTTOM_CLOCKS = 192        # hold_n rising to the first bottom turning point
+EDGE_LATENCY = 4e-9              # a registered output crosses half the rail within this after its clock edge
 RAMP_END = 1.0e-6                # battery ramp
 GAIN = 0.6                       # Rfb / Rin
 STEP_CODES = 8
 
 # tran_reset holds rst_n low until 5 us, and its code stays idle
 HELD_RELEASE = 5.0e-6
-HELD_FIRST_BOTTOM = HELD_RELEASE + (FIRST_BOTTOM - RELEASE)
-HELD_FRAMES = 6                  # least whole frames after release
+HELD_FRAMES = 6                  # least whole frames after hold release
 
 SWITCH_ON_V = 0.3                # |Vgs| at which a bridge switch counts as on
 SETTLE_BAND = 0.05
@@ -29,7 +30,8 @@ COLUMNS = ["time", "v(outp)", "v(outn)", "v(pvdd)",
            "v(vbat)", "i(vmeas)", "v(vlog_driver)", "i(vmeas_logic)", "i(lrec)",
            "v(xdrv.xhp.xleg.pgate)", "v(xdrv.xhp.xleg.ngate)",
            "v(xdrv.xhn.xleg.pgate)", "v(xdrv.xhn.xleg.ngate)",
-           "v(xdrv.xhp.v1)", "v(xdrv.xhn.v1)"]
+           "v(xdrv.xhp.v1)", "v(xdrv.xhn.v1)",
+           "v(en_a)", "v(s3_a)", "v(hold_n)", "v(bias_en)", "v(ready)"]
 
 
 class MeasureError(Exception):
@@ -119,6 +121,44 @@ def crossings(time, values, level, rising, since=0.0):
     return found
 
 
+# SEQUENCE
+def logic_edges(time, values, rail, rising):
+    """Times at which a logic-rail signal crosses half the rail in one direction."""
+    return crossings(time, [v - r / 2 for v, r in zip(values, rail)], 0.0, rising)
+
+
+def clock_edge(t, name):
+    """The clock edge at which a registered output changed, from its crossing of half the rail."""
+    edge = math.floor(t / CLOCK + 1e-6) * CLOCK
+    if t - edge > EDGE_LATENCY:
+        raise MeasureError(f"{name} crosses half the rail {(t - edge) * 1e9:.2f} ns after a clock edge")
+    return edge
+
+
+def hold_release(data):
+    """Clock edge at which hold_n rises, once and for good, and the first bottom turning point after it."""
+    time, rail = data["time"], data["v(vlog_driver)"]
+    rising = logic_edges(time, data["v(hold_n)"], rail, True)
+    falling = logic_edges(time, data["v(hold_n)"], rail, False)
+    if len(rising) != 1 or falling:
+        raise MeasureError(f"hold_n rises {len(rising)} times and falls {len(falling)} times, not once and never")
+    release = clock_edge(rising[0], "hold_n")
+    return release, release + FIRST_BOTTOM_CLOCKS * CLOCK
+
+
+def step_time(data, first_bottom):
+    """The bottom turning point at which the sample register takes the step: the first after the
+    step's source rises, which must follow ready."""
+    time, rail = data["time"], data["v(vlog_driver)"]
+    ready = logic_edges(time, data["v(ready)"], rail, True)
+    step = logic_edges(time, data["v(s3_a)"], rail, True)
+    if len(ready) != 1 or len(step) != 1:
+        raise MeasureError(f"ready rises {len(ready)} times and the step {len(step)} times, not once each")
+    if step[0] <= ready[0]:
+        raise MeasureError(f"the step at {step[0] * 1e6:.4f} us comes before ready at {ready[0] * 1e6:.4f} us")
+    return first_bottom + math.ceil((step[0] - first_bottom) / FRAME) * FRAME
+
+
 # OUTPUT EDGES
 def leg_edges(time, out, supply, since, start_low=False):
     """Output edges with hysteresis at 40% and 60% of the supply. With start_low, a leg
@@ -141,7 +181,7 @@ def leg_edges(time, out, supply, since, start_low=False):
     return edges
 
 
-def frame_starts(stop, first_bottom=FIRST_BOTTOM):
+def frame_starts(stop, first_bottom):
     """Frames bounded by top turning points, so each holds one whole output pulse."""
     first = first_bottom - FRAME / 2
     starts = []
@@ -152,12 +192,12 @@ def frame_starts(stop, first_bottom=FIRST_BOTTOM):
     return starts
 
 
-def start_and_extra_edges(time, legs, supply, first_bottom=FIRST_BOTTOM):
+def start_and_extra_edges(time, legs, supply, first_bottom):
     """Start of the first frame from which every frame has at least two edges a leg,
     and the edges beyond two a frame and leg from then on."""
     starts = frame_starts(time[-1], first_bottom)
     if not starts:
-        raise MeasureError("the run holds no whole frame after reset release")
+        raise MeasureError("the run holds no whole frame after hold release")
     counts = []
     for out in legs:
         edges = leg_edges(time, out, supply, starts[0])
@@ -290,10 +330,10 @@ def least_dead_time(time, pmos_vgs, nmos_vgs, since):
 
 
 # STEP RESPONSE
-def step_figures(time, difference, vlogic):
+def step_figures(time, difference, vlogic, step_at):
     integral = running_integral(time, difference)
-    idle = window_average(time, integral, STEP_AT - FRAME, STEP_AT)
-    last_bottoms = [STEP_AT + k * FRAME for k in range(1, 64) if STEP_AT + k * FRAME <= time[-1] + 1e-15]
+    idle = window_average(time, integral, step_at - FRAME, step_at)
+    last_bottoms = [step_at + k * FRAME for k in range(1, 64) if step_at + k * FRAME <= time[-1] + 1e-15]
     if len(last_bottoms) < 3:
         raise MeasureError("fewer than two whole frames after the step")
     final = window_average(time, integral, last_bottoms[-3], last_bottoms[-1])
@@ -305,18 +345,18 @@ def step_figures(time, difference, vlogic):
 
     # One-frame window average, its centre stepped by 10 ns from the first window wholly after the step
     last_outside = None
-    centre = STEP_AT + FRAME / 2
+    centre = step_at + FRAME / 2
     while centre + FRAME / 2 <= time[-1]:
         average = window_average(time, integral, centre - FRAME / 2, centre + FRAME / 2)
         if abs(average - final) > SETTLE_BAND * abs(step):
             last_outside = centre
         centre += 10e-9
-    settle = (last_outside if last_outside is not None else STEP_AT + FRAME / 2) - STEP_AT
+    settle = (last_outside if last_outside is not None else step_at + FRAME / 2) - step_at
     return ratio, settle
 
 
-def ripple(time, values):
-    window = [v for t, v in zip(time, values) if STEP_AT - FRAME <= t <= STEP_AT]
+def ripple(time, values, step_at):
+    window = [v for t, v in zip(time, values) if step_at - FRAME <= t <= step_at]
     if not window:
         raise MeasureError("no samples in the idle frame before the step")
     return max(window) - min(window)
@@ -335,15 +375,17 @@ def dead_time(data, time):
 
 def measure(data, vlogic):
     time = data["time"]
-    if time[-1] < STEP_AT + 3 * FRAME:
+    release, first_bottom = hold_release(data)
+    step_at = step_time(data, first_bottom)
+    if time[-1] < step_at + 3 * FRAME:
         raise MeasureError(f"the run stops at {time[-1]:.4g} s, before two whole frames after the step")
     supply = data["v(pvdd)"]
     legs = [data["v(outp)"], data["v(outn)"]]
-    start, extra = start_and_extra_edges(time, legs, supply)
+    start, extra = start_and_extra_edges(time, legs, supply, first_bottom)
 
     # Idle frames end at the last frame boundary before the step
-    starts = frame_starts(time[-1])
-    idle = [k for k, s in enumerate(starts) if s + FRAME <= STEP_AT + 1e-15]
+    starts = frame_starts(time[-1], first_bottom)
+    idle = [k for k, s in enumerate(starts) if s + FRAME <= step_at + 1e-15]
     if not idle:
         raise MeasureError("no whole idle frame before the step")
     duties = [frame_duties(time, out, supply, starts) for out in legs]
@@ -357,15 +399,17 @@ def measure(data, vlogic):
     power = window_average(time, running_integral(time, analog_power(data)), power_from, power_to)
 
     difference = [p - n for p, n in zip(*legs)]
-    ratio, settle = step_figures(time, difference, vlogic)
+    ratio, settle = step_figures(time, difference, vlogic, step_at)
     return {
+        "hold_release_us": release * 1e6,
+        "step_at_us": step_at * 1e6,
         "start_us": start * 1e6,
         "extra_edges": extra,
         "dead_time_ns": dead_time(data, time) * 1e9,
         "step_ratio": ratio,
         "step_settle_us": settle * 1e6,
-        "ripple_p_mv": ripple(time, data["v(xdrv.xhp.v1)"]) * 1e3,
-        "ripple_n_mv": ripple(time, data["v(xdrv.xhn.v1)"]) * 1e3,
+        "ripple_p_mv": ripple(time, data["v(xdrv.xhp.v1)"], step_at) * 1e3,
+        "ripple_n_mv": ripple(time, data["v(xdrv.xhn.v1)"], step_at) * 1e3,
         "settled_start_us": starts[settled] * 1e6,
         "idle_frames_after_settle": idle_after_settle,
         "duty_moves": moves,
@@ -379,30 +423,36 @@ def measure(data, vlogic):
 
 
 def measure_reset_held(data):
-    """Figures of tran_reset: the legs while rst_n is held low after the ramp, then start-up at idle code."""
+    """Figures of tran_reset: the legs while rst_n is held low after the ramp and while the bias starts
+    after it, then start-up at idle code. Times after release count from rst_n's release."""
     time = data["time"]
     supply = data["v(pvdd)"]
     legs = [data["v(outp)"], data["v(outn)"]]
-    starts = frame_starts(time[-1], HELD_FIRST_BOTTOM)
+    release, first_bottom = hold_release(data)
+    if release < HELD_RELEASE:
+        raise MeasureError(f"hold_n rises at {release * 1e6:.4f} us, before reset is released")
+    starts = frame_starts(time[-1], first_bottom)
     if len(starts) < HELD_FRAMES:
         raise MeasureError(f"the run stops at {time[-1]:.4g} s, with fewer than {HELD_FRAMES} whole frames after release")
 
-    # Edges are counted once the supply is past half its final value, where out/supply means something
+    # Edges are counted once the supply is past half its final value, where out/supply means something,
+    # and until hold_n rises
     final_supply = supply[-1]
     since = next((t for t, v in zip(time, supply) if v >= final_supply / 2), None)
     if since is None or since >= HELD_RELEASE:
         raise MeasureError("the supply does not reach half its final value while reset is held")
-    held = sum(sum(1 for t in leg_edges(time, out, supply, since, start_low=True) if t < HELD_RELEASE)
+    held = sum(sum(1 for t in leg_edges(time, out, supply, since, start_low=True) if t < release)
                for out in legs)
-    current = [abs(i) for t, i in zip(time, data["i(lrec)"]) if t < HELD_RELEASE]
+    current = [abs(i) for t, i in zip(time, data["i(lrec)"]) if t < release]
     held_power = window_average(time, running_integral(time, analog_power(data)), RAMP_END + 1e-6, HELD_RELEASE)
 
-    start, extra = start_and_extra_edges(time, legs, supply, HELD_FIRST_BOTTOM)
+    start, extra = start_and_extra_edges(time, legs, supply, first_bottom)
     duties = [frame_duties(time, out, supply, starts) for out in legs]
     final = len(starts) - 1
     settled = settled_frame(duties, final)
     moves = duty_moves(duties, range(settled + 1, final + 1))
     return {
+        "hold_release_us": (release - HELD_RELEASE) * 1e6,
         "held_edges": held,
         "held_peak_ma": max(current) * 1e3,
         "held_power_uw": held_power * 1e6,

@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
-"""tran and tran_reset: a whole-circuit deck with the modulator through d_cosim, as signoff's command bench."""
+"""tran, tran_reset and enable: a whole-circuit deck with the modulator through d_cosim, as signoff's command bench."""
 
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import enable_measure  # noqa: E402
 import spice_retry  # noqa: E402
 import tran_measure  # noqa: E402
 from spice_retry import BenchFault  # noqa: E402
 
-BENCHES = {"tran": [], "tran_reset": ["--reset-held"]}
+# Each deck's measurement and its arguments
+BENCHES = {"tran": (tran_measure.main, []), "tran_reset": (tran_measure.main, ["--reset-held"]),
+           "enable": (enable_measure.main, [])}
 
 
 def main(argv):
@@ -34,7 +37,8 @@ def main(argv):
     print(f"{name}_attempts = {attempt}")
     print(f"max_step_ns = {spice_retry.step_ns(step):.6g}")
     sys.stdout.flush()
-    return tran_measure.main(BENCHES[name] + ["--data", str(data)])
+    measure, arguments = BENCHES[name]
+    return measure(arguments + ["--data", str(data)])
 
 
 if __name__ == "__main__":

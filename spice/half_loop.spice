@@ -1,11 +1,11 @@
-.subckt half_loop pwm rst_n vcm vlogic tri out ib1 ib2 ibc vbat pvdd vss pvss
+.subckt half_loop pwm hold_n vcm vlogic tri out ib1 ib2 ibc vbat pvdd vss pvss
 
 * LOOP FILTER
-xint1 pwm out vcm rst_n v1 ib1 vbat vss integ1
-xint2 v1 vlogic rst_n v2 ib2 vbat vss integ2
+xint1 pwm out vcm hold_n v1 ib1 vbat vss integ1
+xint2 v1 vlogic hold_n v2 ib2 vbat vss integ2
 
 * PWM STAGE
-xcomp tri v2 rst_n gp gn ibc vbat vss pwm_comp
+xcomp tri v2 hold_n gp gn ibc vbat vss pwm_comp
 xleg gp gn out pvdd pvss bridge_leg
 
 * WIRE LOADS

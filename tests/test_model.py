@@ -20,6 +20,10 @@ def block_values(**changes):
         "model_carrier": {"rtri": 151e3, "ctri": 19e-12, "rdc": 1.5e6, "car_ref_ratio": 0.501},
         "model_pwm_stage": {"comp_vup": 0.022, "comp_vdown": -0.018, "dead_rise": 4.5e-9, "dead_fall": 3.8e-9,
                             "delay_rise": 22e-9, "delay_fall": 16e-9, "ron_p": 0.73, "ron_n": 0.70, "ifs": 0.0225},
+        "model_offsets": {"int1_sum_p": 0.4e-3, "int1_out_p": 0.57, "int2_sum_p": -0.9e-3, "int2_out_p": 0.60,
+                          "comp_vup_p": 0.025, "comp_vdown_p": -0.017,
+                          "int1_sum_n": -0.2e-3, "int1_out_n": 0.56, "int2_sum_n": 1.3e-3, "int2_out_n": 0.61,
+                          "comp_vup_n": 0.021, "comp_vdown_n": -0.019},
     }
     # C2 12 pF and Cz 5.3 pF across R2 at 60 kHz
     ratio = bypass_ratio(500e3, 5.3e-12, 12e-12, 60e3)
@@ -91,6 +95,37 @@ def test_integ2_capacitors_refuse_a_ratio_of_the_wrong_sign():
         model.integ2_capacitors(0, 60e3, ratio)
 
 
+def test_ota_offset_known_answer():
+    # A follower at 0.57 V with a gain of 800 stands 0.71 mV under its input
+    assert model.ota_offset(0.4e-3, 0.57, 800.0) == pytest.approx(0.4e-3 + 0.57 / 800)
+    assert model.ota_offset(-0.4e-3, 0.57, 1600.0) == pytest.approx(-0.4e-3 + 0.57 / 1600)
+    with pytest.raises(model.BenchFault):
+        model.ota_offset(0.4e-3, 0.57, 0.0)
+
+
+def test_each_leg_takes_its_own_offsets():
+    found = derived()
+    assert found["int1_offset_p"] == pytest.approx(0.4e-3 + 0.57 / 800.0)
+    assert found["int1_offset_n"] == pytest.approx(-0.2e-3 + 0.56 / 800.0)
+    assert found["int2_offset_p"] == pytest.approx(-0.9e-3 + 0.60 / 801.0)
+    assert found["int2_offset_n"] == pytest.approx(1.3e-3 + 0.61 / 801.0)
+    assert found["comp_offset_p"] == pytest.approx(0.004)
+    assert found["comp_offset_n"] == pytest.approx(0.001)
+    # The hysteresis stays model_pwm_stage's
+    assert found["comp_hyst"] == pytest.approx(0.040)
+
+
+def test_legs_swapped_swap_their_offsets():
+    values = block_values()
+    swapped = {name[:-1] + ("n" if name.endswith("p") else "p"): value
+               for name, value in values["model_offsets"].items()}
+    found = derived()
+    other = derived(model_offsets=swapped)
+    for name in ("int1_offset", "int2_offset", "comp_offset"):
+        assert other[f"{name}_p"] == pytest.approx(found[f"{name}_n"])
+        assert other[f"{name}_n"] == pytest.approx(found[f"{name}_p"])
+
+
 def test_comparator_offset_and_hysteresis():
     assert model.comparator(0.022, -0.018) == (pytest.approx(0.002), pytest.approx(0.040))
     assert model.comparator(-0.010, -0.030) == (pytest.approx(-0.020), pytest.approx(0.020))
@@ -148,7 +183,8 @@ def test_a_tap_inside_rin_is_kept():
 
 @pytest.mark.parametrize("deck, name", [("model_integ1", "rin"), ("model_integ1", "cf"),
                                         ("model_integ1", "rin_tap"), ("model_carrier", "car_gbw"),
-                                        ("model_pwm_stage", "ron_n")])
+                                        ("model_pwm_stage", "ron_n"), ("model_offsets", "int1_sum_n"),
+                                        ("model_offsets", "comp_vdown_p")])
 def test_a_missing_value_fails(deck, name):
     values = block_values()
     del values[deck][name]
@@ -164,6 +200,8 @@ def test_a_missing_value_fails(deck, name):
     {"model_integ1": {"cf": math.inf}},
     {"model_integ2": {"int2_a0": 0.0}},
     {"model_carrier": {"car_iout_sink": -1e-6}},
+    {"model_offsets": {"int2_out_p": math.nan}},
+    {"model_offsets": {"comp_vup_n": -0.03}},
 ])
 def test_a_value_out_of_its_range_fails(changes):
     with pytest.raises(model.BenchFault):

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -189,3 +190,131 @@ def test_a_tap_outside_rin_stops_the_model(tmp_path, rin_tap):
     with pytest.raises(model_run.ModelError, match="exited with"):
         model_run.run_model(write(tmp_path, lines), str(tmp_path / "tap"), "static", options)
     assert "rin_tap must be less than rin" in (tmp_path / "tap.log").read_text()
+
+
+# POP
+EVENTS = {"en_rise": 2049, "bias_en_rise": 2052, "hold_n_rise": 2180, "ready_rise": 2628, "en_fall": 53381,
+          "ready_fall": 53384, "hold_n_fall": 53828, "bias_en_fall": 54084}
+POP_CLOCKS = 105_028
+
+
+def events_text(events=EVENTS):
+    return "# event clock\n" + "".join(f"{name} {clock}\n" for name, clock in events.items())
+
+
+def test_events_of_a_known_file(tmp_path):
+    path = tmp_path / "run.events.txt"
+    path.write_text(events_text())
+    assert model_run.read_events(str(path), POP_CLOCKS) == EVENTS
+
+
+@pytest.mark.parametrize("text, message", [
+    (events_text().replace("ready_rise 2628\n", ""), "no ready_rise"),
+    (events_text().replace("en_fall 53381", "en_fall 53.4e3"), "expected"),
+    (events_text() + "hold_n_rise 2180\n", "repeated"),
+    (events_text().replace("bias_en_rise", "bias_rise"), "unknown"),
+    (events_text().replace("hold_n_fall 53828", "hold_n_fall 53000"), "out of order"),
+    (events_text().replace("bias_en_fall 54084", "bias_en_fall 105028"), "beyond"),
+])
+def test_missing_or_garbled_events_fail(tmp_path, text, message):
+    path = tmp_path / "run.events.txt"
+    path.write_text(text)
+    with pytest.raises(model_run.ModelError, match=message):
+        model_run.read_events(str(path), POP_CLOCKS)
+
+
+def test_a_missing_events_file_fails(tmp_path):
+    with pytest.raises(model_run.ModelError, match="no events file"):
+        model_run.read_events(str(tmp_path / "absent.events.txt"), POP_CLOCKS)
+
+
+def pop_record(enable_step, disable_step):
+    """outp and outn with enable_step across the receiver from hold_n's rise and disable_step added
+    at hold_n's fall."""
+    difference = np.zeros(POP_CLOCKS)
+    difference[EVENTS["hold_n_rise"]:] += enable_step
+    difference[EVENTS["hold_n_fall"]:] += disable_step
+    return 0.52 + difference / 2, 0.52 - difference / 2
+
+
+def test_each_event_reads_its_own_window():
+    figures = model_run.pop_run_figures(*pop_record(1e-3, 0.0), EVENTS)
+    assert figures["pop_enable_dbv"] == pytest.approx(-60.27, abs=0.01)
+    assert figures["pop_disable_dbv"] == model_run.pop.FLOOR_DBV
+    assert figures["pop_offset_mv"] == pytest.approx(1.0)
+    figures = model_run.pop_run_figures(*pop_record(0.0, -2e-3), EVENTS)
+    assert figures["pop_enable_dbv"] == model_run.pop.FLOOR_DBV
+    assert figures["pop_disable_dbv"] == pytest.approx(-54.25, abs=0.01)
+    assert figures["pop_offset_mv"] == 0.0
+
+
+def test_offset_step_on_and_off_reads_in_both_events():
+    figures = model_run.pop_run_figures(*pop_record(-0.5e-3, 0.5e-3), EVENTS)
+    assert figures["pop_enable_dbv"] == pytest.approx(figures["pop_disable_dbv"], abs=1e-6)
+    assert figures["pop_dbv"] == pytest.approx(-66.29, abs=0.01)
+    assert figures["pop_offset_mv"] == pytest.approx(-0.5)
+    assert (figures["pop_bias_clocks"], figures["pop_settle_clocks"], figures["pop_stop_clocks"]) == (128, 448, 447)
+
+
+def test_held_deviation_is_the_largest_leg_difference():
+    outp, outn = pop_record(1e-3, 0.0)
+    changed = outn.copy()
+    changed[3000] += 0.3e-3
+    assert model_run.held_deviation((outp, outn, EVENTS), (outp, outn, EVENTS)) == 0.0
+    assert model_run.held_deviation((outp, outn, EVENTS), (outp, changed, EVENTS)) == pytest.approx(0.3e-3)
+    assert model_run.held_deviation((outp, changed, EVENTS), (outp, outn, EVENTS)) == pytest.approx(0.3e-3)
+    with pytest.raises(model_run.ModelError, match="timing"):
+        model_run.held_deviation((outp, outn, EVENTS), (outp, outn, EVENTS | {"ready_rise": 2884}))
+
+
+def rtl_parameter(name):
+    text = open(os.path.join(model_run.ROOT, "rtl", "pwm_mod.sv")).read()
+    return int(re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text).group(1))
+
+
+def offset_params(tmp_path, name, changes):
+    lines = [f"{key} {changes[key]}" if key in changes else line
+             for line in typical_lines() for key in [line.split(" ")[0]]]
+    path = tmp_path / f"{name}.params"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.usefixtures("model_binary")
+def test_matched_legs_do_not_pop_and_keep_the_rtl_counts(tmp_path):
+    figures = model_run.measure(offset_params(tmp_path, "matched", {}), str(tmp_path), modes=("pop",))
+    assert figures["pop_dbv"] == model_run.pop.FLOOR_DBV
+    assert figures["pop_held_enable_dbv"] == model_run.pop.FLOOR_DBV
+    assert figures["pop_offset_mv"] == 0.0
+    assert figures["pop_held_deviation_v"] == 0.0
+    assert figures["pop_bias_clocks"] == rtl_parameter("N_BIAS")
+    assert figures["pop_settle_clocks"] == 192 + 256 * (rtl_parameter("N_SETTLE") - 1)
+
+
+@pytest.mark.usefixtures("model_binary")
+def test_an_integ1_offset_pops_by_the_loops_noise_gain(tmp_path):
+    # 0.5 mV at integ1's input is 1 + Rfb/Rin = 1.6 times that across the receiver
+    leg_p = model_run.measure(offset_params(tmp_path, "leg_p", {"int1_offset_p": "0.5e-3"}),
+                              str(tmp_path / "p"), modes=("pop",))
+    leg_n = model_run.measure(offset_params(tmp_path, "leg_n", {"int1_offset_n": "0.5e-3"}),
+                              str(tmp_path / "n"), modes=("pop",))
+    assert leg_p["pop_offset_mv"] == pytest.approx(0.8, rel=0.01)
+    assert leg_n["pop_offset_mv"] == pytest.approx(-0.8, rel=0.01)
+    assert leg_p["pop_disable_dbv"] == pytest.approx(20 * math.log10(0.96891 * 0.8e-3), abs=0.1)
+    assert leg_p["pop_enable_dbv"] == pytest.approx(leg_p["pop_disable_dbv"], abs=1.0)
+    assert leg_n["pop_dbv"] == pytest.approx(leg_p["pop_dbv"], abs=0.01)
+    # The sample held through settle is never played
+    assert leg_p["pop_held_deviation_v"] == 0.0
+    assert leg_p["pop_held_enable_dbv"] == leg_p["pop_enable_dbv"]
+
+
+def test_a_frame_pattern_before_the_disable_is_not_a_step():
+    # 0.2 mV of offset with a period-3 pattern of 0.5 mV in the frame averages, cut at en's fall
+    outp, outn = pop_record(0.2e-3, -0.2e-3)
+    frames = (np.arange(POP_CLOCKS) - EVENTS["hold_n_rise"]) // model_run.FRAME_CLOCKS
+    pattern = np.where(frames % 3 == 0, 0.5e-3, -0.25e-3)
+    pattern[:EVENTS["hold_n_rise"]] = 0.0
+    pattern[EVENTS["hold_n_fall"]:] = 0.0
+    figures = model_run.pop_run_figures(outp + pattern, outn, EVENTS)
+    assert figures["pop_offset_mv"] == pytest.approx(0.2, abs=0.02)
+    assert figures["pop_disable_dbv"] == pytest.approx(20 * math.log10(0.96891 * 0.2e-3), abs=1.0)

@@ -67,7 +67,7 @@ def test_header_parameters_replace_the_deck_defaults():
     assert ".param period_frames=48" in params and ".param settle_frames=10" in params
     assert '.include "/run/cells.spice"' in lines
     # The project's own levels are read in, as ngspice knows no $ROOT
-    assert ".subckt driver pwm_p pwm_n dir rst_n vlogic vcm iref bias_ext outp outn vbat pvdd vss pvss" in lines
+    assert ".subckt driver pwm_p pwm_n dir hold_n bias_en vlogic vcm iref bias_ext outp outn vbat pvdd vss pvss" in lines
     assert "$ROOT" not in text
 
 

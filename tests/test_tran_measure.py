@@ -10,6 +10,13 @@ T = tm.FRAME
 NS = 1e-9
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
+# The synthetic runs release the loop at 1 us (6 us held), so the old fixed timeline holds for them
+HOLD = 1.0e-6
+FIRST_BOTTOM = HOLD + 1.536e-6
+STEP_AT = FIRST_BOTTOM + 2 * T
+HELD_HOLD = 6.056e-6
+HELD_FIRST_BOTTOM = HELD_HOLD + 1.536e-6
+
 
 # SYNTHETIC WAVEFORMS
 def pwl(points):
@@ -40,7 +47,7 @@ def gate(on_intervals, high=1.2):
     return pwl(points)
 
 
-def leg_pulses(skip_frames=0, extra=None, duty=None, first_bottom=tm.FIRST_BOTTOM, frames=10, stop=20.4e-6):
+def leg_pulses(skip_frames=0, extra=None, duty=None, first_bottom=FIRST_BOTTOM, frames=10, stop=20.4e-6):
     # One pulse centred on each bottom turning point, of duty 1/2 unless duty maps a frame to another
     duty = duty or {}
     bottoms = [first_bottom + k * T for k in range(skip_frames, frames)]
@@ -64,9 +71,11 @@ def spikes(base, peaks, width=1 * NS):
 
 
 def write_case(path, skip_p=0, glitch_n=None, dead_p=(2 * NS, 3 * NS), dead_n=(4 * NS, 5 * NS),
-               shift=-0.09, shift_at=tm.STEP_AT + 3e-6, stop=20e-6, drop=None, garble=False,
-               duty_p=None, duty_n=None, spike_p=(), spike_n=(), current=None, held=False, held_n=None):
-    first_bottom = tm.HELD_FIRST_BOTTOM if held else tm.FIRST_BOTTOM
+               shift=-0.09, shift_at=STEP_AT + 3e-6, stop=20e-6, drop=None, garble=False,
+               duty_p=None, duty_n=None, spike_p=(), spike_n=(), current=None, held=False, held_n=None,
+               hold=None, step_source=STEP_AT - 0.632e-6, hold_edges=None):
+    hold = hold if hold is not None else (HELD_HOLD if held else HOLD)
+    first_bottom = hold + 1.536e-6
     out_p = leg_pulses(skip_p, None, duty_p, first_bottom, stop=stop + 0.4e-6)
     out_n = leg_pulses(0, glitch_n, duty_n, first_bottom, stop=stop + 0.4e-6)
     if held_n:
@@ -104,8 +113,15 @@ def write_case(path, skip_p=0, glitch_n=None, dead_p=(2 * NS, 3 * NS), dead_n=(4
         columns[f"v(xdrv.{leg}.xleg.pgate)"] = lambda t, f=pmos_vgs: 1.2 - f(t)
         breaks.update(points)
         add(f"v(xdrv.{leg}.xleg.ngate)", gate(nmos_on))
-    add("v(xdrv.xhp.v1)", pwl([(0.0, 0.6), (tm.STEP_AT - 1.5e-6, 0.54), (tm.STEP_AT - 0.5e-6, 0.66), (20e-6, 0.6)]))
-    add("v(xdrv.xhn.v1)", pwl([(0.0, 0.6), (tm.STEP_AT - 1.5e-6, 0.5), (tm.STEP_AT - 0.5e-6, 0.7), (20e-6, 0.6)]))
+    add("v(xdrv.xhp.v1)", pwl([(0.0, 0.6), (STEP_AT - 1.5e-6, 0.54), (STEP_AT - 0.5e-6, 0.66), (20e-6, 0.6)]))
+    add("v(xdrv.xhn.v1)", pwl([(0.0, 0.6), (STEP_AT - 1.5e-6, 0.5), (STEP_AT - 0.5e-6, 0.7), (20e-6, 0.6)]))
+
+    # Sequence: each registered output crosses half the rail 0.3 ns after its clock edge
+    add("v(en_a)", pwl([(0.0, 1.2), (1.0, 1.2)]))
+    add("v(bias_en)", pulses([(hold - 1.024e-6 + 0.3 * NS, 1.0)]))
+    add("v(hold_n)", pulses(hold_edges or [(hold + 0.3 * NS, 1.0)]))
+    add("v(ready)", pulses([(first_bottom + T + 0.3 * NS, 1.0)]))
+    add("v(s3_a)", pulses([(step_source, 1.0)], edge=0.2 * NS))
 
     grid = set(k * 5 * NS for k in range(int(stop / (5 * NS)) + 1))
     times = sorted(t for t in grid | breaks if 0 <= t <= stop)
@@ -166,10 +182,40 @@ def test_late_start(tmp_path):
 
 
 def test_glitch_counts_two_edges(tmp_path):
-    glitch = (tm.FIRST_BOTTOM + 4 * T + 0.45 * T, tm.FIRST_BOTTOM + 4 * T + 0.47 * T)
+    glitch = (FIRST_BOTTOM + 4 * T + 0.45 * T, FIRST_BOTTOM + 4 * T + 0.47 * T)
     result = figures(tmp_path, glitch_n=glitch)
     assert result["extra_edges"] == 2
     assert result["start_us"] == pytest.approx(1.512, abs=1e-6)
+
+
+# SEQUENCE
+def test_timeline_follows_hold_release(tmp_path):
+    # hold_n rising 1.056 us later moves every frame, and the step source with it
+    late = HOLD + 1.056e-6
+    path = write_case(str(tmp_path / "tran.dat"), hold=late, step_source=STEP_AT + 1.056e-6 - 0.632e-6,
+                      shift_at=STEP_AT + 1.056e-6 + 3e-6)
+    result = tm.measure(tm.read_waveform(path), vlogic=1.2)
+    assert result["hold_release_us"] == pytest.approx(2.056, abs=1e-9)
+    assert result["step_at_us"] == pytest.approx(7.688, abs=1e-9)
+    assert result["start_us"] == pytest.approx(2.568, abs=1e-6)
+    assert result["settled_start_us"] == pytest.approx(2.568, abs=1e-6)
+    assert result["step_ratio"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_step_taken_at_the_next_bottom(tmp_path):
+    assert figures(tmp_path, step_source=STEP_AT - 20e-9)["step_at_us"] == pytest.approx(6.632, abs=1e-9)
+    assert figures(tmp_path, step_source=STEP_AT - 2.0e-6)["step_at_us"] == pytest.approx(6.632, abs=1e-9)
+
+
+def test_step_before_ready_fails(tmp_path):
+    with pytest.raises(tm.MeasureError):
+        figures(tmp_path, step_source=FIRST_BOTTOM + T - 0.1e-6)
+
+
+@pytest.mark.parametrize("edges", [[(HOLD + 5.3e-9, 1.0)], [(HOLD + 0.3e-9, 8e-6)], [(HOLD + 0.3e-9, 2e-6), (3e-6, 1.0)]])
+def test_hold_off_the_clock_or_falling_fails(tmp_path, edges):
+    with pytest.raises(tm.MeasureError):
+        figures(tmp_path, hold_edges=edges)
 
 
 # FRAME DUTY, POWER AND SWITCH VOLTAGE
@@ -230,8 +276,8 @@ def test_power_window_follows_settled_start(tmp_path):
 
 
 def test_switch_peak_in_either_leg(tmp_path):
-    high = tm.FIRST_BOTTOM + 2 * T
-    low = tm.FIRST_BOTTOM + 2 * T + T / 2
+    high = FIRST_BOTTOM + 2 * T
+    low = FIRST_BOTTOM + 2 * T + T / 2
     # 0.46 V above pvdd puts 1.66 V across the NMOS, 0.5 V below ground puts 1.7 V across the PMOS
     first = figures(tmp_path, spike_p=[(high, 0.46)], spike_n=[(low, -0.5)])
     second = figures(tmp_path, spike_p=[(low, -0.5)], spike_n=[(high, 0.46)])
@@ -251,8 +297,10 @@ def test_held_known_waveform(tmp_path):
     result = held_figures(tmp_path)
     assert result["held_edges"] == 0
     assert result["held_peak_ma"] == pytest.approx(0.0, abs=1e-9)
-    assert result["start_us"] == pytest.approx(0.512, abs=1e-6)
-    assert result["settled_start_us"] == pytest.approx(0.512, abs=1e-6)
+    # The bias wait puts hold release 1.056 us after reset release, and the first top 0.512 us later
+    assert result["hold_release_us"] == pytest.approx(1.056, abs=1e-6)
+    assert result["start_us"] == pytest.approx(1.568, abs=1e-6)
+    assert result["settled_start_us"] == pytest.approx(1.568, abs=1e-6)
     assert result["duty_moves"] == 0
     assert result["extra_edges"] == 0
     assert result["held_power_uw"] == pytest.approx(192.0, abs=0.01)
@@ -260,30 +308,32 @@ def test_held_known_waveform(tmp_path):
 
 def test_held_glitch_and_stuck_leg(tmp_path):
     assert held_figures(tmp_path, held_n=(3.0e-6, 3.1e-6))["held_edges"] == 2
-    # High from before the count begins until after release: one edge while held
-    assert held_figures(tmp_path, held_n=(0.45e-6, 5.5e-6))["held_edges"] == 1
+    # After reset release, while the bias starts and hold_n is still low
+    assert held_figures(tmp_path, held_n=(5.5e-6, 5.6e-6))["held_edges"] == 2
+    # High from before the count begins until after hold release: one edge while held
+    assert held_figures(tmp_path, held_n=(0.45e-6, 6.5e-6))["held_edges"] == 1
 
 
 @pytest.mark.parametrize("leg", ["p", "n"])
 def test_held_late_settling_in_either_leg(tmp_path, leg):
     result = held_figures(tmp_path, **{f"duty_{leg}": {0: 0.6, 1: 0.53}})
-    assert result["settled_start_us"] == pytest.approx(0.512 + 2 * 2.048, abs=1e-6)
+    assert result["settled_start_us"] == pytest.approx(1.568 + 2 * 2.048, abs=1e-6)
     assert result["duty_moves"] == 0
 
 
 def test_held_slow_drift(tmp_path):
     # Each frame moves 0.008 toward the last one, inside the band from frame to frame
-    drift = {k: 0.5 - 0.008 * (6 - k) for k in range(7)}
+    drift = {k: 0.5 - 0.008 * (5 - k) for k in range(6)}
     result = held_figures(tmp_path, duty_p=drift, duty_n=drift)
-    assert result["settled_start_us"] == pytest.approx(0.512 + 5 * 2.048, abs=1e-6)
+    assert result["settled_start_us"] == pytest.approx(1.568 + 4 * 2.048, abs=1e-6)
     assert result["duty_moves"] == 0
 
 
 def test_held_short_run(tmp_path):
-    # Six whole frames after release end at 17.8 us
-    assert held_figures(tmp_path, stop=17.85e-6)["duty_moves"] == 0
+    # Six whole frames after hold release end at 18.856 us
+    assert held_figures(tmp_path, stop=18.9e-6)["duty_moves"] == 0
     with pytest.raises(tm.MeasureError):
-        held_figures(tmp_path, stop=17.7e-6)
+        held_figures(tmp_path, stop=18.8e-6)
     with pytest.raises(tm.MeasureError):
         held_figures(tmp_path, stop=13.8e-6)
 
@@ -331,6 +381,16 @@ def test_main_reset_held(tmp_path, capsys):
     printed = capsys.readouterr().out
     for name in ("held_edges", "settled_start_us", "duty_moves", "switch_peak_v"):
         assert f"{name} = " in printed
+
+
+def test_reset_held_hold_before_release_fails(tmp_path):
+    with pytest.raises(tm.MeasureError):
+        held_figures(tmp_path, hold=4.5e-6)
+
+
+def test_missing_sequence_column(tmp_path):
+    path = write_case(str(tmp_path / "tran.dat"), drop="v(hold_n)")
+    assert tm.main(["--data", path, "--vlogic", "1.2"]) == 1
 
 
 def test_reset_held_missing_power_column(tmp_path):

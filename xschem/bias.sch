@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=iref}
 C {ipin.sym} -400 -570 0 0 {name=p2 lab=bias_ext}
+C {ipin.sym} -400 -270 0 0 {name=p12 lab=en}
 C {opin.sym} -400 -540 0 0 {name=p3 lab=ib0}
 C {opin.sym} -400 -510 0 0 {name=p4 lab=ib1}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=ib2}
@@ -131,8 +132,8 @@ T {M1 copy, outpulls M8} 720 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -380 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 -410 1020 -430 {lab=vp}
 C {lab_pin.sym} 1020 -430 0 0 {name=l126 sig_type=std_logic lab=vp}
-N 1020 -350 1020 -330 {lab=vss}
-C {lab_pin.sym} 1020 -330 0 0 {name=l128 sig_type=std_logic lab=vss}
+N 1020 -350 1020 -330 {lab=kick}
+C {lab_pin.sym} 1020 -330 0 0 {name=l128 sig_type=std_logic lab=kick}
 N 980 -380 960 -380 {lab=start}
 C {lab_pin.sym} 960 -380 0 0 {name=l130 sig_type=std_logic lab=start}
 N 1020 -380 1040 -380 {lab=vss}
@@ -188,13 +189,96 @@ T {stops the core} 1240 -320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -160 0 0 {name=M15 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1020 -190 1020 -210 {lab=start}
 C {lab_pin.sym} 1020 -210 0 0 {name=l183 sig_type=std_logic lab=start}
-N 1020 -130 1020 -110 {lab=vss}
-C {lab_pin.sym} 1020 -110 0 0 {name=l185 sig_type=std_logic lab=vss}
+N 1020 -130 1020 -110 {lab=kick}
+C {lab_pin.sym} 1020 -110 0 0 {name=l185 sig_type=std_logic lab=kick}
 N 980 -160 960 -160 {lab=bias_ext}
 C {lab_pin.sym} 960 -160 0 0 {name=l187 sig_type=std_logic lab=bias_ext}
 N 1020 -160 1040 -160 {lab=vss}
 C {lab_pin.sym} 1040 -160 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {stops the kick} 960 -100 0 0 0.25 0.25 {}
+T {ENABLE} 1760 -760 0 0 0.25 0.25 {}
+T {en comes from the logic rail, up to 0.18 V under the battery, so it is restored on vbat first.} 1760 -730 0 0 0.2 0.2 {}
+T {Low: vp at vbat, vn and the kick path open, start charged and the outputs at vss, so nothing conducts.} 1760 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -600 0 0 {name=ME1P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1780 -630 1780 -650 {lab=vbat}
+C {lab_pin.sym} 1780 -650 0 0 {name=l401 sig_type=std_logic lab=vbat}
+N 1780 -570 1780 -550 {lab=enb}
+C {lab_pin.sym} 1780 -550 0 0 {name=l402 sig_type=std_logic lab=enb}
+N 1740 -600 1720 -600 {lab=en}
+C {lab_pin.sym} 1720 -600 0 0 {name=l403 sig_type=std_logic lab=en}
+N 1780 -600 1800 -600 {lab=vbat}
+C {lab_pin.sym} 1800 -600 0 1 {name=l404 sig_type=std_logic lab=vbat}
+T {long L, small leak when en sits under vbat} 1720 -540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -380 0 0 {name=ME1N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1780 -410 1780 -430 {lab=enb}
+C {lab_pin.sym} 1780 -430 0 0 {name=l405 sig_type=std_logic lab=enb}
+N 1780 -350 1780 -330 {lab=vss}
+C {lab_pin.sym} 1780 -330 0 0 {name=l406 sig_type=std_logic lab=vss}
+N 1740 -380 1720 -380 {lab=en}
+C {lab_pin.sym} 1720 -380 0 0 {name=l407 sig_type=std_logic lab=en}
+N 1780 -380 1800 -380 {lab=vss}
+C {lab_pin.sym} 1800 -380 0 1 {name=l408 sig_type=std_logic lab=vss}
+T {input inverter} 1720 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -600 0 0 {name=ME2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2020 -630 2020 -650 {lab=vbat}
+C {lab_pin.sym} 2020 -650 0 0 {name=l409 sig_type=std_logic lab=vbat}
+N 2020 -570 2020 -550 {lab=ena}
+C {lab_pin.sym} 2020 -550 0 0 {name=l410 sig_type=std_logic lab=ena}
+N 1980 -600 1960 -600 {lab=enb}
+C {lab_pin.sym} 1960 -600 0 0 {name=l411 sig_type=std_logic lab=enb}
+N 2020 -600 2040 -600 {lab=vbat}
+C {lab_pin.sym} 2040 -600 0 1 {name=l412 sig_type=std_logic lab=vbat}
+T {vbat-level en} 1960 -540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -380 0 0 {name=ME2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2020 -410 2020 -430 {lab=ena}
+C {lab_pin.sym} 2020 -430 0 0 {name=l413 sig_type=std_logic lab=ena}
+N 2020 -350 2020 -330 {lab=vss}
+C {lab_pin.sym} 2020 -330 0 0 {name=l414 sig_type=std_logic lab=vss}
+N 1980 -380 1960 -380 {lab=enb}
+C {lab_pin.sym} 1960 -380 0 0 {name=l415 sig_type=std_logic lab=enb}
+N 2020 -380 2040 -380 {lab=vss}
+C {lab_pin.sym} 2040 -380 0 1 {name=l416 sig_type=std_logic lab=vss}
+T {second inverter} 1960 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 -600 0 0 {name=MEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2260 -630 2260 -650 {lab=vbat}
+C {lab_pin.sym} 2260 -650 0 0 {name=l417 sig_type=std_logic lab=vbat}
+N 2260 -570 2260 -550 {lab=vp}
+C {lab_pin.sym} 2260 -550 0 0 {name=l418 sig_type=std_logic lab=vp}
+N 2220 -600 2200 -600 {lab=ena}
+C {lab_pin.sym} 2200 -600 0 0 {name=l419 sig_type=std_logic lab=ena}
+N 2260 -600 2280 -600 {lab=vbat}
+C {lab_pin.sym} 2280 -600 0 1 {name=l420 sig_type=std_logic lab=vbat}
+T {mirrors off, vp to vbat in ns} 2200 -540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 -380 0 0 {name=MEN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2260 -410 2260 -430 {lab=vn}
+C {lab_pin.sym} 2260 -430 0 0 {name=l421 sig_type=std_logic lab=vn}
+N 2260 -350 2260 -330 {lab=vss}
+C {lab_pin.sym} 2260 -330 0 0 {name=l422 sig_type=std_logic lab=vss}
+N 2220 -380 2200 -380 {lab=enb}
+C {lab_pin.sym} 2200 -380 0 0 {name=l423 sig_type=std_logic lab=enb}
+N 2260 -380 2280 -380 {lab=vss}
+C {lab_pin.sym} 2280 -380 0 1 {name=l424 sig_type=std_logic lab=vss}
+T {core off, as M14} 2200 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -600 0 0 {name=MES l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2500 -630 2500 -650 {lab=vbat}
+C {lab_pin.sym} 2500 -650 0 0 {name=l425 sig_type=std_logic lab=vbat}
+N 2500 -570 2500 -550 {lab=start}
+C {lab_pin.sym} 2500 -550 0 0 {name=l426 sig_type=std_logic lab=start}
+N 2460 -600 2440 -600 {lab=ena}
+C {lab_pin.sym} 2440 -600 0 0 {name=l427 sig_type=std_logic lab=ena}
+N 2500 -600 2520 -600 {lab=vbat}
+C {lab_pin.sym} 2520 -600 0 1 {name=l428 sig_type=std_logic lab=vbat}
+T {start charged, kicks at the next en edge} 2440 -540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -380 0 0 {name=MEK l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2500 -410 2500 -430 {lab=kick}
+C {lab_pin.sym} 2500 -430 0 0 {name=l429 sig_type=std_logic lab=kick}
+N 2500 -350 2500 -330 {lab=vss}
+C {lab_pin.sym} 2500 -330 0 0 {name=l430 sig_type=std_logic lab=vss}
+N 2460 -380 2440 -380 {lab=ena}
+C {lab_pin.sym} 2440 -380 0 0 {name=l431 sig_type=std_logic lab=ena}
+N 2500 -380 2520 -380 {lab=vss}
+C {lab_pin.sym} 2520 -380 0 1 {name=l432 sig_type=std_logic lab=vss}
+T {kick path, wide so M10 still pulls hard} 2440 -320 0 0 0.25 0.25 {}
 T {OUTPUTS} 0 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 460 0 0 {name=MO0 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 430 20 410 {lab=vbat}
@@ -266,6 +350,70 @@ C {lab_pin.sym} 1400 460 0 0 {name=l258 sig_type=std_logic lab=vp}
 N 1460 460 1480 460 {lab=vbat}
 C {lab_pin.sym} 1480 460 0 1 {name=l260 sig_type=std_logic lab=vbat}
 T {1 uA, M4 unit} 1400 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=MOD0 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 20 590 20 570 {lab=ib0}
+C {lab_pin.sym} 20 570 0 0 {name=l601 sig_type=std_logic lab=ib0}
+N 20 650 20 670 {lab=vss}
+C {lab_pin.sym} 20 670 0 0 {name=l602 sig_type=std_logic lab=vss}
+N -20 620 -40 620 {lab=enb}
+C {lab_pin.sym} -40 620 0 0 {name=l603 sig_type=std_logic lab=enb}
+N 20 620 40 620 {lab=vss}
+C {lab_pin.sym} 40 620 0 1 {name=l604 sig_type=std_logic lab=vss}
+T {output to vss in off} -40 680 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 620 0 0 {name=MOD1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 260 590 260 570 {lab=ib1}
+C {lab_pin.sym} 260 570 0 0 {name=l605 sig_type=std_logic lab=ib1}
+N 260 650 260 670 {lab=vss}
+C {lab_pin.sym} 260 670 0 0 {name=l606 sig_type=std_logic lab=vss}
+N 220 620 200 620 {lab=enb}
+C {lab_pin.sym} 200 620 0 0 {name=l607 sig_type=std_logic lab=enb}
+N 260 620 280 620 {lab=vss}
+C {lab_pin.sym} 280 620 0 1 {name=l608 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 620 0 0 {name=MOD2 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 500 590 500 570 {lab=ib2}
+C {lab_pin.sym} 500 570 0 0 {name=l609 sig_type=std_logic lab=ib2}
+N 500 650 500 670 {lab=vss}
+C {lab_pin.sym} 500 670 0 0 {name=l610 sig_type=std_logic lab=vss}
+N 460 620 440 620 {lab=enb}
+C {lab_pin.sym} 440 620 0 0 {name=l611 sig_type=std_logic lab=enb}
+N 500 620 520 620 {lab=vss}
+C {lab_pin.sym} 520 620 0 1 {name=l612 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 620 0 0 {name=MOD3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 740 590 740 570 {lab=ib3}
+C {lab_pin.sym} 740 570 0 0 {name=l613 sig_type=std_logic lab=ib3}
+N 740 650 740 670 {lab=vss}
+C {lab_pin.sym} 740 670 0 0 {name=l614 sig_type=std_logic lab=vss}
+N 700 620 680 620 {lab=enb}
+C {lab_pin.sym} 680 620 0 0 {name=l615 sig_type=std_logic lab=enb}
+N 740 620 760 620 {lab=vss}
+C {lab_pin.sym} 760 620 0 1 {name=l616 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 620 0 0 {name=MOD4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 980 590 980 570 {lab=ib4}
+C {lab_pin.sym} 980 570 0 0 {name=l617 sig_type=std_logic lab=ib4}
+N 980 650 980 670 {lab=vss}
+C {lab_pin.sym} 980 670 0 0 {name=l618 sig_type=std_logic lab=vss}
+N 940 620 920 620 {lab=enb}
+C {lab_pin.sym} 920 620 0 0 {name=l619 sig_type=std_logic lab=enb}
+N 980 620 1000 620 {lab=vss}
+C {lab_pin.sym} 1000 620 0 1 {name=l620 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 620 0 0 {name=MOD5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1220 590 1220 570 {lab=ib5}
+C {lab_pin.sym} 1220 570 0 0 {name=l621 sig_type=std_logic lab=ib5}
+N 1220 650 1220 670 {lab=vss}
+C {lab_pin.sym} 1220 670 0 0 {name=l622 sig_type=std_logic lab=vss}
+N 1180 620 1160 620 {lab=enb}
+C {lab_pin.sym} 1160 620 0 0 {name=l623 sig_type=std_logic lab=enb}
+N 1220 620 1240 620 {lab=vss}
+C {lab_pin.sym} 1240 620 0 1 {name=l624 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 620 0 0 {name=MOD6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1460 590 1460 570 {lab=ib6}
+C {lab_pin.sym} 1460 570 0 0 {name=l625 sig_type=std_logic lab=ib6}
+N 1460 650 1460 670 {lab=vss}
+C {lab_pin.sym} 1460 670 0 0 {name=l626 sig_type=std_logic lab=vss}
+N 1420 620 1400 620 {lab=enb}
+C {lab_pin.sym} 1400 620 0 0 {name=l627 sig_type=std_logic lab=enb}
+N 1460 620 1480 620 {lab=vss}
+C {lab_pin.sym} 1480 620 0 1 {name=l628 sig_type=std_logic lab=vss}
 T {WIRE LOADS} 0 700 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 820 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 N 0 790 0 770 {lab=vp}
@@ -322,3 +470,18 @@ N 1600 790 1600 770 {lab=ib6}
 C {lab_pin.sym} 1600 770 0 0 {name=l315 sig_type=std_logic lab=ib6}
 N 1600 850 1600 870 {lab=vss}
 C {lab_pin.sym} 1600 870 0 0 {name=l317 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1760 820 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
+N 1760 790 1760 770 {lab=enb}
+C {lab_pin.sym} 1760 770 0 0 {name=l500 sig_type=std_logic lab=enb}
+N 1760 850 1760 870 {lab=vss}
+C {lab_pin.sym} 1760 870 0 0 {name=l501 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 820 0 0 {name=C14 model=cparasitic C=3f spiceprefix=X}
+N 1920 790 1920 770 {lab=ena}
+C {lab_pin.sym} 1920 770 0 0 {name=l502 sig_type=std_logic lab=ena}
+N 1920 850 1920 870 {lab=vss}
+C {lab_pin.sym} 1920 870 0 0 {name=l503 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2080 820 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+N 2080 790 2080 770 {lab=kick}
+C {lab_pin.sym} 2080 770 0 0 {name=l504 sig_type=std_logic lab=kick}
+N 2080 850 2080 870 {lab=vss}
+C {lab_pin.sym} 2080 870 0 0 {name=l505 sig_type=std_logic lab=vss}

@@ -13,6 +13,7 @@ L 4 80 120 -80 120 {}
 L 4 -80 120 -80 -120 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=iref dir=in}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=bias_ext dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=en dir=in}
 B 5 97.5 -92.5 102.5 -87.5 {name=ib0 dir=out}
 B 5 97.5 -62.5 102.5 -57.5 {name=ib1 dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=ib2 dir=out}
@@ -26,6 +27,8 @@ L 4 -100 -60 -80 -60 {}
 T {iref} -75 -66 0 0 0.2 0.2 {}
 L 4 -100 -20 -80 -20 {}
 T {bias_ext} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+T {en} -75 14 0 0 0.2 0.2 {}
 L 4 80 -90 100 -90 {}
 T {ib0} 75 -96 0 1 0.2 0.2 {}
 L 4 80 -60 100 -60 {}

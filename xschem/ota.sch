@@ -196,3 +196,90 @@ N 1200 -30 1200 -50 {lab=tail}
 C {lab_pin.sym} 1200 -50 0 1 {name=l120 sig_type=std_logic lab=tail}
 N 1200 30 1200 50 {lab=vss}
 C {lab_pin.sym} 1200 50 0 1 {name=l122 sig_type=std_logic lab=vss}
+T {POWER-DOWN} 800 150 0 0 0.4 0.4 {}
+T {Without bias the gate of M5 floats and can leave it on into a resistive load. ib low turns MPD on, which holds first at vbat.} 800 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 500 0 0 {name=MDN
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 820 470 820 450 {lab=pd}
+C {lab_pin.sym} 820 450 0 1 {name=l201 sig_type=std_logic lab=pd}
+N 820 530 820 550 {lab=vss}
+C {lab_pin.sym} 820 550 0 1 {name=l202 sig_type=std_logic lab=vss}
+N 780 500 760 500 {lab=ib}
+C {lab_pin.sym} 760 500 0 0 {name=l203 sig_type=std_logic lab=ib}
+N 820 500 840 500 {lab=vss}
+C {lab_pin.sym} 840 500 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {8 times MB, outpulls MDP while biased} 850 445 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MDP
+l=40u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 820 270 820 250 {lab=vbat}
+C {lab_pin.sym} 820 250 0 1 {name=l205 sig_type=std_logic lab=vbat}
+N 820 330 820 350 {lab=pd}
+C {lab_pin.sym} 820 350 0 1 {name=l206 sig_type=std_logic lab=pd}
+N 780 300 760 300 {lab=ib}
+C {lab_pin.sym} 760 300 0 0 {name=l207 sig_type=std_logic lab=ib}
+N 820 300 840 300 {lab=vbat}
+C {lab_pin.sym} 840 300 0 1 {name=l208 sig_type=std_logic lab=vbat}
+T {weak, 0.1 to 0.4 uA while biased} 850 245 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=MQN
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1120 470 1120 450 {lab=pdb}
+C {lab_pin.sym} 1120 450 0 1 {name=l209 sig_type=std_logic lab=pdb}
+N 1120 530 1120 550 {lab=vss}
+C {lab_pin.sym} 1120 550 0 1 {name=l210 sig_type=std_logic lab=vss}
+N 1080 500 1060 500 {lab=pd}
+C {lab_pin.sym} 1060 500 0 0 {name=l211 sig_type=std_logic lab=pd}
+N 1120 500 1140 500 {lab=vss}
+C {lab_pin.sym} 1140 500 0 1 {name=l212 sig_type=std_logic lab=vss}
+T {inverter} 1150 445 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 300 0 0 {name=MQP
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1120 270 1120 250 {lab=vbat}
+C {lab_pin.sym} 1120 250 0 1 {name=l213 sig_type=std_logic lab=vbat}
+N 1120 330 1120 350 {lab=pdb}
+C {lab_pin.sym} 1120 350 0 1 {name=l214 sig_type=std_logic lab=pdb}
+N 1080 300 1060 300 {lab=pd}
+C {lab_pin.sym} 1060 300 0 0 {name=l215 sig_type=std_logic lab=pd}
+N 1120 300 1140 300 {lab=vbat}
+C {lab_pin.sym} 1140 300 0 1 {name=l216 sig_type=std_logic lab=vbat}
+T {inverter} 1150 245 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPD
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1420 270 1420 250 {lab=vbat}
+C {lab_pin.sym} 1420 250 0 1 {name=l217 sig_type=std_logic lab=vbat}
+N 1420 330 1420 350 {lab=first}
+C {lab_pin.sym} 1420 350 0 1 {name=l218 sig_type=std_logic lab=first}
+N 1380 300 1360 300 {lab=pdb}
+C {lab_pin.sym} 1360 300 0 0 {name=l219 sig_type=std_logic lab=pdb}
+N 1420 300 1440 300 {lab=vbat}
+C {lab_pin.sym} 1440 300 0 1 {name=l220 sig_type=std_logic lab=vbat}
+T {pulls first to vbat without bias} 1450 245 0 0 0.25 0.25 {}

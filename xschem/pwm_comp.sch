@@ -791,6 +791,20 @@ C {lab_pin.sym} 820 3100 0 0 {name=l_MNR_g sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 860 3130 0 1 {name=l_MNR_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 3100 0 1 {name=l_MNR_b sig_type=std_logic lab=vss}
 T {reset inverter, minimum size, off the signal path} 890 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3100 0 0 {name=MPO1R
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 3130 0 1 {name=l_MPO1R_d sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1080 3100 0 0 {name=l_MPO1R_g sig_type=std_logic lab=rst_n}
+C {lab_pin.sym} 1120 3070 0 1 {name=l_MPO1R_s sig_type=std_logic lab=vbat}
+C {lab_pin.sym} 1120 3100 0 1 {name=l_MPO1R_b sig_type=std_logic lab=vbat}
+T {holds o1 high, and so the comparator in its leg-high state, while rst_n is low; outpulls the 8 uA tail} 1150 3120 0 0 0.2 0.2 {}
+T {Unbiased, o1 and o2 float, and the hysteresis kept whichever state the last bias left, so the first edge after release came up to a frame late.} 400 3015 0 0 0.25 0.25 {}
 T {wire loads of the inner nets, without which a regenerating transition could stop the solver} 60 3300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 60 3400 0 0 {name=CW_D1 model=cparasitic C=2f spiceprefix=X}
 N 60 3370 60 3350 {}

@@ -5,7 +5,8 @@ export DESIGN_NAME = pwm_mod
 export DESIGN_NICKNAME = pwm_mod
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/pwm_mod.sv $(PROJECT_ROOT)/rtl/reset_sync.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/pwm_mod.sv $(PROJECT_ROOT)/rtl/sequencer.sv \
+	$(PROJECT_ROOT)/rtl/reset_sync.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DESIGN_DIR)/pwm_mod.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs

@@ -3,7 +3,7 @@ current_design pwm_mod
 set clk_period 8.0
 set io_budget [expr {0.2 * $clk_period}]
 set sample_ports [get_ports {sample[*]}]
-set output_ports [get_ports {pwm_p pwm_n dir frame}]
+set output_ports [get_ports {pwm_p pwm_n dir frame hold_n bias_en ready}]
 
 # CLOCK
 create_clock -name clk -period $clk_period [get_ports clk]
@@ -28,8 +28,10 @@ set_input_delay -min 0.1 -clock clk $sample_ports
 set_output_delay -max $io_budget -clock clk $output_ports
 set_output_delay -min 0.0 -clock clk $output_ports
 
-# ASYNCHRONOUS RESET
-# rst_n only reaches the reset synchroniser, whose release runs on the clock. Its path from the
-# port keeps a one-period bound and no hold check, since the port has no timing to the clock.
-set_max_delay $clk_period -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# ASYNCHRONOUS INPUTS
+# rst_n only reaches the reset synchroniser, whose release runs on the clock, and en only the first
+# register of its own synchroniser. Their paths from the ports keep a one-period bound and no hold
+# check, since the ports have no timing to the clock.
+set async_ports [get_ports {rst_n en}]
+set_max_delay $clk_period -ignore_clock_latency -from $async_ports
+set_false_path -hold -from $async_ports

@@ -1,10 +1,10 @@
 # Loop model
 
-The loop model is real-number SystemVerilog that runs the whole driver for records of tens of milliseconds, which the transistor benches cannot reach. It carries THD at 1 kHz and the supply rejection at 10 kHz, and its parameters come from block benches at the same corner. The modulator inside it is the project's RTL (every file of `RTL_SOURCES` in `rtl/rtl.mk`), clocked at 125 MHz, and the analog blocks are classes of the package `model/loop_model.sv`, one file a block.
+The loop model is real-number SystemVerilog that runs the whole driver for records of tens of milliseconds, which the transistor benches cannot reach. It carries THD at 1 kHz, the supply rejection at 10 kHz and the pop at enable and disable, and its parameters come from block benches at the same corner. The modulator inside it is the project's RTL (every file of `RTL_SOURCES` in `rtl/rtl.mk`), clocked at 125 MHz, and the analog blocks are classes of the package `model/loop_model.sv`, one file a block.
 
 | file | block | equations |
 |---|---|---|
-| `model/integrator.svh` | OTA in an inverting integrator | summing-node charge `dq/dt` = resistor currents, one-pole OTA `dvo/dt = wp (A0 (vp - vs) - vo)`, battery sensitivity `vp = vref + ps dvbat + ps_rate d(dvbat)/dt`, output current limit, output clamps, reset switch across the feedback capacitor |
+| `model/integrator.svh` | OTA in an inverting integrator | summing-node charge `dq/dt` = resistor currents, one-pole OTA `dvo/dt = wp (A0 (vp - vs) - vo)`, input offset and battery sensitivity `vp = vref + offset + ps dvbat + ps_rate d(dvbat)/dt`, output current limit, output clamps, reset switch across the feedback capacitor |
 | `model/integ1.svh` | integ1 | Rin from the pulse in two parts with CF from the node between them to ground, Rfb from the leg, C1, reference `vcm` |
 | `model/integ2.svh` | integ2 | R2 with Cz across it, C2, reference `int2_ref_ratio` times vlogic |
 | `model/carrier.svh` | carrier | `dir` through Rtri into Ctri, Rdc across Ctri, reference `car_ref_ratio` times vlogic, reset switch across Ctri |
@@ -29,7 +29,9 @@ Each OTA's offset is `ps` times the battery's deviation from its nominal value p
 
 Each leg rejects the ripple by its own loop gain, and the differential figure is what is left of the two legs' responses. `+ripple_paths` puts the ripple on the legs (`pwm`), the loop filters' OTAs (`filters`) or the carrier's OTA (`carrier`) alone, so that each path can be set beside `ac_loop`'s split. The bias cell has no path of its own, because every block deck runs its bias from the battery and each OTA's `ps` contains it.
 
-While `rst_n` is low the switches across C1, C2 and Ctri are closed, each OTA follows its own reference, the comparators are held low and both legs conduct to ground.
+While the sequencer holds `hold_n` low the switches across C1, C2 and Ctri are closed, each OTA follows its own reference and offset, the comparators are held low and both legs conduct to ground. The model has no bias state: the bias and every OTA are taken as settled whenever `hold_n` is low, so `bias_en` is not an input of the loop, and the hold ends exactly as the RTL raises `hold_n`.
+
+Each leg has its own input offsets for integ1's and integ2's OTAs and its own comparator offset. At DC only integ1's count, as 1 + Rfb/Rin = 1.6 times the difference between the legs' offsets across the receiver. integ2's and the comparator's are divided by the gain ahead of them, and act only while the loop settles after the hold. The carrier's offset is common to both legs and is left out, as before.
 
 Some quantities have no parameter in the interface, and the model fixes them:
 
@@ -51,7 +53,8 @@ The parameter file holds one `name value` pair a line in SI units, and `#` start
 | r2, cz, c2, int2_ref_ratio | integ2 |
 | rtri, ctri, rdc, car_ref_ratio | carrier |
 | int1_*, int2_*, car_* | each OTA: `a0` DC gain (V/V), `gbw` unity-gain frequency (Hz), `iout_max` output current either way, `vout_min` and `vout_max` output swing, `ps` input offset per volt of battery deviation, `ps_rate` input offset per V/s of the battery's rate of change (s) |
-| comp_offset, comp_hyst | `tri - v2` midway between the two switching points, and the distance between them (V) |
+| int1_offset_p, int1_offset_n, int2_offset_p, int2_offset_n | each leg's OTA input offset, as if added to its reference (V) |
+| comp_offset_p, comp_offset_n, comp_hyst | each leg's `tri - v2` midway between its two switching points, and the distance between them (V) |
 | delay_rise, delay_fall | comparator crossing to the switch that ends the transition turning on (output rising or falling) |
 | dead_rise, dead_fall | both switches off before that switch turns on |
 | ron_p, ron_n | bridge PMOS and NMOS on-resistance |
@@ -63,19 +66,20 @@ A delay must exceed its dead time by at least one step, and `rin_tap` must be le
 
 `make model` builds `build/model/model_tb` with Verilator. It runs as
 
-    build/model/model_tb +params=FILE +out=PREFIX +mode=thd|psrr|static [+amplitude_dbfs=-6] [+tone_hz=1000]
+    build/model/model_tb +params=FILE +out=PREFIX +mode=thd|psrr|static|pop [+amplitude_dbfs=-6] [+tone_hz=1000]
         [+sample=32] [+ripple_v=0.05] [+ripple_hz=F] [+ripple_paths=all] [+settle_frames=N] [+record_frames=N]
-        [+vbat=V] [+vlogic=V]
+        [+run_frames=200] [+after_frames=200] [+vbat=V] [+vlogic=V]
 
-Reset is held for four frames. The record starts at a bottom turning point `settle_frames` frames after the release and holds `record_frames` frames. `PREFIX.out.bin` holds the average of v(outp) and v(outn) over every 8 ns clock as little-endian float64 pairs. The clock average is the exact integral of the output, and its nulls fall on 125 MHz and its multiples, so no PWM sideband folds onto an audio frequency. `PREFIX.duty.txt` holds each leg's duty in every frame of the record, counted between top turning points so that each window holds one whole output pulse.
+`rst_n` is held low for four frames. In the thd, psrr and static modes `en` is high from the start, so the sequencer goes through bias into settle and run by itself, and the record starts at a bottom turning point `settle_frames` frames after `hold_n` rises and holds `record_frames` frames. `PREFIX.out.bin` holds the average of v(outp) and v(outn) over every 8 ns clock as little-endian float64 pairs. The clock average is the exact integral of the output, and its nulls fall on 125 MHz and its multiples, so no PWM sideband folds onto an audio frequency. `PREFIX.duty.txt` holds each leg's duty in every frame of the record, counted between top turning points so that each window holds one whole output pulse. In the pop mode the record holds every clock from the start, no duty file is written, and `PREFIX.events.txt` gives the clock at which each edge of `en`, `bias_en`, `hold_n` and `ready` reaches the loop.
 
 | mode | stimulus | defaults |
 |---|---|---|
 | thd | sine at `tone_hz` and `amplitude_dbfs` (full scale is 64 codes), shaped to 7 bits by second-order error feedback, one sample a frame for the next bottom turning point | 250 frames settling, 15625 recorded (32 periods of 1 kHz) |
 | psrr | static `sample`, battery ripple of `ripple_v` peak at `ripple_hz` (48 frames, 10172.5 Hz) on `ripple_paths` (`all`, or any of `pwm`, `filters` and `carrier` with commas between them) | 240 and 480 (ten ripple periods) |
 | static | static `sample`, no ripple | 200 and 48 |
+| pop | `en` high after eight frames, low `run_frames` after `hold_n` rises; `sample` at the input until `ready` rises, idle after | the run ends `after_frames` after `hold_n` falls |
 
-`scripts/model_run.py PARAMS` runs the thd mode, the psrr mode and the psrr mode once for each path alone, and prints the figures, and its function `measure()` serves the `model` bench. `scripts/spectrum.py` takes each component from the whole record by a single-frequency DFT, and refuses a record that is not a whole number of periods, holds fewer than two periods or 64 samples, or holds a value that is not finite.
+`scripts/model_run.py PARAMS` runs the thd mode, the psrr mode, the psrr mode once for each path alone and the pop mode twice (see Pop below), and prints the figures, and its function `measure()` serves the `model` bench. `scripts/spectrum.py` takes each component from the whole record by a single-frequency DFT, and refuses a record that is not a whole number of periods, holds fewer than two periods or 64 samples, or holds a value that is not finite.
 
 | figure | meaning |
 |---|---|
@@ -138,6 +142,54 @@ The pair differs through the PWM stage alone, because the two other paths are ne
 The largest term left is the triangle's height. The gain of `ac_loop`'s element is the battery over the triangle's peak-to-peak height. The transistor carrier answers each `dir` edge with a step of about 30 mV, so its height (0.257 V at typ) exceeds the height of its ramps (0.210 V at typ, slope 0.2045 V/us against the model's 0.2051 V/us). The model's comparators see the ramp, as the transistor comparators do, so its loop gain is 1.4 dB (fast_cold) to 1.9 dB (slow corners) above `ac_loop`'s. With Ctri scaled by the ratio of the model's ramp height to `ac_loop`'s (0.81 to 0.85), the pair's error fell to 0.79, 1.74, 1.55 and 0.29 dB. With CF in the model the comparator's hysteresis (33 to 42 mV) moves the pair by 0.4 dB at most, where it moved it by up to 1.1 dB at slow_hot before. At slow_cold the copy without hysteresis latched with both legs high. The on-resistance is the next term after the height, and the delays and the summing node's capacitance are negligible.
 
 The whole driver on transistors with 50 mV of ripple at 10172.5 Hz (`make switching`, two ripple periods after one of settling, `doc/runs/switching.txt`) read 47.6 / 46.0 / 41.3 dB at typ, 44.4 / 43.5 / 38.6 at slow_cold, 47.5 / 48.1 / 41.8 at slow_hot and 54.3 / 47.7 / 44.8 at fast_cold. The model's pair lies 3.9, 4.1, 1.2 and 0.4 dB above it. Leg P of the whole driver rejects 1.7 and 5.5 dB more than the model's at typ and slow_hot, leg N 2.4 dB more at slow_hot, and the legs agree within 1.3 dB elsewhere. An earlier run of one ripple period after 10 frames of settling read the legs 2 to 4.6 dB lower, because they had not settled, and the comparisons made with it here before are void. With Ctri scaled and the on-resistance following the battery, the pair read 49.40 dB at typ and 45.55 dB at slow_cold, still 1.8 and 1.2 dB above the whole driver.
+
+## Pop
+
+The pop mode runs the RTL's sequencer through enable and disable with the product's counts. The testbench sets no parameter of `pwm_mod`, so N_BIAS and N_SETTLE are its defaults, and the bench prints the counts it saw (`pop_bias_clocks`, `pop_settle_clocks`). `en` rises in off, eight frames after the start, and falls 200 frames (410 us) after `hold_n` has risen. The run ends 200 frames after `hold_n` has fallen, so each event's record runs well past the A-weighted peak of a step. A run takes about 1 s.
+
+`scripts/pop.py` weights the differential record `outp - outn` with the A-weighting of IEC 61672-1:2013, Annex E, normalised to 0 dB at 1 kHz. Each clock average is held over its own clock, so the weighted record is the sum of the weighted steps between clocks. The step response is taken in closed form from the partial fractions of A(s)/s and convolved with the record's steps by FFT. A unit step peaks at 0.9689 after 56.3 us, so 1 mV of differential offset reads -60.3 dBV. Each event's filter starts at rest on the level before the event:
+
+- the enable's on the clocks before `en` rises, where both legs are low and the difference is exactly 0 V;
+- the disable's on the mean of the 48 frames before `en` falls, which is also the printed offset.
+
+One frame is not enough for the disable. Under mismatch a leg's frame average can move by 0.5 mV from frame to frame at idle (period 3 in leg P of one sample at typ, longer patterns in others), and a rest on one such frame reads as a step of that size. One sample read -61.7 dBV that way and -83.5 dBV with the 48-frame rest, for 0.06 mV of offset.
+
+| figure | meaning |
+|---|---|
+| pop_enable_dbv | A-weighted peak of `outp - outn` from the start until `en` falls (dBV) |
+| pop_disable_dbv | the same from 48 frames before `en` falls to the end of the run |
+| pop_dbv | the worse of the two |
+| pop_offset_mv | mean of `outp - outn` over the 48 frames before `en` falls, the differential offset at idle |
+| pop_held_enable_dbv | pop_enable_dbv of a second run with sample +32 at the input until `ready` rises |
+| pop_held_deviation_v | largest difference of either leg's record between that run and the first |
+| pop_bias_clocks, pop_settle_clocks, pop_stop_clocks | clocks from `bias_en`'s rise to `hold_n`'s, from `hold_n`'s rise to `ready`'s, and from `en`'s fall to `hold_n`'s |
+
+The RTL takes the sample only once `ready` has risen, so the run with the held sample must equal the first run clock for clock, and pop_held_deviation_v is exactly 0. A trial copy of the RTL that took the sample in settle read pop_held_enable_dbv -25.6 dBV and a deviation of 1.39 V with the hand-typed parameters. A peak below 1 nV reads -180 dBV.
+
+### Offsets of each leg
+
+`benches/model_offsets.sp` holds both legs' integ1, integ2 and pwm_comp as separate instances, because copies made with `m` share one mismatch draw. The loop filters are held as at enable, and each OTA follows its reference. Its input offset is the summing node's distance from the reference plus its output over its gain (`int1_a0`, `int2_a0` from the other decks). Holding the inputs at `vcm` instead, so that no current crosses the reset switch, moved the difference between the legs' integ1 summing nodes by 3% at most in three samples. The comparators share one triangle input and one threshold, and a DC sweep each way gives each leg's two switching points, read where `gn` crosses half the battery. The `model` bench runs the same deck, so its legs are identical apart from the operating point's tolerance.
+
+Without mismatch both legs' offsets agree to 1e-12 V at typ and exactly at slow_hot. The pop then reads -92.0 dBV at typ, from frame patterns that the tiny difference starts, and -180 dBV at slow_hot (`signoff sim signoff/fosdriveloop.toml model --corner C -j 1`). Row pop without mismatch can therefore fail only through an asymmetry of the sequence or of the model.
+
+The `pop` bench (`scripts/model.py --pop`) runs the block decks and the two pop runs alone, for each mismatch sample. At DC only integ1's offsets matter, and the offset is 1 + Rfb/Rin = 1.6 times the difference between the legs' integ1 offsets. integ2's and the comparator's offsets act only while the loop settles after the hold. Left out of the model are the mismatch of Rin and Rfb between the legs, worth 0.07 mV at the output in the sample with the largest offset of an earlier run (a trial copy of the deck with current probes gave Rfb/Rin of 0.60023 and 0.60163, times the 50 mV between `vcm` and the pulses' average), and the bridge switches' mismatch, which carries no current at idle.
+
+Ten samples at typ, `signoff sim CONFIG pop --corner typ --samples 10 -j 1` with a configuration that adds a row of 10 samples at typ on `pop.pop_dbv` to the driver's:
+
+| sample | pop_enable_dbv | pop_disable_dbv | pop_offset_mv | integ1, P - N (mV) | integ2, P - N (mV) | comparator, P - N (mV) |
+|---|---|---|---|---|---|---|
+| 1 | -70.8 | -71.0 | -0.29 | -0.18 | -0.04 | 4.4 |
+| 2 | -66.0 | -66.4 | 0.49 | 0.31 | 0.14 | 0.1 |
+| 3 | -60.4 | -60.5 | -0.98 | -0.61 | -0.23 | 2.3 |
+| 4 | -59.2 | -59.2 | 1.14 | 0.71 | 0.13 | -4.7 |
+| 5 | -79.4 | -80.5 | 0.10 | 0.06 | 0.19 | -0.5 |
+| 6 | -56.9 | -57.2 | 1.43 | 0.89 | 0.14 | 3.4 |
+| 7 | -57.2 | -57.2 | -1.43 | -0.89 | 0.05 | 3.3 |
+| 8 | -62.2 | -63.2 | 0.72 | 0.45 | -0.30 | 6.7 |
+| 9 | -67.9 | -68.6 | 0.39 | 0.24 | 0.20 | 1.3 |
+| 10 | -66.2 | -66.4 | -0.50 | -0.31 | 0.10 | 0.8 |
+
+The offset's mean -/+ 3 sigma is -2.63 to 2.84 mV, against -1.73 to 1.73 mV of `ac_loop`'s offset row at typ. The two benches draw different devices with the same seeds, because ngspice hands the draws out in netlist order, so the samples cannot be compared one by one. An earlier run of the same bench, whose deck loaded each comparator with a bridge leg and so drew other devices, gave -2.00 to 2.07 mV and one sample over -60 dBV (-56.1 dBV for 1.63 mV). Each sample takes 70 to 113 s, nearly all of it in the block decks, and the ten took 14 min 45 s on one core. `doc/failures/pop-under-mismatch.md` has the attempts to meet -60 dBV in every sample.
 
 ## Planted faults
 
