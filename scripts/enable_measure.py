@@ -241,12 +241,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"enable_measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            print(f"enable_measure: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return tm.print_figures("enable_measure", figures)
 
 
 if __name__ == "__main__":

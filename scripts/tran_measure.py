@@ -491,10 +491,16 @@ def main(argv=None):
     except MeasureError as error:
         print(f"tran_measure: {error}", file=sys.stderr)
         return 1
+    return print_figures("tran_measure", figures)
+
+
+def print_figures(program, figures):
+    """Prints each figure as signoff reads it; a figure that is not finite prints nothing and fails."""
     for name, value in figures.items():
         if isinstance(value, float) and not math.isfinite(value):
-            print(f"tran_measure: {name} is not finite", file=sys.stderr)
+            print(f"{program}: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -4,6 +4,8 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.dirname(__file__))
+from synthetic import pwl, pulses as _pulses  # noqa: E402
 import enable_measure as em  # noqa: E402
 
 T = em.FRAME
@@ -24,24 +26,8 @@ HELD = {"v(xdrv.xhp.v1)": 0.55, "v(xdrv.xhn.v1)": 0.55, "v(xdrv.xhp.v2)": 0.6, "
         "v(xdrv.tri)": 0.6}
 
 
-def pwl(points):
-    points = sorted(points)
-
-    def value(t):
-        if t <= points[0][0]:
-            return points[0][1]
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= t <= t1:
-                return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-        return points[-1][1]
-    return value, [p[0] for p in points]
-
-
 def pulses(intervals, high=1.2, edge=1 * NS):
-    points = [(0.0, 0.0)]
-    for rise, fall in intervals:
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high), (fall - edge / 2, high), (fall + edge / 2, 0.0)]
-    return pwl(points)
+    return _pulses(intervals, high, edge)
 
 
 def leg(duty=None, skip=0, stop_delay=10 * NS, extra=()):

@@ -4,6 +4,8 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.dirname(__file__))
+from synthetic import pulses, pwl  # noqa: E402
 import tran_measure as tm  # noqa: E402
 
 T = tm.FRAME
@@ -19,26 +21,6 @@ HELD_FIRST_BOTTOM = HELD_HOLD + 1.536e-6
 
 
 # SYNTHETIC WAVEFORMS
-def pwl(points):
-    points = sorted(points)
-
-    def value(t):
-        if t <= points[0][0]:
-            return points[0][1]
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= t <= t1:
-                return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-        return points[-1][1]
-    return value, [p[0] for p in points]
-
-
-def pulses(intervals, high=1.2, edge=2 * NS):
-    points = [(0.0, 0.0)]
-    for rise, fall in intervals:
-        points += [(rise - edge / 2, 0.0), (rise + edge / 2, high), (fall - edge / 2, high), (fall + edge / 2, 0.0)]
-    return pwl(points)
-
-
 def gate(on_intervals, high=1.2):
     # Crosses the 0.3 V threshold exactly at each given time
     points = [(0.0, 0.0)]

@@ -1,19 +1,20 @@
 # fosdriveloop
 
-fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. The mid-rail `vcm` of the first integrators is a clean 0.55 V from the chip's reference, so each leg rejects the battery's ripple by its own loop gain.
+fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. The mid-rail `vcm` of the first integrators is a clean 0.55 V from the chip's reference, so each leg rejects the battery's ripple by its own loop gain. A sequencer in the modulator starts the driver from `en` through bias and settle, raises `ready` when it plays the samples, and stops it through one idle frame into off, where every analog block is unbiased and both legs are low.
 
 ```
  sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
- clk 125 MHz ─┼─► pwm_mod (logic rail) ───┤                                 ├─ 32 ohm + 100 uH
- rst_n ───────┘                           ├─ pwm_n ─► half_loop N ─► outn ─┘
-                                          └─ dir ───► carrier ─► tri (to both comparators)
+ clk 125 MHz ─┤                           ├─ pwm_n ─► half_loop N ─► outn ─┴─ 32 ohm + 100 uH
+ rst_n ───────┼─► pwm_mod (logic rail) ───┼─ dir ───► carrier ─► tri (to both comparators)
+ en ──────────┘    sequencer ─► ready     ├─ hold_n ► integrators, carrier, comparators (held)
+                                          └─ bias_en ► bias ─► every OTA and comparator
 
  half_loop:  pwm ─Rin/2─┬─Rin/2─┬─► integ1 ─► R2 ∥ Cz ─► integ2 ─► pwm_comp (against tri) ─gp,gn─► bridge_leg ─► out
                         CF      └──────────── Rfb ◄──────────────────────────────────────────────────────────┘
                         ┴
  integ1 reference: vcm, 0.55 V from the chip's reference (10 kohm, 10 pF in the benches)
  integ2 reference: half the logic rail, from its own divider
- bias: beta-multiplier with start-up, or 1 uA into iref with bias_ext high; seven 1 uA outputs
+ bias: beta-multiplier with start-up, or 1 uA into iref with bias_ext high; seven 1 uA outputs, all off with bias_en low
 ```
 
 ## Results
@@ -52,7 +53,13 @@ Run X, the CI run of commit 14036c0:
 | supply rejection at 10172.5 Hz, model / `ac_loop` | reported | 51.5 / 49.1 dB | 48.5 / 44.7 dB | 48.7 / 44.8 dB | 54.7 / 53.8 dB |
 | model against `ac_loop` | <= 2 dB | **2.41** | **3.83** | **3.85** | 0.91 |
 | leg N's duty step at code 0, whole driver switching | <= 0.01 |  |  | **0.177** |  |
-| routed modulator: route violations, worst setup and hold slack over the slow and fast libraries | 0, >= 0, >= 0 | 0, 3.949 ns, 0.166 ns |  |  |  |
+| routed modulator: route violations, worst setup and hold slack over the slow and fast libraries (run Y) | 0, >= 0, >= 0 | 0, 4.188 ns, 0.133 ns |  |  |  |
+| battery current in off, `enable` (run Y) | <= 1 uA | 0.62 |  |  | **1.43** |
+| logic-rail current in off (dividers), run Y | reported | 6.41 |  |  | 6.80 |
+| N_BIAS over bias and OTA settling, run Y | >= 1.25 | 1.60 to 1.65 over the corners, 1.40 at slow_hot |  |  |  |
+| edges in hold / first-edge frames / stop skew, run Y | 0 / 0 / <= 8 ns | 0 / 0 / 0 at every corner |  |  |  |
+| pop, loop model, run Y | <= -70 dBV | -86.7 dBV at worst |  |  |  |
+| pop under mismatch, 10 samples at typ, run Y | <= -60 dBV | **-57.0** at worst, -76.9 at best |  |  |  |
 
 The figures come from run X: `.ci/run` on a fresh clone of commit 14036c0 with an empty HOME, which ran `signoff run` on both configurations. In `signoff/fosdriveloop.toml` every bench simulates the drawn integ1 extracted (C only) and the other cells from their schematics with estimated wire loads; `signoff/integ1.toml` runs `ac_loop` once more for its own row. The datasheet, with pins, operating conditions, the characteristics over the corners and the main curves, is `doc/datasheet.md`. Noise is an estimate from `.noise` of the averaged loop, since the circuit is clocked. THD and the model's rejection come from the loop model with parameters that its block decks measured at the same corner, and the flow rows from the routed modulator.
 
@@ -156,11 +163,11 @@ The project needs:
 | `xschem/` | leaf cells: `ota`, `integ1`, `integ2`, `carrier`, `pwm_comp`, `bridge_leg`, `bias` |
 | `spice/` | `half_loop` and `driver`, hand-written |
 | `layout/` | `integ1.py`, the drawing of integ1 from the kit's PCells, and `integ1_png.py` for its picture |
-| `rtl/`, `tb/` | modulator with its reset synchroniser, its d_cosim wrapper, the self-checking bench and the reset test |
+| `rtl/`, `tb/` | modulator with its reset synchroniser and enable sequencer, its d_cosim wrapper, the self-checking bench and the reset test |
 | `model/` | the real-number loop model, a class a block, its testbench and Verilator build |
 | `flow/pwm_mod/` | the modulator's configuration, constraints and hooks for the stock OpenROAD flow |
-| `benches/` | ngspice decks: `ac_loop_stage` and `ac_loop_averaged` (run by `scripts/ac_loop.py`), `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_ref`, `dead_time`, `tran` and `tran_reset` (run by `scripts/tran_run.py`) with `whole_circuit.inc`, the model's block decks, and `switching` for the sweeps |
-| `scripts/` | `ac_loop.py` (the `ac_loop` bench), `model.py` with `model_run.py` and `spectrum.py` (the `model` bench), `flow.py` (the `flow` bench), `tran_run.py` with `tran_measure.py` (`tran` and `tran_reset`), `spice_retry.py` (a switching run made again after a stop), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching.py` with `switching_measure.py`, `collect_runs.py` and `model_sweep.py` (the sweeps), `datasheet.py` and `plots.py` (the datasheet), `rtl_check.sh` |
+| `benches/` | ngspice decks: `ac_loop_stage` and `ac_loop_averaged` (run by `scripts/ac_loop.py`), `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_enable`, `bias_ref`, `dead_time`, `tran`, `tran_reset` and `enable` (run by `scripts/tran_run.py`) with `whole_circuit.inc`, the model's block decks, and `switching` for the sweeps |
+| `scripts/` | `ac_loop.py` (the `ac_loop` bench), `model.py` with `model_run.py` and `spectrum.py` (the `model` bench), `flow.py` (the `flow` bench), `tran_run.py` with `tran_measure.py` and `enable_measure.py` (`tran`, `tran_reset` and `enable`), `pop.py` (A-weighted pop of the `model` and `pop` benches), `spice_retry.py` (a switching run made again after a stop), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching.py` with `switching_measure.py`, `collect_runs.py` and `model_sweep.py` (the sweeps), `datasheet.py` and `plots.py` (the datasheet), `rtl_check.sh` |
 | `signoff/` | the driver's and integ1's configurations, locked limits, pending list |
 | `crossings/` | configurations of the sweeps, which add the crossing corners, the switching benches and the model's block decks to the driver's |
 | `tests/` | tests of the measurement scripts, their cases, planted faults |
@@ -171,10 +178,12 @@ The project needs:
 - `ac_loop` is a command bench, `scripts/ac_loop.py`, that runs two decks at each corner and mismatch sample. The stage deck, `benches/ac_loop_stage.sp`, runs the carrier from reset with both comparators as its load and reads the triangle's peak-to-peak height and centre in frames 4 and 5 after the release, then in frames 9 and 10 after the battery has risen by 50 mV (row tri_settled holds the change between the two frames of each pair), and one bridge leg's switch resistance at the receiver current of the 75% code. The averaged deck, `benches/ac_loop_averaged.sp`, closes the transistor loop filters through one element per leg, `VBAT * D - I * Ron` with `D = 1/2 + (tri - v2)/Vtri`. Its `tri` is the transistor carrier itself, with `dir` at its average, so the carrier's own supply path keeps the pole of Rdc and Ctri. The deck gives the loop gain, phase margin, closed-loop gain, supply rejection, full-scale duty margin and offset. It feeds the PWM stages, the loop filters, the carrier and the bias from four battery sources, and prints each path's rejection for each leg and for the pair (`psrr_leg_p_pwm_db`, `psrr_leg_p_filters_db`, ...) beside the total. The open-loop bridge is the same elements with their duties fixed. A stage run that stops in a comparator transition is made again with another largest time step (`stage_attempts`).
 - `noise` is `.noise` of the same averaged loop at idle code, with the nominal triangle. ngspice has no periodic noise analysis, so this is an estimate of the integrators, resistors and bias, shaped by the closed loop. An earlier `.noise` run of one 15 kohm rppd resistor at 27 C, a one-off deck that is not kept in the tree, gave 15.77 nV/rtHz, the thermal noise of its resistance (schematic).
 - `ota_pm` breaks each OTA's output inside loop-broken copies of the integ1, integ2 and carrier netlists, which the build derives from the cells.
-- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us with `vcm` coming up beside it, reset released at 1.0 us, a +8-code step taken at 6.632 us. `tran_reset` holds reset for 4 us after the ramp and runs 15 us of idle frames after release. Both are command benches (`scripts/tran_run.py`) that run their deck with a largest time step of 1.5 ns and make a run that stops with "timestep too small" again at 1.25, 1, 1.75, 0.75 and 2 ns (`tran_attempts`, `tran_reset_attempts`). `scripts/tran_measure.py` reads their waveforms.
+- `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us with `vcm` coming up beside it and `en` high from the start, reset released at 1.0 us, `hold_n` high at 2.06 us after the bias wait, `ready` at 5.65 us, and a +8-code step taken at the bottom turning point of 7.688 us. `tran_reset` holds reset for 4 us after the ramp with `en` high and runs 15 us after release. Both are command benches (`scripts/tran_run.py`) that run their deck with a largest time step of 1.5 ns and make a run that stops with "timestep too small" again at 1.25, 1, 1.75, 0.75 and 2 ns (`tran_attempts`, `tran_reset_attempts`). `scripts/tran_measure.py` reads their waveforms.
 - `model` is a command bench, `scripts/model.py`. Four short block decks (`benches/model_integ1.sp`, `model_integ2.sp`, `model_carrier.sp`, `model_pwm_stage.sp`) measure the loop model's parameters at the corner: resistors and capacitors (integ1's input filter CF and where it taps Rin among them), each OTA's gain, bandwidth, output current, swing and battery sensitivity in its own cell (in phase and in quadrature), the comparator's offset and hysteresis, delays, dead times and switch resistances. The model (`doc/model.md`) then runs 32 ms of a 1 kHz tone at -6 dBFS for THD, and the 75% code with 50 mV of ripple at 10172.5 Hz for supply rejection, for the pair and each leg and path by path, all taken from the continuous outputs over whole periods. Last, `ac_loop`'s two decks run at the same corner, and `psrr_error_db` is the difference of the two rejections of the pair at that frequency (`psrr_error_leg_p_db` and `psrr_error_leg_n_db` for the legs). Every parameter is printed with its source.
 - `flow` is a command bench, `scripts/flow.py`, that takes `pwm_mod` through the stock OpenROAD flow on sg13g2_stdcell at 125 MHz with the slow and fast libraries and a 5% derate, and reads the route violations and the worst setup and hold slack over both corners from the flow's own reports.
-- `bias_start` ramps the battery in 1 us and in 1 ms. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
+- `bias_start` ramps the battery in 1 us and in 1 ms. `bias_enable` starts the bias cell from `en` with the battery up, again after two clocks of off, and prints its off current. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
+- `enable` runs the whole driver like `tran` (`scripts/tran_run.py`, read by `scripts/enable_measure.py`) through the product's sequence: the battery ramp with `en` low, `en` high at 1.5 us through bias, settle and three frames of run, `en` low at 9.2 us through stop into off until 20 us. The chip's reference current has its own supply there, so the battery current in off is the driver's own. It prints the battery and logic-rail currents in off, the bias and OTA settling after `bias_en` with N_BIAS's margin over it, the edges while `hold_n` is low, the frames between the legs' first edges, the time between their last falls at stop, the largest voltage across a bridge switch and the settled start after `hold_n` rises.
+- `pop` runs the `model` bench's block decks and the loop model's enable and disable alone (`scripts/model.py --pop`) in each of 10 mismatch samples at typ. `benches/model_offsets.sp` reads each leg's integ1, integ2 and comparator offsets from cells of its own, so the legs' offset difference is the sample's. `scripts/pop.py` A-weights the differential record (IEC 61672-1) and takes its peak. The `model` bench prints the same figures at every corner without mismatch, and once more with sample +32 held until `ready` (`pop_held_deviation_v`, the largest difference of either leg from the idle run).
 - `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets.
 - `switching_static` (`scripts/switching.py` with `benches/switching.sp`) runs the whole driver at a static code, with the modulator's pulses through kit gates and no d_cosim, and prints each leg's frame duty and its largest frame-to-frame step. Row extreme_code runs it at code 0 at slow_hot, 12 frames after 10 (about 3 minutes). `make switching` runs the same deck with ripple.
 
@@ -211,7 +220,9 @@ Each has a note in `doc/failures/` or a row in `doc/design_review.rst`.
 | C2 | 15.9 pF (12 units) | 11.9 pF (9 units) | with the ripple factors near 1, 2.5 dB more loop gain for supply rejection at the slow corners |
 | integ2 reference | `vcm`, half the battery | half the logic rail, from a divider of its own (4 x 125 kohm a side) | integ2 was released 90 mV away from its idle level, and the legs settled late |
 | modulator in `tran` | d_cosim through Icarus | d_cosim through Verilator (`vlnggen`) | the Icarus shim reports an error whenever ngspice rejects a time step |
-| modulator reset | `rst_n` straight to the registers, count held at 64 | released through a two-register synchroniser, count held at 66 | `rst_n` comes from outside the clock domain; 66 keeps `dir` and `frame` on their timing from `rst_n` |
+| modulator reset | `rst_n` straight to the registers, count held at 64 | released through a two-register synchroniser; the count is held at 64 while `hold_n` is low and moves at the first clock after `hold_n` rises | `rst_n` comes from outside the clock domain; `hold_n` is a registered output, so the carrier and the count start together |
+| OTA | two stages, nothing in off | the same, with a power-down that senses the bias line and holds the output device off without bias | the output device's gate floated in off and kept about 8 uA flowing into integ1's resistors |
+| reference current in `enable` | from the battery, as in `tran` | a supply of its own | it belongs to the chip's reference, so the battery current in off is the driver's own |
 | model stimulus and THD | fifth-order shaper, harmonics of 8 ms of frame-averaged output | second-order error-feedback shaper, harmonics of 32 ms of the output averaged over each clock | frame averages fold the PWM sidebands onto the harmonics; 32 ms holds whole periods of exactly 1 kHz and whole frames |
 
 ## Status
@@ -221,11 +232,12 @@ What is not met, or not built yet, is listed with its reason in `signoff/pending
 - The model's agreement with `ac_loop` on supply rejection (row model_psrr): 2.4, 3.8 and 3.8 dB at typ, slow_cold and slow_hot against 2 dB, 0.9 dB at fast_cold. The three attempts on this design are in `doc/failures/model-psrr-agreement.md`.
 - The extreme codes (row extreme_code): leg N at code 0 at slow_hot falls into a period-3 pattern, a duty step of 0.177 against 0.01. The attempts are in `doc/failures/extreme-code-skipping.md`.
 - The planted fault `interlock_delay_long_l`, which the model's THD no longer catches now that the model carries integ1's input filter (-67 to -72 dB against the -60 dB of row thd). `ota_sink_half` is the circuit fault that moves the model's THD past the row.
-- The pop-free soft-start sequencer, later work of the specification.
+- Pop under mismatch (row pop_mismatch): 3 of 10 samples at typ read -57.0 to -59.2 dBV against -60 dBV in run Y, the legs' integ1 offset difference appearing as a step. The model's trials that meet it (a larger input pair, a trim in hold, chopping integ1's OTA) are not on transistors yet (`doc/failures/pop-under-mismatch.md`).
+- The battery current in off (row off_current): 1.43 uA at fast_cold against 1 uA, the two legs' power PMOS leaking 1.1 uA while held low (`doc/failures/off-current-bridge-leakage.md`).
 
 The stretch aim of 46 dB of supply rejection is missed at both slow corners (45.0 and 45.1 dB with integ1 extracted, and 44.9 dB in the lowest mismatch sample). The THD goal of -70 dB is met at every corner by the model (-80.7 dB at worst).
 
-Run X exited 0 with the verdicts above in 19 min 37 s; the run of commit e8a30a1 before it, which differed only in how ngspice's standard error reaches the logs and in the model tests' wait for the model's image, gave the same verdicts in 16 min 38 s. In that run one mismatch sample of `ac_loop` at typ gave no offset, because a note of ngspice on standard error had split an echoed line of the log; the logs now keep standard error apart. In each of runs U to W of the earlier design `.ci/run` took 41 to 52 minutes.
+Run Y is `.ci/run` on a fresh clone of commit 136d93d, started as CI starts it (read-only shared copy, `env -i`, empty HOME, stdin from /dev/null). It exited 0 in 53 min 37 s, over the 30 minutes that CI aims at: the faults check alone took 1309 s, with the new `enable` bench (four whole-circuit runs) and the `pop` bench (10 samples) beside the rest. `signoff/integ1.toml` ended SIGNOFF PASS and `signoff/fosdriveloop.toml` SIGNOFF OPEN with every failure on `signoff/pending`. The rows of the enable and pop above come from run Y; the rest of the results table still comes from run X, and run Y's figures for those rows lie within 0.2 dB, 0.5 deg and 1 uW of them (integ1 extracted, other cells schematic). The datasheet's tables and plots were not made again from run Y. Run X exited 0 with the verdicts above in 19 min 37 s; the run of commit e8a30a1 before it, which differed only in how ngspice's standard error reaches the logs and in the model tests' wait for the model's image, gave the same verdicts in 16 min 38 s. In that run one mismatch sample of `ac_loop` at typ gave no offset, because a note of ngspice on standard error had split an echoed line of the log; the logs now keep standard error apart. In each of runs U to W of the earlier design `.ci/run` took 41 to 52 minutes.
 
 Open findings that no CI row holds:
 

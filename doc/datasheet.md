@@ -4,9 +4,10 @@ fosdriveloop drives a 32 ohm hearing-aid receiver in bridge-tied form from a 1.1
 
 ```
  sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
- clk 125 MHz ─┼─► pwm_mod (logic rail) ───┤                                 ├─ 32 ohm + 100 uH
- rst_n ───────┘                           ├─ pwm_n ─► half_loop N ─► outn ─┘
-                                          └─ dir ───► carrier ─► tri (to both comparators)
+ clk 125 MHz ─┤                           ├─ pwm_n ─► half_loop N ─► outn ─┴─ 32 ohm + 100 uH
+ rst_n ───────┼─► pwm_mod (logic rail) ───┼─ dir ───► carrier ─► tri (to both comparators)
+ en ──────────┘    sequencer ─► ready     ├─ hold_n ► integrators, carrier, comparators
+                                          └─ bias_en ► bias ─► every OTA and comparator
 
  half_loop:  pwm ─Rin─┬─► integ1 ─► R2 ∥ Cz ─► integ2 ─► pwm_comp (against tri) ─► bridge_leg ─► out
                       └──────────── Rfb ◄──────────────────────────────────────────────────────┘
@@ -17,7 +18,9 @@ fosdriveloop drives a 32 ohm hearing-aid receiver in bridge-tied form from a 1.1
 | pin | direction | domain | function |
 |---|---|---|---|
 | `clk` | input | logic rail | modulator clock, 125 MHz; a frame is 256 clocks (2.048 us) |
-| `rst_n` | input | logic rail, asynchronous | low holds the modulator (no pulses, sample 0), shorts C1 and C2, holds the triangle at its centre and both legs low; the release passes a two-register synchroniser, and the count then runs on as if it had left 64 counting up at the release |
+| `rst_n` | input | logic rail, asynchronous | low resets the whole driver at once: the sequencer goes to off (bias off, both legs held low, no pulses, sample 0); the release passes a two-register synchroniser |
+| `en` | input | logic rail, asynchronous | high starts the driver through bias and settle into run, low stops it through stop into off; it passes a two-register synchroniser and may change at any time |
+| `ready` | output | logic rail | high while the driver plays its samples; the chip holds its sample at idle until `ready` rises and fades its signal out before it takes `en` low |
 | `sample[6:0]` | input | logic rail | two's complement sample, taken at each bottom turning point |
 | `frame` | output | logic rail | one-clock strobe at the bottom turning point where a sample is taken |
 | `outp`, `outn` | output | battery | bridge outputs to the receiver |
@@ -29,7 +32,7 @@ fosdriveloop drives a 32 ohm hearing-aid receiver in bridge-tied form from a 1.1
 | `pvdd` | supply | | battery, bridge and its drivers |
 | `vss`, `pvss` | ground | | analog and bridge grounds |
 
-Inside the IP, `pwm_p`, `pwm_n` and `dir` pass from the modulator to the analog blocks through sg13g2_buf_2 cells on the logic rail.
+Inside the IP, `pwm_p`, `pwm_n`, `dir`, `hold_n` and `bias_en` pass from the modulator to the analog blocks through sg13g2_buf_2 cells on the logic rail.
 
 `vcm` must not follow the battery. Each leg holds its output average at 1.6 `vcm` less 0.6 times its input average, so a mid-rail taken from the battery would put 0.8 of the battery's ripple on each leg, and the pair's rejection would rest on the two legs matching. The benches drive it as 0.55 V behind 10 kohm with 10 pF (0.1 us), and the whole-circuit benches ramp the source with the battery, as a reference powered from it comes up.
 
@@ -138,7 +141,7 @@ Closed-loop gain from the differential input average to the differential output.
 
 ![transient](plots/transient.png)
 
-Whole-circuit transient at typ: battery ramp, reset released at 1.0 us, idle frames and a +8-code step at 6.632 us. The receiver current is drawn as the voltage that it makes across 32 ohm.
+Whole-circuit transient at typ: battery ramp with `en` high, reset released at 1.0 us, bias until 2.06 us, idle frames, `ready` at 5.65 us and a +8-code step taken at the bottom turning point of 7.688 us. The receiver current is drawn as the voltage that it makes across 32 ohm.
 
 ![model spectrum](plots/model_spectrum.png)
 
@@ -148,7 +151,41 @@ Spectrum of the loop model's differential output for a 1 kHz tone at -6 dBFS at 
 
 The drawn integ1, from `make doc/integ1_layout.png`. It shows the layout only, nothing simulated.
 
+## Enable and shutdown
+
+A sequencer in the modulator starts and stops the driver from `en`. It drives `bias_en`, which turns the bias and with it every OTA and comparator on, and `hold_n`, which shorts C1 and C2, holds the triangle at its centre and both legs low. It never scales the sample. Settle and stop play the idle code whatever the sample, so the chip fades its signal in after `ready` rises and out before it takes `en` low, ahead of its noise shaper.
+
+| state | `bias_en` | `hold_n` | `ready` | pulses | leaves for |
+|---|---|---|---|---|---|
+| off | 0 | 0 | 0 | none | bias, when `en` is high |
+| bias | 1 | 0 | 0 | none | settle after N_BIAS = 128 clocks (1.024 us); off at once if `en` falls |
+| settle | 1 | 1 | 0 | idle code | run after N_SETTLE = 2 frames; stop if `en` falls |
+| run | 1 | 1 | 1 | the sample | stop when `en` falls |
+| stop | 1 | 1, then 0 | 0 | the frame in progress, one idle frame, then none | off one frame after `hold_n` falls |
+
+Counted in rising clock edges after `en` changes (8 ns each, the synchroniser included):
+
+| event | clocks |
+|---|---|
+| `en` rises to `bias_en` high | 3 |
+| `en` rises to `hold_n` high and both legs' first pulses | 131 |
+| `en` rises to `ready` high | 579 |
+| `en` falls to `ready` low | 3 |
+| `en` falls to `hold_n` low, both legs low in the same clock | 260 to 515 |
+| `hold_n` low to `bias_en` low | 256 |
+
+In off every analog block is unbiased and both legs are held low, so the receiver sees 0 V. Each OTA senses its own bias line and holds its output stage off once the bias stops, because its output device would otherwise stay on into the integrator's resistors. The dividers of integ2 and the carrier stay on the logic rail in off.
+
+Pop is the A-weighted peak of `outp - outn` (IEC 61672-1 weighting) through enable and through disable. It comes from the loop model, which runs the sequencer's RTL with its counts. With matched legs the two legs play the same pulses and the pop is below -90 dBV. What remains is the legs' offset difference, which appears as a step when `hold_n` rises and disappears in the clock where both legs go low.
+
+<!-- ENABLE FIGURES -->
+
+![pop](plots/pop.png)
+
+Differential output through enable and disable in the mismatch sample with the largest pop, from the `pop` bench at typ: the one-frame mean of `outp - outn` and its A-weighted trace.
+
 ## Modes
 
-- Reset held. While `rst_n` is low the legs stay low and nothing switches (row reset_edges of `tran_reset`, which holds reset for 4 us after the battery ramp). After release the duty settles within the time of row reset_start.
+- Reset held. While `rst_n` is low the sequencer stays in off: the bias is off, the legs stay low and nothing switches (row reset_edges of `tran_reset`, which holds reset for 4 us after the battery ramp with `en` high). After release the driver passes through bias and settle, and the duty settles within the time of row reset_start.
+- Enable. `enable` runs the whole driver through off, bias, settle, run, stop and off again with the sequencer's counts (rows off_current, bias_wait_margin, hold_edges, first_edge_frames, stop_skew, enable_switch_peak and enable_settled_start). `tran` and `tran_reset` keep `en` high from power-up.
 - External bias. With `bias_ext` high every OTA and comparator current is mirrored from 1 uA into `iref` (row bias_ref). Every other row runs with the internal beta-multiplier.
