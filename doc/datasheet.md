@@ -178,7 +178,7 @@ In off every analog block is unbiased and both legs are held low, so the receive
 
 Pop is the A-weighted peak of `outp - outn` (IEC 61672-1 weighting) through enable and through disable. It comes from the loop model, which runs the sequencer's RTL with its counts. With matched legs the two legs play the same pulses and the pop is below -90 dBV. What remains is the legs' offset difference, which appears as a step when `hold_n` rises and disappears in the clock where both legs go low.
 
-In run Y (the CI run of commit 136d93d, integ1 extracted, other cells schematic) the battery current in off is 0.31 to 0.62 uA at typ and the slow corners and 1.43 uA at fast_cold, over the 1 uA row, and the logic rail carries 6.1 to 6.8 uA into the dividers. The loop model's pop is -86.7 dBV at worst without mismatch, and -57.0 to -76.9 dBV over 10 mismatch samples at typ, 3 of them over the -60 dBV row. The plot below is drawn by `make datasheet` and was not made again from run Y.
+In run Y (the CI run of commit 136d93d, integ1 extracted, other cells schematic) the battery current in off is 0.31 to 0.62 uA at typ and the slow corners and 1.43 uA at fast_cold, over the 1 uA row, and the logic rail carries 6.1 to 6.8 uA into the dividers. The loop model's pop is -86.7 dBV at worst without mismatch, and -57.0 to -76.9 dBV over 10 mismatch samples at typ, 3 of them over the -60 dBV row. The plot below is drawn by `scripts/plots.py` from run Y.
 
 ![pop](plots/pop.png)
 
