@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+import spectrum
+
 # A-WEIGHTING
 # IEC 61672-1:2013, Electroacoustics - Sound level meters - Part 1: Specifications, Annex E:
 # poles at f1 twice, f2, f3 and f4 twice, four zeros at 0 Hz, 0 dB at 1 kHz.
@@ -15,7 +17,6 @@ REFERENCE_HZ = 1000.0
 FLOOR_V = 1e-9
 FLOOR_DBV = -180.0
 
-MIN_SAMPLES = 64
 
 
 class PopError(Exception):
@@ -71,16 +72,9 @@ def step_response(t):
 
 def _samples(samples):
     try:
-        data = np.asarray(samples, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise PopError(f"record is not numeric: {error}") from None
-    if data.ndim != 1:
-        raise PopError(f"record has {data.ndim} dimensions, expected 1")
-    if len(data) < MIN_SAMPLES:
-        raise PopError(f"record has {len(data)} samples, fewer than {MIN_SAMPLES}")
-    if not np.all(np.isfinite(data)):
-        raise PopError("record holds a value that is not finite")
-    return data
+        return spectrum.record_samples(samples)
+    except spectrum.SpectrumError as error:
+        raise PopError(str(error)) from None
 
 
 def a_weighted(samples, sample_rate, initial):

@@ -13,7 +13,8 @@ class SpectrumError(Exception):
 
 
 # RECORDS
-def _samples(samples):
+def record_samples(samples):
+    """The record as a one-dimensional array of at least MIN_SAMPLES finite values."""
     try:
         data = np.asarray(samples, dtype=float)
     except (TypeError, ValueError) as error:
@@ -44,7 +45,7 @@ def whole_periods(count, sample_rate, frequency):
 # COMPONENTS
 def component(samples, sample_rate, frequency):
     """Complex peak amplitude at frequency: a cos(2 pi f t + phi) gives a exp(j phi)."""
-    data = _samples(samples)
+    data = record_samples(samples)
     periods = whole_periods(len(data), sample_rate, frequency)
     phase = 2 * np.pi * periods * np.arange(len(data)) / len(data)
     return 2 * np.mean(data * np.exp(-1j * phase))
@@ -54,7 +55,7 @@ def harmonics(samples, sample_rate, f0, count=10):
     """Harmonics 2 to count in dB relative to the fundamental, and thd_db over all of them."""
     if count < 2:
         raise SpectrumError(f"harmonic count {count} is below 2")
-    data = _samples(samples)
+    data = record_samples(samples)
     fundamental = abs(component(data, sample_rate, f0))
     if fundamental == 0:
         raise SpectrumError(f"the record has no component at {f0} Hz")

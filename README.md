@@ -1,6 +1,6 @@
 # fosdriveloop
 
-fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample from the noise shaper into two pulse trains at 488.28 kHz. Each train enters a half-loop of two integrators, a PWM comparator and one leg of an H-bridge, and the bridge output is fed back to the first integrator, so battery ripple is suppressed by the loop gain instead of reaching the receiver. The analog blocks and the bridge run from the battery (1.1 to 1.32 V) on sg13_lv devices, and the modulator runs on a regulated 1.2 V logic rail. The mid-rail `vcm` of the first integrators is a clean 0.55 V from the chip's reference, so each leg rejects the battery's ripple by its own loop gain. A sequencer in the modulator starts the driver from `en` through bias and settle, raises `ready` when it plays the samples, and stops it through one idle frame into off, where every analog block is unbiased and both legs are low.
+fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver on IHP SG13G2. A centre-aligned PWM modulator turns each 7-bit sample into two pulse trains at 488.28 kHz, each closed through two integrators, a PWM comparator and one leg of an H-bridge, so battery ripple is suppressed by the loop gain. The analog blocks run on sg13_lv devices from the battery (1.1 to 1.32 V), the modulator and its enable sequencer from a 1.2 V logic rail, and `vcm` is a clean 0.55 V from the chip's reference.
 
 ```
  sample[6:0] ─┐                           ┌─ pwm_p ─► half_loop P ─► outp ─┐
@@ -19,7 +19,7 @@ fosdriveloop is a closed-loop class-D driver for a 32 ohm hearing-aid receiver o
 
 ## Results
 
-Run X, the CI run of commit 14036c0:
+Run X is the CI run of commit 14036c0, run Y that of 136d93d:
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
