@@ -70,7 +70,11 @@ that revision. Findings 44 to 46 come from the same review's reading of the enab
      - Reset holds the count at 64 counting up and a switch across Ctri holds ``tri`` at its centre
        while ``rst_n`` is low.
      - ``carrier_reset`` releases, asserts and releases reset and prints ``centre_error_mv``, held
-       by the project row carrier_centre (at most 10 mV). Row start of ``tran``. Row rtl_reset.
+       by the project row carrier_centre (at most 10 mV), which compares the first frame with a
+       window 5.12 us later. Row start of ``tran``. Row rtl_reset. The switch holds ``tri`` 29 to
+       50 mV under the settled centre, which ``tri`` reaches through Rdc Ctri; ``carrier_settle``
+       (outside CI) reads the first frame 26.9 to 48.6 mV from it
+       (``doc/failures/carrier-centre-after-release.md``).
    * - 6
      - With ``vcm`` at half the logic rail the legs sat at Dp = 0.40 and Dn = 0.75 at slow, so the
        differential supply term was a small difference of two large leg terms.
@@ -173,6 +177,8 @@ that revision. Findings 44 to 46 come from the same review's reading of the enab
        corner.
      - Row bias_ref (at most 10%): 5.2% at slow_cold to 8.3% at fast_cold in the CI run of
        commit 7340b04 (``bias_ref``, schematic).
+       At 70 C with tt or ff devices, outside the four corners, ``bias_ref`` reads 14.4% and
+       29.0% (``doc/failures/bias-ext-hot-leakage.md``).
    * - 20
      - ``ota_pm`` held hand-made copies of the resistors and capacitors around each OTA, so a
        change to the integ1, integ2 or carrier schematic would not have reached the bench.

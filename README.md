@@ -45,9 +45,9 @@ Run X is the CI run of commit 14036c0, run Y that of 136d93d:
 | step settling | <= 12 us at typ | 6.82 |  |  |  |
 | largest voltage across a bridge switch, `tran` / `tran_reset` | <= 1.8 V | 1.61 / 1.29 | 1.58 / 1.19 | 1.54 / 1.18 | 1.69 / 1.41 |
 | reset held 4 us: edges / release to settled | 0 / <= 6 us | 0 / 2.56 | 0 / 2.56 | 0 / 2.56 | 0 / 2.56 |
-| bias with `bias_ext` high, worst output error | <= 10 % | 7.5 | 5.2 | 7.8 | 8.3 |
+| bias with `bias_ext` high, worst output error at these four corners; at 70 C with tt or ff devices the outputs run more than 10 % high, because the idle beta-multiplier's M2 leaks into the reference mirror | <= 10 % | 7.5 | 5.2 | 7.8 | 8.3 |
 | bias start-up, 1 us and 1 ms ramps | <= 2 us | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 | 0.00 / 0.00 |
-| triangle centre after reset release | <= 10 mV | 6.0 | 5.9 | 6.7 | 5.3 |
+| triangle centre after reset release, against its centre 5.12 us later while it still settles; 27 to 49 mV from the settled centre | <= 10 mV | 6.0 | 5.9 | 6.7 | 5.3 |
 | offset at idle, mean -/+ 3 sigma of 10 samples | reported | -1.73 to 1.73 mV |  | -1.81 to 1.79 mV |  |
 | THD at 1 kHz and -6 dBFS, loop model | <= -60 dB | -85.7 | -82.7 | -80.7 | -89.8 |
 | supply rejection at 10172.5 Hz, model / `ac_loop` | reported | 51.5 / 49.1 dB | 48.5 / 44.7 dB | 48.7 / 44.8 dB | 54.7 / 53.8 dB |
@@ -166,7 +166,7 @@ The project needs:
 | `rtl/`, `tb/` | modulator with its reset synchroniser and enable sequencer, its d_cosim wrapper, the self-checking bench and the reset test |
 | `model/` | the real-number loop model, a class a block, its testbench and Verilator build |
 | `flow/pwm_mod/` | the modulator's configuration, constraints and hooks for the stock OpenROAD flow |
-| `benches/` | ngspice decks: `ac_loop_stage` and `ac_loop_averaged` (run by `scripts/ac_loop.py`), `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_enable`, `bias_ref`, `dead_time`, `tran`, `tran_reset` and `enable` (run by `scripts/tran_run.py`) with `whole_circuit.inc`, the model's block decks, and `switching` for the sweeps |
+| `benches/` | ngspice decks: `ac_loop_stage` and `ac_loop_averaged` (run by `scripts/ac_loop.py`), `noise`, `ota_pm`, `carrier_reset`, `bias_start`, `bias_enable`, `bias_ref`, `dead_time`, `tran`, `tran_reset` and `enable` (run by `scripts/tran_run.py`) with `whole_circuit.inc`, the model's block decks, `switching` for the sweeps, and `carrier_settle`, run outside CI |
 | `scripts/` | `ac_loop.py` (the `ac_loop` bench), `model.py` with `model_run.py` and `spectrum.py` (the `model` bench), `flow.py` (the `flow` bench), `tran_run.py` with `tran_measure.py` and `enable_measure.py` (`tran`, `tran_reset` and `enable`), `pop.py` (A-weighted pop of the `model` and `pop` benches), `spice_retry.py` (a switching run made again after a stop), `break_loop.py` (loop-broken cell netlists for `ota_pm`), `switching.py` with `switching_measure.py`, `collect_runs.py` and `model_sweep.py` (the sweeps), `datasheet.py` and `plots.py` (the datasheet), `rtl_check.sh` |
 | `signoff/` | the driver's and integ1's configurations, locked limits, pending list |
 | `crossings/` | configurations of the sweeps, which add the crossing corners, the switching benches and the model's block decks to the driver's |
@@ -181,10 +181,10 @@ The project needs:
 - `tran` runs the whole driver with the modulator through d_cosim for 20 us: battery ramp of 1 us with `vcm` coming up beside it and `en` high from the start, reset released at 1.0 us, `hold_n` high at 2.06 us after the bias wait, `ready` at 5.65 us, and a +8-code step taken at the bottom turning point of 7.688 us. `tran_reset` holds reset for 4 us after the ramp with `en` high and runs 15 us after release. Both are command benches (`scripts/tran_run.py`) that run their deck with a largest time step of 1.5 ns and make a run that stops with "timestep too small" again at 1.25, 1, 1.75, 0.75 and 2 ns (`tran_attempts`, `tran_reset_attempts`). `scripts/tran_measure.py` reads their waveforms.
 - `model` is a command bench, `scripts/model.py`. Four short block decks (`benches/model_integ1.sp`, `model_integ2.sp`, `model_carrier.sp`, `model_pwm_stage.sp`) measure the loop model's parameters at the corner: resistors and capacitors (integ1's input filter CF and where it taps Rin among them), each OTA's gain, bandwidth, output current, swing and battery sensitivity in its own cell (in phase and in quadrature), the comparator's offset and hysteresis, delays, dead times and switch resistances. The model (`doc/model.md`) then runs 32 ms of a 1 kHz tone at -6 dBFS for THD, and the 75% code with 50 mV of ripple at 10172.5 Hz for supply rejection, for the pair and each leg and path by path, all taken from the continuous outputs over whole periods. Last, `ac_loop`'s two decks run at the same corner, and `psrr_error_db` is the difference of the two rejections of the pair at that frequency (`psrr_error_leg_p_db` and `psrr_error_leg_n_db` for the legs). Every parameter is printed with its source.
 - `flow` is a command bench, `scripts/flow.py`, that takes `pwm_mod` through the stock OpenROAD flow on sg13g2_stdcell at 125 MHz with the slow and fast libraries and a 5% derate, and reads the route violations and the worst setup and hold slack over both corners from the flow's own reports.
-- `bias_start` ramps the battery in 1 us and in 1 ms. `bias_enable` starts the bias cell from `en` with the battery up, again after two clocks of off, and prints its off current. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref`.
+- `bias_start` ramps the battery in 1 us and in 1 ms. `bias_enable` starts the bias cell from `en` with the battery up, again after two clocks of off, and prints its off current. `bias_ref` runs the bias cell with `bias_ext` high and 1 uA into `iref` at the four corners.
 - `enable` runs the whole driver like `tran` (`scripts/tran_run.py`, read by `scripts/enable_measure.py`) through the product's sequence: the battery ramp with `en` low, `en` high at 1.5 us through bias, settle and three frames of run, `en` low at 9.2 us through stop into off until 20 us. The chip's reference current has its own supply there, so the battery current in off is the driver's own. It prints the battery and logic-rail currents in off, the bias and OTA settling after `bias_en` with N_BIAS's margin over it, the edges while `hold_n` is low, the frames between the legs' first edges, the time between their last falls at stop, the largest voltage across a bridge switch and the settled start after `hold_n` rises.
 - `pop` runs the `model` bench's block decks and the loop model's enable and disable alone (`scripts/model.py --pop`) in each of 10 mismatch samples at typ. `benches/model_offsets.sp` reads each leg's integ1, integ2 and comparator offsets from cells of its own, so the legs' offset difference is the sample's. `scripts/pop.py` A-weights the differential record (IEC 61672-1) and takes its peak. The `model` bench prints the same figures at every corner without mismatch, and once more with sample +32 held until `ready` (`pop_held_deviation_v`, the largest difference of either leg from the idle run).
-- `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets.
+- `dead_time` runs a comparator and a bridge leg with the receiver, `carrier_reset` the carrier through two resets. `carrier_settle`, in `crossings/crossings.toml` and outside CI, releases the carrier once and runs it for 142 us, until its centre has settled (`signoff sim crossings/crossings.toml carrier_settle --corner typ`).
 - `switching_static` (`scripts/switching.py` with `benches/switching.sp`) runs the whole driver at a static code, with the modulator's pulses through kit gates and no d_cosim, and prints each leg's frame duty and its largest frame-to-frame step. Row extreme_code runs it at code 0 at slow_hot, 12 frames after 10 (about 3 minutes). `make switching` runs the same deck with ripple.
 
 Every switching bench feeds the battery through 0.5 ohm with 100 nF and its ESR, loads each receiver terminal with 10 pF, and runs with the options of `signoff/fosdriveloop.toml`. `switching` and `ac_loop`'s stage deck solve with KLU. The stage deck feeds its analog blocks through a battery branch of their own, with a logic rail behind its decoupling and 1 uA into `iref`, as `tran` has them. `doc/failures/switching-run-timestep.md` says why.
@@ -244,5 +244,7 @@ Open findings that no CI row holds:
 - In the model sweep of commit d299984, made before the clean mid-rail, THD missed -60 dB at -40 dBFS at typ and the slow corners and at -30 dBFS at the slow corners, where the signal is a few codes of the 7-bit shaper. At 0 dBFS the sample clips. The sweep has not been run on this design.
 - `ac_loop` takes one bridge leg's switch resistance for both legs' elements, so a mismatch between the legs' switches no longer reaches its mismatch samples; the earlier switching run measured each leg from the receiver current. The whole driver's ripple runs carry both legs' own switches.
 - A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
+- With `bias_ext` high the bias outputs run more than 10 % high at 70 C with typical or fast devices: 14.4 % at tt, 1.2 V and 70 C, 29.0 % at ff, 1.32 V and 70 C with bcs passives, and 28.0 % at the crossing fast_hot_low (`bias_ref` on the schematic of commit 809fb31). The idle beta-multiplier's M2 leaks into the reference mirror; a copy of the cell without it stays within 10 %. Row bias_ref runs only the four corners of the limits file (`doc/failures/bias-ext-hot-leakage.md`).
+- Row carrier_centre compares the first frame after each reset release with a window 5.12 us later, while the centre still settles through Rdc Ctri (about 28 us at typ). Against the settled centre the first frame lies 26.9 to 48.6 mV away, over the 10 mV of the row, at every corner (`carrier_settle`, schematic, outside CI, `doc/failures/carrier-centre-after-release.md`). The whole-circuit rows settled_start and reset_start are met while it settles.
 - The analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1, schematic), over the 250 uW that the specification sets at typ.
 - At fast_cold and typ the legs' idle duty lies below half (0.41 and 0.44) because `vcm` is fixed at 0.55 V, so the extreme codes at those corners have the short pulse on one leg too; only slow_hot runs code 0 in CI.

@@ -98,14 +98,14 @@ Figures of run X, the CI run of commit 14036c0.
 | supply rejection under mismatch, the same 10 samples as offset_slow_hot | 10 mismatch samples at slow_hot | 44.94 |  | 45.75 | >= 38 | dB | schematic, integ1 extracted | met |
 | differential output offset at idle code, untrimmed, reported | 10 mismatch samples at slow_hot, mean -/+ 3 sigma | -1.813 |  | 1.791 | reported | mV | schematic, integ1 extracted | reported |
 | largest frame-to-frame duty step of leg N at code 0 over 12 frames after 10, whole driver switching; a limit cycle moves it | slow_hot; also code=0 frames=12 ripple=0 settle_frames=10 | 0.1774 |  | 0.1774 | <= 0.01 |  | schematic, integ1 extracted | missed, pending |
-| triangle centre one frame after each reset release against its steady centre, about 4% of its swing | every corner | 5.316 | 6.023 | 6.729 | <= 10 | mV | schematic | met |
+| triangle centre in the first frame after each reset release against its centre from 6.632 to 8.680 us, which starts 5.12 us after the first frame, about 4% of its swing. The centre is still settling through Rdc Ctri then, and after a release the first frame lies 27 to 49 mV from the settled centre (carrier_settle, outside CI) | every corner | 5.316 | 6.023 | 6.729 | <= 10 | mV | schematic | met |
 | battery ramp start to the first frame from which each leg's frame duty stays within 0.01 of its last idle frame before the step | every corner | 3.56 | 3.56 | 3.56 | <= 6 | us | schematic, integ1 extracted | met |
 | frames after the settled start, before the step and among the last four, in which either leg's duty moves by more than 0.01 | every corner | 0 | 0 | 0 | <= 0 |  | schematic, integ1 extracted | met |
 | largest voltage across any bridge switch, overshoot beyond the rails included, against a drain breakdown of at least 2.0 V (NMOS) and 2.2 V (PMOS) in the process specification | every corner | 1.536 | 1.609 | 1.693 | <= 1.8 | V | schematic, integ1 extracted | met |
 | output edges of either leg while rst_n is held low for 4 us after the battery ramp, a leg high at the start counting one | every corner | 0 | 0 | 0 | <= 0 |  | schematic, integ1 extracted | met |
 | reset release to the first frame from which each leg's frame duty stays within 0.01 of its last frame, idle code | every corner | 2.56 | 2.56 | 2.56 | <= 6 | us | schematic, integ1 extracted | met |
 | largest voltage across any bridge switch through the held reset and start-up | every corner | 1.181 | 1.289 | 1.413 | <= 1.8 | V | schematic, integ1 extracted | met |
-| worst of the seven bias outputs against 1 uA into iref with bias_ext high; every OTA and comparator current scales with it | every corner | 5.188 | 7.529 | 8.318 | <= 10 | % | schematic | met |
+| worst of the seven bias outputs against 1 uA into iref with bias_ext high, at the four corners; every OTA and comparator current scales with it. At 70 C with typical or fast devices the outputs run more than 10% high, because the idle beta-multiplier's M2 leaks into the reference mirror | every corner | 5.188 | 7.529 | 8.318 | <= 10 | % | schematic | met |
 <!-- END driver table -->
 
 integ1 has its own configuration, `signoff/integ1.toml`, which runs `ac_loop` once more with integ1 extracted for its one binding row.
@@ -186,6 +186,6 @@ Differential output through enable and disable in the mismatch sample with the l
 
 ## Modes
 
-- Reset held. While `rst_n` is low the sequencer stays in off: the bias is off, the legs stay low and nothing switches (row reset_edges of `tran_reset`, which holds reset for 4 us after the battery ramp with `en` high). After release the driver passes through bias and settle, and the duty settles within the time of row reset_start.
+- Reset held. While `rst_n` is low the sequencer stays in off: the bias is off, the legs stay low and nothing switches (row reset_edges of `tran_reset`, which holds reset for 4 us after the battery ramp with `en` high). After release the driver passes through bias and settle, and the duty settles within the time of row reset_start. The reset switch holds `tri` at the carrier's follower level, which lies 29 to 50 mV under the centre that the running carrier settles to, so after release the centre moves up through Rdc Ctri (about 28 us at typ) for some 140 us. Row carrier_centre compares the first frame with a window 5.12 us later, while that settling is still under way. The run `carrier_settle` of `crossings/crossings.toml` goes on to 142 us and puts the first frame 26.9 mV (fast_cold) to 48.6 mV (slow_hot) from the settled centre (the cells of commit 809fb31 from their schematics, outside CI).
 - Enable. `enable` runs the whole driver through off, bias, settle, run, stop and off again with the sequencer's counts (rows off_current, bias_wait_margin, hold_edges, first_edge_frames, stop_skew, enable_switch_peak and enable_settled_start). `tran` and `tran_reset` keep `en` high from power-up.
-- External bias. With `bias_ext` high every OTA and comparator current is mirrored from 1 uA into `iref` (row bias_ref). Every other row runs with the internal beta-multiplier.
+- External bias. With `bias_ext` high every OTA and comparator current is mirrored from 1 uA into `iref` (row bias_ref), within 10 % at the four corners of the tables. At 70 C with typical or fast devices the outputs run more than 10 % high, because the idle beta-multiplier's M2 leaks into the reference mirror. `bias_ref` on the schematic of commit 809fb31 read 14.4 % at tt, 1.2 V and 70 C, 29.0 % at ff, 1.32 V and 70 C with bcs passives, and 28.0 % at ff, 1.1 V and 70 C with bcs passives (`doc/failures/bias-ext-hot-leakage.md`). The error always reads high and grows with temperature, and at both 70 C conditions the currents stay below those of the internal beta-multiplier. Every other row runs with the internal beta-multiplier.
