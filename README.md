@@ -237,7 +237,7 @@ What is not met, or not built yet, is listed with its reason in `signoff/pending
 
 The stretch aim of 46 dB of supply rejection is missed at both slow corners (45.0 and 45.1 dB with integ1 extracted, and 44.9 dB in the lowest mismatch sample). The THD goal of -70 dB is met at every corner by the model (-80.7 dB at worst).
 
-Run Y is `.ci/run` on a fresh clone of commit 136d93d, started as CI starts it (read-only shared copy, `env -i`, empty HOME, stdin from /dev/null). It exited 0 in 53 min 37 s, over the 30 minutes that CI aims at: the faults check alone took 1309 s, with the new `enable` bench (four whole-circuit runs) and the `pop` bench (10 samples) beside the rest. `signoff/integ1.toml` ended SIGNOFF PASS and `signoff/fosdriveloop.toml` SIGNOFF OPEN with every failure on `signoff/pending`. The rows of the enable and pop above come from run Y; the rest of the results table still comes from run X, and run Y's supply rejection and phase margins lie within 0.2 dB and 0.5 deg of them, while its analog power at typ is 227.6 uW against run X's 232.3 uW (integ1 extracted, other cells schematic). The datasheet's tables and plots were not made again from run Y. Run X exited 0 with the verdicts above in 19 min 37 s; the run of commit e8a30a1 before it, which differed only in how ngspice's standard error reaches the logs and in the model tests' wait for the model's image, gave the same verdicts in 16 min 38 s. In that run one mismatch sample of `ac_loop` at typ gave no offset, because a note of ngspice on standard error had split an echoed line of the log; the logs now keep standard error apart. In each of runs U to W of the earlier design `.ci/run` took 41 to 52 minutes.
+Run Y is `.ci/run` on a fresh clone of commit 136d93d, started as CI starts it (read-only shared copy, `env -i`, empty HOME, stdin from /dev/null). It exited 0 in 53 min 37 s, over the 30 minutes that CI aims at: the faults check alone took 1309 s, with the new `enable` bench (four whole-circuit runs) and the `pop` bench (10 samples) beside the rest. `signoff/integ1.toml` ended SIGNOFF PASS and `signoff/fosdriveloop.toml` SIGNOFF OPEN with every failure on `signoff/pending`. The rows of the enable and pop above come from run Y; the rest of the results table still comes from run X, and run Y's supply rejection and phase margins lie within 0.2 dB and 0.5 deg of them, while its analog power at typ is 227.6 uW against run X's 232.3 uW (integ1 extracted, other cells schematic). The datasheet's tables and plots were not made again from run Y. Run X exited 0 with the verdicts above in 19 min 37 s; the run of commit e8a30a1 before it, which differed only in how ngspice's standard error reaches the logs and in the model tests' wait for the model's image, gave the same verdicts in 16 min 38 s. In that run one mismatch sample of `ac_loop` at typ gave no offset, because a note of ngspice on standard error had split an echoed line of the log; the logs now keep standard error apart. In each of runs U to W of the earlier design `.ci/run` took 41 to 52 minutes. Run Z, `.ci/run` on a fresh clone of commit 2b9fd04 started the same way, exited 0 in 25 min 19 s with the same verdicts and the same failing items, all on `signoff/pending`; its rows carrier_centre and bias_ref lie within 0.02 mV and 0.02 % of run X's. Between runs Y and Z only documents, the figure printing of `tran` and `enable`, the tests' shared waveforms and the record check of `pop.py` changed, and `carrier_settle` was added outside CI.
 
 Open findings that no CI row holds:
 
