@@ -237,7 +237,7 @@ What is not met, or not built yet, is listed with its reason in `signoff/pending
 
 The stretch aim of 46 dB of supply rejection is missed at both slow corners (45.0 and 45.1 dB with integ1 extracted, and 44.9 dB in the lowest mismatch sample). The THD goal of -70 dB is met at every corner by the model (-80.7 dB at worst).
 
-Run Y is `.ci/run` on a fresh clone of commit 136d93d, started as CI starts it (read-only shared copy, `env -i`, empty HOME, stdin from /dev/null). It exited 0 in 53 min 37 s, over the 30 minutes that CI aims at: the faults check alone took 1309 s, with the new `enable` bench (four whole-circuit runs) and the `pop` bench (10 samples) beside the rest. `signoff/integ1.toml` ended SIGNOFF PASS and `signoff/fosdriveloop.toml` SIGNOFF OPEN with every failure on `signoff/pending`. The rows of the enable and pop above come from run Y; the rest of the results table still comes from run X, and run Y's supply rejection and phase margins lie within 0.2 dB and 0.5 deg of them, while its analog power at typ is 227.6 uW against run X's 232.3 uW (integ1 extracted, other cells schematic). The datasheet's tables and plots were not made again from run Y. Run X exited 0 with the verdicts above in 19 min 37 s; the run of commit e8a30a1 before it, which differed only in how ngspice's standard error reaches the logs and in the model tests' wait for the model's image, gave the same verdicts in 16 min 38 s. In that run one mismatch sample of `ac_loop` at typ gave no offset, because a note of ngspice on standard error had split an echoed line of the log; the logs now keep standard error apart. In each of runs U to W of the earlier design `.ci/run` took 41 to 52 minutes. Run Z, `.ci/run` on a fresh clone of commit 2b9fd04 started the same way, exited 0 in 25 min 19 s with the same verdicts and the same failing items, all on `signoff/pending`; its rows carrier_centre and bias_ref lie within 0.02 mV and 0.02 % of run X's. Between runs Y and Z only documents, the figure printing of `tran` and `enable`, the tests' shared waveforms and the record check of `pop.py` changed, and `carrier_settle` was added outside CI.
+Run Y is `.ci/run` on a fresh clone of commit 136d93d, started as CI starts it (read-only shared copy, `env -i`, empty HOME, stdin from /dev/null). It exited 0 in 53 min 37 s, over the 30 minutes that CI aims at: the faults check alone took 1309 s, with the new `enable` bench (four whole-circuit runs) and the `pop` bench (10 samples) beside the rest. `signoff/integ1.toml` ended SIGNOFF PASS and `signoff/fosdriveloop.toml` SIGNOFF OPEN with every failure on `signoff/pending`. The rows of the enable and pop above come from run Y; the rest of the results table still comes from run X, and run Y's supply rejection and phase margins lie within 0.2 dB and 0.5 deg of them, while its analog power at typ is 227.6 uW against run X's 232.3 uW (integ1 extracted, other cells schematic). The datasheet's tables and plots were not made again from run Y. Run X exited 0 with the verdicts above in 19 min 37 s; the run of commit e8a30a1 before it, which differed only in how ngspice's standard error reaches the logs and in the model tests' wait for the model's image, gave the same verdicts in 16 min 38 s. In that run one mismatch sample of `ac_loop` at typ gave no offset, because a note of ngspice on standard error had split an echoed line of the log; the logs now keep standard error apart. In each of runs U to W of the earlier design `.ci/run` took 41 to 52 minutes. Run Z, `.ci/run` on a fresh clone of commit 2b9fd04 started the same way, exited 0 in 25 min 19 s on 8 cores, within the 30 minutes that CI aims at, with the same verdicts and the same failing items, all on `signoff/pending`; its rows carrier_centre and bias_ref lie within 0.02 mV and 0.02 % of run X's. Between runs Y and Z only documents, the figure printing of `tran` and `enable`, the tests' shared waveforms and the record check of `pop.py` changed, and `carrier_settle` was added outside CI.
 
 Open findings that no CI row holds:
 
@@ -245,6 +245,6 @@ Open findings that no CI row holds:
 - `ac_loop` takes one bridge leg's switch resistance for both legs' elements, so a mismatch between the legs' switches no longer reaches its mismatch samples; the earlier switching run measured each leg from the receiver current. The whole driver's ripple runs carry both legs' own switches.
 - A falling dead time longer than its delay stops the model bench (the model refuses a delay shorter than its dead time) instead of failing a row.
 - With `bias_ext` high the bias outputs run more than 10 % high at 70 C with typical or fast devices: 14.4 % at tt, 1.2 V and 70 C, 29.0 % at ff, 1.32 V and 70 C with bcs passives, and 28.0 % at the crossing fast_hot_low (`bias_ref` on the schematic of commit 809fb31). The idle beta-multiplier's M2 leaks into the reference mirror; a copy of the cell without it stays within 10 %. Row bias_ref runs only the four corners of the limits file (`doc/failures/bias-ext-hot-leakage.md`).
-- Row carrier_centre compares the first frame after each reset release with a window 5.12 us later, while the centre still settles through Rdc Ctri (about 28 us at typ). Against the settled centre the first frame lies 26.9 to 48.6 mV away, over the 10 mV of the row, at every corner (`carrier_settle`, schematic, outside CI, `doc/failures/carrier-centre-after-release.md`). The whole-circuit rows settled_start and reset_start are met while it settles.
+- Row carrier_centre compares the first frame after each reset release with a window 5.12 us later, while the centre still settles through Rdc Ctri (about 28 us at typ). Against the settled centre the first frame lies 26.9 to 48.6 mV away, over the 10 mV of the row, at every corner (`carrier_settle`, schematic, outside CI, `doc/failures/carrier-centre-after-release.md`). The whole-circuit rows settled_start and reset_start are met while it settles (run Z).
 - The analog power of 270.2 uW at ff, 70 C and 1.1 V (`make crossings` on commit 7a469d1, schematic), over the 250 uW that the specification sets at typ.
 - At fast_cold and typ the legs' idle duty lies below half (0.41 and 0.44) because `vcm` is fixed at 0.55 V, so the extreme codes at those corners have the short pulse on one leg too; only slow_hot runs code 0 in CI.

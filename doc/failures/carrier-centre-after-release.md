@@ -13,6 +13,6 @@ Row carrier_centre compares the first frame after each release with the window f
 | slow_hot | 49.8 mV | 48.6 mV | 41.9 mV | 6.7 mV |
 | fast_cold | 28.9 mV | 26.9 mV | 21.8 mV | 5.2 mV |
 
-Against the settled centre the first frame misses 10 mV at every corner. Both legs compare against the same `tri`, so the centre's movement is common to them, and the whole-circuit rows settled_start and reset_start, which require each leg's frame duty to stay within 0.01, are met while it is still under way. We changed no circuit or row. Row carrier_centre's description now says what it compares.
+Against the settled centre the first frame misses 10 mV at every corner. Both legs compare against the same `tri`, so the centre's movement is common to them, and the whole-circuit rows settled_start and reset_start, which require each leg's frame duty to stay within 0.01, are met while it is still under way (run Z, the CI run of commit 2b9fd04, integ1 extracted, other cells schematic). We changed no circuit or row. Row carrier_centre's description now says what it compares.
 
 The figures here come from simulations of the cells of commit 809fb31 from their schematic netlists, not from the model or an extracted layout.
