@@ -73,7 +73,7 @@ that revision. Findings 44 to 46 come from the same review's reading of the enab
        by the project row carrier_centre (at most 10 mV), which compares the first frame with a
        window 5.12 us later. Row start of ``tran``. Row rtl_reset. The switch holds ``tri`` 29 to
        50 mV under the settled centre, which ``tri`` reaches through Rdc Ctri; ``carrier_settle``
-       (outside CI) reads the first frame 26.9 to 48.6 mV from it
+       (outside CI, schematic, commit 809fb31) reads the first frame 26.9 to 48.6 mV from it
        (``doc/failures/carrier-centre-after-release.md``).
    * - 6
      - With ``vcm`` at half the logic rail the legs sat at Dp = 0.40 and Dn = 0.75 at slow, so the
@@ -178,7 +178,7 @@ that revision. Findings 44 to 46 come from the same review's reading of the enab
      - Row bias_ref (at most 10%): 5.2% at slow_cold to 8.3% at fast_cold in the CI run of
        commit 7340b04 (``bias_ref``, schematic).
        At 70 C with tt or ff devices, outside the four corners, ``bias_ref`` reads 14.4% and
-       29.0% (``doc/failures/bias-ext-hot-leakage.md``).
+       29.0% (schematic, commit 809fb31, ``doc/failures/bias-ext-hot-leakage.md``).
    * - 20
      - ``ota_pm`` held hand-made copies of the resistors and capacitors around each OTA, so a
        change to the integ1, integ2 or carrier schematic would not have reached the bench.
